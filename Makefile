@@ -1,0 +1,36 @@
+# Orgalow: build, tests and runs
+
+CORNER ?= tt
+BUILD := build/cmake
+BIN := $(BUILD)/bin
+JOBS ?= $(shell nproc)
+
+export SPICE_USERINIT_DIR ?= $(CURDIR)/spice
+
+.PHONY: all build test lane lane-standin tables signoff ci clean
+
+all: build
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+# unit tests, then the whole sign-off
+test: build
+	cd $(BUILD) && ctest -j $(JOBS) --output-on-failure
+	signoff run signoff/orgalow.toml
+
+# whole lane on transistors at one corner
+lane: build
+	signoff sim signoff/orgalow.toml lane --corner $(CORNER) --samples 0
+
+# whole lane on the behavioural stand-ins
+lane-standin: build
+	$(BIN)/orgalow_lane --standin --corner $(CORNER) --work build/lane/standin-$(CORNER)
+
+# gm/ID and delay tables in doc/tables
+tables: build
+	$(BIN)/orgalow_tables build/tables doc/tables
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+#pragma once
+#include <string>
+
+namespace orgalow {
+
+// Batch ngspice on folder/NAME.sp with one thread. Returns true when ngspice exits 0 and its
+// log holds no error line; the log is left in folder/NAME.log.
+bool run_ngspice(const std::string& folder, const std::string& name, const std::string& deck,
+                 std::string* log_text = nullptr);
+
+// The kit's combined model library and the section for a process corner, res and cap.
+std::string kit_models(const std::string& process);
+
+std::string read_text(const std::string& path);
+void write_text(const std::string& path, const std::string& text);
+
+}  // namespace orgalow
