@@ -236,8 +236,9 @@ std::string netlist(const Ladder& ladder) {
                   spec.loss_tangent);
     out << text;
     std::snprintf(text, sizeof text,
-                  "* dq couples to aggl and aggr with K %g and Cm/C %g in every section, dqst and dqsc stand alone\n",
-                  spec.inductive_coupling, spec.capacitive_coupling);
+                  "* dq couples to aggl and aggr with K %g and Cm/C %g in every section, aggl to aggr with K %g,\n"
+                  "* dqst and dqsc stand alone\n",
+                  spec.inductive_coupling, spec.capacitive_coupling, spec.outer_coupling);
     out << text;
     out << "* ngspice reads the node name gnd as ground, so this port is tied to 0 whatever it is wired to\n";
     out << ".subckt channel dq_near dq_far aggl_near aggl_far aggr_near aggr_far dqst_near dqst_far dqsc_near "
@@ -295,6 +296,8 @@ std::string netlist(const Ladder& ladder) {
         for (const char* side : {"l", "r"})
             out << "Kdq" << k << side << " Ldq" << k << " Lagg" << side << k << " " << value(spec.inductive_coupling)
                 << "\n";
+    for (int k = 1; k <= n; ++k)
+        out << "Kagg" << k << " Laggl" << k << " Laggr" << k << " " << value(spec.outer_coupling) << "\n";
     out << ".ends channel\n";
     return out.str();
 }

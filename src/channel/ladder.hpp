@@ -9,7 +9,7 @@ namespace orgalow {
 // sqrt(L C); skin and dielectric branches add their own inductance and capacitance below their corners.
 // The series resistance follows Rdc sqrt(1 + f / skin_onset), and Rdc is set for the target loss.
 struct LadderSpec {
-    int sections = 25;
+    int sections = 20;
     double impedance = 40.0;
     double delay = 400e-12;
     double loss_db = 6.0;
@@ -19,8 +19,9 @@ struct LadderSpec {
     double loss_tangent = 0.02;
     double inductive_coupling = 0.10;
     double capacitive_coupling = 0.08;
-    std::vector<double> skin_corners = {30e6, 180e6, 1.08e9, 6.48e9};
-    std::vector<double> dielectric_corners = {200e6, 1.5e9, 10e9};
+    double outer_coupling = 0.01;  // K between the two neighbours, which closes the inductive set
+    std::vector<double> skin_corners = {30e6, 420e6, 5.88e9};
+    std::vector<double> dielectric_corners = {500e6, 8e9};
 };
 
 // R with L in parallel (skin) or R with C in series (dielectric), values for the whole line

@@ -515,6 +515,7 @@ int main(int argc, char** argv) {
         std::printf("eye_width_ui = %.4f\n", read.eye.width / ui);
         std::printf("left_margin_ui = %.4f\nright_margin_ui = %.4f\nsampling_in_eye = %d\n", read.eye.left_margin / ui,
                     read.eye.right_margin / ui, read.eye.open ? 1 : 0);
+        std::printf("eye_centre_ps = %.1f\n", read.eye.centre / ps);
         std::printf("write_dq_vdd_pj_per_bit = %.4f\nwrite_dq_vddq_pj_per_bit = %.4f\nwrite_strobe_pj_per_bit = %.4f\n",
                     write_dq_vdd, write_dq_vddq, write_strobe);
         std::printf("write_pj_per_bit = %.4f\n", write_dq_vdd + write_dq_vddq + write_strobe);

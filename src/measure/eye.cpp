@@ -77,7 +77,7 @@ Eye eye_width(const Waveform& signal, const std::vector<Sample>& samples, double
     }
 
     Eye eye;
-    int longest = 0;
+    int longest = -1;
     for (int k = 0; k < static_cast<int>(pass.size());) {
         if (!pass[k]) {
             ++k;
@@ -85,7 +85,10 @@ Eye eye_width(const Waveform& signal, const std::vector<Sample>& samples, double
         }
         int end = k;
         while (end + 1 < static_cast<int>(pass.size()) && pass[end + 1]) ++end;
-        longest = std::max(longest, end - k);
+        if (end - k > longest) {
+            longest = end - k;
+            eye.centre = (0.5 * (k + end) - half) * step;
+        }
         if (k <= half && half <= end) {
             eye.open = true;
             eye.left_margin = (half - k) * step;
@@ -93,7 +96,7 @@ Eye eye_width(const Waveform& signal, const std::vector<Sample>& samples, double
         }
         k = end + 1;
     }
-    eye.width = std::min(longest * step, ui);
+    eye.width = longest > 0 ? std::min(longest * step, ui) : 0;
     return eye;
 }
 

@@ -25,6 +25,7 @@ struct Eye {
     double width = 0;         // seconds, at most one unit interval
     double left_margin = 0;   // from the sampling instant back to the eye's left edge
     double right_margin = 0;  // from the sampling instant on to the eye's right edge
+    double centre = 0;        // middle of the longest run, from the sampling instant
     bool open = false;        // the sampling instant lies inside a passing run
 };
 

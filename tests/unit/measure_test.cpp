@@ -64,6 +64,7 @@ CASE(known_eye) {
     check::truth(eye.open, "sampling point inside the eye");
     check::near(eye.left_margin, 277.5e-12, 1.5e-12, "left margin");
     check::near(eye.right_margin, 237.5e-12, 1.5e-12, "right margin");
+    check::near(eye.centre, -20e-12, 1.5e-12, "eye centre before the late sampling point");
 }
 
 CASE(inverted_bits_close_the_eye) {
@@ -115,15 +116,16 @@ CASE(threshold_moves_crossing) {
 }
 
 CASE(worst_of_both_orders) {
-    Eye wide{500e-12, 200e-12, 300e-12, true};
-    Eye narrow{400e-12, 250e-12, 150e-12, true};
+    Eye wide, narrow, shut;
+    wide.width = 500e-12, wide.left_margin = 200e-12, wide.right_margin = 300e-12, wide.open = true;
+    narrow.width = 400e-12, narrow.left_margin = 250e-12, narrow.right_margin = 150e-12, narrow.open = true;
+    shut.width = 300e-12;
     for (const auto& result : {worst(wide, narrow), worst(narrow, wide)}) {
         check::near(result.width, 400e-12, 1e-15, "narrower width");
         check::near(result.left_margin, 200e-12, 1e-15, "smaller left margin");
         check::near(result.right_margin, 150e-12, 1e-15, "smaller right margin");
         check::truth(result.open, "both open");
     }
-    Eye shut{300e-12, 0, 0, false};
     check::truth(!worst(wide, shut).open && !worst(shut, wide).open, "a shut eye wins in either order");
 }
 
