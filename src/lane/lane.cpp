@@ -474,7 +474,8 @@ int main(int argc, char** argv) {
         }
 
         Corner corner = corner_supplies(settings.corner);
-        Codes codes = read_codes(settings.root + "/" + settings.codes, settings.corner);
+        Codes codes = read_codes(settings.root + "/" + settings.codes,
+                                 settings.standin ? "standin-" + settings.corner : settings.corner);
         Plan plan = plan_lane();
         Traffic bits = traffic();
         std::string deck = build_deck(settings, codes, corner, plan, bits, header, netlist);
