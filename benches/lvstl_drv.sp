@@ -79,21 +79,42 @@ Vpadsense dutpad pad 0
 * The read receiver on the same pad is an estimated 20 fF of gate and wire.
 Xpad vddq 0 pad pad_esd
 Crx pad 0 20f
-T1 pad 0 far 0 z0=40 td=400p
+T1 pad 0 far 0 z0=40 td=400p rel=10
 Cfar far 0 400f
 Rfar far 0 48
 
 * impedance source
-* Rforce is 1 mohm while the pad is held at VDDQ/3 and 1 Tohm otherwise.
+* Rforce is 1 mohm while the pad is held (VDDQ/3 for impedance, VDDQ/6 for
+* capacitance) and 1 Tohm otherwise.
 Vforce forcesrc 0 dc {vddq/3}
 Rforce forcesrc pad 1e12
 
 .control
 set noaskquit
+
+* Every analysis opens a new plot, so values kept from one analysis to the
+* next live in the constants plot and are set by index.
+let vdd_v = 0
+let vddq_v = 0
+let code = 0
+let rpd = vector(64)
+let rpu = vector(64)
+let r_pd_unit_ohm = 0
+let r_pu_unit_ohm = 0
+let pd_code_48 = 0
+let pu_code_96 = 0
+let voh_v = 0
+let vol_v = 0
+let voh_cal_v = 0
+let vol_cal_v = 0
+let r_odt_cal_ohm = 0
+let hiz_leak_na = 0
+let pad_cap_odt_ff = 0
+let pad_cap_hiz_ff = 0
+
 op
-let vdd_v = v(vdd)
-let vddq_v = v(vddq)
-let vpad_v = vddq_v/3
+let vdd_v[0] = v(vdd)
+let vddq_v[0] = v(vddq)
 
 * one pull-down unit at code 32, through odt
 alter rforce r = 1e-3
@@ -102,29 +123,20 @@ alter vpuen dc = 0
 alter vpuen0 dc = 0
 alter vodt dc = $&vdd_v
 op
-let r_pd_unit_ohm = v(pad)/(-i(vpadsense))
-
-* five pull-down units at code 32
-alter vpden dc = $&vdd_v
-op
-let r_pd48_code32_ohm = v(pad)/(-i(vpadsense))
+let r_pd_unit_ohm[0] = v(pad)/(-i(vpadsense))
 
 * one pull-up unit at code 32, oe and din high
 alter vodt dc = 0
 alter voedc dc = $&vdd_v
 alter vpuen0 dc = $&vdd_v
 alter vpden0 dc = 0
-alter vpden dc = 0
 op
-let r_pu_unit_ohm = (vddq_v - v(pad))/i(vpadsense)
+let r_pu_unit_ohm[0] = (vddq_v - v(pad))/i(vpadsense)
 
-* trim sweeps, five units
-let rpd = vector(64)
-let rpu = vector(64)
+* trim sweeps, five units each, pull-up with din high and pull-down with din low
 alter vpden0 dc = $&vdd_v
 alter vpden dc = $&vdd_v
 alter vpuen dc = $&vdd_v
-let code = 0
 while code < 64
   let b0 = vdd_v*(code - 2*floor(code/2))
   let b1 = vdd_v*(floor(code/2) - 2*floor(code/4))
@@ -144,40 +156,26 @@ while code < 64
   alter vpu3 dc = $&b3
   alter vpu4 dc = $&b4
   alter vpu5 dc = $&b5
-
-  * pull-up with din high, then pull-down with din low
   alter vindc dc = 0
   op
   let rpu[code] = (vddq_v - v(pad))/i(vpadsense)
   alter vindc dc = $&vdd_v
   op
   let rpd[code] = v(pad)/(-i(vpadsense))
-  let code = code + 1
+  let code[0] = code + 1
 end
-let r_pd48_code0_ohm = rpd[0]
-let r_pd48_code63_ohm = rpd[63]
-let pd_step = 100*(rpd[0,62] - rpd[1,63])/rpd[1,63]
-let pd_step_max_pct = vecmax(pd_step)
-let pd_step_min_pct = vecmin(pd_step)
-let pu_step = 100*(rpu[0,62] - rpu[1,63])/rpu[1,63]
-let pu_step_max_pct = vecmax(pu_step)
-let pu_step_min_pct = vecmin(pu_step)
 
 * codes nearest 48 ohm down and 96 ohm up
-let pd_code_48 = 0
-let pu_code_96 = 0
-let code = 1
+let code[0] = 1
 while code < 64
   if abs(rpd[code] - 48) < abs(rpd[pd_code_48] - 48)
-    let pd_code_48 = code
+    let pd_code_48[0] = code
   end
   if abs(rpu[code] - 96) < abs(rpu[pu_code_96] - 96)
-    let pu_code_96 = code
+    let pu_code_96[0] = code
   end
-  let code = code + 1
+  let code[0] = code + 1
 end
-let r_pd48_cal_ohm = rpd[pd_code_48]
-let r_pu96_cal_ohm = rpu[pu_code_96]
 
 * levels into the far-end 48 ohm, code 32
 alter rforce r = 1e12
@@ -195,13 +193,13 @@ alter vpu4 dc = 0
 alter vpu5 dc = $&vdd_v
 alter vindc dc = 0
 op
-let voh_v = v(far)
+let voh_v[0] = v(far)
 alter vindc dc = $&vdd_v
 op
-let vol_v = v(far)
+let vol_v[0] = v(far)
 
 * found codes from here on
-let code = pd_code_48
+let code[0] = pd_code_48
 let b0 = vdd_v*(code - 2*floor(code/2))
 let b1 = vdd_v*(floor(code/2) - 2*floor(code/4))
 let b2 = vdd_v*(floor(code/4) - 2*floor(code/8))
@@ -214,7 +212,7 @@ alter vpd2 dc = $&b2
 alter vpd3 dc = $&b3
 alter vpd4 dc = $&b4
 alter vpd5 dc = $&b5
-let code = pu_code_96
+let code[0] = pu_code_96
 let b0 = vdd_v*(code - 2*floor(code/2))
 let b1 = vdd_v*(floor(code/2) - 2*floor(code/4))
 let b2 = vdd_v*(floor(code/4) - 2*floor(code/8))
@@ -229,22 +227,48 @@ alter vpu4 dc = $&b4
 alter vpu5 dc = $&b5
 alter vindc dc = 0
 op
-let voh_cal_v = v(far)
+let voh_cal_v[0] = v(far)
 alter vindc dc = $&vdd_v
 op
-let vol_cal_v = v(far)
+let vol_cal_v[0] = v(far)
 
-* transient at the found codes
-alter vindc dc = 0
+* ODT at the found code, then both sides off
+alter rforce r = 1e-3
 alter voedc dc = 0
-tran 2p 33.5n
+alter vodt dc = $&vdd_v
+op
+let r_odt_cal_ohm[0] = v(pad)/(-i(vpadsense))
+alter vodt dc = 0
+op
+let hiz_leak_na[0] = 1e9*abs(i(vpadsense))
+
+* pad capacitance of the driver alone at VDDQ/6 and 800 MHz, ODT and off
+let vmid = vddq_v/6
+alter vforce dc = $&vmid
+alter @vforce[acmag] = 1
+alter vodt dc = $&vdd_v
+ac lin 1 800meg 800meg
+let admittance = i(vpadsense)/v(pad)
+let pad_cap_odt_ff[0] = -1e15*imag(admittance)/(2*pi*800e6)
+alter vodt dc = 0
+ac lin 1 800meg 800meg
+let admittance = i(vpadsense)/v(pad)
+let pad_cap_hiz_ff[0] = -1e15*imag(admittance)/(2*pi*800e6)
+alter @vforce[acmag] = 0
+
+* transient at the found codes, oe low at the start
+alter rforce r = 1e12
+alter vindc dc = 0
+tran 10p 33.5n
 
 * oe step with din high, to 90 % of the level before the reflection returns
-let oe_mid = vdd_v/2
-meas tran oe_t when v(oe)=$&oe_mid rise=1
+let mid = vdd_v/2
+meas tran oe_t when v(oe)=$&mid rise=1
 meas tran oe_start when v(pad)=0.04 rise=1
 let t = oe_start + 500p
 meas tran oe_level find v(pad) at=$&t
+let threshold = 0.5*oe_level
+meas tran oe_pad_mid when v(pad)=$&threshold rise=1
 let threshold = 0.9*oe_level
 meas tran oe_pad_t when v(pad)=$&threshold rise=1
 let toe_on_ps = 1e12*(oe_pad_t - oe_t)
@@ -261,7 +285,7 @@ let threshold = fall_high - 0.5*(fall_high - fall_low)
 meas tran fall_50 when v(pad)=$&threshold fall=1 td=2n
 let threshold = fall_high - 0.8*(fall_high - fall_low)
 meas tran fall_80 when v(pad)=$&threshold fall=1 td=2n
-meas tran din_fall when v(din)=$&oe_mid fall=1 td=2n
+meas tran din_fall when v(din)=$&mid fall=1 td=2n
 
 * pad rise after 7 ns
 meas tran rise_low find v(pad) at=6.95n
@@ -275,15 +299,16 @@ let threshold = rise_low + 0.5*(rise_high - rise_low)
 meas tran rise_50 when v(pad)=$&threshold rise=1 td=7n
 let threshold = rise_low + 0.8*(rise_high - rise_low)
 meas tran rise_80 when v(pad)=$&threshold rise=1 td=7n
-meas tran din_rise when v(din)=$&oe_mid rise=1 td=7n
+meas tran din_rise when v(din)=$&mid rise=1 td=7n
 
 let trise_ps = 1e12*(rise_80 - rise_20)
 let tfall_ps = 1e12*(fall_80 - fall_20)
 let tdelay_rise_ps = 1e12*(rise_50 - din_rise)
 let tdelay_fall_ps = 1e12*(fall_50 - din_fall)
 let tdelay_skew_ps = tdelay_rise_ps - tdelay_fall_ps
-let vswing_rise_v = rise_high - rise_low
-let vswing_fall_v = fall_high - fall_low
+let oe_lead_ps = 1e12*(oe_pad_mid - oe_t) - tdelay_rise_ps
+let swing_rise_v = rise_high - rise_low
+let swing_fall_v = fall_high - fall_low
 
 * din charge over one rising and one falling edge
 meas tran q_rise integ i(vdinsense) from=6.9n to=7.6n
@@ -294,14 +319,29 @@ let din_cap_ff = 1e15*(q_rise - q_fall)/(2*vdd_v)
 meas tran q_vdd integ i(vvddd) from=13n to=33n
 let predriver_pj_per_bit = -1e12*vdd_v*q_vdd/32
 
+* results
+let r_pd48_code0_ohm = rpd[0]
+let r_pd48_code32_ohm = rpd[32]
+let r_pd48_code63_ohm = rpd[63]
+let r_pu96_code0_ohm = rpu[0]
+let r_pu96_code32_ohm = rpu[32]
+let r_pu96_code63_ohm = rpu[63]
+let r_pd48_cal_ohm = rpd[pd_code_48]
+let r_pu96_cal_ohm = rpu[pu_code_96]
+let pd_step = 100*(rpd[0,62] - rpd[1,63])/rpd[1,63]
+let pd_step_max_pct = vecmax(pd_step)
+let pd_step_min_pct = vecmin(pd_step)
+let pu_step = 100*(rpu[0,62] - rpu[1,63])/rpu[1,63]
+let pu_step_max_pct = vecmax(pu_step)
+let pu_step_min_pct = vecmin(pu_step)
 echo "r_pd_unit_ohm = $&r_pd_unit_ohm"
 echo "r_pu_unit_ohm = $&r_pu_unit_ohm"
 echo "r_pd48_code0_ohm = $&r_pd48_code0_ohm"
 echo "r_pd48_code32_ohm = $&r_pd48_code32_ohm"
 echo "r_pd48_code63_ohm = $&r_pd48_code63_ohm"
-echo "r_pu96_code0_ohm = $&rpu[0]"
-echo "r_pu96_code32_ohm = $&rpu[32]"
-echo "r_pu96_code63_ohm = $&rpu[63]"
+echo "r_pu96_code0_ohm = $&r_pu96_code0_ohm"
+echo "r_pu96_code32_ohm = $&r_pu96_code32_ohm"
+echo "r_pu96_code63_ohm = $&r_pu96_code63_ohm"
 echo "pd_step_max_pct = $&pd_step_max_pct"
 echo "pd_step_min_pct = $&pd_step_min_pct"
 echo "pu_step_max_pct = $&pu_step_max_pct"
@@ -314,14 +354,19 @@ echo "voh_v = $&voh_v"
 echo "vol_v = $&vol_v"
 echo "voh_cal_v = $&voh_cal_v"
 echo "vol_cal_v = $&vol_cal_v"
+echo "r_odt_cal_ohm = $&r_odt_cal_ohm"
+echo "hiz_leak_na = $&hiz_leak_na"
+echo "pad_cap_odt_ff = $&pad_cap_odt_ff"
+echo "pad_cap_hiz_ff = $&pad_cap_hiz_ff"
 echo "trise_ps = $&trise_ps"
 echo "tfall_ps = $&tfall_ps"
 echo "tdelay_rise_ps = $&tdelay_rise_ps"
 echo "tdelay_fall_ps = $&tdelay_fall_ps"
 echo "tdelay_skew_ps = $&tdelay_skew_ps"
-echo "vswing_rise_v = $&vswing_rise_v"
-echo "vswing_fall_v = $&vswing_fall_v"
+echo "swing_rise_v = $&swing_rise_v"
+echo "swing_fall_v = $&swing_fall_v"
 echo "toe_on_ps = $&toe_on_ps"
+echo "oe_lead_ps = $&oe_lead_ps"
 echo "din_cap_ff = $&din_cap_ff"
 echo "predriver_pj_per_bit = $&predriver_pj_per_bit"
 .endc

@@ -1,132 +1,158 @@
-* LVSTL driver, ODT and ZQ replica: NMOS legs with res_high_po, trimmed by pd and pu
+* LVSTL driver, ODT and ZQ replica on one pad
 
 .subckt lvstl_drv VDD VDDQ VSS din oe odt pd0 pd1 pd2 pd3 pd4 pd5 pu0 pu1 pu2 pu3 pu4 pu5
 + pden0 pden1 pden2 pden3 pden4 puen0 puen1 puen2 puen3 puen4 pad
 
 * input split
-* A pass gate stands in for an inverter on the pull-down side, so that both
-* sides see the same number of stages and rise and fall delays match.
-* din load about 5 fF, small for the txser output stage
+* The pull-up side gets din through two inverters and the pull-down side
+* gets dinb through a pass gate, so both sides have six stages to the pad.
+* about 3 fF of din load, a small load for the txser output
 XNin0 dinb din VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* twice the NMOS for equal edges
+* twice the NMOS for equal edges, as in the delay table
 XPin0 dinb din VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* FO2 into the NAND2 input
-XNin1 dint dinb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* twice the NMOS for equal edges
-XPin1 dint dinb VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* pass gate sized to the inverter beside it
-XNpass dinbd VDD dinb VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* pass gate sized to the inverter beside it
-XPpass dinbd VSS dinb VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* about FO2 into the NAND2 input
+XNin1 din_up dinb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* twice the NMOS
+XPin1 din_up dinb VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* pass gate sized as the inverter beside it, for the same delay
+XNpass dinb_down VDD dinb VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* pass gate, PMOS half
+XPpass dinb_down VSS dinb VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* static enables
-* minimum size, oe and odt settle before a burst
-XNoeb oeb oe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enables
+* minimum size, static during a burst
+XNoe oe_n oe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size
-XPoeb oeb oe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenup VDD VSS oeb odt enup lvstl_drv_nor2 wp=0.84 wn=0.42
+XPoe oe_n oe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum size, up_enable = oe and not odt
+Xupen VDD VSS oe_n odt up_enable lvstl_drv_nor2 wp=0.84 wn=0.42
 
-* pull-up data path: upb low turns the selected pull-up legs on
-Xnandup VDD VSS dint enup upb1 lvstl_drv_nand2 wp=1.2 wn=1.2
-Xbufup1 VDD VSS upb1 upb2 lvstl_drv_inv wp=3.4 wn=1.7
-Xbufup2 VDD VSS upb2 upb lvstl_drv_inv wp=13 wn=6.5
-* estimated wire load: upb runs across the five pull-up units
-Cupb upb VSS 20f
+* pull-up data path, up_n low turns the enabled pull-up units on
+* The last inverter has a weak PMOS, so up_n rises later than it falls.
+* That trims the rise and fall delays at the pad to within about 12 ps.
+* series NMOS at 1.6 um for the falling edge that starts a pad rise
+Xupnand VDD VSS din_up up_enable up_nand lvstl_drv_nand2 wp=1.2 wn=1.6
+* FO3 into the last inverter
+Xupbuf VDD VSS up_nand up_buf lvstl_drv_inv wp=2.4 wn=1.6
+* drives 5 NOR2 inputs and the wire, about 50 fF
+Xupdrv VDD VSS up_buf up_n lvstl_drv_inv wp=5.8 wn=3.5
+* estimated wire load: up_n runs across the five pull-up units
+Cup up_n VSS 20f
 
-* pull-down data path: dnb low turns the selected pull-down legs on
-Xaoidn VDD VSS dinbd oe odt dnb1 lvstl_drv_aoi21 wp=2.4 wn=1.2
-Xbufdn1 VDD VSS dnb1 dnb2 lvstl_drv_inv wp=3.4 wn=1.7
-Xbufdn2 VDD VSS dnb2 dnb lvstl_drv_inv wp=13 wn=6.5
-* estimated wire load: dnb runs across the five pull-down units
-Cdnb dnb VSS 20f
+* pull-down data path, down_n low turns the enabled pull-down units on
+* These edges only need to turn the pull-down off before the pull-up comes
+* on, so down_n rises fast and falls slowly.
+* wide PMOS for the fast rise of down_aoi
+Xdownaoi VDD VSS dinb_down oe odt down_aoi lvstl_drv_aoi21 wp=3.6 wn=1.2
+* strong NMOS into the last inverter's PMOS
+Xdownbuf VDD VSS down_aoi down_buf lvstl_drv_inv wp=1.5 wn=1.5
+* 8 um PMOS for a fast turn-off, 2 um NMOS for a slower turn-on
+Xdowndrv VDD VSS down_buf down_n lvstl_drv_inv wp=8 wn=2
+* estimated wire load: down_n runs across the five pull-down units
+Cdown down_n VSS 20f
 
-* pull-down units, 240 ohm each at code 32
-Xpd0 VDD VSS pad dnb pden0 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
-Xpd1 VDD VSS pad dnb pden1 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
-Xpd2 VDD VSS pad dnb pden2 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
-Xpd3 VDD VSS pad dnb pden3 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
-Xpd4 VDD VSS pad dnb pden4 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
+* pull-down units, 240 ohm each near code 32
+Xpd0 VDD VSS pad down_n pden0 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
+Xpd1 VDD VSS pad down_n pden1 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
+Xpd2 VDD VSS pad down_n pden2 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
+Xpd3 VDD VSS pad down_n pden3 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
+Xpd4 VDD VSS pad down_n pden4 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
 
-* pull-up units, 480 ohm each at code 32
-Xpu0 VDD VDDQ VSS pad upb puen0 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
-Xpu1 VDD VDDQ VSS pad upb puen1 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
-Xpu2 VDD VDDQ VSS pad upb puen2 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
-Xpu3 VDD VDDQ VSS pad upb puen3 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
-Xpu4 VDD VDDQ VSS pad upb puen4 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
+* pull-up units, 480 ohm each near code 32
+Xpu0 VDD VDDQ VSS pad up_n puen0 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
+Xpu1 VDD VDDQ VSS pad up_n puen1 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
+Xpu2 VDD VDDQ VSS pad up_n puen2 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
+Xpu3 VDD VDDQ VSS pad up_n puen3 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
+Xpu4 VDD VDDQ VSS pad up_n puen4 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
 
 * estimated wire load: pad bus across the ten units
 Cpad pad VSS 15f
 .ends lvstl_drv
 
-* One pull-down unit: a base leg and six binary trim legs.
-* Conductance is 0.69 + 0.0098 code of the unit's nominal at tt, so code 32
-* is 240 ohm and codes 0 to 63 span -31 % to +31 %. In each leg the
-* resistor takes 75 % of the drop, which keeps the corner spread of a leg
-* near +-23 % (the FET alone moves +39 % and -34 %).
-.subckt lvstl_drv_pdunit VDD VSS pad dnb en t0 t1 t2 t3 t4 t5
-* base leg, 348 ohm
-Xbase VDD VSS pad dnb en VDD lvstl_drv_pdleg wfet=9.32 wres=5.73 lres=3.32 wp=4.4 wn=1.5
-* 32 steps, 765 ohm
-Xbit5 VDD VSS pad dnb en t5 lvstl_drv_pdleg wfet=4.24 wres=2.85 lres=3.77 wp=2.0 wn=0.68
-* 16 steps, 1.53 kohm
-Xbit4 VDD VSS pad dnb en t4 lvstl_drv_pdleg wfet=2.12 wres=1.41 lres=3.77 wp=1.0 wn=0.42
-* 8 steps, 3.06 kohm
-Xbit3 VDD VSS pad dnb en t3 lvstl_drv_pdleg wfet=1.06 wres=0.69 lres=3.75 wp=0.5 wn=0.42
-* 4 steps, 6.12 kohm
-Xbit2 VDD VSS pad dnb en t2 lvstl_drv_pdleg wfet=0.53 wres=0.35 lres=3.64 wp=0.42 wn=0.42
-* 2 steps, 12.2 kohm, minimum FET so the resistor takes more of the drop
-Xbit1 VDD VSS pad dnb en t1 lvstl_drv_pdleg wfet=0.42 wres=0.35 lres=9.38 wp=0.42 wn=0.42
-* 1 step, 24.5 kohm, minimum FET
-Xbit0 VDD VSS pad dnb en t0 lvstl_drv_pdleg wfet=0.42 wres=0.35 lres=21.66 wp=0.42 wn=0.42
+* One pull-down unit: a switched NMOS under a trimmed resistor network.
+* The network is a base resistor in parallel with six binary trim legs,
+* each a resistor over a static switch on its trim bit. The switches are
+* groups of 1, 2, 4 ... 32 equal minimum devices, so every leg gives its
+* switch the same 9 % of its resistance and the binary ratios hold over
+* corners. The resistors widen with the bit, which keeps their area and
+* the pad capacitance small.
+* We use res_high_po rather than res_generic_po. Its 325 ohm/sq and
+* 2 %um mismatch give the 2 % unit matching in a few um2 where
+* res_generic_po (48 ohm/sq, 12 %um) would need hundreds, and its
+* temperature coefficient is about 40 % smaller.
+* The FET takes about 15 % of the unit's drop. It moves +39 % and -34 %
+* over corners against about +-18 % for the resistors, and it sits outside
+* the trimmed network, so a larger share would need more range and
+* coarser steps.
+.subckt lvstl_drv_pdunit VDD VSS pad down_n enable t0 t1 t2 t3 t4 t5
+* data FET, 35 ohm at VGS = VDD and tt, from a DC run
+XN drain gate VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
+* slow turn-on, fast turn-off
+Xnor VDD VSS down_n enable_n gate lvstl_drv_nor2 wp=2.7 wn=3
+* minimum size, static
+XNen enable_n enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size, static
+XPen enable_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* base resistor, 278 ohm, sets code 0
+XRb pad drain VSS sky130_fd_pr__res_high_po w=5.73 l=3.62
+* trim legs of 20.5 kohm / 2^k with their switches, 1.2 % of the unit at code 0
+XR5 pad leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.829
+XR4 pad leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.824
+XR3 pad leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=3.804
+XR2 pad leg2 VSS sky130_fd_pr__res_high_po w=0.69 l=8.72
+XR1 pad leg1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.35
+XR0 pad leg0 VSS sky130_fd_pr__res_high_po w=0.35 l=17.66
+* switches, minimum devices of 1.9 kohm
+XS5 leg5 t5 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+XS4 leg4 t4 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+XS3 leg3 t3 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+XS2 leg2 t2 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+XS1 leg1 t1 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+XS0 leg0 t0 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lvstl_drv_pdunit
 
-* One pull-up unit, the same code law around 480 ohm. The resistor sits on
+* One pull-up unit around 480 ohm, built the same way. The network sits on
 * the VDDQ side so that the FET source is the pad and sees VGS = 1.4 V at
-* VOH. It takes 80 % of the drop, because the FET with less overdrive and
-* body effect moves more over corners (+53 % and -35 %).
-.subckt lvstl_drv_puunit VDD VDDQ VSS pad upb en t0 t1 t2 t3 t4 t5
-* base leg, 696 ohm
-Xbase VDD VDDQ VSS pad upb en VDD lvstl_drv_puleg wfet=9.15 wres=5.73 lres=8.53 wp=4.4 wn=1.5
-* 32 steps, 1.53 kohm
-Xbit5 VDD VDDQ VSS pad upb en t5 lvstl_drv_puleg wfet=4.16 wres=2.85 lres=9.48 wp=2.0 wn=0.68
-* 16 steps, 3.06 kohm
-Xbit4 VDD VDDQ VSS pad upb en t4 lvstl_drv_puleg wfet=2.08 wres=1.41 lres=9.41 wp=1.0 wn=0.42
-* 8 steps, 6.12 kohm
-Xbit3 VDD VDDQ VSS pad upb en t3 lvstl_drv_puleg wfet=1.04 wres=0.69 lres=9.27 wp=0.5 wn=0.42
-* 4 steps, 12.2 kohm
-Xbit2 VDD VDDQ VSS pad upb en t2 lvstl_drv_puleg wfet=0.52 wres=0.35 lres=8.86 wp=0.42 wn=0.42
-* 2 steps, 24.5 kohm, minimum FET
-Xbit1 VDD VDDQ VSS pad upb en t1 lvstl_drv_puleg wfet=0.42 wres=0.35 lres=20.56 wp=0.42 wn=0.42
-* 1 step, 49 kohm, minimum FET
-Xbit0 VDD VDDQ VSS pad upb en t0 lvstl_drv_puleg wfet=0.42 wres=0.35 lres=45.14 wp=0.42 wn=0.42
+* VOH. With less overdrive and body effect this FET moves +53 % and -35 %
+* over corners, so the range leans further to the slow side and code 32
+* is about 6 % strong at tt.
+* The pad follows this gate down as well as up, because the line and the
+* far-end ODT pull the pad low once the pull-up lets go. Both gate edges
+* are therefore slow, and they set the pad edges.
+.subckt lvstl_drv_puunit VDD VDDQ VSS pad up_n enable t0 t1 t2 t3 t4 t5
+* data FET, 55 ohm at VGS = 1.4 V and tt, from a DC run
+XN drain gate pad VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* about 100 ps pad edges at tt both ways, the NMOS at minimum width
+Xnor VDD VSS up_n enable_n gate lvstl_drv_nor2 wp=1.9 wn=0.42
+* minimum size, static
+XNen enable_n enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size, static
+XPen enable_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* base resistor, 566 ohm, sets code 0
+XRb VDDQ drain VSS sky130_fd_pr__res_high_po w=5.73 l=8.70
+* trim legs of 42.3 kohm / 2^k with their switches, 1.2 % of the unit at code 0
+XR5 VDDQ leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=9.67
+XR4 VDDQ leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=9.60
+XR3 VDDQ leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.46
+XR2 VDDQ leg2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.03
+XR1 VDDQ leg1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.05
+XR0 VDDQ leg0 VSS sky130_fd_pr__res_high_po w=0.35 l=39.07
+* switches at the FET end, near 0.5 V where VGS is still 1.3 V, devices
+* of 2.4 kohm
+XS5 drain t5 leg5 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=32 m=32
+XS4 drain t4 leg4 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=16 m=16
+XS3 drain t3 leg3 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=8 m=8
+XS2 drain t2 leg2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=4 m=4
+XS1 drain t1 leg1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=2 m=2
+XS0 drain t0 leg0 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends lvstl_drv_puunit
 
-* pull-down leg: pad, resistor, NMOS to VSS
-* The leg gate is a NOR2 of the shared data line and the leg's static enable.
-* Its series PMOS set a slow turn-on and its NMOS a fast turn-off, so the
-* pull-up and pull-down never conduct together.
-.subckt lvstl_drv_pdleg VDD VSS pad dnb en trim wfet=1 wres=0.35 lres=1 wp=0.42 wn=0.42
-* leg resistor, sized by the unit
-XR pad drain VSS sky130_fd_pr__res_high_po w={wres} l={lres}
-* leg FET, a quarter of the leg resistance at VGS = VDD
-XN drain gate VSS VSS sky130_fd_pr__nfet_01v8 w={wfet} l=0.15 ad={0.29*wfet} as={0.29*wfet} pd={2*(wfet+0.29)} ps={2*(wfet+0.29)}
-Xnor VDD VSS dnb enb gate lvstl_drv_nor2 wp={wp} wn={wn}
-Xnand VDD VSS en trim enb lvstl_drv_nand2 wp=0.42 wn=0.42
-.ends lvstl_drv_pdleg
-
-* pull-up leg: VDDQ, resistor, NMOS to the pad
-.subckt lvstl_drv_puleg VDD VDDQ VSS pad upb en trim wfet=1 wres=0.35 lres=1 wp=0.42 wn=0.42
-* leg resistor, sized by the unit
-XR VDDQ drain VSS sky130_fd_pr__res_high_po w={wres} l={lres}
-* leg FET, a fifth of the leg resistance at VGS = 1.4 V
-XN drain gate pad VSS sky130_fd_pr__nfet_01v8 w={wfet} l=0.15 ad={0.29*wfet} as={0.29*wfet} pd={2*(wfet+0.29)} ps={2*(wfet+0.29)}
-Xnor VDD VSS upb enb gate lvstl_drv_nor2 wp={wp} wn={wn}
-Xnand VDD VSS en trim enb lvstl_drv_nand2 wp=0.42 wn=0.42
-.ends lvstl_drv_puleg
-
 * gates
-* Sizes come from the instance. The NOR2 data input a drives the PMOS next
-* to the output, so the static input's PMOS keeps the middle node charged.
+* Sizes come from the instance. In the NOR2 the data input a drives the PMOS
+* next to the output, so the static input's PMOS keeps the middle node
+* charged.
 .subckt lvstl_drv_inv VDD VSS a y wp=0.84 wn=0.42
 * sized by the caller
 XP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

@@ -1,10 +1,14 @@
-* Pad with dual ESD diodes
+* Pad with dual ESD diodes, 200 fF at 0.2 V and tt
 
 .subckt pad_esd VDDQ VSS pad
-* ESD current from VSS into the pad, 50 um2 and 104 um of perimeter
+* Each diode is two 1 x 25 um stripes, 104 um of junction edge, sized for
+* about 1.3 A of HBM peak current (2 kV through 1.5 kohm) at roughly
+* 13 mA/um. The kit models carry no ESD rating, so this size is a rule of
+* thumb and is not simulated.
+* VSS to pad, 64 fF at 0.2 V
 XDn VSS pad sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=104
-* ESD current from the pad into VDDQ, same size
+* pad to VDDQ, 35 fF at 0.2 V
 XDp pad VDDQ sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=104
-* the pad's estimated metal capacitance
+* the pad's estimated metal capacitance, the rest of the 200 fF
 Cmetal pad VSS 100f
 .ends pad_esd

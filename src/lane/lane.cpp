@@ -34,10 +34,12 @@ constexpr int write_bits = 176, read_bits = 320;
 constexpr int write_guard = 8, read_guard = 16;  // bits left out of the compare at each end
 constexpr int strobe_share = 8;             // DQ that share one strobe pair
 
-// txser: the first wclk rising edge comes with the first ck rising edge after the reset
-// release, a word is captured on a wclk rising edge and its bit 0 leaves one wclk period
-// later; deser4 updates its word on a wclk rising edge and is read on the falling one.
-constexpr double txser_latency = 8 * ui;
+// txser: counted from R0, the first ck rising edge after the reset release, word k is taken
+// on the wclk rising edge that follows the ck falling edge at R0 + (4.5 + 4k) tCK, and its bit
+// n is launched by the ck edge at R0 + (7.5 + 4k + n/2) tCK, reaching q about 230 ps later.
+// The words change 1 ns after the ck falling edge that makes wclk fall.
+constexpr double txser_clock_to_q = 230 * ps;
+constexpr int first_word = 2;  // words of zeros ahead of the burst
 
 struct Settings {
     std::string corner = "tt";
@@ -45,7 +47,8 @@ struct Settings {
     std::string work;
     std::string codes = "benches/lane-codes.txt";
     std::string channel = "channel/channel.spice";
-    bool standin = false;
+    std::string section;  // of the codes file; the corner's by default
+    std::vector<std::string> standin;  // blocks taken from benches/standin, or "all"
     bool keep = false;
 };
 
@@ -93,7 +96,7 @@ std::string fmt(double value) {
 
 struct Plan {
     // write
-    double release, first_wclk;
+    double r0, release;
     std::vector<double> write_start;  // bit j leaves txser
     double dq_on, dq_off, dqs_on, dqs_off;
     // turnaround and read
@@ -103,14 +106,14 @@ struct Plan {
     double write_from, write_to, read_from, read_to;
 };
 
+double word_change(double r0, int word) { return r0 + 2.5 * tck + 1 * ns + word * 4 * tck; }
+
 Plan plan_lane() {
     Plan plan;
-    plan.release = 5 * tck + 0.9 * ns;  // while ck is low
-    plan.first_wclk = 6 * tck;
-    const int first_word = 2;
-    for (int j = 0; j < write_bits; ++j)
-        plan.write_start.push_back(plan.first_wclk + (first_word + j / 8) * 8 * ui + txser_latency + (j % 8) * ui);
-    double bit0 = plan.write_start.front();
+    plan.r0 = 6 * tck;
+    plan.release = plan.r0 - 0.35 * ns;  // while ck is low
+    double bit0 = plan.r0 + (7.5 + 4 * first_word) * tck + txser_clock_to_q;
+    for (int j = 0; j < write_bits; ++j) plan.write_start.push_back(bit0 + j * ui);
     plan.dq_on = bit0 - 2 * tck;
     plan.dq_off = bit0 + (write_bits + 2) * ui;
     // strobe slots alternate high (even) and low (odd); switch it in the middle of low slots
@@ -171,9 +174,10 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
     std::string root = fs::absolute(settings.root).string();
     deck << "Orgalow lane, corner " << settings.corner << "\n";
     if (!header.empty()) deck << ".include \"" << header << "\"\n";
-    else
-        deck << ".param vdd=" << vdd << " vddq=" << vddq << " standin_dqs_delay=" << codes.get("dqs_delay", 0, 127)
-             << " standin_fd=" << codes.get("fd", 0, 31) << "\n";
+    else deck << ".param vdd=" << vdd << " vddq=" << vddq << "\n";
+    if (!settings.standin.empty())
+        deck << ".param standin_dqs_delay=" << codes.get("dqs_delay", 0, 127) << " standin_fd=" << codes.get("fd", 0, 31)
+             << "\n";
     deck << ".include \"" << netlist << "\"\n"
          << ".include \"" << root << "/cells/top/slice.spice\"\n"
          << ".include \"" << fs::absolute(fs::path(settings.root) / settings.channel).string() << "\"\n"
@@ -201,13 +205,9 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
 
     // write words into txser, changed on wclk's falling edges
     std::vector<Pwl> data(8, Pwl(0));
-    for (int j = 0; j < write_bits; ++j) {
-        int word = j / 8;
-        double change = plan.first_wclk + (2 + word) * 8 * ui - 4 * ui;
-        data[j % 8].set(change, bits.write[j] ? vdd : 0);
-    }
-    double after = plan.first_wclk + (2 + write_bits / 8) * 8 * ui - 4 * ui;
-    for (auto& wave : data) wave.set(after, 0);
+    for (int j = 0; j < write_bits; ++j)
+        data[j % 8].set(word_change(plan.r0, first_word + j / 8), bits.write[j] ? vdd : 0);
+    for (auto& wave : data) wave.set(word_change(plan.r0, first_word + write_bits / 8), 0);
     for (int k = 0; k < 8; ++k) deck << logic_source("d" + std::to_string(k), "d" + std::to_string(k), data[k]);
 
     // enables: drive on a write, terminate on a read
@@ -385,7 +385,7 @@ struct ReadResult {
 
 std::vector<bool> words(const Table& table, const std::string& side, const Plan& plan, double vdd) {
     Waveform wclk = waveform(table, "v(" + side + "wclk)");
-    auto reads = crossings(wclk, vdd / 2, Edge::falling, plan.read_from, plan.stop);
+    auto reads = crossings(wclk, vdd / 2, Edge::falling, plan.read_from, plan.stop - 0.5 * ns);
     std::vector<bool> stream;
     for (double time : reads)
         for (int bit = 0; bit < 4; ++bit)
@@ -432,18 +432,35 @@ Settings parse(int argc, char** argv) {
         else if (arg == "--work") settings.work = value();
         else if (arg == "--codes") settings.codes = value();
         else if (arg == "--channel") settings.channel = value();
-        else if (arg == "--standin") settings.standin = true;
+        else if (arg == "--section") settings.section = value();
+        else if (arg == "--standin") {
+            std::stringstream list(value());
+            for (std::string block; std::getline(list, block, ',');) settings.standin.push_back(block);
+        }
         else if (arg == "--keep") settings.keep = true;
         else throw std::runtime_error("unknown argument " + arg);
     }
     return settings;
 }
 
-std::string standin_netlist(const Settings& settings, const std::string& work) {
-    std::string root = fs::absolute(settings.root).string(), text = "* behavioural stand-ins\n";
+const std::vector<std::string> lane_blocks = {"txser",  "lvstl_drv", "pad_esd",  "bias_gen", "afctle",
+                                               "vref_dac", "dqs_dly", "sa_latch", "deser4"};
+
+// Development runs by hand: the named blocks as behavioural stand-ins, the rest from cells/,
+// and the kit's typical models when any transistor block is left.
+std::string mixed_netlist(const Settings& settings, const std::string& work, bool* needs_models) {
+    std::string root = fs::absolute(settings.root).string(), text = "* stand-ins and cells for a development run\n";
     text += ".include \"" + root + "/benches/standin/digital.spice\"\n";
-    for (const char* block : {"txser", "lvstl_drv", "pad_esd", "bias_gen", "afctle", "vref_dac", "dqs_dly", "sa_latch", "deser4"})
-        text += ".include \"" + root + "/benches/standin/" + block + ".spice\"\n";
+    bool all = settings.standin.size() == 1 && settings.standin[0] == "all";
+    for (const auto& block : settings.standin)
+        if (!all && std::find(lane_blocks.begin(), lane_blocks.end(), block) == lane_blocks.end())
+            throw std::runtime_error("no stand-in for " + block);
+    *needs_models = false;
+    for (const auto& block : lane_blocks) {
+        bool standin = all || std::find(settings.standin.begin(), settings.standin.end(), block) != settings.standin.end();
+        text += ".include \"" + root + (standin ? "/benches/standin/" : "/cells/") + block + ".spice\"\n";
+        *needs_models = *needs_models || !standin;
+    }
     write_text(work + "/standin.spice", text);
     return work + "/standin.spice";
 }
@@ -463,9 +480,18 @@ int main(int argc, char** argv) {
         fs::create_directories(work);
         work = fs::absolute(work).string();
 
+        // the sign-off command sets its own; by hand, the project's .spiceinit
+        setenv("SPICE_USERINIT_DIR", fs::absolute(fs::path(settings.root) / "spice").c_str(), 0);
+
         std::string header, netlist;
-        if (settings.standin) {
-            netlist = standin_netlist(settings, work);
+        if (!settings.standin.empty()) {
+            bool needs_models = false;
+            netlist = mixed_netlist(settings, work, &needs_models);
+            if (needs_models) {
+                if (settings.corner != "tt") throw std::runtime_error("development runs with transistors are at tt only");
+                write_text(work + "/header.spice", kit_models("tt") + "\n.temp 27\n.param vdd=1.8 vddq=1.2\n");
+                header = work + "/header.spice";
+            }
         } else {
             if (!signoff_header || !signoff_netlist)
                 throw std::runtime_error("transistor runs take their models and cells from signoff (make lane)");
@@ -474,8 +500,11 @@ int main(int argc, char** argv) {
         }
 
         Corner corner = corner_supplies(settings.corner);
-        Codes codes = read_codes(settings.root + "/" + settings.codes,
-                                 settings.standin ? "standin-" + settings.corner : settings.corner);
+        std::string section = settings.section;
+        if (section.empty())
+            section = settings.standin.size() == 1 && settings.standin[0] == "all" ? "standin-" + settings.corner
+                                                                                   : settings.corner;
+        Codes codes = read_codes(settings.root + "/" + settings.codes, section);
         Plan plan = plan_lane();
         Traffic bits = traffic();
         std::string deck = build_deck(settings, codes, corner, plan, bits, header, netlist);

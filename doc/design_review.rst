@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases through it: headroom and range at the worst corner with real loads, the logic's
+sequences, and the budgets. A second reading of the plan later added the cases D1 to D4. Each
+finding below was shown with a failing case. The table gives that case, how serious it is, what
+the design does about it, and which bench or run covers it now. Where the covering part is not
+built yet, the row names the part, and the case stands in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - One AF-CTLE offset sign cannot serve both receivers. With the hold sign on DQ a lone 1
+       after a run of 0s loses a further first post-cursor, so the AF gain turns negative. With
+       the DFE sign on DQS a 0 V idle flips y and flips it back one loop delay later, so the
+       receiver rings through the idle.
+     - serious
+     - afctle has pol (high for DFE on DQ, low for hold on DQS) and vs0..vs1 for the size of
+       VOS. The lane's slice ties pol high on the DQ receiver and low on the DQS receiver.
+     - Lane run (both receivers in one deck), ctle_tran bench (VOS for each vs and sign).
+       Rows dqs_idle_quiet and af_gain once their benches exist.
+   * - R2
+     - 30 mV of idle noise reaches the DQS decision through 6 dB of peaking, so 60 mV meets a
+       VOS of 50 mV before any offset of the pair.
+     - serious
+     - VOS on DQS of at least 75 mV at the input, chosen with vs. The idle bench drives noise up
+       to 2 GHz.
+     - Rows dqs_idle_quiet and dqs_burst_edges, 20 samples at every corner.
+   * - R3
+     - The StrongARM's NMOS pair cannot resolve the ZQ comparison at 0.35 to 0.45 V at ff and
+       -40 C.
+     - serious
+     - A separate zq_cmp with a PMOS-input preamplifier.
+     - zqcmp bench now. Row zq_pulldown once the ZQ loop exists.
+   * - R4
+     - The ZQ error budget took the comparator offset at one sigma, and a pad voltage error as
+       a resistance error. At 1.5 times in resistance the three-sigma sum was 10.9 %.
+     - serious
+     - zq_cmp offset sigma at most 2 mV and a trim step of about 1 %, about 6 % in all.
+     - Rows zq_pulldown and zq_pulldown_mismatch once the ZQ loop exists. zqcmp bench for the
+       offset now.
+   * - R5
+     - After power-up, or a write that stops with DQS_t high, the DQS receiver holds y high and
+       the preamble adds one falling edge, so the fall sampler runs one bit ahead. The write
+       strobe also clocks the read deserialisers.
+     - serious
+     - The write strobe is switched off in a low slot, so it ends with DQS_t low. afctle rstb
+       forces y low and is pulsed in the idle before a read. deser4 rstb is held from the start
+       of the write and released in that idle.
+     - Lane run: a read right after a write, with the reset pulse and release in the 20 ns idle.
+       The read compare fails if both samplers line up with the same bits.
+   * - R6
+     - deser4 finished a word only on a later strobe edge and the strobe stopped after the
+       postamble, so the last word stayed in the pipeline, and a static preamble left bit 0
+       unsampled. Fewer than 384 bits were compared.
+     - serious
+     - Toggling preamble of 2 tCK and postamble of 1.5 tCK. deser4 updates a word within one
+       strobe edge of its last bit. The lane writes 176 bits and reads 320, and compares the
+       middle 160 and 288.
+     - Rows prbs_typical_bits and prbs_bits.
+   * - R7
+     - A dead channel passes training, because a self-seeded checker locks on all zeros and
+       every code passes.
+     - serious
+     - The checker compares with the known sequence at a searched latency and fails an
+       all-zero or transition-free input. Centring uses the widest contiguous run. The lane's
+       own compare also searches its latency against the sent sequence.
+     - Logic bench cases (dead channel, split window), not built yet.
+   * - R8
+     - Vref pass runs can reach code 0, so the midpoint lands about 20 mV high.
+     - serious
+     - When the run reaches an end, training keeps the code whose DQS-delay run is widest.
+     - Logic bench case with a clipped Vref run and row read_eye_ss, once training exists.
+   * - R9
+     - The DQS delay was sized for 1.8 times between ss and ff, but the kit gives 2.1 to 2.3,
+       so the range at ff fell to 0.84 UI. A range of just 1 UI can also split the eye.
+     - serious
+     - dqs_dly is sized for about 1.6 UI at ff, with thermometer-coded top bits for monotonic
+       steps.
+     - Rows dqs_delay_range, dqs_delay_step and dqs_delay_monotonic (dqsdelay bench).
+   * - R10
+     - A feedback delay cell built for a ratio of 2.7 reaches only 0.96 UI at ff, and its
+       shortest loop is near 500 ps at ss.
+     - serious
+     - Five fd bits, a longest code at least 3.5 times the shortest, and lvt devices allowed in
+       the shortest loop.
+     - Rows fb_delay_min and fb_delay_max (fbdelay bench).
+   * - R11
+     - Vref code 0 at exactly 0.1 VDDQ and code 63 at exactly 0.45 VDDQ sit on their limits,
+       and poly heads move them off at ss.
+     - serious
+     - A ladder of 174 equal units gives 0.092 and 0.454 VDDQ, and code 42 at VDDQ/3.
+     - Rows vref_bottom, vref_top, vref_step_min and vref_step_max (vref bench).
+   * - R12
+     - The model trains 8 DQ with skews, and a code taken from a skewed DQ misplaces the lane's
+       sampling point.
+     - serious
+     - DQ0 has no skew and is the lane's DQ. The lane prints its left and right margins.
+     - Lane margins now. Row model_agreement once the model exists.
+   * - R13
+     - The lane's supplies give about 10 pJ/bit on a write, because one DQ carries a whole strobe
+       pair. One dqs_dly per DQ and the fd capacitors were missing from the read budget.
+     - minor
+     - Energy per supply and path, the strobe pair and its receiver over 8 DQ, read budget
+       2.3 pJ/bit.
+     - Lane figures read_pj_per_bit and write_pj_per_bit (stretch rows).
+   * - R14
+     - Word-clock domains get no clock during reset, and des8to16 capturing on the updating
+       edge races the clock tree.
+     - minor
+     - Asynchronous assert, synchronous release, and capture on the opposite wclk edge.
+     - Rows reset_unknowns and the flow's slack, not built yet. The lane reads deser4 on the
+       falling wclk edge.
+   * - R15
+     - The hysteresis thresholds move with the pair's offset and split the two sampler eyes by
+       20 to 40 ps.
+     - minor
+     - Counted in the read timing budget. The model takes both edges' delays from block runs.
+     - Row read_eye_ss, and the lane's eye, which folds both samplers' bits.
+   * - R16
+     - Mismatch rows were counted at three corners.
+     - not a fault
+     - None needed. Planted circuit faults go into blocks with short benches.
+     -

@@ -1,0 +1,51 @@
+# Orgalow
+
+Orgalow is the controller-side data slice of an LPDDR4-style DRAM interface on SKY130. It carries
+one DQ bit and its DQS_t/DQS_c strobe pair at 1.6 Gb/s per pin, with unmatched source-synchronous
+clocking and ground-terminated LVSTL signalling at VDDQ = 1.2 V, and runs its logic and receivers
+from VDD = 1.8 V. The read path uses asynchronous-feedback CTLEs (AF-CTLE): on the strobe pair the
+feedback holds the state through the 0 V idle, and on DQ it acts as an unclocked DFE. The blocks
+are hand-written ngspice subcircuits on the kit's devices.
+
+```
+ WRITE                                                                               far end (testbench)
+ d0..d7 -> txser 8:1 -1.6G-> lvstl_drv -> pad_esd ===== channel ===== 400 fF, 48 ohm ODT, receiver
+ txser (1010) -q/qb-> lvstl_drv x2 -> pad_esd x2 ====== DQS_t/DQS_c ====
+ READ                                                                                DRAM-side driver, VOH = VDDQ/3
+ pad_esd + lvstl_drv (ODT) -> afctle (DQ vs Vref, DFE) -outp/outn-+-> sa_latch (rise) -> deser4 -+-> q0..q3
+ pad_esd x2 + ODT -> afctle (DQS pair, hold) -y-> dqs_dly -clk/clkb-+-> sa_latch (fall) -> deser4 -+
+ vref_dac -> Vref          bias_gen -> afctle bias          zq_cmp (ZQ calibration)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make lane CORNER=tt` | Runs the whole lane on transistors at one corner (tt, ss or ff) and prints the bits sent, the bits compared, the errors, the read eye and the energy per bit. |
+| `make test` | What CI runs: the unit tests, then `signoff run signoff/orgalow.toml`, whole. |
+
+`make lane-standin` runs the same lane on the behavioural stand-ins in benches/standin, and
+`make channel` regenerates the channel model, its check and its loss plot.
+
+## Tools
+
+The project needs ngspice 45, CMake and a C++17 compiler, the SKY130 kit under `PDK_ROOT`, and
+`signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the
+specification at tt, ss and ff. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One leaf block a file, as transistors. cells/top/ holds the slice that the decks include. |
+| channel/ | The channel model (an RLGC ladder, generated) and its description. |
+| benches/ | Block benches, the lane's far end and codes, and the behavioural stand-ins. |
+| src/ | C++: the lane run, the eye and crossing-time measurement, the channel generator and check, the sizing tables. |
+| tests/ | Unit tests; tests/cases holds their inputs. |
+| doc/ | Design review, design notes, sizing tables and plots. |
+| signoff/ | The configuration, the locked limits and the pending list. |
