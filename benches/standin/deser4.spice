@@ -1,5 +1,6 @@
-* Behavioural stand-in for deser4: bits shift in on clk's rising edge, and each word is
-* taken on wclk's rising edge, q0 the earliest bit
+* Behavioural stand-in for deser4, with the cell's timing: counted from edge 0, the first clk
+* rising edge after the release, wclk rises at edge 4w + 1 and falls at edge 4w + 3, which
+* updates q0..q3 with the bits taken at edges 4w to 4w + 3, q0 the earliest
 .subckt deser4 VDD VSS d clk rstb q0 q1 q2 q3 wclk
 ain [d clk rstb VDD VSS] [dd dclk drstb dhigh dlow] standin_adc
 ainv drstb dreset standin_inv
@@ -8,10 +9,10 @@ ashift1 s0 dclk dlow dreset s1 s1b standin_dff
 ashift2 s1 dclk dlow dreset s2 s2b standin_dff
 ashift3 s2 dclk dlow dreset s3 s3b standin_dff
 atwo dhigh dclk dlow dreset div2 div2b standin_tff
-afour dhigh div2 dlow dreset wclkd wclkdb standin_tff
-aword0 s3 wclkd dlow dreset w0 w0b standin_dff
-aword1 s2 wclkd dlow dreset w1 w1b standin_dff
-aword2 s1 wclkd dlow dreset w2 w2b standin_dff
-aword3 s0 wclkd dlow dreset w3 w3b standin_dff
+afour dhigh div2b dlow dreset wclkd wclkdb standin_tff
+aword0 s3 wclkdb dlow dreset w0 w0b standin_dff
+aword1 s2 wclkdb dlow dreset w1 w1b standin_dff
+aword2 s1 wclkdb dlow dreset w2 w2b standin_dff
+aword3 s0 wclkdb dlow dreset w3 w3b standin_dff
 aout [w0 w1 w2 w3 wclkd] [q0 q1 q2 q3 wclk] standin_dac
 .ends deser4

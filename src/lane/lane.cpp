@@ -37,7 +37,8 @@ constexpr int strobe_share = 8;             // DQ that share one strobe pair
 // txser: counted from R0, the first ck rising edge after the reset release, word k is taken
 // on the wclk rising edge that follows the ck falling edge at R0 + (4.5 + 4k) tCK, and its bit
 // n is launched by the ck edge at R0 + (7.5 + 4k + n/2) tCK, reaching q about 230 ps later.
-// The words change 1 ns after the ck falling edge that makes wclk fall.
+// The words change 1 ns after the ck falling edge that makes wclk fall. deser4 updates q0..q3
+// on the strobe edge that makes its wclk fall, so they are read on wclk's rising edge.
 constexpr double txser_clock_to_q = 230 * ps;
 constexpr int first_word = 2;  // words of zeros ahead of the burst
 
@@ -385,7 +386,7 @@ struct ReadResult {
 
 std::vector<bool> words(const Table& table, const std::string& side, const Plan& plan, double vdd) {
     Waveform wclk = waveform(table, "v(" + side + "wclk)");
-    auto reads = crossings(wclk, vdd / 2, Edge::falling, plan.read_from, plan.stop - 0.5 * ns);
+    auto reads = crossings(wclk, vdd / 2, Edge::rising, plan.read_from, plan.stop - 0.5 * ns);
     std::vector<bool> stream;
     for (double time : reads)
         for (int bit = 0; bit < 4; ++bit)
