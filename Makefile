@@ -26,7 +26,7 @@ lane: build
 
 # whole lane on the behavioural stand-ins
 lane-standin: build
-	$(BIN)/orgalow_lane --standin --corner $(CORNER) --work build/lane/standin-$(CORNER)
+	$(BIN)/orgalow_lane --standin all --corner $(CORNER) --work build/lane/standin-$(CORNER)
 
 # gm/ID and delay tables in doc/tables
 tables: build

@@ -333,6 +333,7 @@ double integrate(const Table& table, const std::string& current, double volts, d
 struct WriteResult {
     int errors, compared;
     double eye_ui;
+    int bit0_edge;  // far-end strobe edge, from the first, that carries bit 0
 };
 
 WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bits, const Corner& corner) {
@@ -370,11 +371,11 @@ WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bit
     WriteResult result;
     if (best_start >= 0) {
         const Match& centre = matches[best_start + best_length / 2];
-        result = {centre.errors, centre.compared, (best_length - 1) * step / ui};
+        result = {centre.errors, centre.compared, (best_length - 1) * step / ui, -centre.shift};
     } else {
         auto fewest = std::min_element(matches.begin(), matches.end(),
                                        [](const Match& a, const Match& b) { return a.errors < b.errors; });
-        result = {fewest->errors, fewest->compared, 0};
+        result = {fewest->errors, fewest->compared, 0, -fewest->shift};
     }
     return result;
 }
@@ -542,7 +543,7 @@ int main(int argc, char** argv) {
         std::printf("errors = %d\n", write.errors + read.errors);
         std::printf("write_bits = %d\nwrite_errors = %d\nread_bits = %d\nread_errors = %d\n", write.compared,
                     write.errors, read.compared, read.errors);
-        std::printf("write_eye_ui = %.4f\n", write.eye_ui);
+        std::printf("write_eye_ui = %.4f\nwrite_bit0_edge = %d\n", write.eye_ui, write.bit0_edge);
         std::printf("eye_width_ui = %.4f\n", read.eye.width / ui);
         std::printf("left_margin_ui = %.4f\nright_margin_ui = %.4f\nsampling_in_eye = %d\n", read.eye.left_margin / ui,
                     read.eye.right_margin / ui, read.eye.open ? 1 : 0);
