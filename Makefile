@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 export SPICE_USERINIT_DIR ?= $(CURDIR)/spice
 
-.PHONY: all build test lane lane-standin tables signoff ci clean
+.PHONY: all build test lane lane-standin channel tables clean
 
 all: build
 
@@ -27,6 +27,12 @@ lane: build
 # whole lane on the behavioural stand-ins
 lane-standin: build
 	$(BIN)/orgalow_lane --standin all --corner $(CORNER) --work build/lane/standin-$(CORNER)
+
+# channel model from its generator, its check, and its loss plot in doc/
+channel: build
+	$(BIN)/channel_gen channel/channel.spice
+	$(BIN)/channel_check build/channel/plot channel/channel.spice
+	gnuplot doc/plots/channel_loss.gp
 
 # gm/ID and delay tables in doc/tables
 tables: build

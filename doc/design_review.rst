@@ -53,10 +53,11 @@ built yet, the row names the part, and the case stands in signoff/pending until 
        strobe also clocks the read deserialisers.
      - serious
      - The write strobe is switched off in a low slot, so it ends with DQS_t low. afctle rstb
-       forces y low and is pulsed in the idle before a read. deser4 rstb is held from the start
-       of the write and released in that idle.
-     - Lane run: a read right after a write, with the reset pulse and release in the 20 ns idle.
-       The read compare fails if both samplers line up with the same bits.
+       forces y low; the DQS receiver is held in reset through the write, so our own strobe
+       does not run the read samplers, and released in the idle before a read. deser4 rstb is
+       held from the start of the write and released in that idle, after the receiver.
+     - Lane run: a read right after a write, with both releases in the 20 ns idle. The read
+       compare fails if both samplers line up with the same bits.
    * - R6
      - deser4 finished a word only on a later strobe edge and the strobe stopped after the
        postamble, so the last word stayed in the pipeline, and a static preamble left bit 0
@@ -117,8 +118,8 @@ built yet, the row names the part, and the case stands in signoff/pending until 
        edge races the clock tree.
      - minor
      - Asynchronous assert, synchronous release, and capture on the opposite wclk edge.
-     - Rows reset_unknowns and the flow's slack, not built yet. The lane reads deser4 on the
-       falling wclk edge.
+     - Rows reset_unknowns and the flow's slack, not built yet. The lane reads deser4's words
+       on the rising wclk edge, the one opposite to the edge that updates them.
    * - R15
      - The hysteresis thresholds move with the pair's offset and split the two sampler eyes by
        20 to 40 ps.
@@ -130,3 +131,42 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - not a fault
      - None needed. Planted circuit faults go into blocks with short benches.
      -
+   * - D1
+     - A write holds the read-side logic in reset, and a 16-bit read gives at most three wclk
+       edges of one polarity. A two-flop synchroniser on wclk uses two of them to release the
+       reset, so one of the two bytes of the read is lost.
+     - serious
+     - The wclk-domain logic (des8to16 and the read FIFO's write side) is released
+       asynchronously in the idle before a read, while the strobe is stopped (rule 1 of the
+       logic's boundary rules).
+     - Logic bench case: a single 16-bit read after a write, checked at the FIFO's system-side
+       output. Not built yet; on the pending list.
+   * - D2
+     - Two reads with no write between them: deser4 is reset only from the start of a write, so
+       the 11 strobe edges of the first read leave its divide-by-4 at count 3, and the second
+       read's words straddle the data.
+     - serious
+     - deser4 and the half-word phase of des8to16 are reset in the idle before every read, after
+       the previous read has been drained (rule 2). deser4's rstb already clears the divider
+       asynchronously, as the lane's read uses it.
+     - Logic bench case with consecutive reads. Not built yet; on the pending list.
+   * - D3
+     - A 16-bit read ends with words still inside deser4: the last complete word is not taken by
+       any wclk edge, and an incomplete one stays in the shift register, because the strobe
+       stops 1.5 tCK after the last bit.
+     - serious
+     - The system clock collects what deser4 holds once the strobe has stopped, before the next
+       reset (rule 3).
+     - Logic bench case comparing every bit of a 16-bit burst, the last included. Not built
+       yet; on the pending list. The lane compares the middle 288 bits of its read, so it does
+       not show this case.
+   * - D4
+     - The strobe comes from a second txser with fixed inputs and bypasses the write FIFO, so a
+       pointer synchroniser taking one wclk cycle more or less moves DQ by 8 UI against the
+       strobe burst, and the DRAM stores the write shifted by a byte.
+     - serious
+     - The strobe pattern and the output enables pass through the same FIFO and ser16to8 timing
+       as DQ, and both txser dividers are released by one rstb (rule 4).
+     - Logic bench case with writes at several clock phases. Not built yet; on the pending
+       list. The lane's two txser cells share ck and rstb, and the lane prints
+       write_bit0_edge, the far-end strobe edge that carries bit 0.

@@ -47,10 +47,17 @@ polarity in that time and stops with the strobe. The rules below follow from it.
 4. The write strobe is built from the same words as DQ: its 1010 pattern and the drivers' output
    enables pass through the same FIFO and ser16to8 timing as the data, and the dividers of both
    txser cells are released by one rstb. Bit 0 of a burst then meets the same strobe edge on
-   every write, whatever the phase between the system clock and wclk. A check sends writes at
+   every write, whatever the phase between the system clock and wclk. The strobe's words lead
+   the data by one word, which gives the write preamble: the strobe's output enable comes
+   4.5 UI ahead of bit 0 and lets 4 toggling edges through. A check sends writes at
    several phases and confirms the edge.
 
-The lane already follows rules 1, 2 and 4 at the level it has: its one read comes after a reset
-of deser4 released in the idle, and both txser cells share ck and rstb, so the lane prints the
-strobe edge that carries bit 0 of the write (figure write_bit0_edge). It compares the middle of
-each burst, so it does not show rule 3.
+5. The DQS receiver's rstb is held low from the start of a write until the idle before the next
+   read, so our own write strobe does not run the read samplers, and the clock of the write
+   serialisers is gated off (ck low, ckb high) once a write has left them.
+
+The lane already follows rules 1, 2, 4 and 5 at the level it has: its one read comes after a
+reset of deser4 released in the idle, and both txser cells share ck and rstb, so the lane prints
+the far-end strobe edge that last precedes the sampling point of bit 0 of the write (figure
+write_bit0_edge, counted from 0 at the first edge). It compares the middle of each burst, so it
+does not show rule 3.

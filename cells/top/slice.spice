@@ -30,6 +30,10 @@ xpaddqsc VDDQ_TXDQS VSS dqs_c pad_esd
 xbias VDD_BIAS VSS VDD_BIAS ibdq ibdqs ibspare0 ibspare1 bias_gen
 xvref VDD_RXDQ VDDQ_REF VSS c0 c1 c2 c3 c4 c5 vref vref_dac
 cvref vref VSS 20f $ estimated wire load, reference to the receiver
+* The receiver's input pair kicks the reference, whose source is 7 to 18 kohm, by over 100 mV
+* at 1.6 Gb/s, so the reference is decoupled at the receiver with 2 pF. Training must then
+* wait about 100 ns after each Vref step.
+xcvref vref VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF at about 2 fF/um2
 cibdq ibdq VSS 20f $ estimated wire load, bias line
 cibdqs ibdqs VSS 20f $ estimated wire load, bias line
 

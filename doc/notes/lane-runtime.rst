@@ -1,0 +1,57 @@
+Lane: a transistor run longer than the bench's time limit
+=========================================================
+
+The first whole-lane run on transistors at tt, with the deck's ``.tran 2p`` and
+``.option maxstep=10p``, had not finished after 31 minutes and was stopped. The
+option does not set the transient's largest step: ngspice takes that from the
+``.tran`` line, where it defaulted to the 2 ps print step.
+
+Runs of the first 40 ns and 80 ns of the same deck at tt (each alone in one ngspice
+thread, ``rusage all``) gave these figures:
+
+==============================  ========  ==========  ===========
+40 ns of the deck               points    iterations  analysis, s
+==============================  ========  ==========  ===========
+sparse solver, 20 ps largest     3190      13197       641
+sparse solver, 50 ps largest     2720      12133       592
+KLU, 20 ps largest               3198      13555       305
+KLU and device bypass            3215      13884       221
+KLU, DRAM side as 48 ohm only    3193      13818       225
+==============================  ========  ==========  ===========
+
+Device evaluation was 75 % of the time (about 15 ms an iteration for some 2900
+transistors), so the cost follows the transistor count and the iterations. From
+the 80 ns run with KLU, each further nanosecond of the 370 ns lane cost 9 s, near
+an hour for the whole run.
+
+Device bypass cut the load time by a third, but two whole runs with it (tt with the first
+DRAM side, ff with the second) stopped with "timestep too small" in a pad ESD diode, at 57
+and 256 ns, so it is not used.
+
+Fixes, each kept only where it left every block of ours in the deck:
+
+- The deck asks for KLU, and its ``.tran`` line sets a 20 ps largest step.
+- The bench's DRAM side, which used three of our own lvstl_drv cells (480 transistors with
+  their trim decoders), is now an LVSTL output stage of one pull-up and one pull-down NMOS a
+  line, with legs set at each corner by the dram_legs bench, driven by bench sources of
+  50 ohm and 50 ps edges. The DRAM is bench, not IP. 80 ns at tt: 566 s against 666 s.
+- ck and ckb come from sines squared by kit gates instead of pulse sources, whose corners are
+  breakpoints that each restart the integration with small steps. 80 ns at tt: 6629 time
+  points against 7685, 482 s against 566 s.
+- The logic's rules now hold the DQS receiver in reset through a write, so our own strobe no
+  longer runs dqs_dly and the samplers then, and gate the write serialisers' clock once the
+  write has left them, so txser is quiet through the read. Both are what the logic would do
+  for power in any case.
+- The burst starts one word after the serialisers' release instead of two, and the run stops
+  0.5 ns after the read window: 361 ns in all, from 370.
+
+Looser tolerances (abstol 1 nA, vntol 50 uV) changed neither the iterations nor the points.
+Run times at the same settings moved by 20 % with the load on the machine.
+
+With all of these, whole runs of the one deck (three at once, one thread each) still took
+47 min at tt and 45 min at ss, and more than 52 min at ff, so the CI run would have taken
+about an hour, with eight cores and only three of them busy for most of it. The lane now
+builds two decks and simulates them at once: the 176-bit write burst, and a 16-bit write
+followed by the turnaround, the 20 ns idle and the 320-bit read burst. The read still comes
+right after a write, through the same resets and releases, and the longer deck is 261 ns
+instead of 361 ns.

@@ -17,6 +17,20 @@ are hand-written ngspice subcircuits on the kit's devices.
  vref_dac -> Vref          bias_gen -> afctle bias          zq_cmp (ZQ calibration)
 ```
 
+## The lane
+
+The lane is the bench that every row stands on. A write burst of 176 PRBS7 bits leaves txser
+with its strobe pair from a second txser, through lvstl_drv, pad_esd and the channel to the
+testbench's DRAM side (400 fF and a 48 ohm ODT), where the lane samples DQ at the received
+strobe crossing plus an offset that it searches for, and compares the middle 160 bits. A read burst
+of 320 PRBS7 bits then comes back from the DRAM side's LVSTL output stage, after the
+turnaround, a 20 ns idle at 0 V differential and a toggling 2-tCK preamble, and the middle 288
+are compared at the deser4 outputs. The two neighbours of DQ carry their own PRBS as
+aggressors. The codes are in benches/lane-codes.txt, with how each was found. Every block is
+transistors; the testbench's sources have 50 ohm and 50 ps edges. The two bursts run as two
+decks at once, the read after a 16-bit write of its own (design note "Lane: a transistor run
+longer than the bench's time limit").
+
 ## Results
 
 RESULTS_TABLE
@@ -25,11 +39,12 @@ RESULTS_TABLE
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the whole lane on transistors at one corner (tt, ss or ff) and prints the bits sent, the bits compared, the errors, the read eye and the energy per bit. |
+| `make lane CORNER=tt` | Runs the whole lane on transistors at one corner (tt, ss or ff), through `signoff sim`, and prints the bits sent, the bits compared, the errors, the read eye and the energy per bit. |
 | `make test` | What CI runs: the unit tests, then `signoff run signoff/orgalow.toml`, whole. |
 
 `make lane-standin` runs the same lane on the behavioural stand-ins in benches/standin, and
-`make channel` regenerates the channel model, its check and its loss plot.
+`make channel` regenerates the channel model, runs its check and redraws its loss plot (this one
+needs gnuplot).
 
 ## Tools
 
