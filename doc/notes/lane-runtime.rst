@@ -54,4 +54,5 @@ about an hour, with eight cores and only three of them busy for most of it. The 
 builds two decks and simulates them at once: the 176-bit write burst, and a 16-bit write
 followed by the turnaround, the 20 ns idle and the 320-bit read burst. The read still comes
 right after a write, through the same resets and releases, and the longer deck is 261 ns
-instead of 361 ns.
+instead of 361 ns. The three corners' six decks, run at once, then took 36.5 min at tt,
+35.3 min at ss and 40.5 min at ff, with the same bits compared and no errors.

@@ -17,6 +17,10 @@ are hand-written ngspice subcircuits on the kit's devices.
  vref_dac -> Vref          bias_gen -> afctle bias          zq_cmp (ZQ calibration)
 ```
 
+## Results
+
+RESULTS_TABLE
+
 ## The lane
 
 The lane is the bench that every row stands on. A write burst of 176 PRBS7 bits leaves txser
@@ -30,10 +34,6 @@ aggressors. The codes are in benches/lane-codes.txt, with how each was found. Ev
 transistors; the testbench's sources have 50 ohm and 50 ps edges. The two bursts run as two
 decks at once, the read after a 16-bit write of its own (design note "Lane: a transistor run
 longer than the bench's time limit").
-
-## Results
-
-RESULTS_TABLE
 
 ## Commands
 
