@@ -26,7 +26,9 @@ an hour for the whole run.
 
 Device bypass cut the load time by a third, but two whole runs with it (tt with the first
 DRAM side, ff with the second) stopped with "timestep too small" in a pad ESD diode, at 57
-and 256 ns, so it is not used.
+and 256 ns, so it was dropped. A later run without bypass stopped in the same way; the cause
+was the kit diodes' series resistance (design note "pad_esd: a lane run stopped in a pad
+diode"). Bypass has not been tried since that fix.
 
 Fixes, each kept only where it left every block of ours in the deck:
 

@@ -309,8 +309,9 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
         deck << "cload_" << load << " " << load << " 0 5f\n";  // read-side flops of the logic
 
     // KLU halves the time of this deck against the default sparse solver (40 ns runs at tt).
-    // Device bypass took a third off the load time but stopped two runs with a time step too
-    // small in a pad diode, so it is not used. 10 ps print step and 20 ps largest step: the
+    // Device bypass took a third off the load time, but the runs with it stopped with a time
+    // step too small in a pad diode, before pad_esd moved to the kit's ESD diodes, and it has
+    // not been tried since. 10 ps print step and 20 ps largest step: the
     // truncation-error control takes steps of a few ps through the edges themselves.
     deck << "\n.options klu\n.tran 10p " << fmt(plan.stop) << " 0 20p\n"
          << ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"

@@ -23,11 +23,11 @@ RESULTS_TABLE
 
 ## The lane
 
-The lane is the bench that every row stands on. A write burst of 176 PRBS7 bits leaves txser
-with its strobe pair from a second txser, through lvstl_drv, pad_esd and the channel to the
-testbench's DRAM side (400 fF and a 48 ohm ODT), where the lane samples DQ at the received
-strobe crossing plus an offset that it searches for, and compares the middle 160 bits. A read burst
-of 320 PRBS7 bits then comes back from the DRAM side's LVSTL output stage, after the
+The lane is the bench of the link rows (bits, errors, read eye, energy). A write burst of 176
+PRBS7 bits leaves txser with its strobe pair from a second txser, through lvstl_drv, pad_esd
+and the channel to the testbench's DRAM side (400 fF and a 48 ohm ODT), where the lane samples
+DQ at the received strobe crossing plus an offset that it searches for, and compares the middle
+160 bits. A read burst of 320 PRBS7 bits then comes back from the DRAM side's LVSTL output stage, after the
 turnaround, a 20 ns idle at 0 V differential and a toggling 2-tCK preamble, and the middle 288
 are compared at the deser4 outputs. The two neighbours of DQ carry their own PRBS as
 aggressors. The codes are in benches/lane-codes.txt, with how each was found. Every block is
