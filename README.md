@@ -19,7 +19,68 @@ are hand-written ngspice subcircuits on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of 2026-12-20 on a clean clone at commit 4f86345 (`.ci/run`, 37.6 minutes on
+8 cores), whose `signoff run signoff/orgalow.toml` ended SIGNOFF OPEN. "On the schematic"
+means that no layout is extracted yet. Rows not measured or missed stand in signoff/pending with
+their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lane bit errors, write and read, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Lane bits compared, write and read, typical corner (transistors) | at least 384 | 448 | bits | tt | 448 | 448 | met on the schematic |
+| Lane bit errors, write and read, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Lane bits compared, write and read, every corner (transistors) | at least 384 | 448 | bits | tt | 448 | 448 | met on the schematic |
+| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.624 | UI | ss | 0.624 | 0.624 | met on the schematic |
+| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.624 | UI | ss | 0.624 | 0.624 | met on the schematic (stretch) |
+| Model against transistors on the sampler-input eye width, absolute error | at most 20 |  | % |  |  |  | not measured |
+| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 3.6259 | pJ/bit | ff | 2.8874 | 3.6259 | missed on the schematic (stretch) |
+| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 4.9589 | pJ/bit | ff | 4.0441 | 4.9589 | met on the schematic (stretch) |
+| DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, mismatch, no trim (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
+| DQS edges of the burst after idle that the receiver output misses or adds (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
+| Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 |  | ohm |  |  |  | not measured |
+| Pull-down impedance at VDDQ/3 after ZQ calibration, mismatch at the typical corner (transistors) | at least 43.2, at most 52.8 |  | ohm |  |  |  | not measured |
+| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.74683 | UI | ss | 0.5831 | 0.74683 | met on the schematic |
+| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.3175 | UI | ff | 1.3175 | 2.1774 | met on the schematic |
+| DQS delay largest step, slow corner (transistors) | at most 25 | 20.045 | ps | ss | 20.045 | 20.045 | met on the schematic |
+| DQS delay range, fast corner (transistors) | at least 1 | 1.236 | UI | ff | 1.236 | 1.236 | met on the schematic |
+| DQS delay smallest step, every corner (transistors) | at least 0 | 4.8045 | ps | ff | 4.8045 | 13.74 | met on the schematic |
+| Vref codes swept (transistors) | at least 64 | 64 | codes | tt | 64 | 64 | met on the schematic |
+| Vref at code 0, as a fraction of VDDQ (transistors) | at most 0.1 | 0.091954 | VDDQ | tt | 0.091953 | 0.091954 | met on the schematic |
+| Vref at code 63, as a fraction of VDDQ (transistors) | at least 0.45 | 0.45402 | VDDQ | ss | 0.45402 | 0.45402 | met on the schematic |
+| Vref largest step (transistors) | at most 8.7 | 7.2414 | mV | ff | 6.5519 | 7.2414 | met on the schematic |
+| Vref smallest step, which also makes the codes monotonic (transistors) | at least 4.7 | 6.5516 | mV | ss | 6.5516 | 7.2414 | met on the schematic |
+| Vref largest step, mismatch at the typical corner (transistors) | at most 8.7 | 7.3765 | mV | tt sample 3 | 7.1489 | 7.3765 | met on the schematic |
+| Vref smallest step, mismatch at the typical corner (transistors) | at least 4.7 | 6.4348 | mV | tt sample 10 | 6.4348 | 6.6396 | met on the schematic |
+| Read eye width at an estimated BER of 1e-12, 3 ps rms DQS jitter, 3 mV rms noise at the CTLE input (model) | at least 0.35 |  | UI |  |  |  | not measured |
+| Widening of the 1e-12 read eye by AF feedback over feedback off (model) | at least 0.05 |  | UI |  |  |  | not measured |
+| Read eye width at an estimated BER of 1e-12 at 1.866 Gb/s (model, stretch) | at least 0.35 |  | UI |  |  |  | not measured (stretch) |
+| Self-checking logic bench failures, with a case where calibration can't succeed | at most 0 |  | checks |  |  |  | not measured |
+| Checks that the logic bench ran | at least 1 |  | checks |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Routing and DRC violations of the logic after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Worst setup slack of the logic, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the logic, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+
+The lane's own figures in the same run, at each corner (bits compared, errors, write and read
+eye in UI, margins of the sampling point in UI, energy in pJ/bit with the strobe pair shared
+over 8 DQ):
+
+| Lane figure | tt | ss | ff |
+|---|---|---|---|
+| bits | 448 | 448 | 448 |
+| errors | 0 | 0 | 0 |
+| write_errors | 0 | 0 | 0 |
+| read_errors | 0 | 0 | 0 |
+| write_eye_ui | 0.6400 | 0.6160 | 0.7360 |
+| write_bit0_edge | 4 | 4 | 4 |
+| eye_width_ui | 0.6728 | 0.6240 | 0.6392 |
+| left_margin_ui | 0.3424 | 0.3208 | 0.3184 |
+| right_margin_ui | 0.3304 | 0.3032 | 0.3208 |
+| write_pj_per_bit | 4.4974 | 4.0441 | 4.9589 |
+| read_pj_per_bit | 3.0776 | 2.8874 | 3.6259 |
 
 ## The lane
 
