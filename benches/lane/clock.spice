@@ -4,7 +4,7 @@
 *
 * Each comes from a sine (a source without breakpoints) squared by kit gates, so the edges
 * are real, about 40 ps, and the deck avoids the breakpoints that a pulse source puts at
-* every corner, which took 14 % of the lane's time points (80 ns runs at tt). The gate
+* every corner, which took 14 % of the lane's time points (80 ns development runs at tt, 2026-12-20). The gate
 * enable en must change while ck is low.
 
 .subckt lane_clock VDD VSS ck_sine ckb_sine en ck ckb

@@ -2,7 +2,7 @@ Lane: read compare failed for a latency search that was too narrow
 ===================================================================
 
 After the bench's DRAM side was changed, the stand-in lane at tt
-(``make lane-standin``) stopped with "both samplers line up with the same bits":
+(``make lane-standin``, runs of 2026-12-20) stopped with "both samplers line up with the same bits":
 the fall sampler matched with 0 errors at a latency of -12 bits, the edge of the
 searched range of -12 to 12, and the rise sampler, whose latency was one bit
 further, matched nowhere (68 errors in 144). The same result came at DQS delay

@@ -6,8 +6,9 @@ The first whole-lane run on transistors at tt, with the deck's ``.tran 2p`` and
 option does not set the transient's largest step: ngspice takes that from the
 ``.tran`` line, where it defaulted to the 2 ps print step.
 
-Runs of the first 40 ns and 80 ns of the same deck at tt (each alone in one ngspice
-thread, ``rusage all``) gave these figures:
+Development runs of the first 40 ns and 80 ns of the same deck at tt on 2026-12-20 (each in
+one ngspice thread, several at once on the machine, ``rusage all``; their folders were not
+kept) gave these figures:
 
 ==============================  ========  ==========  ===========
 40 ns of the deck               points    iterations  analysis, s
@@ -50,11 +51,12 @@ Fixes, each kept only where it left every block of ours in the deck:
 Looser tolerances (abstol 1 nA, vntol 50 uV) changed neither the iterations nor the points.
 Run times at the same settings moved by 20 % with the load on the machine.
 
-With all of these, whole runs of the one deck (three at once, one thread each) still took
+With all of these, whole lane runs of the one deck on 2026-12-20 (three at once, one thread
+each) still took
 47 min at tt and 45 min at ss, and more than 52 min at ff, so the CI run would have taken
 about an hour, with eight cores and only three of them busy for most of it. The lane now
 builds two decks and simulates them at once: the 176-bit write burst, and a 16-bit write
 followed by the turnaround, the 20 ns idle and the 320-bit read burst. The read still comes
 right after a write, through the same resets and releases, and the longer deck is 261 ns
-instead of 361 ns. The three corners' six decks, run at once, then took 36.5 min at tt,
+instead of 361 ns. In lane runs of 2026-12-20 the three corners' six decks, run at once, took 36.5 min at tt,
 35.3 min at ss and 40.5 min at ff, with the same bits compared and no errors.

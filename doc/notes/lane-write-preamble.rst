@@ -2,7 +2,7 @@ Lane: write preamble lost when the burst started with the first word
 =====================================================================
 
 To shorten the lane, the write burst was moved to the first word that txser takes after its
-release, instead of the third. In the stand-in lane at tt the far-end strobe then sat low for
+release, instead of the third. In the stand-in lane at tt (a run of 2026-12-20) the far-end strobe then sat low for
 2.8 ns after its output enable and began to toggle only with bit 0: the strobe's txser, fed
 1010 from its release, sends its first word at the same time as the DQ txser, so there was no
 preamble, and the far end's first strobe edge carried bit 0 (write_bit0_edge 1 instead of 4).

@@ -13,6 +13,8 @@ Newton steps at that node fail now and then, whatever the step.
 
 Fix: pad_esd uses the kit's ESD diodes (the _esd devices), which set the junction's own
 series resistance to zero and add a 1.1 ohm resistor, as an ESD path has. Their area is
-scaled by 1.54 inside the device, so area 32.47 keeps the 50 um2 junction. An op at tt showed
-the same junction capacitances (34.9 and 64.4 fF at 0.2 V), and the pad bench at tt the same
-199 fF.
+scaled by 1.54 inside the device, so area 32.47 keeps the 50 um2 junction. A one-off ngspice
+op at tt on 2026-12-20, with both kinds side by side (its deck was not kept), showed the same
+junction capacitances (34.9 and 64.4 fF at 0.2 V) and series resistances of 0.6 and 0.98 nohm
+against 0; the pad bench at tt (signoff sim, the same day) gave the same 199 fF. The second CI
+run of 2026-12-20, at commit 4f86345, passed the ff read deck.
