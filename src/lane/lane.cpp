@@ -374,6 +374,10 @@ struct WriteResult {
     double offset;  // sampling point after the strobe crossings, s
 };
 
+// Bit j is sampled at edge j - shift plus the offset; a negative offset lies after the edge
+// before, so the edge that last precedes bit 0's sampling point is this one.
+int bit0_edge(int shift, double offset) { return -shift + static_cast<int>(std::floor(offset / ui)); }
+
 WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bits, const Corner& corner) {
     Waveform dq = waveform(table, "v(fdq)");
     Waveform strobe = difference(table, "v(fdqst)", "v(fdqsc)");
@@ -410,14 +414,12 @@ WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bit
     if (best_start >= 0) {
         const Match& centre = matches[best_start + best_length / 2];
         double offset = offsets[best_start + best_length / 2];
-        // bit j is sampled at edge j - shift plus the offset; a negative offset lies after the edge before
-        int edge = -centre.shift + static_cast<int>(std::floor(offset / ui));
-        result = {centre.errors, centre.compared, (best_length - 1) * step / ui, edge, offset};
+        result = {centre.errors, centre.compared, (best_length - 1) * step / ui, bit0_edge(centre.shift, offset), offset};
     } else {
         auto fewest = std::min_element(matches.begin(), matches.end(),
                                        [](const Match& a, const Match& b) { return a.errors < b.errors; });
         double offset = offsets[fewest - matches.begin()];
-        result = {fewest->errors, fewest->compared, 0, -fewest->shift + static_cast<int>(std::floor(offset / ui)), offset};
+        result = {fewest->errors, fewest->compared, 0, bit0_edge(fewest->shift, offset), offset};
     }
     return result;
 }
@@ -592,18 +594,16 @@ int main(int argc, char** argv) {
         auto pj = [&](const Table& table, const std::string& current, double volts, double from, double to, int count) {
             return integrate(table, current, volts, from, to) / count * 1e12;
         };
-        const Plan& wp = write_plan;
-        const Plan& rp = read_plan;
-        double write_dq_vdd = pj(write_table, "i(vvdd_txdq)", vdd, wp.write_from, wp.write_to, write_bits);
-        double write_dq_vddq = pj(write_table, "i(vvddq_txdq)", vddq, wp.write_from, wp.write_to, write_bits);
-        double write_strobe = (pj(write_table, "i(vvdd_txdqs)", vdd, wp.write_from, wp.write_to, write_bits) +
-                               pj(write_table, "i(vvddq_txdqs)", vddq, wp.write_from, wp.write_to, write_bits)) /
+        double write_dq_vdd = pj(write_table, "i(vvdd_txdq)", vdd, write_plan.write_from, write_plan.write_to, write_bits);
+        double write_dq_vddq = pj(write_table, "i(vvddq_txdq)", vddq, write_plan.write_from, write_plan.write_to, write_bits);
+        double write_strobe = (pj(write_table, "i(vvdd_txdqs)", vdd, write_plan.write_from, write_plan.write_to, write_bits) +
+                               pj(write_table, "i(vvddq_txdqs)", vddq, write_plan.write_from, write_plan.write_to, write_bits)) /
                               strobe_share;
-        double read_dq = pj(read_table, "i(vvdd_rxdq)", vdd, rp.read_from, rp.read_to, read_bits);
-        double read_vref = pj(read_table, "i(vvddq_ref)", vddq, rp.read_from, rp.read_to, read_bits);
-        double read_delay = pj(read_table, "i(vvdd_dly)", vdd, rp.read_from, rp.read_to, read_bits);
-        double read_bias = pj(read_table, "i(vvdd_bias)", vdd, rp.read_from, rp.read_to, read_bits);
-        double read_strobe = pj(read_table, "i(vvdd_rxdqs)", vdd, rp.read_from, rp.read_to, read_bits) / strobe_share;
+        double read_dq = pj(read_table, "i(vvdd_rxdq)", vdd, read_plan.read_from, read_plan.read_to, read_bits);
+        double read_vref = pj(read_table, "i(vvddq_ref)", vddq, read_plan.read_from, read_plan.read_to, read_bits);
+        double read_delay = pj(read_table, "i(vvdd_dly)", vdd, read_plan.read_from, read_plan.read_to, read_bits);
+        double read_bias = pj(read_table, "i(vvdd_bias)", vdd, read_plan.read_from, read_plan.read_to, read_bits);
+        double read_strobe = pj(read_table, "i(vvdd_rxdqs)", vdd, read_plan.read_from, read_plan.read_to, read_bits) / strobe_share;
 
         std::printf("lane at %s: %d bits written in one deck; %d read in another, after a %d-bit write and the "
                     "turnaround; the strobe pair and its receiver count 1/%d per DQ\n",
