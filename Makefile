@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 export SPICE_USERINIT_DIR ?= $(CURDIR)/spice
 
-.PHONY: all build test lane lane-standin channel tables clean
+.PHONY: all build test lane lane-standin channel tables lint synth reset clean
 
 all: build
 
@@ -37,6 +37,18 @@ channel: build
 # gm/ID and delay tables in doc/tables
 tables: build
 	$(BIN)/orgalow_tables build/tables doc/tables
+
+# logic: Verilator lint, Yosys mapping to sky130_fd_sc_hd (TMPDIR short for yosys-abc), Icarus reset test
+lint:
+	verilator --lint-only -Wall --top-module orgalow_top $(sort $(wildcard rtl/*.sv))
+
+synth:
+	mkdir -p build/synth
+	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -c ../../rtl/synth.tcl
+	grep -E "cells$$|Chip area" build/synth/synth_stat.txt
+
+reset: build
+	$(BIN)/orgalow_reset --work build/reset
 
 clean:
 	rm -rf build
