@@ -1,12 +1,391 @@
 Logic
 =====
 
-The logic is not written yet. This page holds the rules that it must follow at the boundary with
-the transistor blocks, as they stand now, so that the RTL and its bench are written against them.
-Timing is counted in strobe edges, as the cells count it.
+The logic trims the drivers, trains the read receivers and moves data between the system clock
+and the two serialisers. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with
+``orgalow_top`` at the top and eight DQ sharing one strobe pair. Everything runs on the 100 MHz
+system clock ``clk`` except the write serialiser side, which runs on the 200 MHz ``tx_wclk`` of
+the DQ txser, and the read side of each DQ, which runs on the word clock of its rise deser4.
+Words cross between them through small asynchronous FIFOs with Gray pointers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - What it does
+   * - orgalow_top
+     - Ties the modules together, holds the per-DQ read paths and checkers, and applies the
+       overrides to the code outputs
+   * - regs
+     - Register block on the synchronous bus
+   * - sequencer
+     - Start-up sequence (reset, ZQ, read training, done) with its time-outs, the read sequence
+       that every read goes through, and the write clocking of txser
+   * - zq_loop
+     - Binary search of the pull-down trim, then of the pull-up trim
+   * - read_train
+     - DQS delay, Vref and fd training of all eight DQ at once
+   * - prbs7
+     - PRBS7 generator and checker of one DQ
+   * - ser16to8
+     - Write FIFO and half-word split on ``tx_wclk``
+   * - des8to16
+     - Byte pairing on the rise word clock, read FIFO and the collect of what stays in deser4
+   * - async_fifo, sync2, reset_sync
+     - FIFO with Gray pointers, two-flop synchroniser, reset synchroniser
+
+The port list of ``orgalow_top`` is the one the link model and the benches code against. Codes
+are LSB first, as the cells number their pins, and DQ ``i`` sits at ``[16i +: 16]`` of the data
+buses, ``[8i +: 8]`` of ``tx_dq`` and so on.
+
+Clocks and resets
+-----------------
+
+``rst_n`` is asserted asynchronously everywhere. It is released through a two-flop synchroniser
+on ``clk`` and another on ``tx_wclk``. The read side of each DQ is the exception (rule 1 below):
+it is held by ``rx_hold``, a ``clk`` register, and released asynchronously while the strobe is
+known to be stopped. Note that ``tx_wclk`` only runs while a write is being sent, so the write side
+leaves reset on the second edge of the first write after ``rst_n``.
+
+``tx_ck_en`` changes after a rising edge of ``clk``, which is also a rising edge of the 800 MHz
+``ck``. The clock gate in front of txser must therefore latch it while ``ck`` is low (an
+integrated clock gate), as the lane's bench gate does.
+
+Start-up sequence
+-----------------
+
+A pulse on ``start``, or a write of 1 to CTRL, runs four steps. ``busy`` is high through the
+first three and ``done`` stays high from the end of training until the next start.
+
+1. Reset. The slice is left in its idle resets for RESET_CYCLES, which gives bias and
+   references time to settle after power-up.
+2. ZQ. ``zq_loop`` runs, and the step ends when it finishes or after ZQ_TIMEOUT cycles.
+3. Read training. ``read_train`` runs, and the step ends when it finishes or after
+   TRAIN_TIMEOUT times 1024 cycles.
+4. Done.
+
+A time-out aborts its step, raises ``zq_timeout`` (and with it ``zq_fail``) or sets every bit of
+``train_timeout``, and the sequence moves on, so it always reaches done. A ZQ time-out keeps the
+codes of any search that had already finished. Training aborted by its time-out leaves every DQ
+at its default codes.
+
+ZQ calibration
+--------------
+
+The pull-down trim is found first, on the first replica, then the pull-up trim on the second
+replica with the pull-down at its new code. Each search sets the bits from the MSB, starting
+at 32. A higher code makes a leg stronger, so the first comparator reads high while the
+pull-down is too weak (the trial bit is kept), and the second reads high while the pull-up is
+too strong (the trial bit is cleared). ``pd`` and ``pu`` carry the trial code while a search
+runs.
+
+After every code change the loop waits ZQ_SETTLE cycles, then takes one comparator sample a
+cycle through a two-flop synchroniser. A decision needs ZQ_AGREE successive equal samples. A
+search whose six decisions all read the same way has met a code end, and raises ``zq_fail``.
+With an open ZQ pin the comparator output changes from sample to sample, and a run of 16 equal
+samples comes on average once in about 65 000 samples, so in practice only the 4096-cycle
+time-out ends that search, with ``zq_fail`` and ``zq_timeout``. The smoke test below runs both
+cases.
+
+Reads
+-----
+
+Every read, whether the controller asked for it on ``rd_req`` or training needs it, goes through
+the same sequence in ``clk`` cycles. Counted from the ``clk`` edge ``t0`` at which the DRAM samples
+``rd_cmd``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - t0 - 40 ns
+     - ``rx_dqs_rstb`` and ``rx_rstb`` low, ``rx_hold`` high (des8to16 and the read FIFO), ``odt`` on
+   * - t0 - 20 ns
+     - ``rx_dqs_rstb`` released
+   * - t0 - 10 ns
+     - ``rx_rstb`` and ``rx_hold`` released, ``rd_cmd`` high for one cycle
+   * - t0 + (READ_LATENCY + READ_TAIL + 2) x 10 ns
+     - collect: the read word of each DQ is registered (t0 + 90 ns by default)
+   * - one cycle later
+     - ``rd_valid`` for a controller read, or the checkers compare for a training read
+
+The DRAM's preamble starts at t0 + 40 ns and the last strobe edge comes about 15 ns later, so at
+the default registers the collect comes about 35 ns after it. A read takes 17 to 19 cycles from one to
+the next. Controller reads that arrive while the sequence or a write is running wait in a
+counter of up to 15, and are served in turn once the slice is idle. ``odt`` is switched on in the
+idle before every read and off at the start of every write.
+
+On each rising edge of the rise deser4's word clock, des8to16 takes the rise word ``q0..q3`` and
+the fall word of the same DQ and interleaves them, rise bit first, into a byte. The first rising
+edge after the reset comes before deser4 has loaded any word, so it is skipped. The next two
+bytes form a 16-bit FIFO word, first byte in the low half. After the strobe has stopped, the
+collect takes the FIFO word. When a read ends early, for example with a strobe that stops right
+after its preamble, the collect falls back to a lone first byte and to the deser4 word that was
+loaded after the last rising edge of its word clock (both word clocks low). Each of those bytes
+counts only when present, and ``mask`` marks the bits that are real.
+
+``rd_data`` of DQ ``i`` is that word shifted down by the latency that training found for the DQ,
+so bit 0 of ``rd_data`` is bit 0 of the burst. With the deser4 timing below, the bits that reach
+the FIFO are the sampler decisions from one edge before the first strobe edge to edge 6 of each
+sampler. Bit 0 of the burst lands at word bit 4 or 5, depending on whether the trained strobe
+delay puts bit 0 on the rise or on the fall sampler, so 12 or 11 bits of each 16-bit burst reach
+``rd_data`` and the upper bits are 0. The rest stay in deser4, as the open points below explain.
+
+PRBS checker
+------------
+
+Each DQ has its own ``prbs7``. The generator starts from the DQ's seed at reset (0x7F, 0x25,
+0x4B, 0x13, 0x5A, 0x39, 0x66 and 0x0F for DQ0 to DQ7) and steps x^7 + x^6 + 1 by 16 bits on every
+``rd_cmd``, so it follows the DRAM's stream for that DQ. The checker compares each read word with
+the expected burst at every latency from 0 to LATENCY_MAX at once: word bit ``j`` against burst
+bit ``j - L``, only where ``mask`` is set. A latency passes a code point when it matched on
+every read of the point and the bits that it compared held both levels, so an all-zero or
+all-one input fails even where a short compare would match. The lowest passing latency is the
+one reported.
+
+Read training
+-------------
+
+All eight DQ are trained together: each sweep applies one code point to every DQ at once, and
+each DQ keeps its own pass runs. A code point is READS_PER_POINT reads, and it passes when the
+checker passes. A run is a set of adjacent passing codes, the two ends of the line counting as
+separate runs.
+
+1. DQS delay at Vref code 19 and fd 16, codes 0 to 127. The centre is the middle of the widest
+   run.
+2. Vref at that delay, codes 0 to 63. The code is the middle of the widest run, unless the run
+   reaches code 0 or 63.
+3. Clipped Vref runs only. For every Vref code inside such a run, the DQS delay is swept over
+   TRAIN_WINDOW codes either side of the centre, and the Vref code with the widest delay run is
+   kept (the middle of the codes that share the widest run).
+4. fd, codes 0 to 31, at the chosen Vref. The delay is swept over the same window at each code,
+   and the fd code with the widest delay run is kept (again the middle of a tie).
+5. DQS delay again at the chosen Vref and fd, over the whole line, centred on the widest run.
+6. One code point at the final codes, which must pass and gives the latency.
+
+A DQ is flagged in ``train_timeout`` when any of its delay or Vref runs is shorter than 8 codes
+or its last point fails, and it then keeps its defaults (delay 64, Vref 19, fd 16). The other DQ
+carry on. For example a dead DQ fails step 1 on its own.
+
+Step 5 sweeps the whole line rather than the window because an eye near an end of the line can
+win step 1 on a tie and then be cut off by that end once Vref and fd have widened it. Step 5
+then moves the delay to the other copy of the eye, one UI along.
+
+The number of reads is bounded by the registers. With R reads a point, W codes of window and C
+Vref codes inside clipped runs (at most 64), training takes R (321 + (C + 32)(2W + 1)) reads.
+At the default registers that is at most 38 532 reads, or 675 000 cycles at about 17.5 cycles a
+read, against a time-out of 1 048 576 cycles.
+
+Writes
+------
+
+A write is one or more cycles of ``wr_valid``, each carrying one 16-bit word for every DQ. The
+FIFO entry holds the data of all DQ, 16 bits of strobe pattern and two output-enable bits each
+for DQ and strobe, one for each half. The first word of a burst is preceded by a preamble entry
+with DQ low, its lower half idle and its upper half carrying the strobe pattern 0000 1010 with
+the strobe enabled. Data entries carry 1010 1010 on the strobe (``d0`` first), which ends low.
+Since strobe, data and enables are read from the same entries and split by the same register,
+bit 0 always meets the same strobe edge, whatever the phase between ``clk`` and ``tx_wclk``.
+
+ser16to8 pops an entry every second ``tx_wclk`` cycle, the lower half first, and launches each
+half on the falling edge. A burst starts only once two entries can be seen, so that a pointer
+synchroniser that is one cycle late cannot empty the FIFO in the middle of a burst. The enables
+are launched one half later than their data and held for two halves, to line up with the byte on
+the line, which txser sends 1.25 ``tx_wclk`` periods after the launch. On the line this gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Timing against bit 0 and the last bit of a burst
+   * - DQ enable
+     - on 2 UI before bit 0, off 6 UI after the last bit, DQ low outside the data
+   * - strobe enable
+     - on 10 UI before bit 0, off 6 UI after the last bit
+   * - strobe
+     - low for 6 UI, then 4 toggling edges of preamble, so bit 0 is carried by edge 4 counted from
+       0; it toggles through the data and is low after the last bit
+
+The enables change on UI boundaries of the line, while the line carries idle zeros on both
+sides. On the first ``wr_valid`` of a write, the sequencer holds the DQS receiver, deser4 and the
+read side in reset (rule 5), switches ``odt`` off and releases ``tx_rstb`` while the write clock
+gate is shut. One cycle later it opens the gate with ``tx_ck_en``. Once the FIFO has been empty
+for four cycles with no word pending, it shuts the gate, and ``tx_rstb`` falls one cycle after.
+A write that is still in the FIFO WRITE_TIMEOUT cycles after its last word (a dead ``tx_wclk``)
+shuts the gate anyway and sets a status flag. Reads wait for a write to end, and the controller
+must not start a write while a read is under way.
+
+Registers
+---------
+
+The bus is synchronous to ``clk``. A write takes effect on the cycle after it is presented.
+``bus_rdata`` is registered and valid the cycle after a read access. Every code has a read-only
+register holding the value the logic found and an override that forces the pin whatever the
+logic does, training and ZQ included, while its bit 15 is set. The per-DQ registers sit in tables
+of eight, DQ ``i`` at the table's base plus ``i``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 6 34 10
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CTRL
+     - W
+     - bit 0 writes a start pulse
+     - 0
+   * - 0x01
+     - STATUS
+     - R
+     - bit 0 busy, 1 done, 2 ZQ search failed (never changed sign), 3 ZQ time-out, 4 training
+       time-out, 5 write time-out, 6 write FIFO overflow, bits 10:8 sequence step (0 idle,
+       1 reset, 2 ZQ, 3 training, 4 done); bits 2 to 6 clear when a new sequence runs
+     - 0
+   * - 0x02
+     - TRAIN_FLAGS
+     - R
+     - bits 7:0 ``train_timeout``, one bit for each DQ
+     - 0
+   * - 0x03
+     - READ_PASS
+     - R
+     - bits 7:0 the latest code point, or controller read, passed the checker
+     - 0
+   * - 0x04
+     - READ_COUNT
+     - R
+     - read commands since reset, modulo 65536
+     - 0
+   * - 0x08
+     - READ_LATENCY
+     - RW
+     - bits 5:0 read latency in cycles
+     - 4
+   * - 0x09
+     - READ_TAIL
+     - RW
+     - bits 5:0, places the collect at t0 + (READ_LATENCY + READ_TAIL + 2) cycles
+     - 3
+   * - 0x0A
+     - READS_PER_POINT
+     - RW
+     - bits 3:0 reads for each code point (0 counts as 1)
+     - 4
+   * - 0x0B
+     - TRAIN_WINDOW
+     - RW
+     - bits 6:0 delay codes either side of the centre in steps 3 and 4
+     - 48
+   * - 0x0C
+     - LATENCY_MAX
+     - RW
+     - bits 3:0 highest latency the checker searches
+     - 8
+   * - 0x0D
+     - TRAIN_TIMEOUT
+     - RW
+     - training time-out in units of 1024 cycles
+     - 1024
+   * - 0x10
+     - RESET_CYCLES
+     - RW
+     - bits 7:0 length of the reset step
+     - 16
+   * - 0x11
+     - ZQ_SETTLE
+     - RW
+     - bits 7:0 cycles after a ZQ code change before sampling
+     - 8
+   * - 0x12
+     - ZQ_AGREE
+     - RW
+     - bits 5:0 equal comparator samples for a decision (at least 2 are taken)
+     - 16
+   * - 0x13
+     - ZQ_TIMEOUT
+     - RW
+     - ZQ time-out in cycles
+     - 4096
+   * - 0x14
+     - WRITE_TIMEOUT
+     - RW
+     - bits 7:0 cycles a write may stay in the FIFO after its last word
+     - 64
+   * - 0x18
+     - ZQ_VREF
+     - RW
+     - bits 5:0 ``zq_vref``
+     - 42
+   * - 0x19
+     - AFE
+     - RW
+     - bits 1:0 ``dq_vs``, bits 3:2 ``dqs_vs``, bit 4 ``afen``
+     - 0x1D
+   * - 0x1A, 0x1B
+     - PD, PU
+     - R
+     - bits 5:0 trims found by ZQ
+     - 32
+   * - 0x1C, 0x1D
+     - PD_OVERRIDE, PU_OVERRIDE
+     - RW
+     - bits 5:0 code, bit 15 enable
+     - 0
+   * - 0x20 + i
+     - DQS_DELAY
+     - R
+     - bits 6:0 trained DQS delay
+     - 64
+   * - 0x28 + i
+     - VREF
+     - R
+     - bits 5:0 trained Vref
+     - 19
+   * - 0x30 + i
+     - FD
+     - R
+     - bits 4:0 trained fd
+     - 16
+   * - 0x38 + i
+     - LATENCY
+     - R
+     - bits 3:0 latency of burst bit 0 in the read word
+     - 0
+   * - 0x40 + i
+     - DQS_DELAY_OVERRIDE
+     - RW
+     - bits 6:0 code, bit 15 enable
+     - 0
+   * - 0x48 + i
+     - VREF_OVERRIDE
+     - RW
+     - bits 5:0 code, bit 15 enable
+     - 0
+   * - 0x50 + i
+     - FD_OVERRIDE
+     - RW
+     - bits 4:0 code, bit 15 enable
+     - 0
+   * - 0x58 + i
+     - DELAY_RUN
+     - R
+     - bits 7:0 width of the final DQS-delay run
+     - 0
+   * - 0x60 + i
+     - VREF_RUN
+     - R
+     - bits 5:0 first and bits 13:8 last code of the Vref run of step 2
+     - 0
 
 Blocks at the boundary
 ----------------------
+
+Timing is counted in strobe edges, as the cells count it.
 
 .. list-table::
    :header-rows: 1
@@ -48,16 +427,97 @@ polarity in that time and stops with the strobe. The rules below follow from it.
    enables pass through the same FIFO and ser16to8 timing as the data, and the dividers of both
    txser cells are released by one rstb. Bit 0 of a burst then meets the same strobe edge on
    every write, whatever the phase between the system clock and wclk. The strobe's words lead
-   the data by one word, which gives the write preamble: the strobe's output enable comes
-   4.5 UI ahead of bit 0 and lets 4 toggling edges through. A check sends writes at
-   several phases and confirms the edge.
-
+   the data by one word, which gives the write preamble.
 5. The DQS receiver's rstb is held low from the start of a write until the idle before the next
    read, so our own write strobe does not run the read samplers, and the clock of the write
    serialisers is gated off (ck low, ckb high) once a write has left them.
 
-The lane already follows rules 1, 2, 4 and 5 at the level it has: its one read comes after a
-reset of deser4 released in the idle, and both txser cells share ck and rstb, so the lane prints
-the far-end strobe edge that last precedes the sampling point of bit 0 of the write (figure
-write_bit0_edge, counted from 0 at the first edge). It compares the middle of each burst, so it
-does not show rule 3.
+The logic follows rules 1, 2, 4 and 5 as the sections above describe, and rule 3 as far as the
+bits reach q0..q3, which is the open point below. The lane follows rules 1, 2, 4 and 5 at the
+level it has: its one read comes after a reset of deser4 released in the idle, and both txser
+cells share ck and rstb, so the lane prints the far-end strobe edge that last precedes the
+sampling point of bit 0 of the write (figure write_bit0_edge, counted from 0 at the first edge).
+It compares the middle of each burst, so it does not show rule 3.
+
+Open points
+-----------
+
+The last bits of a read never reach the logic. With the 11 edges of a burst, deser4 loads words
+on edges 3 and 7, so its q0..q3 show the decisions up to edge 6. The decisions at edges 7, 8 and
+9 are taken into the shift register at edges 8 to 10, and the word that would hold them needs an
+edge 11 that the postamble does not give. Whichever sampler takes bit 0, the data decisions are
+edges 1 to 8 or 2 to 9, so 4 or 5 bits of every 16-bit burst stay inside deser4, where no port
+shows them. No choice of reset timing in the logic changes this, since deser4 must be released
+in the idle. Rule 3 as written therefore cannot be met by the logic alone. Either deser4 brings
+out its three shift stages, which the collect would then take like the rest, or the burst gets
+one more strobe edge of each polarity. Until then training and ``rd_data`` use the 11 or 12 bits
+that arrive, and the logic bench case that compares every bit of a burst will fail.
+
+Verification
+------------
+
+These runs were made on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+     - Result
+   * - Lint
+     - ``make lint`` (Verilator 5.046, ``--lint-only -Wall``), CTest ``logic.lint``
+     - no warning
+   * - Synthesis
+     - ``make synth`` (Yosys with read_slang, sky130_fd_sc_hd at tt, ``rtl/synth.tcl``), CTest
+       ``logic.synth``
+     - 17 585 cells, 204 062 um2, 4474 flip-flops (68 of them on the falling edge of
+       ``tx_wclk``), no latch
+   * - Reset test
+     - ``make reset``, ``signoff sim signoff/orgalow.toml reset``, CTest ``logic.reset_clean``
+     - unknown_outputs = 0
+   * - Reset test, one register left unreset
+     - CTest ``logic.reset_unreset_register`` (the test copies ``rtl/`` and applies
+       ``tests/reset/unreset-register.patch``)
+     - unknown_outputs = 1 (``tx_oe_dqs``)
+   * - Smoke test, nominal
+     - CTest ``logic.smoke_nominal``
+     - 291 checks, no failure
+   * - Smoke test, open ZQ pin and a dead DQ
+     - CTest ``logic.smoke_faults``
+     - 12 checks, no failure
+   * - Smoke test at the default registers
+     - CTest ``logic.smoke_default_registers``
+     - training in 674 825 cycles and 38 533 reads, no failure
+
+The reset test in ``tests/reset/reset_tb.sv`` runs in Icarus. It holds ``rst_n`` low with ``clk``
+running three times: from power-up with the word clocks stopped, with every clock running, and
+with the word clocks stopped during reset and after it. After each release it checks every
+output bit on every ``clk`` falling edge and every ``tx_wclk`` rising edge, through a write, the
+start-up sequence and a controller read, and prints how many output bits were ever X or Z.
+
+The smoke test in ``tests/reset/logic_smoke.cpp`` runs ``orgalow_top`` in Verilator against
+behavioural cells: a txser and its clock gate with the timing above, samplers and deser4 pairs
+that count as the cell does, a DRAM that sends PRBS7 bursts with the interface's slots and seeds,
+and ZQ comparators. Each DQ gets its own DRAM skew, strobe path delay, Vref eye and best fd, and
+two of the eyes have Vref runs that reach code 0 and code 63. The nominal run checks the ZQ codes,
+that every DQ's delay lands within 20 ps of its eye centre and its Vref and fd within 2 codes of
+the eye's, two reads in a row, writes at 16 phases of ``ck`` against ``clk`` with a read after
+each, the enable timing, and second writes that start while the gate is closing. The fault run
+opens the ZQ pin and kills DQ7. The behavioural cells are the test's own and only as good as
+their reading of the block timing.
+
+Design notes
+------------
+
+Training on an eye cut by the end of the line. In the first smoke run (2026-12-20) DQ3's delay
+ended 48 ps off its eye centre with a run of 31 codes against 40 on the other DQ. At Vref 19 its
+two copies of the eye, one UI apart, had equal runs, and step 1 kept the first, which sits next
+to code 0. Once Vref and fd had opened the eye, the run reached code 0 and its middle moved away
+from the centre. The last delay sweep now covers the whole line and takes the widest run there,
+which is the other copy. DQ3 then landed 3 ps from its centre.
+
+Writes lost while the gate closed. A second write whose first cycle fell in the cycle in which the
+write clock gate was shutting was taken into the FIFO, but the sequencer saw no ``wr_valid``
+afterwards and never restarted txser, so the word stayed in the FIFO. The smoke test found it at a
+gap of 12 cycles between two writes. The sequencer now also starts a write from the ``wr_valid``
+of the cycle before.

@@ -1,10 +1,8 @@
-// Read training for all DQ at once.
-// We sweep the DQS delay at Vref code 19 and centre each DQ on its widest contiguous pass run,
-// the two ends of the line counting as separate runs. We then sweep Vref at that delay and take
-// the middle of the pass run, or, where the run reaches code 0 or 63, the Vref code whose
-// DQS-delay run is widest. Last we sweep fd, keep the code with the widest DQS-delay run, and
-// centre the delay again over the whole line at that fd. A DQ with no pass run of at least
-// 8 codes is flagged and keeps its default codes.
+// Read training of all DQ at once. We sweep the DQS delay at Vref code 19 and centre each DQ on
+// its widest contiguous pass run, the two ends of the line counting as separate runs, then take
+// the middle of the Vref pass run at that delay, or where the run reaches code 0 or 63 the Vref
+// code whose DQS-delay run is widest. Last we keep the fd code with the widest DQS-delay run and
+// centre the delay again over the whole line. A DQ with no pass run of 8 codes is flagged.
 module read_train #(
     parameter int NUM_DQ = 8
 ) (
@@ -318,7 +316,7 @@ module read_train #(
             end
         end
 
-    // outputs, registered; a flagged DQ keeps its defaults
+    // registered outputs, defaults for a flagged DQ
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             for (int i = 0; i < NUM_DQ; i++) begin

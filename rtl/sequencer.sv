@@ -1,5 +1,5 @@
 // Start-up sequence, read sequence and write clocking of the slice.
-// start runs reset, ZQ and read training in turn, each step ended by its own time-out in clk
+// start runs reset, ZQ and read training in turn, each step with its own time-out in clk
 // cycles. Every read, from training or from the controller, goes through one sequence: the
 // read side is reset in the idle, the DQS receiver first, then rd_cmd, a wait for the burst,
 // and the collect. A write releases the txser dividers while their clock is gated low, opens
@@ -139,7 +139,8 @@ module sequencer (
     logic wr_valid_held;
     logic write_start;
 
-    assign write_start = write_state == W_IDLE && wr_valid;
+    // a burst whose first word came while the gate was closing starts from the held copy
+    assign write_start = write_state == W_IDLE && (wr_valid || wr_valid_held);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -156,7 +157,7 @@ module sequencer (
             case (write_state)
                 // txser must leave reset while its clock is held low
                 W_IDLE:
-                    if (wr_valid) begin
+                    if (write_start) begin
                         tx_rstb <= 1'b1;
                         write_state <= W_CLOCK;
                     end
@@ -219,7 +220,7 @@ module sequencer (
             if (rd_req && pending != 4'hf) pending <= pending + 1'b1;
             case (read_state)
                 R_IDLE:
-                    if (read_wanted && write_state == W_IDLE && !wr_valid) begin
+                    if (read_wanted && write_state == W_IDLE && !write_start) begin
                         read_state <= R_HOLD;
                         controller_read <= state != S_TRAIN;
                         if (state != S_TRAIN) pending <= pending + (rd_req ? 4'd0 : 4'hf);

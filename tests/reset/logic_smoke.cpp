@@ -391,10 +391,15 @@ private:
         int bit = static_cast<int>((half_edge - 15) % 8);
         auto found = tx_words_.find(word);
         if (found == tx_words_.end()) return;
-        LineBit sample{time, {}, (found->second[num_dq] >> bit) & 1, top_->tx_oe_dq, top_->tx_oe_dqs};
+        LineBit sample{time, {}, (found->second[num_dq] >> bit) & 1, 0, 0};
         for (int i = 0; i < num_dq; ++i) sample.dq[i] = (found->second[i] >> bit) & 1;
-        if (sample.oe_dqs && top_->rx_dqs_rstb) ++rule5_violations;
-        line.push_back(sample);
+        // the enables are read in the middle of the UI, as the driver sees them
+        at(time + ui / 2, [this, sample]() mutable {
+            sample.oe_dq = top_->tx_oe_dq;
+            sample.oe_dqs = top_->tx_oe_dqs;
+            if (sample.oe_dqs && top_->rx_dqs_rstb) ++rule5_violations;
+            line.push_back(sample);
+        });
     }
 };
 
@@ -425,15 +430,22 @@ void print_codes(Bench& bench) {
     }
 }
 
+bool default_registers = false;
+
 void train(Bench& bench) {
     bench.release_reset();
-    bench.bus_write(reg_reads_per_point, 1);
-    bench.bus_write(reg_train_window, 40);
+    if (!default_registers) {
+        bench.bus_write(reg_reads_per_point, 1);
+        bench.bus_write(reg_train_window, 40);
+    }
     bench.start();
     bench.cycles(4);
     long begin = bench.cycle();
+    bench.read();
     bool finished = bench.wait_for([&] { return bench.top().done; }, 4000000);
     bench.expect(finished, "the start-up sequence ends");
+    bench.cycles(30);
+    bench.expect(bench.read_words.size() == 1, "a controller read asked for during the sequence is served after it");
     std::printf("sequence: %ld cycles, %d reads\n", bench.cycle() - begin, bench.reads());
 }
 
@@ -453,6 +465,20 @@ int check_reads(Bench& bench, std::size_t from, const std::string& label) {
         }
     }
     return bits;
+}
+
+// a 16-bit word of every DQ, driven, somewhere on the line
+bool on_line(const Bench& bench, const std::array<std::uint16_t, num_dq>& word) {
+    const auto& line = bench.line;
+    for (std::size_t k = 0; k + 16 <= line.size(); ++k) {
+        bool match = true;
+        for (int j = 0; j < 16 && match; ++j) {
+            match = line[k + j].oe_dq;
+            for (int i = 0; i < num_dq && match; ++i) match = line[k + j].dq[i] == ((word[i] >> j) & 1);
+        }
+        if (match) return true;
+    }
+    return false;
 }
 
 void nominal() {
@@ -536,6 +562,21 @@ void nominal() {
                 enabled = true;
             }
             int bit0_edge = edges - 1;
+
+            // enables in UI around the burst
+            int first_dq = -1, first_dqs = -1, last_dq = -1, last_dqs = -1;
+            for (int k = 0; k < static_cast<int>(bench.line.size()); ++k) {
+                if (bench.line[k].oe_dq && first_dq < 0) first_dq = k;
+                if (bench.line[k].oe_dqs && first_dqs < 0) first_dqs = k;
+                if (bench.line[k].oe_dq) last_dq = k;
+                if (bench.line[k].oe_dqs) last_dqs = k;
+            }
+            int lead_dq = start - first_dq, lead_dqs = start - first_dqs;
+            int tail_dq = last_dq - (start + 31), tail_dqs = last_dqs - (start + 31);
+            bench.expect(lead_dq == 2 && lead_dqs == 10 && tail_dq == 6 && tail_dqs == 6,
+                         where + ": enables lead bit 0 by " + std::to_string(lead_dq) + " and " +
+                             std::to_string(lead_dqs) + " UI, stay " + std::to_string(tail_dq) + " and " +
+                             std::to_string(tail_dqs) + " UI after the last bit");
             if (bit0_edges_seen < 0) bit0_edges_seen = bit0_edge;
             same_edge = same_edge && bit0_edge == bit0_edges_seen;
             bench.expect(bench.line.back().dqs == 0, where + ": the strobe ends low");
@@ -547,6 +588,22 @@ void nominal() {
             check_reads(bench, before, where + ", read after it");
         }
     bench.expect(same_edge, "bit 0 of every write on one strobe edge");
+
+    // a second write after gaps that reach into the closing of the write clock gate
+    for (int gap = 4; gap <= 20; ++gap) {
+        bench.line.clear();
+        std::array<std::uint16_t, num_dq> one{}, two{};
+        for (int i = 0; i < num_dq; ++i) {
+            one[i] = static_cast<std::uint16_t>(0x3c5a + 0x0707 * i + gap);
+            two[i] = static_cast<std::uint16_t>(0xc3a5 ^ (0x1313 * i + gap));
+        }
+        bench.write({one});
+        bench.cycles(gap);
+        bench.write({two});
+        bench.cycles(50);
+        for (const auto& word : {one, two})
+            bench.expect(on_line(bench, word), "write after a gap of " + std::to_string(gap) + " cycles reaches the line");
+    }
     std::printf("write bit 0 on strobe edge %d at all 16 phases: %s\n", bit0_edges_seen, same_edge ? "yes" : "no");
     bench.expect(bench.rule5_violations == 0, "DQS receiver held during writes, write clock gated during reads");
     bench.expect((bench.bus_read(reg_status) & 0x60) == 0, "no write time-out or overflow");
@@ -577,6 +634,7 @@ void faults() {
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
     std::string only = argc > 1 ? argv[1] : "";
+    default_registers = argc > 2 && std::string(argv[2]) == "defaults";
     if (only.empty() || only == "nominal") nominal();
     if (only.empty() || only == "faults") faults();
     return 0;
