@@ -47,9 +47,9 @@ it is held by ``rx_hold``, a ``clk`` register, and released asynchronously while
 known to be stopped. Note that ``tx_wclk`` only runs while a write is being sent, so the write side
 leaves reset on the second edge of the first write after ``rst_n``.
 
-``tx_ck_en`` changes after a rising edge of ``clk``, which is also a rising edge of the 800 MHz
-``ck``. The clock gate in front of txser must therefore latch it while ``ck`` is low (an
-integrated clock gate), as the lane's bench gate does.
+``tx_ck_en`` changes just after a rising edge of ``clk``, where the 800 MHz ``ck`` may be high. The
+clock gate in front of txser must therefore latch the enable while ``ck`` is low, as an integrated
+clock gate does. The lane's bench gate has no latch, and its enable is driven while ``ck`` is low.
 
 Start-up sequence
 -----------------
@@ -111,8 +111,8 @@ the same sequence in ``clk`` cycles. Counted from the ``clk`` edge ``t0`` at whi
      - ``rd_valid`` for a controller read, or the checkers compare for a training read
 
 The DRAM's preamble starts at t0 + 40 ns and the last strobe edge comes about 15 ns later, so at
-the default registers the collect comes about 35 ns after it. A read takes 17 to 19 cycles from one to
-the next. Controller reads that arrive while the sequence or a write is running wait in a
+the default registers the collect comes about 35 ns after it. A read takes 17 to 19 cycles from one
+to the next. Controller reads that arrive while the sequence or a write is running wait in a
 counter of up to 15, and are served in turn once the slice is idle. ``odt`` is switched on in the
 idle before every read and off at the start of every write.
 
@@ -205,7 +205,7 @@ the line, which txser sends 1.25 ``tx_wclk`` periods after the launch. On the li
      - on 10 UI before bit 0, off 6 UI after the last bit
    * - strobe
      - low for 6 UI, then 4 toggling edges of preamble, so bit 0 is carried by edge 4 counted from
-       0; it toggles through the data and is low after the last bit
+       0. It toggles through the data and is low after the last bit
 
 The enables change on UI boundaries of the line, while the line carries idle zeros on both
 sides. On the first ``wr_valid`` of a write, the sequencer holds the DQS receiver, deser4 and the
