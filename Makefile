@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 export SPICE_USERINIT_DIR ?= $(CURDIR)/spice
 
-.PHONY: all build test lane lane-standin channel tables clean
+.PHONY: all build test lane lane-standin channel tables model margin clean
 
 all: build
 
@@ -23,6 +23,16 @@ test: build
 # whole lane on transistors at one corner
 lane: build
 	signoff sim signoff/orgalow.toml lane --corner $(CORNER) --samples 0
+
+# link model at one corner: block characterisation, then the eight-DQ read path
+model: build
+	signoff sim signoff/orgalow.toml model --corner $(CORNER) --samples 0
+
+# the model's margin scan and codes, and its bathtub drawn into doc/plots (needs gnuplot)
+MODEL_RUN := build/signoff/orgalow.sim.model/spec/model/$(CORNER)
+margin: model
+	sed -n '/^margin scan/,/^per DQ/p' $(MODEL_RUN)/command.log
+	gnuplot -e "data='$(MODEL_RUN)/bathtub.csv'; output='doc/plots/bathtub_$(CORNER).png'; corner='$(CORNER)'" doc/plots/bathtub.gp
 
 # whole lane on the behavioural stand-ins
 lane-standin: build

@@ -1,0 +1,345 @@
+#include "model/readpath.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <random>
+#include <stdexcept>
+
+#include "lane/prbs.hpp"
+#include "model/ctle.hpp"
+
+namespace orgalow::model {
+
+namespace {
+
+constexpr double head_time = 8e-9;   // ring part of each response; an exponential follows
+constexpr int samples_per_ui = 32;
+constexpr double read_latency = 40e-9;
+constexpr int preamble_slots = 4, postamble_slots = 3;
+enum { dq_rise, dq_fall, left_crosstalk, right_crosstalk, true_rise, true_fall, comp_rise, comp_fall, comp_release };
+
+// Time of the first crossing of `level` by a response, searched on its fine grid.
+double response_crossing(const Response& r, double level) {
+    for (std::size_t k = 1; k < r.head.size(); ++k) {
+        double a = r.head[k - 1] - level, b = r.head[k] - level;
+        if ((a < 0) != (b < 0)) return (k - 1 + a / (a - b)) * r.step;
+    }
+    throw std::runtime_error("readpath: a response never crosses half its swing");
+}
+
+}  // namespace
+
+std::array<double, dq_count> dram_skews() {
+    // DRAM-side DQS-to-DQ skew within +-110 ps (0.18 UI at 1.6 Gb/s) for every DQ, and for
+    // DQ1..DQ7 a further package and board skew within +-60 ps. Raw mt19937 output, whose
+    // sequence the standard fixes, so the values are the same with every compiler.
+    std::mt19937 dram(skew_seed), board(board_seed);
+    std::array<double, dq_count> skews{};
+    for (int i = 0; i < dq_count; ++i) {
+        double u = dram() / 4294967296.0;
+        skews[i] = (2 * u - 1) * 110e-12;
+        double v = board() / 4294967296.0;
+        if (i > 0) skews[i] += (2 * v - 1) * 60e-12;
+    }
+    return skews;
+}
+
+ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
+    : p_(parameters), ui_(1 / bit_rate), dt_(ui_ / samples_per_ui) {
+    // DQ responses at the CTLE output, strobe legs at the pads
+    const Response* pads[] = {&p_.dq_rise, &p_.dq_fall, &p_.crosstalk_left, &p_.crosstalk_right};
+    for (const Response* pad : pads) kinds_.push_back({filter(*pad, p_.ctle, 30e-9), 0});
+    for (const Response* leg : {&p_.strobe_true_rise, &p_.strobe_true_fall, &p_.strobe_comp_rise, &p_.strobe_comp_fall,
+                                &p_.strobe_comp_release})
+        kinds_.push_back({*leg, 0});
+    for (auto& kind : kinds_) kind.decay = kind.response.tail_tau > 0 ? std::exp(-dt_ / kind.response.tail_tau) : 0;
+
+    std::size_t ring = static_cast<std::size_t>(head_time / dt_) + 4;
+    for (auto& line : dq_lines_) line.ring.assign(ring, 0);
+    strobe_true_.ring.assign(ring, 0);
+    strobe_comp_.ring.assign(ring, 0);
+    strobe_true_.level = strobe_comp_.level = p_.low_level;
+
+    double swing = kinds_[dq_rise].response.final_value;
+    output_delay_ = (response_crossing(kinds_[dq_rise].response, swing / 2) +
+                     response_crossing(kinds_[dq_fall].response, kinds_[dq_fall].response.final_value / 2)) / 2;
+    aperture_window_ = p_.aperture / 0.8;
+    step_width_ = p_.offset_step_time / 1.8124;  // 10-90 % of an erf step is 1.8124 widths
+
+    for (int i = 0; i < dq_count; ++i) {
+        dqs_code_[i] = 64;
+        vref_code_[i] = 19;
+        fd_code_[i] = 0;
+    }
+    auto skews = dram_skews();
+    for (int i = 0; i < dq_count; ++i) skew_[i + 1] = skews[i];
+    for (int line = 0; line < dq_count + 2; ++line) streams_[line] = prbs7(read_seeds[line], 127);
+    set_afen(true);
+}
+
+void ReadPath::set_dqs_delay(int dq, int code) {
+    if (code < 0 || code > 127) throw std::runtime_error("dqs_delay code out of range");
+    dqs_code_.at(dq) = code;
+}
+void ReadPath::set_vref(int dq, int code) {
+    if (code < 0 || code > 63) throw std::runtime_error("vref code out of range");
+    vref_code_.at(dq) = code;
+}
+void ReadPath::set_fd(int dq, int code) {
+    if (code < 0 || code > 31) throw std::runtime_error("fd code out of range");
+    fd_code_.at(dq) = code;
+}
+void ReadPath::set_dq_vs(int code) { dq_vs_ = std::clamp(code, 0, 3); set_afen(afen_); }
+void ReadPath::set_dqs_vs(int code) { dqs_vs_ = std::clamp(code, 0, 3); }
+void ReadPath::set_afen(bool on) {
+    afen_ = on;
+    // the DFE offset favours 1 while y is low
+    double size = -p_.vos_dfe[dq_vs_] * p_.ctle.gain;
+    for (int i = 0; i < dq_count; ++i) {
+        steps_[i].clear();
+        offset_base_[i] = on ? (y_[i] ? -size : size) : 0;
+    }
+}
+void ReadPath::set_rx_reset(bool held, double time) {
+    if (held == rx_held_) return;
+    rx_held_ = held;
+    rx_release_ = time;
+    for (auto& pair : deser_)
+        for (auto& d : pair) d.count = held ? -1 : 0;
+}
+void ReadPath::set_dqs_reset(bool held, double time) {
+    strobe_held_ = held;
+    if (held) strobe_y_ = false;
+    else dqs_release_ = time;
+}
+void ReadPath::set_skew(int line, double seconds) { skew_.at(line) = seconds; }
+
+void ReadPath::read_command(double time) {
+    Burst b;
+    b.preamble = time + read_latency;
+    b.slots = 16;
+    for (int line = 0; line < dq_count + 2; ++line)
+        for (int k = 0; k < 16; ++k) b.bits[line].push_back(streams_[line][(reads_ * 16 + k) % 127]);
+    b.skew = skew_;
+    ++reads_;
+    burst(b);
+}
+
+void ReadPath::burst(const Burst& b) {
+    if (b.preamble < (n_ + 1) * dt_) throw std::runtime_error("readpath: a burst that starts in the past");
+    if (b.preamble < last_slot_end_) throw std::runtime_error("readpath: a burst that overlaps the one before");
+    for (const auto& bits : b.bits)
+        if (static_cast<int>(bits.size()) != b.slots) throw std::runtime_error("readpath: a line with the wrong number of bits");
+    double data = b.preamble + preamble_slots * ui_;
+    int total = preamble_slots + b.slots + postamble_slots;
+    last_slot_end_ = b.preamble + total * ui_;
+
+    // data lines: driven low outside the data slots, from low
+    for (int line = 0; line < dq_count + 2; ++line) {
+        bool level = false;
+        for (int k = 0; k <= b.slots; ++k) {
+            bool next = k < b.slots && b.bits[line][k];
+            if (next != level) orders_.push_back({data + k * ui_ + b.skew[line], line, next ? 0 : 1});
+            level = next;
+        }
+    }
+    // strobe: DQS_t high in the even slots up to the postamble's low slot; DQS_c the other way
+    // from its first edge, then let go from high at the end
+    bool t = false, c = false;
+    for (int slot = 0; slot < total; ++slot) {
+        bool high = slot % 2 == 0 && slot < total - 1;
+        double when = b.preamble + slot * ui_;
+        if (high != t) orders_.push_back({when, 10, high ? 0 : 1});
+        if (slot > 0 && !high != c) orders_.push_back({when, 11, !high ? 0 : 1});
+        t = high;
+        if (slot > 0) c = !high;
+    }
+    if (c) orders_.push_back({last_slot_end_, 11, 2});
+    std::stable_sort(orders_.begin(), orders_.end(), [](const EdgeOrder& a, const EdgeOrder& b) { return a.time < b.time; });
+    bursts_.push_back(b);
+}
+
+void ReadPath::add(Line& line, int kind, double time, double sign, long now) {
+    const Kind& k = kinds_[kind];
+    long first = std::max(now, static_cast<long>(std::ceil(time / dt_ - 1e-9)));
+    long last = static_cast<long>(std::floor((time + head_time) / dt_));
+    long size = static_cast<long>(line.ring.size());
+    if (last - now >= size) throw std::runtime_error("readpath: an edge registered too early for the ring");
+    for (long m = first; m <= last; ++m) line.ring[m % size] += sign * k.response.at(m * dt_ - time);
+    long start = last + 1;
+    line.starts.push_back({start, kind, sign, k.response.at(start * dt_ - time)});
+}
+
+double ReadPath::line_value(Line& line, long n) {
+    while (!line.starts.empty() && line.starts.front().sample <= n) {
+        const TailStart& s = line.starts.front();
+        const Kind& k = kinds_[s.kind];
+        line.level += s.sign * k.response.final_value;
+        line.tail[s.kind] += -s.sign * (k.response.final_value - s.start);
+        line.starts.pop_front();
+    }
+    std::size_t slot = n % line.ring.size();
+    double value = line.level + line.ring[slot];
+    line.ring[slot] = 0;
+    for (std::size_t k = 0; k < line.tail.size(); ++k) {
+        value += line.tail[k];
+        line.tail[k] *= kinds_[k].decay;
+    }
+    return value;
+}
+
+void ReadPath::step_sample() {
+    const long n = n_;
+    const double t = n * dt_;
+
+    // edges whose first sample is this one or the next
+    while (!orders_.empty() && orders_.front().time < t + dt_) {
+        EdgeOrder e = orders_.front();
+        orders_.pop_front();
+        if (e.line == 10) {
+            add(strobe_true_, e.kind == 0 ? true_rise : true_fall, e.time, 1, n);
+        } else if (e.line == 11) {
+            add(strobe_comp_, e.kind == 0 ? comp_rise : e.kind == 1 ? comp_fall : comp_release, e.time, 1, n);
+        } else {
+            double sign = e.kind == 0 ? 1 : -1;
+            int dq = e.line - 1;
+            if (dq >= 0 && dq < dq_count) add(dq_lines_[dq], e.kind == 0 ? dq_rise : dq_fall, e.time, 1, n);
+            if (dq + 1 < dq_count) add(dq_lines_[dq + 1], left_crosstalk, e.time, sign, n);
+            if (dq - 1 >= 0) add(dq_lines_[dq - 1], right_crosstalk, e.time, sign, n);
+        }
+    }
+
+    // DQ outputs with the AF loop
+    for (int i = 0; i < dq_count; ++i) {
+        double linear = line_value(dq_lines_[i], n) + p_.ctle.gain * (p_.low_level - p_.vref_volts[vref_code_[i]]) +
+                        p_.ctle.output_offset;
+        double offset = offset_base_[i];
+        auto& steps = steps_[i];
+        for (std::size_t k = 0; k < steps.size();) {
+            double x = (t - steps[k].middle) / step_width_;
+            if (x > 4) {
+                offset_base_[i] += steps[k].size;
+                offset += steps[k].size;
+                steps.erase(steps.begin() + k);
+                continue;
+            }
+            offset += steps[k].size * 0.5 * std::erfc(-x);
+            ++k;
+        }
+        double out = linear + offset;
+        if (afen_ && n > 0 && ((!y_[i] && out > 0) || (y_[i] && out < 0))) {
+            double cross = t - dt_ * out / (out - previous_[i]);
+            y_[i] = !y_[i];
+            double size = -p_.vos_dfe[dq_vs_] * p_.ctle.gain;  // positive for the DFE sign
+            double delay = y_[i] ? p_.feedback_rise[fd_code_[i]] : p_.feedback_fall[fd_code_[i]];
+            steps.push_back({cross + delay, y_[i] ? -2 * size : 2 * size});
+        } else if (!afen_) {
+            y_[i] = out > 0;
+        }
+        previous_[i] = out;
+        recent_[i].push_back(out);
+        if (keep_history_) history_[i].push_back(out);
+    }
+    if (static_cast<long>(recent_[0].size()) > 4 * samples_per_ui) {
+        for (auto& r : recent_) r.pop_front();
+        ++recent_start_;
+    }
+
+    // strobe receiver: hysteresis at its hold offset, timing from the pad's zero crossing
+    double s = line_value(strobe_true_, n) - line_value(strobe_comp_, n);
+    if (n > 0 && (strobe_previous_ < 0) != (s < 0)) last_zero_ = t - dt_ * s / (s - strobe_previous_);
+    strobe_previous_ = s;
+    double threshold = std::abs(p_.vos_hold[dqs_vs_]);
+    if (!strobe_held_ && t > dqs_release_) {
+        if (!strobe_y_ && s > threshold) {
+            strobe_y_ = true;
+            strobe_edge(last_zero_, true);
+        } else if (strobe_y_ && s < -threshold) {
+            strobe_y_ = false;
+            strobe_edge(last_zero_, false);
+        }
+    }
+    ++n_;
+}
+
+void ReadPath::strobe_edge(double time, bool rising) {
+    if (keep_history_) strobe_history_.push_back({time, rising});
+    for (int i = 0; i < dq_count; ++i) {
+        double clock = time + (rising ? p_.strobe_rise[dqs_code_[i]] : p_.strobe_fall[dqs_code_[i]]);
+        auto& queue = pending_[i];
+        auto where = std::upper_bound(queue.begin(), queue.end(), clock,
+                                      [](double c, const PendingStrike& s) { return c < s.clock; });
+        queue.insert(where, {clock, rising});
+    }
+}
+
+double ReadPath::output_at(int dq, double time) const {
+    double position = time / dt_ - recent_start_;
+    long k = static_cast<long>(std::floor(position));
+    const auto& r = recent_[dq];
+    if (k < 0 || k + 1 >= static_cast<long>(r.size())) throw std::runtime_error("readpath: a sample outside the kept output");
+    return r[k] + (r[k + 1] - r[k]) * (position - k);
+}
+
+void ReadPath::strike(int dq, const PendingStrike& s, std::vector<PinEvent>* sink) {
+    // the sampler's decision: the output averaged over its aperture, against its offset
+    double centre = s.clock + p_.aperture_middle, half = aperture_window_ / 2;
+    const int points = 5;
+    double sum = 0;
+    for (int k = 0; k < points; ++k) sum += output_at(dq, centre - half + (k + 0.5) * 2 * half / points);
+    double value = sum / points - p_.sampler_offset;
+    bool decision = value > 0;
+    if (keep_history_) strikes_[dq].push_back({s.clock, s.rise, decision, value});
+
+    // deser4: the bit taken at an edge is the decision of the edge before
+    Deser& d = deser_[dq][s.rise ? 0 : 1];
+    if (d.count >= 0 && s.clock > rx_release_) {
+        int phase = static_cast<int>(d.count % 4);
+        d.word = (d.word >> 1) | (d.last ? 8u : 0u);
+        PinEvent::Pin clock_pin = s.rise ? PinEvent::rwclk : PinEvent::fwclk;
+        if (phase == 1) sink->push_back({s.clock, dq, clock_pin, 1});
+        if (phase == 3) {
+            sink->push_back({s.clock, dq, clock_pin, 0});
+            sink->push_back({s.clock, dq, s.rise ? PinEvent::rq : PinEvent::fq, d.word});
+        }
+        ++d.count;
+    }
+    d.last = decision;
+}
+
+void ReadPath::advance(double time, std::vector<PinEvent>* events) {
+    double lookahead = p_.aperture_middle + aperture_window_ / 2 + 2 * dt_;
+    while (n_ * dt_ <= time + lookahead + dt_) {
+        step_sample();
+        double reached = (n_ - 1) * dt_;
+        for (int i = 0; i < dq_count; ++i)
+            while (!pending_[i].empty() && pending_[i].front().clock + lookahead <= reached) {
+                PendingStrike s = pending_[i].front();
+                pending_[i].pop_front();
+                strike(i, s, &outbox_);
+            }
+    }
+    std::stable_sort(outbox_.begin(), outbox_.end(), [](const PinEvent& a, const PinEvent& b) { return a.time < b.time; });
+    auto split = std::partition_point(outbox_.begin(), outbox_.end(), [&](const PinEvent& e) { return e.time <= time; });
+    if (events) events->insert(events->end(), outbox_.begin(), split);
+    outbox_.erase(outbox_.begin(), split);
+}
+
+bool ReadPath::zq_pd_q(int pd, int vref_code) const { return p_.zq_pad_volts.at(pd) > p_.vref_volts.at(vref_code); }
+bool ReadPath::zq_pu_q(int pd, int pu, int vref_code) const { return p_.replica_volts(pd, pu) > p_.vref_volts.at(vref_code); }
+
+int ReadPath::slot_at(int dq, double instant, int* burst_index) const {
+    for (std::size_t b = 0; b < bursts_.size(); ++b) {
+        const Burst& burst = bursts_[b];
+        double first = burst.preamble + preamble_slots * ui_ + burst.skew[dq + 1] + output_delay_;
+        double position = (instant - first) / ui_;
+        if (position >= 0 && position < burst.slots) {
+            if (burst_index) *burst_index = static_cast<int>(b);
+            return static_cast<int>(std::floor(position));
+        }
+    }
+    return -1;
+}
+
+}  // namespace orgalow::model
