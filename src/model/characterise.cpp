@@ -82,7 +82,7 @@ struct Runner {
         std::string deck = read_text(root + "/benches/model/" + name + ".sp");
         double before = child_seconds();
         std::string log;
-        bool ok = run_ngspice(folder, name, deck, &log);
+        bool ok = setup.judge_only || run_ngspice(folder, name, deck, &log);
         double spent = child_seconds() - before;
         seconds += spent;
         std::printf("run %-16s at %s: %6.1f s\n", name.c_str(), setup.corner.c_str(), spent);
@@ -331,7 +331,7 @@ void feedback(Runner& runner, Parameters& p) {
         time_sum += transition(offset, cross_rise, w + 2.7 * ns, std::min(before, middle), std::max(before, middle), first,
                                where + ", offset step time");
     }
-    p.offset_step = step_sum / 64;  // half the step, one side of the offset
+    p.offset_step = step_sum / 128;  // 64 steps of twice the offset
     p.offset_step_time = time_sum / 32 / 0.6 * 0.8;  // 20-80 % to 10-90 % of an erf step
 }
 
@@ -342,15 +342,24 @@ void strobe(Runner& runner, Parameters& p) {
     Table table = read_wrdata(folder + "/dqs_front.txt");
     Waveform pad = waveform(table, "strobe"), clk = waveform(table, "v(clk)"), clkb = waveform(table, "v(clkb)");
     double half = p.vdd / 2;
+    // The switch-on from 0 V counts as no edge in strobe_edges, though it clocks the line, so
+    // clk's rising edges pair with the pad's rises from the switch-on on and clkb's with the
+    // pad's falls. The delay is longer than a UI, so edges must pair by count.
     auto edges = strobe_edges(pad, 0.05, 1.5 * ns, pad.stop());
-    if (edges.size() < 12) throw std::runtime_error("dqs_front: " + std::to_string(edges.size()) + " strobe edges, not 12");
+    if (edges.size() != 11) throw std::runtime_error("dqs_front: " + std::to_string(edges.size()) + " strobe edges, not 11");
+    auto clk_rises = crossings(clk, half, Edge::rising, 1.5 * ns, pad.stop());
+    auto clkb_rises = crossings(clkb, half, Edge::rising, 1.5 * ns, pad.stop());
+    if (clk_rises.size() != 6 || clkb_rises.size() != 6)
+        throw std::runtime_error("dqs_front: the line gave " + std::to_string(clk_rises.size()) + " and " +
+                                 std::to_string(clkb_rises.size()) + " clock edges, not 6 each");
     std::vector<double> rise, fall;
     for (std::size_t i = 0; i < edges.size(); ++i) {
         bool rising = pad.at(edges[i] + 100 * ps) > 0;
-        if (rising != (i % 2 == 0)) throw std::runtime_error("dqs_front: strobe edges out of order");
-        double clock = first_crossing(rising ? clk : clkb, half, Edge::rising, edges[i], pad.stop(), "dqs_front clock");
-        // the preamble's first edges leave out, the data part's delays are the steady ones
-        if (i >= 4) (rising ? rise : fall).push_back(clock - edges[i]);
+        if (rising != (i % 2 == 1)) throw std::runtime_error("dqs_front: strobe edges out of order");
+        double clock = rising ? clk_rises[(i + 1) / 2] : clkb_rises[i / 2];
+        if (!(clock > edges[i])) throw std::runtime_error("dqs_front: a clock edge before its strobe edge");
+        // the preamble's edges are left out, the data part's delays are the steady ones
+        if (i >= 3) (rising ? rise : fall).push_back(clock - edges[i]);
     }
     if (rise.size() < 3 || fall.size() < 3) throw std::runtime_error("dqs_front: too few steady edges");
     auto mean = [](const std::vector<double>& v) { double s = 0; for (double x : v) s += x; return s / v.size(); };

@@ -14,6 +14,7 @@ struct Setup {
     int dram_pd_legs = 0, dram_pu_legs = 0;
     int pd_code = -1, pu_code = -1;  // the termination; -1 takes the codes nearest 48 and 96 ohm
     int dq_vs = 1, dqs_vs = 3;
+    bool judge_only = false;  // read what a kept run left, without simulating
 };
 
 // Runs the decks in benches/model at the setup's corner and reads the model's parameters

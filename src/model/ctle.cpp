@@ -2,6 +2,7 @@
 
 #include <Eigen/Dense>
 #include <unsupported/Eigen/FFT>
+#include <unsupported/Eigen/Polynomials>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -10,27 +11,29 @@ namespace orgalow::model {
 
 namespace {
 constexpr double pi = 3.14159265358979323846;
-constexpr double fit_top = 6e9, delay_top = 3e9, check_top = 3e9;
+constexpr double fit_top = 3e9, delay_top = 3e9, check_top = 3e9;
 }  // namespace
 
 std::string Ctle::poles_text() const {
-    char text[120];
-    double disc = d1 * d1 - 4 * d2;
-    if (disc >= 0) {
-        double p1 = (d1 - std::sqrt(disc)) / (2 * d2), p2 = (d1 + std::sqrt(disc)) / (2 * d2);
-        std::snprintf(text, sizeof text, "%.0f MHz and %.0f MHz", p1 / (2 * pi) / 1e6, p2 / (2 * pi) / 1e6);
-    } else {
-        double w0 = 1 / std::sqrt(d2), q = std::sqrt(d2) / d1;
-        std::snprintf(text, sizeof text, "a pair at %.0f MHz with Q %.2f", w0 / (2 * pi) / 1e6, q);
+    std::string text;
+    for (const auto& p : poles) {
+        if (p.imag() < 0) continue;
+        char one[80];
+        if (p.imag() > 0)
+            std::snprintf(one, sizeof one, "%sa pair at %.0f MHz with Q %.2f", text.empty() ? "" : ", ", std::abs(p) / (2 * pi) / 1e6,
+                          std::abs(p) / (-2 * p.real()));
+        else
+            std::snprintf(one, sizeof one, "%s%.0f MHz", text.empty() ? "" : ", ", -p.real() / (2 * pi) / 1e6);
+        text += one;
     }
     return text;
 }
 
 std::complex<double> ctle_response(const Ctle& c, double hertz) {
     std::complex<double> s(0, 2 * pi * hertz);
-    std::complex<double> numerator = c.gain * (1.0 + s / (2 * pi * c.zero_hz));
-    std::complex<double> denominator = 1.0 + c.d1 * s + c.d2 * s * s;
-    return numerator / denominator * std::exp(-s * c.delay);
+    std::complex<double> value = c.gain * (1.0 + s / (2 * pi * c.zero_hz));
+    for (const auto& p : c.poles) value /= 1.0 - s / p;
+    return value * std::exp(-s * c.delay);
 }
 
 Ctle fit_ctle(const std::vector<double>& hertz, const std::vector<double>& re, const std::vector<double>& im) {
@@ -43,12 +46,14 @@ Ctle fit_ctle(const std::vector<double>& hertz, const std::vector<double>& re, c
     }
     if (x.size() < 20) throw std::runtime_error("ctle fit: too few points below 6 GHz");
 
-    // |H|^2 = (a0 + a1 x) / (1 + b1 x + b2 x^2) in x = w^2, linear in the coefficients once
-    // multiplied out; a few reweighted passes turn the equation error into a relative one
-    Eigen::Vector4d coefficients(0, 0, 0, 0);
+    // |H|^2 = (a0 + a1 x) / (1 + b1 x + b2 x^2 + b3 x^3) in x = w^2, linear in the
+    // coefficients once multiplied out; reweighted passes turn the equation error into a
+    // relative one
+    constexpr int unknowns = 5;
+    Eigen::Matrix<double, unknowns, 1> k = Eigen::Matrix<double, unknowns, 1>::Zero();
     std::vector<double> weight(x.size(), 1.0);
-    for (int pass = 0; pass < 8; ++pass) {
-        Eigen::MatrixXd a(x.size(), 4);
+    for (int pass = 0; pass < 10; ++pass) {
+        Eigen::MatrixXd a(x.size(), unknowns);
         Eigen::VectorXd b(x.size());
         for (std::size_t i = 0; i < x.size(); ++i) {
             double w = weight[i] / m[i];
@@ -56,24 +61,31 @@ Ctle fit_ctle(const std::vector<double>& hertz, const std::vector<double>& re, c
             a(i, 1) = w * x[i];
             a(i, 2) = -w * m[i] * x[i];
             a(i, 3) = -w * m[i] * x[i] * x[i];
+            a(i, 4) = -w * m[i] * x[i] * x[i] * x[i];
             b(i) = w * m[i];
         }
-        // columns scaled to one, as x spans twenty decades
-        Eigen::Vector4d scale = a.colwise().norm().transpose();
-        for (int j = 0; j < 4; ++j) a.col(j) /= scale(j);
-        Eigen::Vector4d solved = a.colPivHouseholderQr().solve(b);
-        coefficients = solved.cwiseQuotient(scale);
+        // columns scaled to one, as x spans many decades
+        Eigen::Matrix<double, unknowns, 1> scale = a.colwise().norm().transpose();
+        for (int j = 0; j < unknowns; ++j) a.col(j) /= scale(j);
+        Eigen::Matrix<double, unknowns, 1> solved = a.colPivHouseholderQr().solve(b);
+        k = solved.cwiseQuotient(scale);
         for (std::size_t i = 0; i < x.size(); ++i)
-            weight[i] = 1 / (1 + coefficients(2) * x[i] + coefficients(3) * x[i] * x[i]);
+            weight[i] = 1 / std::abs(1 + k(2) * x[i] + k(3) * x[i] * x[i] + k(4) * x[i] * x[i] * x[i]);
     }
-    double a0 = coefficients(0), a1 = coefficients(1), b1 = coefficients(2), b2 = coefficients(3);
-    if (!(a0 > 0 && a1 > 0 && b2 > 0)) throw std::runtime_error("ctle fit: no zero or no second pole in the fit");
+    if (!(k(0) > 0 && k(1) > 0 && k(4) > 0)) throw std::runtime_error("ctle fit: no zero or no third pole in the fit");
     Ctle c;
-    c.gain = std::sqrt(a0);
-    c.zero_hz = std::sqrt(a0 / a1) / (2 * pi);
-    c.d2 = std::sqrt(b2);
-    if (!(b1 + 2 * c.d2 > 0)) throw std::runtime_error("ctle fit: the denominator has no real factor");
-    c.d1 = std::sqrt(b1 + 2 * c.d2);
+    c.gain = std::sqrt(k(0));
+    c.zero_hz = std::sqrt(k(0) / k(1)) / (2 * pi);
+
+    // |D(jw)|^2 in s is 1 - b1 s^2 + b2 s^4 - b3 s^6; its left-half-plane roots are the poles
+    Eigen::Matrix<double, 7, 1> polynomial;
+    polynomial << 1, 0, -k(2), 0, k(3), 0, -k(4);
+    Eigen::PolynomialSolver<double, 6> solver(polynomial);
+    for (int i = 0; i < 6; ++i) {
+        std::complex<double> root = solver.roots()[i];
+        if (root.real() < 0) c.poles.push_back(root);
+    }
+    if (c.poles.size() != 3) throw std::runtime_error("ctle fit: the poles do not split between the half planes");
 
     // excess delay from the phase left over, through the origin, to 3 GHz
     double sxx = 0, sxy = 0, last = 0, unwrap = 0;

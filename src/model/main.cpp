@@ -37,6 +37,7 @@ struct Settings {
     std::string corner = "tt", root = ".", work, codes, lane_codes = "benches/lane-codes.txt";
     int reads = 32;
     double replica_skew = 0;
+    bool judge_only = false;
 };
 
 struct Codes8 {
@@ -251,6 +252,7 @@ Settings parse(int argc, char** argv) {
         else if (arg == "--lane-codes") s.lane_codes = value();
         else if (arg == "--reads") s.reads = std::stoi(value());
         else if (arg == "--replica-skew-ps") s.replica_skew = std::stod(value()) * ps;
+        else if (arg == "--judge-only") s.judge_only = true;
         else throw std::runtime_error("unknown argument " + arg);
     }
     if (s.reads < 8 || s.reads > 1000) throw std::runtime_error("--reads must lie between 8 and 1000");
@@ -286,6 +288,7 @@ int main(int argc, char** argv) {
         setup.dram_pu_legs = lane.get("dram_pu_legs", 1, 200);
         setup.pd_code = lane.get("pd", 0, 63);
         setup.pu_code = lane.get("pu", 0, 63);
+        setup.judge_only = settings.judge_only;
         Parameters p = characterise(setup);
         print_parameters(p);
 

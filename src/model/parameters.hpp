@@ -1,5 +1,6 @@
 #pragma once
 #include <array>
+#include <complex>
 #include <string>
 #include <vector>
 
@@ -27,7 +28,7 @@ struct DriverTables {
 struct Ctle {
     double gain = 1;            // at DC
     double zero_hz = 0;
-    double d1 = 0, d2 = 0;      // denominator 1 + d1 s + d2 s^2
+    std::vector<std::complex<double>> poles;  // rad/s, left half plane
     double delay = 0;           // excess delay beyond the rational part
     double output_offset = 0;   // outp - outn at zero input
     double fit_error_db = 0, fit_error_deg = 0;

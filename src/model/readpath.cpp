@@ -78,6 +78,12 @@ ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
     set_afen(true);
 }
 
+// Offset at the output: the step that fbdelay saw at its vs code, scaled to the code in use
+// by the slow ramps, with their sign (positive where the DFE sign holds).
+double ReadPath::dfe_size() const {
+    return -p_.offset_step * p_.vos_dfe[dq_vs_] / std::abs(p_.vos_dfe[p_.dq_vs]);
+}
+
 void ReadPath::set_dqs_delay(int dq, int code) {
     if (code < 0 || code > 127) throw std::runtime_error("dqs_delay code out of range");
     dqs_code_.at(dq) = code;
@@ -95,7 +101,7 @@ void ReadPath::set_dqs_vs(int code) { dqs_vs_ = std::clamp(code, 0, 3); }
 void ReadPath::set_afen(bool on) {
     afen_ = on;
     // the DFE offset favours 1 while y is low
-    double size = -p_.vos_dfe[dq_vs_] * p_.ctle.gain;
+    double size = dfe_size();
     for (int i = 0; i < dq_count; ++i) {
         steps_[i].clear();
         offset_base_[i] = on ? (y_[i] ? -size : size) : 0;
@@ -231,7 +237,7 @@ void ReadPath::step_sample() {
         if (afen_ && n > 0 && ((!y_[i] && out > 0) || (y_[i] && out < 0))) {
             double cross = t - dt_ * out / (out - previous_[i]);
             y_[i] = !y_[i];
-            double size = -p_.vos_dfe[dq_vs_] * p_.ctle.gain;  // positive for the DFE sign
+            double size = dfe_size();
             double delay = y_[i] ? p_.feedback_rise[fd_code_[i]] : p_.feedback_fall[fd_code_[i]];
             steps.push_back({cross + delay, y_[i] ? -2 * size : 2 * size});
         } else if (!afen_) {
@@ -248,19 +254,32 @@ void ReadPath::step_sample() {
 
     // strobe receiver: hysteresis at its hold offset, timing from the pad's zero crossing
     double s = line_value(strobe_true_, n) - line_value(strobe_comp_, n);
-    if (n > 0 && (strobe_previous_ < 0) != (s < 0)) last_zero_ = t - dt_ * s / (s - strobe_previous_);
-    strobe_previous_ = s;
+    strobe_recent_.push_back(s);
+    if (strobe_recent_.size() > 2 * samples_per_ui) strobe_recent_.pop_front();
     double threshold = std::abs(p_.vos_hold[dqs_vs_]);
     if (!strobe_held_ && t > dqs_release_) {
-        if (!strobe_y_ && s > threshold) {
-            strobe_y_ = true;
-            strobe_edge(last_zero_, true);
-        } else if (strobe_y_ && s < -threshold) {
-            strobe_y_ = false;
-            strobe_edge(last_zero_, false);
+        bool up = !strobe_y_ && s > threshold, down = strobe_y_ && s < -threshold;
+        if (up || down) {
+            strobe_y_ = up;
+            strobe_edge(zero_crossing(up), up);
         }
     }
     ++n_;
+}
+
+// Walks back from the present sample to where the strobe left zero. An idle a few mV off
+// zero, which a tail can leave, ends the walk at that sample instead.
+double ReadPath::zero_crossing(bool rising) const {
+    const double idle = 0.05 * std::abs(p_.vos_hold[dqs_vs_]);
+    long last = static_cast<long>(strobe_recent_.size()) - 1;
+    for (long k = last; k > 0; --k) {
+        double now = rising ? strobe_recent_[k] : -strobe_recent_[k];
+        double before = rising ? strobe_recent_[k - 1] : -strobe_recent_[k - 1];
+        double t = (n_ - (last - k)) * dt_;
+        if (before <= 0) return t - dt_ * now / (now - before);
+        if (before <= idle) return t - dt_;
+    }
+    throw std::runtime_error("readpath: a strobe edge without a crossing in the last two UI");
 }
 
 void ReadPath::strobe_edge(double time, bool rising) {
@@ -278,7 +297,9 @@ double ReadPath::output_at(int dq, double time) const {
     double position = time / dt_ - recent_start_;
     long k = static_cast<long>(std::floor(position));
     const auto& r = recent_[dq];
-    if (k < 0 || k + 1 >= static_cast<long>(r.size())) throw std::runtime_error("readpath: a sample outside the kept output");
+    if (k < 0 || k + 1 >= static_cast<long>(r.size()))
+        throw std::runtime_error("readpath: a sample at " + std::to_string(time * 1e9) + " ns outside the kept output, " +
+                                 std::to_string(recent_start_ * dt_ * 1e9) + " ns on");
     return r[k] + (r[k + 1] - r[k]) * (position - k);
 }
 

@@ -123,6 +123,8 @@ private:
     };
 
     void add(Line& line, int kind, double time, double sign, long now);
+    double dfe_size() const;
+    double zero_crossing(bool rising) const;
     double line_value(Line& line, long n);
     void step_sample();
     void strobe_edge(double time, bool rising);
@@ -152,7 +154,7 @@ private:
 
     // strobe receiver
     bool strobe_y_ = false, strobe_held_ = false, rx_held_ = true;
-    double strobe_previous_ = 0, last_zero_ = 0;
+    std::deque<double> strobe_recent_;
     double dqs_release_ = 0, rx_release_ = 0;
 
     // samplers and deser4
