@@ -1,0 +1,208 @@
+Link model
+==========
+
+The link model is the read path of eight DQ and their shared strobe, stepped in C++ on a grid
+of 32 samples a UI. Every analog block in it is described by numbers that the model bench
+measures on the transistors at the same corner, in the same run, just before it uses them. The
+program is ``orgalow_model`` (``src/model``), its decks are in ``benches/model``, and
+``make model CORNER=tt`` runs it through ``signoff sim`` as the bench ``model``, which gives
+the model rows of the specification.
+
+Characterisation
+----------------
+
+Each deck includes the corner's models and cells from signoff, drives its block through a real
+source impedance and edge, and loads it with its next stage. The program prints every
+parameter with the deck and corner it came from, and a failed run or measure stops it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it measures
+   * - lvstl_dc
+     - Current of two pull-down units (through odt, on a pad) and two pull-up units (on an
+       internal node) against the node voltage from 0.18 to 0.62 V, for all 64 codes, in one
+       nested dc sweep. Five units give the driver and ODT impedance. The first ZQ replica
+       (two pull-down units against 240 ohm to VDDQ) and the second (two pull-ups against
+       two pull-downs) are solved on these tables.
+   * - lvstl_edges
+     - Pad and far-end edges of the driver at the lane's codes into the channel and the
+       DRAM's pull-down legs.
+   * - vref
+     - vref_dac output at every code with the receiver load and the slice's 2 pF.
+   * - ctle_ac
+     - AC response of the DQ AF-CTLE (afen low) from its input pin to ``outp - outn``, with
+       both samplers on the output, and its output offset at zero input.
+   * - sampler_offset, sampler_aperture
+     - sa_latch offset from a 0.5 mV-a-cycle triangle, and its aperture from a 10 mV step
+       swept through the clock edge in 5 ps steps, with a real deser4 as load.
+   * - vos
+     - First y edge on slow ramps (-250 to +250 mV and back in 100 ns each) for vs 0 to 3, in
+       DQ mode (pol high) and strobe mode (pol low). A ramp that leaves y untoggled fails.
+   * - channel_steps
+     - Pad voltages of DQ, DQS_t and DQS_c when the lane's DRAM output stage steps, and of DQ
+       when each aggressor's far end steps by 2/3 VDDQ behind 48 ohm, with our pads, ODT at
+       the lane's pd code and both AF-CTLEs as loads.
+   * - fbdelay
+     - Feedback delay at every fd code: the DRAM stage steps through the channel into the
+       AF-CTLE, whose fd code moves on every 5 ns. The offset step is the afen-high output
+       less the afen-low output of a second run.
+   * - dqs_front
+     - Strobe from the DRAM stage through the channel, pads, ODT, the DQS AF-CTLE in hold
+       mode and dqs_dly at code 0 to both sampler clocks, with a sampler and a deser4 clock
+       input on each.
+   * - dqs_line
+     - dqs_dly alone at all 128 codes, driven like the AF-CTLE's y output, with the same
+       loads. The pad-to-clock delay at code k is the front end's delay at code 0 plus this
+       line's change from code 0 to k.
+
+The whole characterisation took 285 CPU seconds at tt (signoff sim model, 2026-12-20), against
+the three minutes of the architecture's budget. dqs_line (87 s) and fbdelay (55 s) are most of
+it. The decks run with an ngspice init of their own, because the project's
+``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
+
+How each block is modelled
+--------------------------
+
+**Channel.** A pad waveform is the low level plus one step response for every edge that the
+DRAM side makes, a rise or a fall, taken from channel_steps with the earlier responses of the
+same run taken out. Each response is kept for 8 ns on the grid and then continued by one
+exponential fitted to its second half. The channel's skin cells leave a tail of about 3 % of
+the swing with a time constant near 6 ns, so this matters. Each tail is one decaying number,
+which keeps the cost of a sample the same however long a run is. DQ i has DQ i-1 and DQ i+1 as
+left and right aggressors, and DQ0 and DQ7 get a neighbour outside the byte with its own PRBS7.
+A neighbour's edge adds the aggressor response measured for the lane's 2/3 VDDQ source.
+
+**CTLE.** The AC run is fitted by
+
+.. math::
+
+   H(s) = G \frac{1 + s/\omega_z}{(1 - s/p_1)(1 - s/p_2)(1 - s/p_3)} e^{-s\tau}
+
+We fit :math:`|H|^2` as a ratio of polynomials in :math:`\omega^2` up to 3 GHz, which is
+linear in the coefficients once it is multiplied out. Ten passes reweight each point by the
+last denominator, so the fit's error becomes a relative one (Sanathanan and Koerner's
+iteration). The left-half-plane roots of the denominator in :math:`s` are the poles, and
+:math:`\tau` is the slope of the phase that the rational part leaves. At tt the fit is
+:math:`G = 1.054`, a zero at 238 MHz, a pole pair at 921 MHz with Q 0.52 and a pole at
+1492 MHz, with 31 ps of excess delay, within 0.1 dB and 1.9 degrees of the AC run to 3 GHz.
+With one zero and two poles it was 2.7 dB off. The DQ step responses are filtered by
+:math:`H` once, by FFT, so the receiver output is a sum of responses too.
+
+**AF loop.** The output is the filtered sum, less :math:`G\,V_{ref}` of the DQ's Vref code,
+plus the offset. y changes when the output crosses zero. An offset step of
+:math:`\mp 2V_o` then follows, centred at the crossing plus the measured feedback delay for the
+edge and fd code, with an erf shape of the measured 10-90 % time. :math:`V_o` is the output
+step that fbdelay sees (50.3 mV a side at tt, vs 1), scaled to other vs codes by the ramps. Its
+sign comes from the vos ramps, where the DFE threshold moves towards the previous bit. The
+slow ramps give only 27 mV input-referred at vs 1 with a centre of +15.7 mV, against the 48 mV
+that the 2 ns step gives, so we take the size from the transient and the sign and code ratio
+from the ramps. The centre offsets are printed and not used.
+
+**Strobe.** DQS_t and DQS_c are summed like DQ. The receiver toggles when the pad difference
+passes its hold offset (``vos_hold`` of the dqs_vs code) and is timed from the zero crossing
+before that, as dqs_front measures it. Each DQ's sampler clocks follow at the pad-to-clock
+delay of its own code, rise and fall separately.
+
+**Samplers and deser4.** A sampler decides on the output averaged over a uniform window of
+1.25 apertures (which has the measured 10-90 % width), centred at the measured aperture
+middle, less its offset. deser4 follows the timing in the logic document: the bit taken at
+edge k is the decision at edge k-1, and word w is complete at edge 4w+3.
+
+**DRAM side.** ``rd_cmd`` at t0 starts the toggling preamble at t0 + 40 ns: 4 preamble slots,
+16 data slots, two toggling postamble slots and one low slot, then the drivers let go. DQ i
+carries PRBS7 from its seed in the interface table. Its DQS-to-DQ skew is drawn from mt19937
+(seed 1) within +-110 ps (0.18 UI), and DQ1 to DQ7 add a package and board skew within
++-60 ps (seed 2). DQ0's skew is -18.3 ps.
+
+**ZQ.** ``zq_pd_q`` is high when the first replica's node lies above the Vref code's voltage,
+and ``zq_pu_q`` when the second replica's does. The comparators themselves are ideal here.
+
+Figures
+-------
+
+Codes come from a margin scan unless ``--codes FILE`` gives them. For each Vref code the scan
+runs 32 BL16 reads a DQ and marks every DQS delay code at which every bit is decided at least
+10 mV on its correct side. Each DQ takes the Vref code with the widest passing run (the middle
+one of a tie) and the centre of that run, and fd is the code whose delay is nearest 1 UI. The
+scan is printed as the widest run and its centre for each Vref code. Training in the logic will
+replace this choice.
+
+``eye_width_ui`` is the architecture's eye, measured by ``eye_width`` in src/measure (10 mV
+margin) on the sampler input, folded at each bit's own clock crossing. ``eye_1e12_ui`` is the
+width of the bathtub (src/measure/bathtub) at an estimated rate of 1e-12, with 3 mV rms noise
+at the CTLE input and 3 ps rms jitter on the strobe. The noise is taken as white to 2 GHz,
+which the CTLE turns into 4.66 mV rms at the sampler at tt. ``af_gain_ui`` is the 1e-12 eye
+with afen high less the one with afen low at its own codes. ``eye_1e12_1866_ui`` repeats the
+first at 1.866 Gb/s. Each is the worst of the eight DQ, with DQ0's beside it.
+
+The lane replica runs DQ0 alone with the lane's 320 read bits (seed 0x25), its aggressors
+(0x4b and 0x13, from bit 176 of their streams) and the lane's codes, and measures the middle
+288 bits, so that the lane can put the model's eye beside its own.
+
+Results
+-------
+
+From ``orgalow_model`` at tt on the characterisation of ``signoff sim signoff/orgalow.toml
+model --corner tt``, 2026-12-20. ss and ff have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst DQ
+     - DQ0
+     - Limit
+   * - eye_width_ui
+     - 0.7544
+     - 0.7872
+     -
+   * - eye_1e12_ui
+     - 0.6760
+     - 0.7144
+     - at least 0.35
+   * - af_gain_ui
+     - -0.0752
+     - -0.0456
+     - at least 0.05 (missed)
+   * - eye_1e12_1866_ui
+     - 0.6214
+     - 0.6456
+     - at least 0.35 (stretch)
+   * - replica_eye_width_ui
+     - 0.7640
+     -
+     - lane 0.6728
+
+The replica's eye is 13.5 % wider than the lane's at tt. AF feedback narrows the model's eye,
+so af_gain is missed. This has not been traced yet.
+
+Interface to the logic
+----------------------
+
+``ReadPath`` (``src/model/readpath.hpp``) is written against the port list of orgalow_top,
+so a Verilated orgalow_top can be stepped against it. The harness sets the codes and resets
+as the logic drives them, calls ``read_command`` on each clk rising edge with rd_cmd high, and
+calls ``advance(t)``, which returns the deser4 outputs up to t as events in time order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - orgalow_top port
+     - ReadPath
+   * - rd_cmd
+     - ``read_command(t)``
+   * - dqs_delay, vref, fd (per DQ)
+     - ``set_dqs_delay``, ``set_vref``, ``set_fd``
+   * - dq_vs, dqs_vs, afen
+     - ``set_dq_vs``, ``set_dqs_vs``, ``set_afen``
+   * - rx_rstb, rx_dqs_rstb
+     - ``set_rx_reset``, ``set_dqs_reset``
+   * - rx_rwclk, rx_fwclk, rx_rq, rx_fq
+     - ``PinEvent`` from ``advance``
+   * - pd, pu, zq_vref, zq_pd_q, zq_pu_q
+     - ``zq_pd_q(pd, zq_vref)``, ``zq_pu_q(pd, pu, zq_vref)``
+
+The channel responses belong to the pd code of the run, so a changed pd code changes only the
+ZQ comparators.
