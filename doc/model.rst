@@ -57,8 +57,8 @@ parameter with the deck and corner it came from, and a failed run or measure sto
        loads. The pad-to-clock delay at code k is the front end's delay at code 0 plus this
        line's change from code 0 to k.
 
-The whole characterisation took 285 CPU seconds at tt (signoff sim model, 2026-12-20), against
-the three minutes of the architecture's budget. dqs_line (87 s) and fbdelay (55 s) are most of
+The whole characterisation took 292 CPU seconds at tt (signoff sim model, 2026-12-20), against
+the three minutes of the architecture's budget. dqs_line (91 s) and fbdelay (66 s) are most of
 it. The decks run with an ngspice init of their own, because the project's
 ``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
 
@@ -144,8 +144,8 @@ The lane replica runs DQ0 alone with the lane's 320 read bits (seed 0x25), its a
 Results
 -------
 
-From ``orgalow_model`` at tt on the characterisation of ``signoff sim signoff/orgalow.toml
-model --corner tt``, 2026-12-20. ss and ff have not been run yet.
+From ``signoff sim signoff/orgalow.toml model --corner tt``, 2026-12-20. ss and ff have not
+been run yet. The bathtub of DQ0 and of the worst DQ is drawn in doc/plots/bathtub_tt.png.
 
 .. list-table::
    :header-rows: 1

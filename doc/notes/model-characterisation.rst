@@ -26,7 +26,7 @@ size and the ramps' sign and code ratios. The difference has not been traced in 
 
 **Run time.** With the project's .spiceinit (ngbehavior=hsa) the driver's dc sweep took 62 s
 against 9 s without it, for identical tables (hand runs at tt). The decks get an init of their
-own. The whole characterisation still takes 285 CPU s at tt against the three-minute budget.
+own. The whole characterisation still takes 292 CPU s at tt against the three-minute budget.
 
 **AF gain negative.** At tt the 1e-12 eye is 0.6760 UI with afen high and 0.7512 to 0.7768
 with afen low (worst DQ7, orgalow_model --judge-only on the tt run of 2026-12-20), so af_gain
