@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 export SPICE_USERINIT_DIR ?= $(CURDIR)/spice
 
-.PHONY: all build test lane lane-standin channel tables model margin lint synth reset clean
+.PHONY: all build test lane lane-standin channel tables model train margin lint synth reset clean
 
 all: build
 
@@ -24,15 +24,22 @@ test: build
 lane: build
 	signoff sim signoff/orgalow.toml lane --corner $(CORNER) --samples 0
 
-# link model at one corner: block characterisation, then the eight-DQ read path
+# link model at one corner: block characterisation, ZQ and read training in the logic, figures
+MODEL_RUN := build/signoff/orgalow.sim.model/spec/model/$(CORNER)
 model: build
 	signoff sim signoff/orgalow.toml model --corner $(CORNER) --samples 0
 
-# the model's margin scan and codes, and its bathtub drawn into doc/plots (needs gnuplot)
-MODEL_RUN := build/signoff/orgalow.sim.model/spec/model/$(CORNER)
+# the codes that the logic trains on the model at one corner
+train: build
+	mkdir -p build/train
+	signoff sim signoff/orgalow.toml model --corner $(CORNER) --samples 0 > build/train/model-$(CORNER).log
+	sed -n '/^ZQ in the logic/p; /^training in the logic/,/^  7 /p' $(MODEL_RUN)/command.log
+
+# the model's margin scan, and its bathtub and training trace drawn into doc/plots (needs gnuplot)
 margin: model
-	sed -n '/^margin scan/,/^per DQ/p' $(MODEL_RUN)/command.log
+	sed -n '/^margin scan/,/^$$/p' $(MODEL_RUN)/command.log
 	gnuplot -e "data='$(MODEL_RUN)/bathtub.csv'; output='doc/plots/bathtub_$(CORNER).png'; corner='$(CORNER)'" doc/plots/bathtub.gp
+	gnuplot -e "data='$(MODEL_RUN)/training.csv'; codes='$(MODEL_RUN)/training_codes.csv'; output='doc/plots/training_$(CORNER).png'; corner='$(CORNER)'" doc/plots/training.gp
 
 # whole lane on the behavioural stand-ins
 lane-standin: build

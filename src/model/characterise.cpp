@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <tuple>
 #include <stdexcept>
 #include <sys/resource.h>
 
@@ -465,7 +466,7 @@ double Parameters::replica_volts(int pd, int pu) const {
         "second ZQ replica at pd " + std::to_string(pd) + " and pu " + std::to_string(pu));
 }
 
-Parameters characterise(const Setup& setup) {
+Parameters characterise(const Setup& setup, const Termination& termination) {
     Parameters p;
     p.corner = setup.corner;
     const char* vdd = std::getenv("SIGNOFF_VDD");
@@ -487,9 +488,12 @@ Parameters characterise(const Setup& setup) {
     runner.params = param_line("dram_pd_legs", setup.dram_pd_legs) + param_line("dram_pu_legs", setup.dram_pu_legs) +
                     param_line("dq_vs", setup.dq_vs) + param_line("dqs_vs", setup.dqs_vs);
     driver_tables(runner, p);
+    reference(runner, p);
+    if (termination) std::tie(p.pd_code, p.pu_code) = termination(p);
+    if (p.pd_code < 0 || p.pd_code > 63 || p.pu_code < 0 || p.pu_code > 63)
+        throw std::runtime_error("termination codes out of range");
     runner.params += param_line("pd_code", p.pd_code) + param_line("pu_code", p.pu_code);
     driver_edges(runner, p);
-    reference(runner, p);
     ctle(runner, p);
     sampler(runner, p);
     offsets(runner, p);
@@ -498,6 +502,48 @@ Parameters characterise(const Setup& setup) {
     feedback(runner, p);
     p.seconds = runner.seconds;
     return p;
+}
+
+AfCheckRun run_af_check(const Setup& setup, const Parameters& p, const std::vector<bool>& bits, double first_edge,
+                        double ui, double vref_volts, int fd, int vs) {
+    Setup own = setup;
+    own.judge_only = false;
+    Runner runner{own, "", 0};
+    runner.params = param_line("dram_pd_legs", setup.dram_pd_legs) + param_line("dram_pu_legs", setup.dram_pu_legs) +
+                    param_line("dq_vs", vs) + param_line("dqs_vs", p.dqs_vs) + param_line("pd_code", p.pd_code) +
+                    param_line("pu_code", p.pu_code) + param_line("vref_volts", vref_volts) + param_line("fd_code", fd);
+
+    // gate sources of the DRAM's DQ stage, 50 ps edges, low before and after the bits
+    std::ostringstream up, down;
+    char point[64];
+    up << "Vpudq pudqs 0 pwl(0 0";
+    down << "Vpddq pddqs 0 pwl(0 {vdd}";
+    bool level = false;
+    for (std::size_t k = 0; k <= bits.size(); ++k) {
+        bool next = k < bits.size() && bits[k];
+        if (next == level) continue;
+        double t = first_edge + k * ui;
+        std::snprintf(point, sizeof point, "\n+ %.6gn %s %.6gn %s", t * 1e9, next ? "0" : "{vdd}", (t + 50e-12) * 1e9,
+                      next ? "{vdd}" : "0");
+        up << point;
+        std::snprintf(point, sizeof point, "\n+ %.6gn %s %.6gn %s", t * 1e9, next ? "{vdd}" : "0", (t + 50e-12) * 1e9,
+                      next ? "0" : "{vdd}");
+        down << point;
+        level = next;
+    }
+    up << ")\n";
+    down << ")\n";
+    double stop = first_edge + bits.size() * ui + 5e-9;
+    std::string folder = runner.run("af_check", param_line("af_stop", stop) + up.str() + down.str());
+
+    AfCheckRun run;
+    Table off = read_wrdata(folder + "/af_off.txt"), on = read_wrdata(folder + "/af_on.txt");
+    run.off = waveform(off, "out");
+    run.on = waveform(on, "out");
+    run.y_on = waveform(on, "v(y)");
+    if (run.off.stop() < stop - 1e-10 || run.on.stop() < stop - 1e-10) throw std::runtime_error("af_check: a run ended early");
+    run.seconds = runner.seconds;
+    return run;
 }
 
 void print_parameters(const Parameters& p) {

@@ -1,6 +1,10 @@
 #pragma once
+#include <functional>
 #include <string>
+#include <utility>
+#include <vector>
 
+#include "measure/waveform.hpp"
 #include "model/parameters.hpp"
 
 namespace orgalow::model {
@@ -18,8 +22,21 @@ struct Setup {
 };
 
 // Runs the decks in benches/model at the setup's corner and reads the model's parameters
-// from them. Throws on a failed run or measure.
-Parameters characterise(const Setup& setup);
+// from them. Throws on a failed run or measure. Once the driver tables and the Vref table
+// are known, `termination` may choose the pd and pu codes under which the channel and the
+// rest are run (ZQ in the logic); without it the setup's codes stand.
+using Termination = std::function<std::pair<int, int>(const Parameters&)>;
+Parameters characterise(const Setup& setup, const Termination& termination = nullptr);
+
+// The DQ AF-CTLE on transistors with the DRAM sending `bits` from `first_edge` on, one a
+// `ui`, through the line and pad at the run's pd code, at a Vref level and the fd and vs
+// codes given. Runs benches/model/af_check.sp with afen low, then high.
+struct AfCheckRun {
+    Waveform off, on, y_on;  // outp - outn with afen low and high, and y with afen high
+    double seconds = 0;
+};
+AfCheckRun run_af_check(const Setup& setup, const Parameters& parameters, const std::vector<bool>& bits, double first_edge,
+                        double ui, double vref_volts, int fd, int vs);
 
 // One line for each parameter, with the deck and corner that gave it.
 void print_parameters(const Parameters& parameters);

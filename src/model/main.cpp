@@ -19,6 +19,7 @@
 #include "model/characterise.hpp"
 #include "model/ctle.hpp"
 #include "model/readpath.hpp"
+#include "model/training.hpp"
 
 namespace fs = std::filesystem;
 using namespace orgalow;
@@ -34,10 +35,10 @@ constexpr double first_read = 10e-9;
 constexpr int read_spacing_ui = 40;
 
 struct Settings {
-    std::string corner = "tt", root = ".", work, codes, lane_codes = "benches/lane-codes.txt";
+    std::string corner = "tt", root = ".", work, lane_codes = "benches/lane-codes.txt";
     int reads = 32;
     double replica_skew = 0;
-    bool judge_only = false;
+    bool judge_only = false, af_check = false;
 };
 
 struct Codes8 {
@@ -48,15 +49,6 @@ struct Run {
     ReadPath path;
     double stop;
 };
-
-int fd_nearest_one_ui(const Parameters& p, double ui) {
-    int best = 0;
-    for (int k = 1; k < 32; ++k) {
-        double d = (p.feedback_rise[k] + p.feedback_fall[k]) / 2, e = (p.feedback_rise[best] + p.feedback_fall[best]) / 2;
-        if (std::abs(d - ui) < std::abs(e - ui)) best = k;
-    }
-    return best;
-}
 
 // The figure traffic: `reads` BL16 reads, one every 40 UI, from the PRBS7 of each DQ.
 Run traffic(const ReadPath& base, bool afen, const Codes8& codes, int reads) {
@@ -121,21 +113,18 @@ std::vector<Sample> compared(const ReadPath& path, int dq, int first, int last) 
     return list;
 }
 
+// Widest passing run of DQS delay codes, and its centre, for each DQ and Vref code, at each
+// DQ's own fd code. It is printed for comparison with training and chooses nothing.
 struct Scan {
-    // widest passing run of DQS codes, and its centre, for each DQ and Vref code
     std::array<std::array<int, 64>, dq_count> width{}, centre{};
-    Codes8 chosen;
 };
 
-Scan margin_scan(const ReadPath& base, bool afen, int reads) {
+Scan margin_scan(const ReadPath& base, bool afen, const Codes8& trained, int reads) {
     const Parameters& p = base.parameters();
     Scan scan;
-    int fd = fd_nearest_one_ui(p, base.ui());
     for (int vref = 0; vref < 64; ++vref) {
-        Codes8 codes;
+        Codes8 codes = trained;
         codes.vref.fill(vref);
-        codes.fd.fill(fd);
-        codes.dqs.fill(0);
         Run run = traffic(base, afen, codes, reads);
         const auto& edges = run.path.strobe_history();
         for (int dq = 0; dq < dq_count; ++dq) {
@@ -173,18 +162,6 @@ Scan margin_scan(const ReadPath& base, bool afen, int reads) {
             scan.centre[dq][vref] = centre;
         }
     }
-    for (int dq = 0; dq < dq_count; ++dq) {
-        int widest = 0;
-        for (int v = 0; v < 64; ++v) widest = std::max(widest, scan.width[dq][v]);
-        if (widest == 0) throw std::runtime_error("margin scan: DQ" + std::to_string(dq) + " passes at no code");
-        std::vector<int> ties;
-        for (int v = 0; v < 64; ++v)
-            if (scan.width[dq][v] == widest) ties.push_back(v);
-        int vref = ties[ties.size() / 2];
-        scan.chosen.vref[dq] = vref;
-        scan.chosen.dqs[dq] = scan.centre[dq][vref];
-        scan.chosen.fd[dq] = fd;
-    }
     return scan;
 }
 
@@ -215,15 +192,10 @@ int worst_dq(const std::array<double, dq_count>& values) {
     return static_cast<int>(std::min_element(values.begin(), values.end()) - values.begin());
 }
 
-void print_codes(const char* title, const Codes8& c, const ReadPath& base) {
-    std::printf("%s\n  DQ  dqs_delay  vref  fd\n", title);
-    for (int i = 0; i < dq_count; ++i)
-        std::printf("  %d  %9d  %4d  %2d   (skew %+.1f ps)\n", i, c.dqs[i], c.vref[i], c.fd[i], base.skew(i + 1) / ps);
-}
-
-void print_scan(const Scan& scan, const char* title) {
-    std::printf("margin scan, %s: widest passing run of DQS delay codes (and its centre) per Vref code\n  vref", title);
-    for (int dq = 0; dq < dq_count; ++dq) std::printf("      DQ%d", dq);
+void print_scan(const Scan& scan, const Codes8& trained, const char* title) {
+    std::printf("\nmargin scan, %s, at each DQ's trained fd: widest passing run of DQS delay codes (and its centre) per Vref "
+                "code; * marks the trained Vref\n  vref", title);
+    for (int dq = 0; dq < dq_count; ++dq) std::printf("       DQ%d", dq);
     std::printf("\n");
     for (int v = 0; v < 64; ++v) {
         bool any = false;
@@ -231,10 +203,133 @@ void print_scan(const Scan& scan, const char* title) {
         if (!any) continue;
         std::printf("  %4d", v);
         for (int dq = 0; dq < dq_count; ++dq)
-            if (scan.width[dq][v] > 0) std::printf("  %3d@%3d", scan.width[dq][v], scan.centre[dq][v]);
-            else std::printf("        -");
+            if (scan.width[dq][v] > 0) std::printf("  %3d@%3d%c", scan.width[dq][v], scan.centre[dq][v], trained.vref[dq] == v ? '*' : ' ');
+            else std::printf("         -");
         std::printf("\n");
     }
+}
+
+// Training in the logic on the read path. Every DQ's codes are printed with its flag, and a
+// flag on DQ0, the lane's DQ, or a ZQ failure stops the bench.
+double training_seconds = 0;
+
+Codes8 trained_codes(const ReadPath& path, bool afen, const char* title, const std::string& trace_file) {
+    Registers registers;
+    registers.afen = afen;
+    TrainingResult t = train(path, registers);
+    training_seconds += t.seconds;
+    std::printf("\ntraining in the logic, %s: ZQ pd %d, pu %d%s; %ld cycles, %ld reads, %.1f CPU s "
+                "(%.1f M samples of the line computed, %.1f M skipped while idle)\n",
+                title, t.pd, t.pu, t.zq_fail ? " (ZQ flagged)" : "", t.cycles, t.reads, t.seconds,
+                t.samples_computed / 1e6, t.samples_skipped / 1e6);
+    std::printf("  DQ  fd  dqs_delay  vref  latency  delay_run  vref_run   flag   skew\n");
+    Codes8 codes;
+    for (int i = 0; i < dq_count; ++i) {
+        bool flagged = (t.flags >> i) & 1;
+        std::printf("  %d  %3d  %9d  %4d  %7d  %9d  %4d..%-3d  %5s  %+.1f ps\n", i, t.fd[i], t.delay[i], t.vref[i],
+                    t.latency[i], t.delay_run[i], t.vref_first[i], t.vref_last[i], flagged ? "yes" : "no",
+                    path.skew(i + 1) / ps);
+        codes.dqs[i] = t.delay[i];
+        codes.vref[i] = t.vref[i];
+        codes.fd[i] = t.fd[i];
+    }
+    if (!trace_file.empty()) {
+        std::ofstream chosen(fs::path(trace_file).replace_filename("training_codes.csv"));
+        chosen << "# dq dqs_delay vref fd, trained in the logic on the model, " << title << "\n";
+        for (int i = 0; i < dq_count; ++i) chosen << i << " " << t.delay[i] << " " << t.vref[i] << " " << t.fd[i] << "\n";
+        std::ofstream out(trace_file);
+        out << "# step code dq pass, training in the logic on the model, " << title << "\n";
+        for (const auto& point : t.trace) {
+            if (point.step != 0 && point.step != 1 && point.step != 4) continue;
+            for (int i = 0; i < dq_count; ++i)
+                out << point.step << " " << (point.step == 1 ? point.vref[i] : point.delay[i]) << " " << i << " "
+                    << ((point.pass >> i) & 1) << "\n";
+        }
+    }
+    if (t.zq_fail) throw std::runtime_error(std::string("training, ") + title + ": ZQ ended with its fail flag");
+    if (t.flags & 1) throw std::runtime_error(std::string("training, ") + title + ": DQ0 flagged");
+    return codes;
+}
+
+// The AF loop against the transistors: DQ0's receiver on 127 bits of its PRBS7 through the
+// line, afen low and high, in ngspice and in the model at the same codes.
+void af_check(const Setup& setup, const ReadPath& base, int vref, int fd) {
+    const Parameters& p = base.parameters();
+    const double first_edge = 4e-9, ui = base.ui();
+    std::vector<bool> bits(8, false), stream = prbs7(read_seeds[1], 127);
+    bits.insert(bits.end(), stream.begin(), stream.end());
+    AfCheckRun deck = run_af_check(setup, p, bits, first_edge, ui, p.vref_volts[vref], fd, p.dq_vs);
+
+    Waveform model[2];
+    for (int on = 0; on < 2; ++on) {
+        ReadPath path = base;
+        path.keep_history(true);
+        path.set_vref(0, vref);
+        path.set_fd(0, fd);
+        path.set_afen(on == 1);
+        Burst burst;
+        burst.preamble = first_edge - 4 * ui;
+        burst.slots = static_cast<int>(bits.size());
+        for (int line = 0; line < dq_count + 2; ++line) burst.bits[line].assign(bits.size(), false);
+        burst.bits[1] = bits;
+        path.burst(burst);
+        double stop = first_edge + bits.size() * ui + 5e-9;
+        path.advance(stop);
+        model[on] = output_wave(path, 0, false);
+    }
+
+    // bit k's instant by the timing plan, the first 16 bits left out
+    std::vector<Sample> samples;
+    for (std::size_t k = 16; k + 2 < bits.size(); ++k)
+        samples.push_back({first_edge + k * ui + base.output_delay() + ui / 2, static_cast<bool>(bits[k])});
+    double from = samples.front().time - ui, to = samples.back().time + ui;
+    auto compare = [&](const Waveform& a, const Waveform& b, double* rms, double* peak) {
+        double sum = 0;
+        int count = 0;
+        *peak = 0;
+        for (double t = from; t <= to; t += 5e-12) {
+            double d = a.at(t) - b.at(t);
+            sum += d * d;
+            ++count;
+            *peak = std::max(*peak, std::abs(d));
+        }
+        *rms = std::sqrt(sum / count);
+    };
+    Waveform deck_offset, model_offset;
+    for (double t = from; t <= to; t += 5e-12) {
+        deck_offset.t.push_back(t);
+        deck_offset.v.push_back(deck.on.at(t) - deck.off.at(t));
+        model_offset.t.push_back(t);
+        model_offset.v.push_back(model[1].at(t) - model[0].at(t));
+    }
+    double rms_off, peak_off, rms_on, peak_on, rms_offset, peak_offset;
+    compare(deck.off, model[0], &rms_off, &peak_off);
+    compare(deck.on, model[1], &rms_on, &peak_on);
+    compare(deck_offset, model_offset, &rms_offset, &peak_offset);
+    auto y_edges = crossings(deck.y_on, p.vdd / 2, Edge::both, from, to);
+
+    std::printf("\nAF check at %s: DQ0's receiver on %zu bits of PRBS7 through the line, Vref code %d, fd %d, vs %d; "
+                "af_check.sp took %.1f CPU s; %zu bits judged\n",
+                p.corner.c_str(), bits.size(), vref, fd, p.dq_vs, deck.seconds, samples.size());
+    std::printf("  output, model less transistors: afen low %.1f mV rms (%.1f peak), afen high %.1f mV rms (%.1f peak)\n",
+                rms_off * 1e3, peak_off * 1e3, rms_on * 1e3, peak_on * 1e3);
+    std::printf("  offset (afen high less low): model less transistors %.1f mV rms (%.1f peak); transistor y edges %zu\n",
+                rms_offset * 1e3, peak_offset * 1e3, y_edges.size());
+    std::printf("  eye width at 10 mV (UI)      afen low   afen high   widening\n");
+    double widths[2][2];
+    for (int source = 0; source < 2; ++source)
+        for (int on = 0; on < 2; ++on) {
+            const Waveform& w = source == 0 ? (on ? deck.on : deck.off) : model[on];
+            widths[source][on] = eye_width(w, samples, ui, eye_margin).width / ui;
+        }
+    std::printf("    transistors                %.4f     %.4f    %+.4f\n", widths[0][0], widths[0][1],
+                widths[0][1] - widths[0][0]);
+    std::printf("    model                      %.4f     %.4f    %+.4f\n", widths[1][0], widths[1][1],
+                widths[1][1] - widths[1][0]);
+    std::ofstream csv(setup.work + "/af_check.csv");
+    csv << "# time_ns deck_off deck_on model_off model_on (V, outp - outn)\n";
+    for (double t = from; t <= to; t += 5e-12)
+        csv << t * 1e9 << " " << deck.off.at(t) << " " << deck.on.at(t) << " " << model[0].at(t) << " " << model[1].at(t) << "\n";
 }
 
 Settings parse(int argc, char** argv) {
@@ -248,11 +343,11 @@ Settings parse(int argc, char** argv) {
         if (arg == "--corner") s.corner = value();
         else if (arg == "--root") s.root = value();
         else if (arg == "--work") s.work = value();
-        else if (arg == "--codes") s.codes = value();
         else if (arg == "--lane-codes") s.lane_codes = value();
         else if (arg == "--reads") s.reads = std::stoi(value());
         else if (arg == "--replica-skew-ps") s.replica_skew = std::stod(value()) * ps;
         else if (arg == "--judge-only") s.judge_only = true;
+        else if (arg == "--af-check") s.af_check = true;
         else throw std::runtime_error("unknown argument " + arg);
     }
     if (s.reads < 8 || s.reads > 1000) throw std::runtime_error("--reads must lie between 8 and 1000");
@@ -286,10 +381,19 @@ int main(int argc, char** argv) {
         setup.netlist = netlist;
         setup.dram_pd_legs = lane.get("dram_pd_legs", 1, 200);
         setup.dram_pu_legs = lane.get("dram_pu_legs", 1, 200);
-        setup.pd_code = lane.get("pd", 0, 63);
-        setup.pu_code = lane.get("pu", 0, 63);
         setup.judge_only = settings.judge_only;
-        Parameters p = characterise(setup);
+
+        // ZQ in the logic on the driver and Vref tables; the channel is then run at its codes
+        auto zq = [](const Parameters& tables) {
+            TrainingResult z = calibrate_zq(tables);
+            std::printf("ZQ in the logic at %s: pd %d (%.1f ohm down), pu %d (%.1f ohm up), %ld cycles%s\n",
+                        tables.corner.c_str(), z.pd, tables.pd_ohm[z.pd], z.pu, tables.pu_ohm[z.pu], z.cycles,
+                        z.zq_fail ? ", flagged" : "");
+            std::fflush(stdout);
+            if (z.zq_fail) throw std::runtime_error("ZQ in the logic ended with its fail flag");
+            return std::make_pair(z.pd, z.pu);
+        };
+        Parameters p = characterise(setup, zq);
         print_parameters(p);
 
         ReadPath base(p, rate_main), fast(p, rate_fast);
@@ -301,23 +405,14 @@ int main(int argc, char** argv) {
                     "%.1f ps rms\n",
                     noise_input * 1e3, noise_input * noise_gain(p.ctle, noise_band) * 1e3, jitter / ps);
 
-        // codes: from the command line, or the margin scan of each configuration
-        Scan on = margin_scan(base, true, settings.reads);
-        Scan off = margin_scan(base, false, settings.reads);
-        Scan quick = margin_scan(fast, true, settings.reads);
-        Codes8 codes_on = on.chosen, codes_off = off.chosen, codes_fast = quick.chosen;
-        if (!settings.codes.empty()) {
-            Codes given = read_codes(settings.root + "/" + settings.codes, settings.corner);
-            for (Codes8* c : {&codes_on, &codes_off, &codes_fast}) {
-                c->dqs.fill(given.get("dqs_delay", 0, 127));
-                c->vref.fill(given.get("vref", 0, 63));
-                c->fd.fill(given.get("fd", 0, 31));
-            }
+        // codes from training in the logic, three times
+        Codes8 codes_on = trained_codes(base, true, "1.6 Gb/s, afen high", work + "/training.csv");
+        if (settings.af_check) {
+            af_check(setup, base, codes_on.vref[0], codes_on.fd[0]);
+            return 0;
         }
-        print_scan(on, "1.6 Gb/s, afen high");
-        print_codes("codes, 1.6 Gb/s, afen high", codes_on, base);
-        print_codes("codes, 1.6 Gb/s, afen low", codes_off, base);
-        print_codes("codes, 1.866 Gb/s, afen high", codes_fast, fast);
+        Codes8 codes_off = trained_codes(base, false, "1.6 Gb/s, afen low", "");
+        Codes8 codes_fast = trained_codes(fast, true, "1.866 Gb/s, afen high", "");
 
         Figures f_on = figures(base, true, codes_on, settings.reads);
         Figures f_off = figures(base, false, codes_off, settings.reads);
@@ -337,6 +432,8 @@ int main(int argc, char** argv) {
         for (std::size_t k = 0; k < f_on.tubs[0].phase.size(); ++k)
             csv << f_on.tubs[0].phase[k] / ps << " " << std::max(f_on.tubs[0].error_rate[k], 1e-30) << " "
                 << std::max(f_on.tubs[w].error_rate[k], 1e-30) << "\n";
+
+        print_scan(margin_scan(base, true, codes_on, settings.reads), codes_on, "1.6 Gb/s, afen high");
 
         // lane replica: DQ0 with the lane's read and aggressors at the lane's codes
         ReadPath replica = base;
@@ -365,6 +462,9 @@ int main(int argc, char** argv) {
         std::printf("\nlane replica: DQ0 at the lane's %s codes, skew %+.1f ps, 288 bits compared\n", settings.corner.c_str(),
                     settings.replica_skew / ps);
 
+        for (const auto* values : {&f_on.eye, &f_on.eye_1e12, &f_off.eye_1e12, &f_fast.eye_1e12})
+            for (double v : *values)
+                if (!std::isfinite(v)) throw std::runtime_error("a figure that is not a number");
         int worst_gain = worst_dq(gain), worst_fast = worst_dq(f_fast.eye_1e12), worst_eye = worst_dq(f_on.eye);
         std::printf("\nfigures from the model at %s; rates are estimates with %.0f mV rms noise at the CTLE input and %.0f ps "
                     "rms DQS jitter; worst of 8 DQ (DQ%d, DQ%d, DQ%d, DQ%d), DQ0 beside it\n",
@@ -376,6 +476,7 @@ int main(int argc, char** argv) {
         std::printf("replica_eye_width_ui = %.4f\nreplica_left_margin_ui = %.4f\nreplica_right_margin_ui = %.4f\n",
                     replica_eye.width / base.ui(), replica_eye.left_margin / base.ui(), replica_eye.right_margin / base.ui());
         std::printf("characterisation_cpu_s = %.1f\n", p.seconds);
+        std::printf("training_cpu_s = %.1f\n", training_seconds);
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "model: " << error.what() << "\n";

@@ -69,6 +69,11 @@ struct Parameters {
     double seconds = 0;  // CPU time of the characterisation runs
 
     double replica_volts(int pd, int pu) const;  // second ZQ replica node
+
+    // ZQ comparators against the vref_dac code: high when the first replica's pad, or the
+    // second replica's node, lies above the reference
+    bool zq_pd_q(int pd, int vref_code) const { return zq_pad_volts.at(pd) > vref_volts.at(vref_code); }
+    bool zq_pu_q(int pd, int pu, int vref_code) const { return replica_volts(pd, pu) > vref_volts.at(vref_code); }
 };
 
 }  // namespace orgalow::model

@@ -49,16 +49,24 @@ ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
     : p_(parameters), ui_(1 / bit_rate), dt_(ui_ / samples_per_ui) {
     // DQ responses at the CTLE output, strobe legs at the pads
     const Response* pads[] = {&p_.dq_rise, &p_.dq_fall, &p_.crosstalk_left, &p_.crosstalk_right};
-    for (const Response* pad : pads) kinds_.push_back({filter(*pad, p_.ctle, 30e-9), 0});
+    for (const Response* pad : pads) kinds_.push_back({filter(*pad, p_.ctle, 30e-9), 0, {}});
     for (const Response* leg : {&p_.strobe_true_rise, &p_.strobe_true_fall, &p_.strobe_comp_rise, &p_.strobe_comp_fall,
                                 &p_.strobe_comp_release})
-        kinds_.push_back({*leg, 0});
+        kinds_.push_back({*leg, 0, {}});
     for (auto& kind : kinds_) kind.decay = kind.response.tail_tau > 0 ? std::exp(-dt_ / kind.response.tail_tau) : 0;
 
     std::size_t ring = static_cast<std::size_t>(head_time / dt_) + 4;
-    for (auto& line : dq_lines_) line.ring.assign(ring, 0);
+    for (auto& line : dq_lines_) {
+        line.ring.assign(ring, 0);
+        line.kind_begin = dq_rise;
+        line.kind_end = right_crosstalk + 1;
+    }
     strobe_true_.ring.assign(ring, 0);
+    strobe_true_.kind_begin = true_rise;
+    strobe_true_.kind_end = true_fall + 1;
     strobe_comp_.ring.assign(ring, 0);
+    strobe_comp_.kind_begin = comp_rise;
+    strobe_comp_.kind_end = comp_release + 1;
     strobe_true_.level = strobe_comp_.level = p_.low_level;
 
     double swing = kinds_[dq_rise].response.final_value;
@@ -111,8 +119,14 @@ void ReadPath::set_rx_reset(bool held, double time) {
     if (held == rx_held_) return;
     rx_held_ = held;
     rx_release_ = time;
-    for (auto& pair : deser_)
-        for (auto& d : pair) d.count = held ? -1 : 0;
+    // the Johnson counter clears at once, which takes wclk low
+    for (int i = 0; i < dq_count; ++i)
+        for (int side = 0; side < 2; ++side) {
+            Deser& d = deser_[i][side];
+            d.count = held ? -1 : 0;
+            if (held && d.wclk) outbox_.push_back({time, i, side == 0 ? PinEvent::rwclk : PinEvent::fwclk, 0});
+            if (held) d.wclk = false;
+        }
 }
 void ReadPath::set_dqs_reset(bool held, double time) {
     strobe_held_ = held;
@@ -163,16 +177,37 @@ void ReadPath::burst(const Burst& b) {
     }
     if (c) orders_.push_back({last_slot_end_, 11, 2});
     std::stable_sort(orders_.begin(), orders_.end(), [](const EdgeOrder& a, const EdgeOrder& b) { return a.time < b.time; });
-    bursts_.push_back(b);
+    if (keep_history_) bursts_.push_back(b);
 }
 
 void ReadPath::add(Line& line, int kind, double time, double sign, long now) {
-    const Kind& k = kinds_[kind];
+    Kind& k = kinds_[kind];
     long first = std::max(now, static_cast<long>(std::ceil(time / dt_ - 1e-9)));
     long last = static_cast<long>(std::floor((time + head_time) / dt_));
     long size = static_cast<long>(line.ring.size());
     if (last - now >= size) throw std::runtime_error("readpath: an edge registered too early for the ring");
-    for (long m = first; m <= last; ++m) line.ring[m % size] += sign * k.response.at(m * dt_ - time);
+
+    // The edge's phase against the grid is rounded to 1/256 of a sample (under 0.08 ps),
+    // far inside the 1 ps grid of the stored responses.
+    double offset = std::max(0.0, (first * dt_ - time) / dt_);
+    long whole = static_cast<long>(std::floor(offset));
+    int phase = static_cast<int>(std::lround((offset - whole) * 256));
+    if (phase == 256) phase = 0, ++whole;
+    if (k.phases.empty()) k.phases.resize(256);
+    auto& table = k.phases[phase];
+    if (table.empty()) {
+        std::size_t length = static_cast<std::size_t>(head_time / dt_) + 8;
+        table.resize(length);
+        for (std::size_t j = 0; j < length; ++j) table[j] = k.response.at((j + phase / 256.0) * dt_);
+    }
+    if (whole + (last - first) >= static_cast<long>(table.size())) throw std::runtime_error("readpath: an edge beyond its table");
+    const double* from = table.data() + whole;
+    double* ring = line.ring.data();
+    for (long m = first, slot = first % size; m <= last; ++m, ++from) {
+        ring[slot] += sign * *from;
+        if (++slot == size) slot = 0;
+    }
+    line.ring_end = std::max(line.ring_end, last);
     long start = last + 1;
     line.starts.push_back({start, kind, sign, k.response.at(start * dt_ - time)});
 }
@@ -188,7 +223,7 @@ double ReadPath::line_value(Line& line, long n) {
     std::size_t slot = n % line.ring.size();
     double value = line.level + line.ring[slot];
     line.ring[slot] = 0;
-    for (std::size_t k = 0; k < line.tail.size(); ++k) {
+    for (int k = line.kind_begin; k < line.kind_end; ++k) {
         value += line.tail[k];
         line.tail[k] *= kinds_[k].decay;
     }
@@ -319,8 +354,12 @@ void ReadPath::strike(int dq, const PendingStrike& s, std::vector<PinEvent>* sin
         int phase = static_cast<int>(d.count % 4);
         d.word = (d.word >> 1) | (d.last ? 8u : 0u);
         PinEvent::Pin clock_pin = s.rise ? PinEvent::rwclk : PinEvent::fwclk;
-        if (phase == 1) sink->push_back({s.clock, dq, clock_pin, 1});
+        if (phase == 1) {
+            sink->push_back({s.clock, dq, clock_pin, 1});
+            d.wclk = true;
+        }
         if (phase == 3) {
+            d.wclk = false;
             sink->push_back({s.clock, dq, clock_pin, 0});
             sink->push_back({s.clock, dq, s.rise ? PinEvent::rq : PinEvent::fq, d.word});
         }
@@ -329,9 +368,60 @@ void ReadPath::strike(int dq, const PendingStrike& s, std::vector<PinEvent>* sin
     d.last = decision;
 }
 
+// Jumps from the present sample towards `limit` while the line is idle: no ring left from an
+// edge, no tail yet to start, no offset step or sampler strike pending. The tails are
+// exponentials, so they decay over the jump exactly as sample by sample. The jump stops
+// 64 samples before the next edge, so the receivers have recent samples when it arrives.
+void ReadPath::skip_idle(double limit) {
+    for (const Line* line : {&strobe_true_, &strobe_comp_})
+        if (line->ring_end >= n_ || !line->starts.empty()) return;
+    for (int i = 0; i < dq_count; ++i)
+        if (dq_lines_[i].ring_end >= n_ || !dq_lines_[i].starts.empty() || !steps_[i].empty() || !pending_[i].empty()) return;
+    constexpr long guard = 2 * samples_per_ui;
+    long target = static_cast<long>(std::floor(limit / dt_));
+    if (!orders_.empty()) target = std::min(target, static_cast<long>(std::floor(orders_.front().time / dt_)) - guard);
+    if (target - n_ < guard || n_ < next_skip_) return;
+    if (!held_idle(n_, target)) {
+        next_skip_ = n_ + guard;
+        return;
+    }
+
+    for (Line* line : {&strobe_true_, &strobe_comp_, &dq_lines_[0], &dq_lines_[1], &dq_lines_[2], &dq_lines_[3],
+                       &dq_lines_[4], &dq_lines_[5], &dq_lines_[6], &dq_lines_[7]})
+        for (int k = line->kind_begin; k < line->kind_end; ++k) line->tail[k] *= std::pow(kinds_[k].decay, target - n_);
+    for (auto& r : recent_) r.clear();
+    strobe_recent_.clear();
+    recent_start_ = target;
+    skipped_ += target - n_;
+    n_ = target;
+}
+
+// Whether no receiver changes state from sample `from` to `to` of an idle line. Each output
+// is a level plus decaying tails; we ask that neither end would toggle the AF loop's y or
+// the strobe receiver.
+bool ReadPath::held_idle(long from, long to) const {
+    auto value = [&](const Line& line, long at) {
+        double v = line.level;
+        for (int k = line.kind_begin; k < line.kind_end; ++k) v += line.tail[k] * std::pow(kinds_[k].decay, at - from);
+        return v;
+    };
+    for (long at : {from, to}) {
+        for (int i = 0; i < dq_count; ++i) {
+            double out = value(dq_lines_[i], at) + p_.ctle.gain * (p_.low_level - p_.vref_volts[vref_code_[i]]) +
+                         p_.ctle.output_offset + offset_base_[i];
+            if (afen_ && ((!y_[i] && out > 0) || (y_[i] && out < 0))) return false;
+            if (!afen_ && (out > 0) != y_[i]) return false;
+        }
+        double s = value(strobe_true_, at) - value(strobe_comp_, at), threshold = std::abs(p_.vos_hold[dqs_vs_]);
+        if (!strobe_held_ && ((!strobe_y_ && s > threshold) || (strobe_y_ && s < -threshold))) return false;
+    }
+    return true;
+}
+
 void ReadPath::advance(double time, std::vector<PinEvent>* events) {
     double lookahead = p_.aperture_middle + aperture_window_ / 2 + 2 * dt_;
     while (n_ * dt_ <= time + lookahead + dt_) {
+        if (!keep_history_) skip_idle(time + lookahead + dt_);
         step_sample();
         double reached = (n_ - 1) * dt_;
         for (int i = 0; i < dq_count; ++i)
@@ -347,8 +437,8 @@ void ReadPath::advance(double time, std::vector<PinEvent>* events) {
     outbox_.erase(outbox_.begin(), split);
 }
 
-bool ReadPath::zq_pd_q(int pd, int vref_code) const { return p_.zq_pad_volts.at(pd) > p_.vref_volts.at(vref_code); }
-bool ReadPath::zq_pu_q(int pd, int pu, int vref_code) const { return p_.replica_volts(pd, pu) > p_.vref_volts.at(vref_code); }
+bool ReadPath::zq_pd_q(int pd, int vref_code) const { return p_.zq_pd_q(pd, vref_code); }
+bool ReadPath::zq_pu_q(int pd, int pu, int vref_code) const { return p_.zq_pu_q(pd, pu, vref_code); }
 
 int ReadPath::slot_at(int dq, double instant, int* burst_index) const {
     for (std::size_t b = 0; b < bursts_.size(); ++b) {

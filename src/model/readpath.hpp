@@ -63,8 +63,11 @@ public:
     void read_command(double time);
     void burst(const Burst& burst);
 
-    // runs the grid to `time` and hands over the pin events up to it
+    // Runs the grid to `time` and hands over the pin events up to it. Without a kept history,
+    // stretches of idle line are jumped over (see skip_idle).
     void advance(double time, std::vector<PinEvent>* events = nullptr);
+    long skipped_samples() const { return skipped_; }
+    long computed_samples() const { return n_ - skipped_; }
 
     // ZQ comparators against the vref_dac code zq_vref
     bool zq_pd_q(int pd, int vref_code) const;
@@ -92,6 +95,9 @@ private:
     struct Kind {
         Response response;
         double decay = 0;  // of the tail, per sample
+        // the response on the sample grid, for 256 phases of an edge between two samples,
+        // filled as edges need them
+        std::vector<std::vector<double>> phases;
     };
     struct TailStart {
         long sample;
@@ -100,6 +106,8 @@ private:
     };
     struct Line {
         std::vector<double> ring;
+        long ring_end = -1;  // last sample that an edge's ring reaches
+        int kind_begin = 0, kind_end = 0;  // the kinds of response that this line sums
         double level = 0;
         std::array<double, 9> tail{};
         std::deque<TailStart> starts;
@@ -114,6 +122,7 @@ private:
     };
     struct Deser {
         long count = -1;  // edges since release, -1 while held
+        bool wclk = false;
         bool last = false;
         unsigned word = 0;
     };
@@ -127,6 +136,8 @@ private:
     double zero_crossing(bool rising) const;
     double line_value(Line& line, long n);
     void step_sample();
+    void skip_idle(double limit);
+    bool held_idle(long from, long to) const;
     void strobe_edge(double time, bool rising);
     void strike(int dq, const PendingStrike& pending, std::vector<PinEvent>* sink);
     double output_at(int dq, double time) const;
@@ -165,6 +176,7 @@ private:
 
     std::array<std::vector<bool>, dq_count + 2> streams_;
     long reads_ = 0;
+    long skipped_ = 0, next_skip_ = 0;
     bool keep_history_ = false;
     std::array<std::vector<double>, dq_count> history_;
     std::array<std::deque<double>, dq_count> recent_;
