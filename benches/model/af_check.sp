@@ -58,11 +58,13 @@ Coutn outn 0 10f
 Cy y 0 10f
 Cyb yb 0 10f
 
-* samplers as loads, clocks held low (tracking)
-Xsr vdd 0 outp outn 0 qr qbr sa_latch
+* the two samplers, one tracking and one deciding, as ctle_ac loads the output
+Xsr vdd 0 outp outn vdd qr qbr sa_latch
 Xsf vdd 0 outp outn 0 qf qbf sa_latch
 Cqr qr 0 5f
+Cqbr qbr 0 5f
 Cqf qf 0 5f
+Cqbf qbf 0 5f
 
 .csparam vsup={vdd}
 .csparam stop_time={af_stop}

@@ -1,0 +1,22 @@
+Model: failures met while bringing up training in the logic
+============================================================
+
+**Every DQ flagged on the first run.** The first training run on the model (orgalow_model
+--judge-only on the kept tt characterisation of 2026-12-20) flagged all eight DQ, and almost no
+point of the first DQS-delay sweep passed on any DQ. A controller read at fixed codes
+showed why. The first read came back right, but every later one held a single byte, shifted by
+eight bits. A burst gives each sampler 11 strobe edges, which leaves deser4's wclk high. The
+cell's Johnson counter clears when rstb falls, so wclk drops, but the read path only cleared its
+edge count and sent no wclk event. wclk then stayed high into the next burst, des8to16 lost the
+rising edge that it skips, and the collect fell back to its lone byte. The read path now sends
+wclk low on every DQ that has it high when rstb falls. The unit case
+``model.deser_wclk_falls_on_reset`` holds it. After the fix, three reads at codes taken from the
+margin scan matched PRBS7 at latency 4 on all eight DQ, and training ended with no flag.
+
+**Training cost.** The first training run that passed took 85 CPU s for 23 400 reads at tt.
+Two thirds of it went into adding each edge's 8 ns response to its ring buffer, interpolating the
+1 ps grid at every sample and taking a modulo for every ring slot. Each response is now also kept
+on the sample grid for 256 phases of an edge between two samples, filled when first needed, and
+the ring index wraps by comparison. The edge's phase is rounded to 1/256 of a sample (under
+0.08 ps), far inside the 1 ps grid of the responses. A run now takes 30 CPU s at tt (signoff sim of
+the model bench at tt, 2026-12-20: 29.7, 24.3 and 30.8 CPU s for the three trainings).
