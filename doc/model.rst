@@ -2,11 +2,14 @@ Link model
 ==========
 
 The link model is the read path of eight DQ and their shared strobe, stepped in C++ on a grid
-of 32 samples a UI. Every analog block in it is described by numbers that the model bench
+of 32 samples a UI, with the logic's own orgalow_top (Verilated) closing the ZQ and training
+loops around it. Every analog block in it is described by numbers that the model bench
 measures on the transistors at the same corner, in the same run, just before it uses them. The
 program is ``orgalow_model`` (``src/model``), its decks are in ``benches/model``, and
 ``make model CORNER=tt`` runs it through ``signoff sim`` as the bench ``model``, which gives
-the model rows of the specification.
+the model rows of the specification. ``make train CORNER=ff`` runs the same bench and prints
+the ZQ codes and the trained codes of each DQ. ``make margin`` prints the margin scan and draws
+the bathtub and the training trace into doc/plots.
 
 Characterisation
 ----------------
@@ -14,6 +17,10 @@ Characterisation
 Each deck includes the corner's models and cells from signoff, drives its block through a real
 source impedance and edge, and loads it with its next stage. The program prints every
 parameter with the deck and corner it came from, and a failed run or measure stops it.
+
+lvstl_dc and vref run first. The logic then runs its ZQ search on the replicas that these two
+decks describe (see Training in the logic), and every later deck runs with the pd and pu codes
+that it found, so the channel is characterised under the trained termination.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +64,9 @@ parameter with the deck and corner it came from, and a failed run or measure sto
        loads. The pad-to-clock delay at code k is the front end's delay at code 0 plus this
        line's change from code 0 to k.
 
-The whole characterisation took 292 CPU seconds at tt (signoff sim model, 2026-12-20), against
-the three minutes of the architecture's budget. dqs_line (91 s) and fbdelay (66 s) are most of
-it. The decks run with an ngspice init of their own, because the project's
+The whole characterisation took 332, 363 and FFCHAR CPU seconds at tt, ss and ff (signoff sim
+of the model bench, 2026-12-20), against the three minutes of the architecture's budget.
+dqs_line and fbdelay are about half of it. The decks run with an ngspice init of their own, because the project's
 ``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
 
 How each block is modelled
@@ -102,13 +109,15 @@ from the ramps. The centre offsets are printed and not used.
 
 **Strobe.** DQS_t and DQS_c are summed like DQ. The receiver toggles when the pad difference
 passes its hold offset (``vos_hold`` of the dqs_vs code) and is timed from the zero crossing
-before that, as dqs_front measures it. Each DQ's sampler clocks follow at the pad-to-clock
+before that, as dqs_front measures it. A short gap between bursts can leave the pair idling a few
+mV off zero. The first preamble edge is then timed from where it leaves that idle level. Each DQ's sampler clocks follow at the pad-to-clock
 delay of its own code, rise and fall separately.
 
 **Samplers and deser4.** A sampler decides on the output averaged over a uniform window of
 1.25 apertures (which has the measured 10-90 % width), centred at the measured aperture
 middle, less its offset. deser4 follows the timing in the logic document: the bit taken at
-edge k is the decision at edge k-1, and word w is complete at edge 4w+3.
+edge k is the decision at edge k-1, and word w is complete at edge 4w+3. When rx_rstb falls,
+the Johnson counter clears and wclk falls with it, as in the cell.
 
 **DRAM side.** ``rd_cmd`` at t0 starts the toggling preamble at t0 + 40 ns: 4 preamble slots,
 16 data slots, two toggling postamble slots and one low slot, then the drivers let go. DQ i
@@ -117,25 +126,73 @@ carries PRBS7 from its seed in the interface table. Its DQS-to-DQ skew is drawn 
 +-60 ps (seed 2). DQ0's skew is -18.3 ps.
 
 **ZQ.** ``zq_pd_q`` is high when the first replica's node lies above the Vref code's voltage,
-and ``zq_pu_q`` when the second replica's does. The comparators themselves are ideal here.
+and ``zq_pu_q`` when the second replica's does, both solved on the lvstl_dc tables. The
+comparators themselves are ideal here. Their offset is judged by the ZQ bench.
+
+**Idle line.** Between reads the line is idle for most of the 175 ns that a read takes in the
+logic. Once no edge's ring, tail start, offset step or sampler strike is pending, the read path
+jumps to 64 samples before the next edge. Each output is then a level plus exponential tails, so
+the jump multiplies every tail by its decay over the jumped samples and gives the same samples
+as stepping would. The jump is refused when either end of it would toggle a receiver, and it is
+never taken while the history is kept for the figures.
+
+Training in the logic
+---------------------
+
+``src/model/training.cpp`` steps the Verilated logic against a copy of the read path. The
+logic is built from ``rtl/`` with ``verilate()``, inside a wrapper (``model_top.sv``) that
+only brings out the training's state for the trace. clk runs at 100 MHz and the inputs change on
+its falling edge, as in the logic's smoke test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - When
+     - What passes between the logic and the read path
+   * - every half period
+     - the read path runs to the edge and hands over the deser4 events up to it (wclk, q0..q3 of
+       every DQ, rise and fall), each group of events at one instant followed by an eval
+   * - clk rising edge
+     - ``rd_cmd`` seen high before the edge starts a burst at the edge; after the edge the DQS
+       delay, Vref and fd codes, ``dq_vs``, ``dqs_vs``, ``afen``, ``rx_rstb`` and
+       ``rx_dqs_rstb`` go to the read path, a setting only when it changes
+   * - clk falling edge
+     - ``zq_pd_q`` and ``zq_pu_q`` from the replicas at the present ``pd``, ``pu`` and
+       ``zq_vref``, and the harness's bus accesses
+
+The harness releases ``rst_n``, writes READS_PER_POINT, TRAIN_WINDOW and AFE, pulses
+``start`` and runs until ``done``, with a bound of 1.5 million cycles beyond the logic's own
+time-outs. It then reads the codes from the ports and the latency and run widths from the
+registers. At the default registers a training run makes about 23 000 to 26 500 reads in 400 000
+to 465 000 cycles, because every Vref run reaches code 0 and the clipped-run step sweeps the
+DQS delay window at each Vref code of the run. It takes about 30 CPU s at 1.6 Gb/s, of which the
+read path is most. The ZQ search alone takes 341 cycles.
+
+The bench trains three times: at 1.6 Gb/s with afen high, at 1.6 Gb/s with afen low (AFE
+written with afen clear), and at 1.866 Gb/s with afen high. Each run prints the ZQ codes, and
+for each DQ its fd, DQS delay and Vref codes, the latency, the width of the final DQS delay run,
+the Vref run of step 2 and its flag. A ZQ fail flag or a flag on DQ0 stops the bench. A flag on
+another DQ leaves that DQ at the logic's default codes and is judged by the figures. The first
+run also writes every point of its sweeps (training.csv) and the trained codes
+(training_codes.csv), which ``make margin`` draws.
 
 Figures
 -------
 
-Codes come from a margin scan unless ``--codes FILE`` gives them. For each Vref code the scan
-runs 32 BL16 reads a DQ and marks every DQS delay code at which every bit is decided at least
-10 mV on its correct side. Each DQ takes the Vref code with the widest passing run (the middle
-one of a tie) and the centre of that run, and fd is the code whose delay is nearest 1 UI. The
-scan is printed as the widest run and its centre for each Vref code. Training in the logic will
-replace this choice.
-
-``eye_width_ui`` is the architecture's eye, measured by ``eye_width`` in src/measure (10 mV
+Every figure is taken at the codes that the logic trained, on 32 BL16 reads a DQ, one every 40
+UI. ``eye_width_ui`` is the architecture's eye, measured by ``eye_width`` in src/measure (10 mV
 margin) on the sampler input, folded at each bit's own clock crossing. ``eye_1e12_ui`` is the
 width of the bathtub (src/measure/bathtub) at an estimated rate of 1e-12, with 3 mV rms noise
 at the CTLE input and 3 ps rms jitter on the strobe. The noise is taken as white to 2 GHz,
 which the CTLE turns into 4.66 mV rms at the sampler at tt. ``af_gain_ui`` is the 1e-12 eye
-with afen high less the one with afen low at its own codes. ``eye_1e12_1866_ui`` repeats the
-first at 1.866 Gb/s. Each is the worst of the eight DQ, with DQ0's beside it.
+with afen high less the one with afen low, each at its own trained codes. ``eye_1e12_1866_ui``
+repeats the first at 1.866 Gb/s with the codes trained at that rate. Each is the worst of the
+eight DQ, with DQ0's beside it. ``training_cpu_s`` is the CPU time of the three training runs.
+
+The margin scan chooses nothing. For each Vref code it runs the figure traffic at each DQ's
+trained fd and marks every DQS delay code at which every bit is decided at least 10 mV on its
+correct side. It is printed as the widest passing run and its centre for each Vref code, with
+the trained Vref marked, so that training can be compared with it.
 
 The lane replica runs DQ0 alone with the lane's 320 read bits (seed 0x25), its aggressors
 (0x4b and 0x13, from bit 176 of their streams) and the lane's codes, and measures the middle

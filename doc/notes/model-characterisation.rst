@@ -30,4 +30,5 @@ own. The whole characterisation still takes 292 CPU s at tt against the three-mi
 
 **AF gain negative.** At tt the 1e-12 eye is 0.6760 UI with afen high and 0.7512 to 0.7768
 with afen low (worst DQ7, orgalow_model --judge-only on the tt run of 2026-12-20), so af_gain
-is -0.0752. Not traced yet.
+is -0.0752. It was traced later to the CTLE, which over-equalises the channel (see the note
+"Model: AF feedback narrows the read eye").

@@ -20,3 +20,15 @@ on the sample grid for 256 phases of an edge between two samples, filled when fi
 the ring index wraps by comparison. The edge's phase is rounded to 1/256 of a sample (under
 0.08 ps), far inside the 1 ps grid of the responses. A run now takes 30 CPU s at tt (signoff sim of
 the model bench at tt, 2026-12-20: 29.7, 24.3 and 30.8 CPU s for the three trainings).
+
+**Strobe edge with no zero crossing at ff.** The first model bench run at ff (signoff sim,
+2026-12-20) trained all three times without a flag and then stopped in the 1.866 Gb/s figure
+traffic: "a strobe edge without a crossing in the last two UI". The figure traffic puts a read
+every 40 UI, which at 1.866 Gb/s leaves 9 ns between the end of one burst and the next
+preamble. The release of DQS_c left the pair at +6.03 mV, just outside the idle band of 6.0 mV
+(5 % of the 120 mV hold offset at ff), so the first preamble edge never crossed zero and the
+walk back found no idle sample. Such an edge is now timed from where it leaves its own idle
+level, the lowest difference in the last two UI, plus the same band. On the kept ff run the
+edge then falls 0.417 ns after the DRAM's preamble edge against 0.411 ns in the first burst,
+which starts from 0 V. The unit case ``model.strobe_edge_from_an_idle_off_zero`` holds it.
+Training never met the case, because the logic's reads are 175 ns apart.

@@ -18,18 +18,18 @@ set style fill solid 1.0 noborder
 
 # each passing code point is a bar on its DQ's row; the trained code is a black mark
 set title "1. DQS delay at Vref code 19" font "sans,9"
-set xlabel "dqs_delay code"
+set xlabel "DQS delay code"
 set xrange [-1:128]
 plot data using ($1 == 0 && $4 == 1 ? $2 : 1/0):3:(0.5):(0.35) with boxxyerror linecolor rgb "#1f4e9c"
 
 set title "2. Vref at the centre of that run" font "sans,9"
-set xlabel "vref code"
+set xlabel "Vref code"
 set xrange [-1:64]
 plot data using ($1 == 1 && $4 == 1 ? $2 : 1/0):3:(0.5):(0.35) with boxxyerror linecolor rgb "#1f4e9c", \
      codes using 3:1 with points pointtype 7 pointsize 0.8 linecolor rgb "black"
 
 set title "5. DQS delay again at the chosen Vref and fd" font "sans,9"
-set xlabel "dqs_delay code"
+set xlabel "DQS delay code"
 set xrange [-1:128]
 plot data using ($1 == 4 && $4 == 1 ? $2 : 1/0):3:(0.5):(0.35) with boxxyerror linecolor rgb "#1f4e9c", \
      codes using 2:1 with points pointtype 7 pointsize 0.8 linecolor rgb "black"

@@ -303,18 +303,25 @@ void ReadPath::step_sample() {
 }
 
 // Walks back from the present sample to where the strobe left zero. An idle a few mV off
-// zero, which a tail can leave, ends the walk at that sample instead.
+// zero, which a tail can leave, ends the walk at that sample instead. An idle further off
+// zero, which a short gap between bursts leaves at ff, gives no such sample, and the edge is
+// then timed from where it left its own idle level, the lowest in the last two UI.
 double ReadPath::zero_crossing(bool rising) const {
     const double idle = 0.05 * std::abs(p_.vos_hold[dqs_vs_]);
     long last = static_cast<long>(strobe_recent_.size()) - 1;
+    auto value = [&](long k) { return rising ? strobe_recent_[k] : -strobe_recent_[k]; };
     for (long k = last; k > 0; --k) {
-        double now = rising ? strobe_recent_[k] : -strobe_recent_[k];
-        double before = rising ? strobe_recent_[k - 1] : -strobe_recent_[k - 1];
+        double now = value(k), before = value(k - 1);
         double t = (n_ - (last - k)) * dt_;
         if (before <= 0) return t - dt_ * now / (now - before);
         if (before <= idle) return t - dt_;
     }
-    throw std::runtime_error("readpath: a strobe edge without a crossing in the last two UI");
+    double lowest = value(0);
+    for (long k = 1; k <= last; ++k) lowest = std::min(lowest, value(k));
+    for (long k = last; k > 0; --k)
+        if (value(k - 1) <= lowest + idle) return (n_ - (last - k)) * dt_ - dt_;
+    throw std::runtime_error("readpath: a strobe edge at " + std::to_string(n_ * dt_ * 1e9) + " ns (" +
+                             (rising ? "rising" : "falling") + ") without a crossing in the last two UI");
 }
 
 void ReadPath::strobe_edge(double time, bool rising) {

@@ -140,6 +140,30 @@ CASE(idle_skip_matches_every_sample) {
     }
 }
 
+// A short gap between bursts can leave the strobe pair idling further off zero than the
+// receiver's idle band, so the next preamble's first edge never crosses zero. That edge must
+// still be timed, from where it leaves the idle level, and land where it lands from a true
+// zero.
+CASE(strobe_edge_from_an_idle_off_zero) {
+    Parameters p = clean_line();
+    p.strobe_comp_release = step(-0.362, 80e-12);  // DQS_c lets go 12 mV below zero
+    ReadPath path(p, 1 / ui);
+    path.keep_history(true);
+    path.set_dqs_reset(false, 1e-9);
+    for (double t : {10e-9, 40e-9}) {
+        path.advance(t);
+        path.read_command(t);
+    }
+    path.advance(100e-9);
+    double first[2] = {0, 0};
+    for (const auto& e : path.strobe_history()) {
+        int burst = e.time < 70e-9 ? 0 : 1;
+        if (e.rising && first[burst] == 0) first[burst] = e.time - (burst == 0 ? 50e-9 : 80e-9);
+    }
+    check::truth(first[0] > 0 && first[1] > 0, "each burst has its first rising edge");
+    check::near(first[1], first[0], path.dt(), "first edge after an idle at +12 mV against one from 0 V");
+}
+
 // The logic's binary search on the characterised replicas ends on the last pull-down code
 // whose pad lies above the reference, and on the last pull-up code whose node lies below it.
 CASE(zq_codes_at_the_reference_crossing) {
