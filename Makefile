@@ -34,6 +34,7 @@ train: build
 	mkdir -p build/train
 	signoff sim signoff/orgalow.toml model --corner $(CORNER) --samples 0 > build/train/model-$(CORNER).log
 	sed -n '/^ZQ in the logic/p; /^training in the logic/,/^  7 /p' $(MODEL_RUN)/command.log
+	grep -q '^training_cpu_s = ' $(MODEL_RUN)/command.log
 
 # the model's margin scan, and its bathtub and training trace drawn into doc/plots (needs gnuplot)
 margin: model

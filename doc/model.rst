@@ -140,9 +140,9 @@ Training in the logic
 ---------------------
 
 ``src/model/training.cpp`` steps the Verilated logic against a copy of the read path. The
-logic is built from ``rtl/`` with ``verilate()``, inside a wrapper (``model_top.sv``) that
-only brings out the training's state for the trace. clk runs at 100 MHz and the inputs change on
-its falling edge, as in the logic's smoke test.
+logic is built from ``rtl/`` with ``verilate()``, inside a wrapper
+(``orgalow_model_top.sv``) that only brings out the training's state for the trace. clk runs
+at 100 MHz and the inputs change on its falling edge, as in the logic's smoke test.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,8 @@ Every figure is taken at the codes that the logic trained, on 32 BL16 reads a DQ
 UI. ``eye_width_ui`` is the architecture's eye, measured by ``eye_width`` in src/measure (10 mV
 margin) on the sampler input, folded at each bit's own clock crossing. ``eye_1e12_ui`` is the
 width of the bathtub (src/measure/bathtub) at an estimated rate of 1e-12, with 3 mV rms noise
-at the CTLE input and 3 ps rms jitter on the strobe. The noise is taken as white to 2 GHz,
+at the CTLE input and 3 ps rms jitter on the strobe. The bathtub is taken on the sampler's view
+of the output, averaged over the aperture, with each bit at its own clock crossing. The noise is taken as white to 2 GHz,
 which the CTLE turns into 4.66 mV rms at the sampler at tt. ``af_gain_ui`` is the 1e-12 eye
 with afen high less the one with afen low, each at its own trained codes. ``eye_1e12_1866_ui``
 repeats the first at 1.866 Gb/s with the codes trained at that rate. Each is the worst of the

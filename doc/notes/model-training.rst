@@ -32,3 +32,13 @@ level, the lowest difference in the last two UI, plus the same band. On the kept
 edge then falls 0.417 ns after the DRAM's preamble edge against 0.411 ns in the first burst,
 which starts from 0 V. The unit case ``model.strobe_edge_from_an_idle_off_zero`` holds it.
 Training never met the case, because the logic's reads are 175 ns apart.
+
+**Bathtub phase off by the aperture.** The first bathtub drawn from trained codes (tt, 2026-12-20)
+had its 1e-12 eye from -335 to +70 ps of the sampling instant, though training had centred DQ0
+on the middle of its scan run. The sampler's view is the output averaged over the aperture,
+stored at the time of the clock crossing that takes it, and the bathtub's bits were placed one
+aperture middle (122 ps at tt) after that crossing, so the aperture was counted twice. The
+width does not depend on the reference, so the figures moved by at most 0.0008 UI on single DQ,
+and the worst and DQ0 figures did not move. The bits now sit at their clock crossings, and the
+middle of each 1e-12 eye is printed. At tt it lies within 15 ps of the crossing on every DQ
+(orgalow_model --judge-only on the kept tt run of 2026-12-20).

@@ -9,7 +9,7 @@ set output output
 set title sprintf("Read bathtub from the link model, %s, 1.6 Gb/s", corner)
 set bmargin 5
 set label 1 "estimate: 3 mV rms noise at the CTLE input, 3 ps rms DQS jitter, 32 BL16 reads a DQ" at screen 0.01,0.03 font "sans,8"
-set xlabel "phase from the sampling instant (ps)"
+set xlabel "phase from the clock crossing at the sampler (ps)"
 set ylabel "estimated bit error rate"
 set logscale y
 set format y "1e%T"

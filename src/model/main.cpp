@@ -180,9 +180,8 @@ Figures figures(const ReadPath& base, bool afen, const Codes8& codes, int reads)
         if (static_cast<int>(samples.size()) < 15 * reads)
             throw std::runtime_error("figures: DQ" + std::to_string(dq) + " compared only " + std::to_string(samples.size()) + " bits");
         f.eye[dq] = eye_width(output_wave(run.path, dq, false), samples, base.ui(), eye_margin).width / base.ui();
-        std::vector<Sample> at_aperture;
-        for (const auto& s : samples) at_aperture.push_back({s.time + p.aperture_middle, s.bit});
-        f.tubs[dq] = bathtub(output_wave(run.path, dq, true), at_aperture, base.ui(), noise, jitter, target_rate);
+        // the sampler's view at time t is the decision of a clock crossing at t
+        f.tubs[dq] = bathtub(output_wave(run.path, dq, true), samples, base.ui(), noise, jitter, target_rate);
         f.eye_1e12[dq] = f.tubs[dq].width / base.ui();
     }
     return f;
@@ -420,10 +419,11 @@ int main(int argc, char** argv) {
         std::array<double, dq_count> gain{};
         for (int i = 0; i < dq_count; ++i) gain[i] = f_on.eye_1e12[i] - f_off.eye_1e12[i];
 
-        std::printf("\nper DQ (UI): eye width, 1e-12 eye, 1e-12 eye with afen low, AF widening, 1e-12 eye at 1.866 Gb/s\n");
+        std::printf("\nper DQ (UI): eye width, 1e-12 eye, 1e-12 eye with afen low, AF widening, 1e-12 eye at 1.866 Gb/s; "
+                    "middle of the 1e-12 eye from the clock crossing (ps)\n");
         for (int i = 0; i < dq_count; ++i)
-            std::printf("  DQ%d  %.4f  %.4f  %.4f  %+.4f  %.4f\n", i, f_on.eye[i], f_on.eye_1e12[i], f_off.eye_1e12[i],
-                        gain[i], f_fast.eye_1e12[i]);
+            std::printf("  DQ%d  %.4f  %.4f  %.4f  %+.4f  %.4f  %+.1f\n", i, f_on.eye[i], f_on.eye_1e12[i], f_off.eye_1e12[i],
+                        gain[i], f_fast.eye_1e12[i], f_on.tubs[i].centre / ps);
 
         // bathtub of DQ0 and of the worst DQ, for the plot
         int w = worst_dq(f_on.eye_1e12);
