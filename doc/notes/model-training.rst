@@ -38,7 +38,7 @@ had its 1e-12 eye from -335 to +70 ps of the sampling instant, though training h
 on the middle of its scan run. The sampler's view is the output averaged over the aperture,
 stored at the time of the clock crossing that takes it, and the bathtub's bits were placed one
 aperture middle (122 ps at tt) after that crossing, so the aperture was counted twice. The
-width does not depend on the reference, so the figures moved by at most 0.0008 UI on single DQ,
+width does not depend on the reference, so the figures moved by at most 0.001 UI on single DQ,
 and the worst and DQ0 figures did not move. The bits now sit at their clock crossings, and the
 middle of each 1e-12 eye is printed. At tt it lies within 15 ps of the crossing on every DQ
 (orgalow_model --judge-only on the kept tt run of 2026-12-20).
