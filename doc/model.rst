@@ -64,9 +64,9 @@ that it found, so the channel is characterised under the trained termination.
        loads. The pad-to-clock delay at code k is the front end's delay at code 0 plus this
        line's change from code 0 to k.
 
-The whole characterisation took 332, 363 and FFCHAR CPU seconds at tt, ss and ff (signoff sim
+The whole characterisation took 365, 350 and 518 CPU seconds at tt, ss and ff (signoff sim
 of the model bench, 2026-12-20), against the three minutes of the architecture's budget.
-dqs_line and fbdelay are about half of it. The decks run with an ngspice init of their own, because the project's
+dqs_line and fbdelay are about half of it at tt and ss. The decks run with an ngspice init of their own, because the project's
 ``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
 
 How each block is modelled
@@ -165,8 +165,8 @@ The harness releases ``rst_n``, writes READS_PER_POINT, TRAIN_WINDOW and AFE, pu
 time-outs. It then reads the codes from the ports and the latency and run widths from the
 registers. At the default registers a training run makes about 23 000 to 26 500 reads in 400 000
 to 465 000 cycles, because every Vref run reaches code 0 and the clipped-run step sweeps the
-DQS delay window at each Vref code of the run. It takes about 30 CPU s at 1.6 Gb/s, of which the
-read path is most. The ZQ search alone takes 341 cycles.
+DQS delay window at each Vref code of the run. It takes 29 to 40 CPU s, of which the read path
+is most. The ZQ search alone takes 341 cycles.
 
 The bench trains three times: at 1.6 Gb/s with afen high, at 1.6 Gb/s with afen low (AFE
 written with afen clear), and at 1.866 Gb/s with afen high. Each run prints the ZQ codes, and
@@ -202,47 +202,113 @@ The lane replica runs DQ0 alone with the lane's 320 read bits (seed 0x25), its a
 Results
 -------
 
-From ``signoff sim signoff/orgalow.toml model --corner tt``, 2026-12-20. ss and ff have not
-been run yet. The bathtub of DQ0 and of the worst DQ is drawn in doc/plots/bathtub_tt.png.
+From ``make train`` at each corner (signoff sim of the model bench), 2026-12-20. Each figure is
+the worst of the eight DQ, with DQ0's in brackets. The lane's read eye beside the replica is
+from the lane run of the same day at the lane's own codes.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst DQ
-     - DQ0
+     - tt
+     - ss
+     - ff
      - Limit
    * - eye_width_ui
-     - 0.7544
-     - 0.7872
+     - 0.7280 (0.7376)
+     - 0.7496 (0.7744)
+     - 0.7424 (0.8440)
      -
    * - eye_1e12_ui
-     - 0.6760
-     - 0.7144
+     - 0.6568 (0.6624)
+     - 0.6640 (0.6912)
+     - 0.6528 (0.7704)
      - at least 0.35
    * - af_gain_ui
-     - -0.0752
-     - -0.0456
+     - -0.0968 (-0.0968)
+     - -0.0632 (-0.0184)
+     - -0.0976 (+0.0080)
      - at least 0.05 (missed)
    * - eye_1e12_1866_ui
-     - 0.6214
-     - 0.6456
+     - 0.5355 (0.6783)
+     - 0.5486 (0.5925)
+     - 0.6027 (0.6774)
      - at least 0.35 (stretch)
    * - replica_eye_width_ui
-     - 0.7640
+     - 0.7656
+     - 0.6696
+     - 0.6920
+     - lane 0.6728, 0.6240, 0.6392
+   * - characterisation_cpu_s
+     - 364.8
+     - 350.3
+     - 517.6
+     - budget about 180
+   * - training_cpu_s
+     - 97.6
+     - 94.4
+     - 109.2
      -
-     - lane 0.6728
 
-The replica's eye is 13.5 % wider than the lane's at tt. AF feedback narrows the model's eye,
-so af_gain is missed. This has not been traced yet.
+The codes that the logic trained for DQ0 at 1.6 Gb/s with afen high, and the ZQ codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd, pu
+     - fd
+     - DQS delay
+     - Vref
+     - final DQS delay run
+   * - tt
+     - 26, 23
+     - 16
+     - 23
+     - 6
+     - 46
+   * - ss
+     - 56, 52
+     - 4
+     - 27
+     - 7
+     - 30
+   * - ff
+     - 4, 3
+     - 1
+     - 77
+     - 7
+     - 91
+
+No DQ was flagged at any corner, and every Vref run of step 2 reached code 0, so the clipped-run
+step ran on every DQ. At ff the final DQS delay runs of DQ1, DQ3 and DQ7 end at code 127, and
+the middle of DQ3's 1e-12 eye lies 40 ps from its clock crossing, against 21 ps or less on every
+DQ at tt and ss. That is the cost of the delay line's range at ff, which the skewed DQ meet.
+
+AF feedback narrows the eye on most DQ at every corner, so af_gain is missed. The note "Model:
+AF feedback narrows the read eye" traces it to the CTLE, which over-equalises the channel, and
+shows the transistors narrowing the eye as the model does. The bathtub of DQ0 and of the worst DQ
+and the training trace at tt are drawn in doc/plots/bathtub_tt.png and
+doc/plots/training_tt.png.
+
+Checking the AF loop on transistors
+-----------------------------------
+
+``orgalow_model --af-check`` trains once with afen high and then runs af_check.sp, which sends 8
+zeros and the 127 bits of DQ0's PRBS7 from the DRAM's output stage through the channel into our
+pad, ODT and the DQ AF-CTLE, with one tracking and one deciding sampler on its output, once with
+afen low and once with afen high. The model runs the same bits at DQ0's trained Vref and fd. The
+program prints the rms and peak difference of the two outputs, and the eye at 10 mV margin of
+each on the last 117 bits, at each bit's instant from the timing plan. It is a check run by hand
+and prints no figure. The results at tt are in the note on the AF gain.
 
 Interface to the logic
 ----------------------
 
-``ReadPath`` (``src/model/readpath.hpp``) is written against the port list of orgalow_top,
-so a Verilated orgalow_top can be stepped against it. The harness sets the codes and resets
-as the logic drives them, calls ``read_command`` on each clk rising edge with rd_cmd high, and
-calls ``advance(t)``, which returns the deser4 outputs up to t as events in time order.
+``ReadPath`` (``src/model/readpath.hpp``) is written against the port list of orgalow_top.
+The harness in ``training.cpp`` sets the codes and resets as the logic drives them, calls
+``read_command`` on each clk rising edge with rd_cmd high, and calls ``advance(t)``, which
+returns the deser4 outputs up to t as events in time order.
 
 .. list-table::
    :header-rows: 1
@@ -262,5 +328,6 @@ calls ``advance(t)``, which returns the deser4 outputs up to t as events in time
    * - pd, pu, zq_vref, zq_pd_q, zq_pu_q
      - ``zq_pd_q(pd, zq_vref)``, ``zq_pu_q(pd, pu, zq_vref)``
 
-The channel responses belong to the pd code of the run, so a changed pd code changes only the
-ZQ comparators.
+The channel responses belong to the pd code that ZQ found before the channel decks ran, so a
+later change of the pd code changes only the ZQ comparators. The lane replica keeps the lane's
+own DQS delay, Vref and fd codes.

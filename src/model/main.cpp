@@ -1,4 +1,4 @@
-// Link model bench: characterise the blocks at the corner, then run the read path of eight DQ.
+// Link model bench: characterise the blocks at the corner, train in the logic, take the figures.
 #include <algorithm>
 #include <array>
 #include <cmath>
@@ -208,10 +208,10 @@ void print_scan(const Scan& scan, const Codes8& trained, const char* title) {
     }
 }
 
-// Training in the logic on the read path. Every DQ's codes are printed with its flag, and a
-// flag on DQ0, the lane's DQ, or a ZQ failure stops the bench.
 double training_seconds = 0;
 
+// Training in the logic on the read path. Every DQ's codes are printed with its flag, and a
+// flag on DQ0, the lane's DQ, or a ZQ failure stops the bench.
 Codes8 trained_codes(const ReadPath& path, bool afen, const char* title, const std::string& trace_file) {
     Registers registers;
     registers.afen = afen;

@@ -1,10 +1,10 @@
 #include "model/training.hpp"
 
+#include <cstdint>
 #include <ctime>
 #include <deque>
 #include <functional>
 #include <memory>
-#include <optional>
 #include <stdexcept>
 #include <string>
 
