@@ -1,24 +1,25 @@
-// Whole-lane run: a write burst to the far end and a read burst back, on one transistor deck.
-// The deck is written here from the corner's codes, run in ngspice, and judged bit by bit
-// with the eye and crossing-time code in src/measure.
+// Whole-lane run: a write burst to the far end and a read burst back, on transistor decks
+// written here from the corner's codes, run in ngspice and judged bit by bit with src/measure.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
-#include <map>
-#include <numeric>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <sys/resource.h>
 #include <thread>
 #include <vector>
 
+#include "common/corners.hpp"
 #include "common/ngspice.hpp"
+#include "common/prbs.hpp"
+#include "common/skew.hpp"
 #include "lane/codes.hpp"
-#include "lane/prbs.hpp"
 #include "measure/eye.hpp"
+#include "measure/link.hpp"
 #include "measure/waveform.hpp"
 
 namespace fs = std::filesystem;
@@ -28,20 +29,32 @@ namespace {
 
 constexpr double ns = 1e-9, ps = 1e-12;
 constexpr double ui = 625 * ps, tck = 2 * ui;
-constexpr double edge = 50 * ps;            // bench source edges
-constexpr double bench_ohm = 50;            // bench logic source impedance
-constexpr double eye_margin = 0.010;        // V on the correct side, at the sampler input
-constexpr int write_bits = 176, read_bits = 320;
+constexpr double edge = 50 * ps;      // bench source edges
+constexpr double bench_ohm = 50;      // bench logic source impedance
+constexpr double eye_margin = 0.010;  // V on the correct side, at the sampler input and at the far end
+constexpr int strobe_share = 8;       // DQ that share one strobe pair
+constexpr int lane_dq = 0;            // the model's DQ that the lane carries
+
+// traffic
+constexpr unsigned write_seed = 0x0e;  // 104 ones in the 208 bits of the write
+constexpr unsigned read_seed = 0x25, left_seed = 0x4b, right_seed = 0x13;
+constexpr int write_bits = 208, read_bits = 320;
 constexpr int turnaround_write_bits = 16;  // the write that the read deck makes before its turnaround
-constexpr int write_guard = 8, read_guard = 16;  // bits left out of the compare at each end
-constexpr int strobe_share = 8;             // DQ that share one strobe pair
-constexpr int latency_search = 40;          // bits of latency searched, well under PRBS7's 127
+
+// Write bits 8 to 39 train the far end's sampling offset and are not compared. Bits 40 to
+// 199 are compared, and the last 8 are left out with the postamble.
+constexpr int training_from = 8, training_to = 40, write_compare_to = 200;
+constexpr int read_guard = 16;  // read bits left out of the compare at each end
+
+// Strobe preambles. The write strobe switches on half a UI into a low slot and makes 4 edges
+// before bit 0's, and the DRAM's read strobe toggles for 4 slots ahead of bit 0.
+constexpr int write_preamble_edges = 4;
+constexpr int read_preamble_slots = 4;
 
 // txser: counted from R0, the first ck rising edge after the reset release, word k is taken
 // on the wclk rising edge that follows the ck falling edge at R0 + (4.5 + 4k) tCK, and its bit
 // n is launched by the ck edge at R0 + (7.5 + 4k + n/2) tCK, reaching q about 230 ps later.
-// The words change 1 ns after the ck falling edge that makes wclk fall. deser4 updates q0..q3
-// on the strobe edge that makes its wclk fall, so they are read on wclk's rising edge.
+// The words change 1 ns after the ck falling edge that makes wclk fall.
 constexpr double txser_clock_to_q = 230 * ps;
 constexpr int first_word = 1;  // words ahead of the burst: the strobe txser toggles through them, giving the preamble
 
@@ -51,27 +64,25 @@ struct Settings {
     std::string work;
     std::string codes = "benches/lane-codes.txt";
     std::string channel = "channel/channel.spice";
-    std::string section;  // of the codes file; the corner's by default
+    std::string section;               // of the codes file; the corner's by default
     std::vector<std::string> standin;  // blocks taken from benches/standin, or "all"
     bool keep = false;
     bool judge_only = false;  // judge the waveforms that a kept run left, without simulating
 };
 
-struct Corner {
+struct Supplies {
     double vdd, vddq;
 };
 
-Corner corner_supplies(const std::string& name) {
+Supplies corner_supplies(const std::string& name) {
     const char* vdd = std::getenv("SIGNOFF_VDD");
     const char* vddq = std::getenv("SIGNOFF_VDDQ");
     if (vdd && vddq) return {std::stod(vdd), std::stod(vddq)};
-    static const std::map<std::string, Corner> table = {{"tt", {1.8, 1.2}}, {"ss", {1.71, 1.14}}, {"ff", {1.89, 1.26}}};
-    auto found = table.find(name);
-    if (found == table.end()) throw std::runtime_error("unknown corner " + name);
-    return found->second;
+    const CornerSetting& corner = corner_setting(name);
+    return {corner.vdd, corner.vddq};
 }
 
-// Piecewise-linear source that holds each level until the next change.
+// Piecewise-linear source that holds each level until the next change
 class Pwl {
 public:
     explicit Pwl(double start) { points_.push_back({0, start}); }
@@ -101,21 +112,23 @@ std::string fmt(double value) {
 
 struct Plan {
     bool read = true;  // a read follows the write
+
     // write
     double r0, release;
     std::vector<double> write_start;  // bit j leaves txser
     double dq_on, dq_off, dqs_on, dqs_off;
+
     // turnaround and read
     double clock_stop;  // the write serialisers' clock is gated off, while ck is low
     double idle, ctle_release, deser_release, preamble;
-    std::vector<double> read_start;  // bit j leaves the DRAM-side driver
+    std::vector<double> read_start;  // bit j leaves the DRAM-side driver, before the DQ's skew
     double dram_on, dram_off, stop;
     double write_from, write_to, read_from, read_to;
 };
 
 double word_change(double r0, int word) { return r0 + 2.5 * tck + 1 * ns + word * 4 * tck; }
 
-// A write of `written` bits, and a read after its turnaround when `read` is set.
+// A write of `written` bits, and a read after its turnaround when `read` is set
 Plan plan_lane(int written, bool read) {
     Plan plan;
     plan.read = read;
@@ -125,8 +138,7 @@ Plan plan_lane(int written, bool read) {
     for (int j = 0; j < written; ++j) plan.write_start.push_back(bit0 + j * ui);
     plan.dq_on = bit0 - 2 * tck;
     plan.dq_off = bit0 + (written + 2) * ui;
-    // strobe slots alternate high (even) and low (odd); switch it in the middle of low slots
-    plan.dqs_on = bit0 - 4.5 * ui;
+    plan.dqs_on = bit0 - (write_preamble_edges + 0.5) * ui;
     plan.dqs_off = bit0 + (written + 1.5) * ui;
     plan.write_from = plan.dqs_on - 1 * ns;
     plan.write_to = plan.dqs_off + 2 * ns;
@@ -138,16 +150,16 @@ Plan plan_lane(int written, bool read) {
     }
 
     // The DQS receiver is held in reset (y low) from power-up through the write, so our own
-    // strobe does not run the read samplers, and is released in the idle; deser4 is released
+    // strobe does not run the read samplers, and is released in the idle. deser4 is released
     // 3 ns later, both with the strobe at 0 V differential.
     plan.idle = plan.dqs_off + 3 * ns;
     plan.clock_stop = (std::floor((plan.dqs_off + 2 * ns) / tck) + 0.75) * tck;
     plan.ctle_release = plan.idle + 7 * ns;
     plan.deser_release = plan.idle + 10 * ns;
     plan.preamble = plan.idle + 20 * ns;
-    for (int j = 0; j < read_bits; ++j) plan.read_start.push_back(plan.preamble + (4 + j) * ui);
+    for (int j = 0; j < read_bits; ++j) plan.read_start.push_back(plan.preamble + (read_preamble_slots + j) * ui);
     plan.dram_on = plan.preamble;
-    plan.dram_off = plan.preamble + (4 + read_bits + 3) * ui;
+    plan.dram_off = plan.preamble + (read_preamble_slots + read_bits + 3) * ui;
     plan.read_from = plan.dram_on - 1 * ns;
     plan.read_to = plan.dram_off + 3 * ns;
     plan.stop = plan.read_to + 0.5 * ns;
@@ -160,10 +172,10 @@ struct Traffic {
 
 Traffic traffic() {
     Traffic bits;
-    bits.write = prbs7(0x7f, write_bits);
-    bits.read = prbs7(0x25, read_bits);
-    bits.left = prbs7(0x4b, write_bits + read_bits + 64);
-    bits.right = prbs7(0x13, write_bits + read_bits + 64);
+    bits.write = prbs7(write_seed, write_bits);
+    bits.read = prbs7(read_seed, read_bits);
+    bits.left = prbs7(left_seed, write_bits + read_bits + 64);
+    bits.right = prbs7(right_seed, write_bits + read_bits + 64);
     return bits;
 }
 
@@ -186,8 +198,15 @@ std::string nodes(const std::string& prefix, int width) {
     return text;
 }
 
-std::string build_deck(const Settings& settings, const Codes& codes, const Corner& corner, const Plan& plan,
-                       const Traffic& bits, const std::string& header, const std::string& netlist) {
+const char* saved_vectors =
+    " v(fdq) v(fdqst) v(fdqsc) v(dq) v(dqs_t) v(dqs_c) v(xslice.outp) v(xslice.outn) v(xslice.clk) v(xslice.clkb)"
+    " v(rq0) v(rq1) v(rq2) v(rq3) v(rwclk) v(fq0) v(fq1) v(fq2) v(fq3) v(fwclk)"
+    " i(vvdd_txdq) i(vvddq_txdq) i(vvdd_txdqs) i(vvddq_txdqs) i(vvdd_rxdq) i(vvdd_rxdqs) i(vvdd_dly)"
+    " i(vvdd_bias) i(vvddq_ref)";
+
+std::string build_deck(const Settings& settings, const LaneInputs& inputs, const Supplies& corner, const Plan& plan,
+                       const Traffic& bits, double skew, const std::string& header, const std::string& netlist) {
+    const Codes& codes = inputs.codes;
     double vdd = corner.vdd, vddq = corner.vddq;
     std::ostringstream deck;
     std::string root = fs::absolute(settings.root).string();
@@ -195,8 +214,7 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
     if (!header.empty()) deck << ".include \"" << header << "\"\n";
     else deck << ".param vdd=" << vdd << " vddq=" << vddq << "\n";
     if (!settings.standin.empty())
-        deck << ".param standin_dqs_delay=" << codes.get("dqs_delay", 0, 127) << " standin_fd=" << codes.get("fd", 0, 31)
-             << "\n";
+        deck << ".param standin_dqs_delay=" << codes.dqs_delay << " standin_fd=" << codes.fd << "\n";
     deck << ".include \"" << netlist << "\"\n"
          << ".include \"" << root << "/cells/top/slice.spice\"\n"
          << ".include \"" << fs::absolute(fs::path(settings.root) / settings.channel).string() << "\"\n"
@@ -248,18 +266,20 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
          << logic_source("odt", "odt", odt);
 
     // DRAM side: the pull-down gates are on while we write (its ODT), off in the idle, and
-    // the pull-up and pull-down gates carry the read's data and strobe slots
+    // the pull-up and pull-down gates carry the read's data and strobe slots. DQ's slots lag
+    // the strobe's by the DRAM's skew.
     const char* lines[3] = {"dq", "dqst", "dqsc"};
     std::vector<Pwl> pull_up(3, Pwl(0)), pull_down(3, Pwl(vdd));
     if (plan.read)
         for (auto& wave : pull_down) wave.set(plan.dqs_off + 1 * ns, 0);
-    for (int slot = -4; plan.read && slot < read_bits + 3; ++slot) {
-        double time = plan.preamble + (slot + 4) * ui;
-        bool strobe = slot % 2 == 0 && slot < read_bits + 2;
+    for (int slot = -read_preamble_slots; plan.read && slot < read_bits + 3; ++slot) {
+        double time = plan.preamble + (slot + read_preamble_slots) * ui;
+        bool strobe = (slot + read_preamble_slots) % 2 == 0 && slot < read_bits + 2;
         bool high[3] = {slot >= 0 && slot < read_bits && bits.read[slot], strobe, !strobe};
         for (int line = 0; line < 3; ++line) {
-            pull_up[line].set(time, high[line] ? vdd : 0);
-            pull_down[line].set(time, high[line] ? 0 : vdd);
+            double when = line == 0 ? time + skew : time;
+            pull_up[line].set(when, high[line] ? vdd : 0);
+            pull_down[line].set(when, high[line] ? 0 : vdd);
         }
     }
     for (int line = 0; line < 3; ++line) {
@@ -290,10 +310,10 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
     }
 
     // codes
-    deck << code_sources("pd", codes.get("pd", 0, 63), 6, vdd) << code_sources("pu", codes.get("pu", 0, 63), 6, vdd)
-         << code_sources("c", codes.get("vref", 0, 63), 6, vdd) << code_sources("dl", codes.get("dqs_delay", 0, 127), 7, vdd)
-         << code_sources("fd", codes.get("fd", 0, 31), 5, vdd) << code_sources("dqvs", codes.get("dq_vs", 0, 3), 2, vdd)
-         << code_sources("dqsvs", codes.get("dqs_vs", 0, 3), 2, vdd) << code_sources("afen", codes.get("afen", 0, 1), 1, vdd);
+    deck << code_sources("pd", codes.pd, 6, vdd) << code_sources("pu", codes.pu, 6, vdd)
+         << code_sources("c", codes.vref, 6, vdd) << code_sources("dl", codes.dqs_delay, 7, vdd)
+         << code_sources("fd", codes.fd, 5, vdd) << code_sources("dqvs", codes.dq_vs, 2, vdd)
+         << code_sources("dqsvs", codes.dqs_vs, 2, vdd) << code_sources("afen", codes.afen, 1, vdd);
 
     // the slice, the channel and the far end
     deck << "\nxslice vdd_txdq vddq_txdq vdd_txdqs vddq_txdqs vdd_rxdq vdd_rxdqs vdd_dly vdd_bias vddq_ref 0\n"
@@ -303,8 +323,8 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
          << "+ dq dqs_t dqs_c rq0 rq1 rq2 rq3 rwclk fq0 fq1 fq2 fq3 fwclk txwclk orgalow_slice\n"
          << "xchannel dq fdq aggl_near aggl_far aggr_near aggr_far dqs_t fdqst dqs_c fdqsc 0 channel\n"
          << "xdram vddq_dram 0 dram_pu_dq dram_pd_dq dram_pu_dqst dram_pd_dqst dram_pu_dqsc dram_pd_dqsc"
-         << " fdq fdqst fdqsc lane_dram pd_legs=" << codes.get("dram_pd_legs", 1, 200)
-         << " pu_legs=" << codes.get("dram_pu_legs", 1, 200) << "\n";
+         << " fdq fdqst fdqsc lane_dram pd_legs=" << inputs.setup.dram_pd_legs
+         << " pu_legs=" << inputs.setup.dram_pu_legs << "\n";
     for (const char* load : {"rq0", "rq1", "rq2", "rq3", "rwclk", "fq0", "fq1", "fq2", "fq3", "fwclk", "txwclk"})
         deck << "cload_" << load << " " << load << " 0 5f\n";  // read-side flops of the logic
 
@@ -315,156 +335,111 @@ std::string build_deck(const Settings& settings, const Codes& codes, const Corne
     // truncation-error control takes steps of a few ps through the edges themselves.
     deck << "\n.options klu\n.tran 10p " << fmt(plan.stop) << " 0 20p\n"
          << ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
-         << "save v(fdq) v(fdqst) v(fdqsc) v(xslice.outp) v(xslice.outn) v(xslice.clk) v(xslice.clkb)"
-         << " v(rq0) v(rq1) v(rq2) v(rq3) v(rwclk) v(fq0) v(fq1) v(fq2) v(fq3) v(fwclk)"
-         << " i(vvdd_txdq) i(vvddq_txdq) i(vvdd_txdqs) i(vvddq_txdqs) i(vvdd_rxdq) i(vvdd_rxdqs) i(vvdd_dly)"
-         << " i(vvdd_bias) i(vvddq_ref)\n"
-         << "run\n"
-         << "wrdata lane.txt v(fdq) v(fdqst) v(fdqsc) v(xslice.outp) v(xslice.outn) v(xslice.clk) v(xslice.clkb)"
-         << " v(rq0) v(rq1) v(rq2) v(rq3) v(rwclk) v(fq0) v(fq1) v(fq2) v(fq3) v(fwclk)"
-         << " i(vvdd_txdq) i(vvddq_txdq) i(vvdd_txdqs) i(vvddq_txdqs) i(vvdd_rxdq) i(vvdd_rxdqs) i(vvdd_dly)"
-         << " i(vvdd_bias) i(vvddq_ref)\n"
+         << "save" << saved_vectors << "\nrun\n"
+         << "wrdata lane.txt" << saved_vectors << "\n"
          << ".endc\n.end\n";
     return deck.str();
 }
 
-// Best alignment of received bits with the sent ones: received[k] is compared with
-// sent[k * stride + shift] where that index lies in [from, to). Returns errors and count.
-struct Match {
-    int shift = 0, errors = 0, compared = 0;
-};
-
-Match align(const std::vector<bool>& received, const std::vector<bool>& sent, int stride, int from, int to,
-            int shift_low, int shift_high) {
-    Match best;
-    best.errors = -1;
-    for (int shift = shift_low; shift <= shift_high; ++shift) {
-        Match match{shift, 0, 0};
-        for (std::size_t k = 0; k < received.size(); ++k) {
-            long index = static_cast<long>(k) * stride + shift;
-            if (index < from || index >= to) continue;
-            ++match.compared;
-            match.errors += received[k] != sent[index];
-        }
-        if (match.compared == 0) continue;
-        if (best.errors < 0 || match.errors < best.errors ||
-            (match.errors == best.errors && match.compared > best.compared))
-            best = match;
-    }
-    if (best.errors < 0) throw std::runtime_error("align: nothing to compare");
-    return best;
-}
-
-double integrate(const Table& table, const std::string& current, double volts, double from, double to) {
-    const auto& time = table.columns[0];
-    const auto& amps = table.column(current);
-    double charge = 0;
-    for (std::size_t i = 1; i < time.size(); ++i) {
-        double a = std::max(time[i - 1], from), b = std::min(time[i], to);
-        if (b <= a) continue;
-        charge += 0.5 * (amps[i - 1] + amps[i]) * (b - a);
-    }
-    return -charge * volts;  // a source's current is negative when it delivers power
-}
-
 struct WriteResult {
-    int errors, compared;
-    double eye_ui;
-    int bit0_edge;  // far-end strobe edge, from the first, that last precedes bit 0's sampling point
-    double offset;  // sampling point after the strobe crossings, s
+    Tally tally;
+    Training training;
+    Eye eye;
+    int bit0_edge = -1;
 };
 
-// Bit j is sampled at edge j - shift plus the offset; a negative offset lies after the edge
-// before, so the edge that last precedes bit 0's sampling point is this one.
-int bit0_edge(int shift, double offset) { return -shift + static_cast<int>(std::floor(offset / ui)); }
-
-WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bits, const Corner& corner) {
+// Bit j of the write is sampled at the far end `offset` after strobe edge
+// write_preamble_edges + j, the offset found once on the training bits with the margin.
+WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bits, const Supplies& corner) {
     Waveform dq = waveform(table, "v(fdq)");
     Waveform strobe = difference(table, "v(fdqst)", "v(fdqsc)");
-    double threshold = corner.vddq / 6;
     auto edges = strobe_edges(strobe, 0.05, plan.write_from, plan.write_to);
-    if (edges.size() < static_cast<std::size_t>(write_bits))
-        throw std::runtime_error("write: only " + std::to_string(edges.size()) + " strobe edges at the far end");
+    LevelCompare setup{&dq, &edges, write_preamble_edges, corner.vddq / 6, eye_margin};
 
-    // search the sampling offset after each strobe crossing
-    const double step = 5 * ps;
-    std::vector<Match> matches;
-    std::vector<double> offsets;
-    for (double offset = -ui; offset <= ui + 1e-15; offset += step) {
-        std::vector<bool> received;
-        for (double time : edges) received.push_back(dq.at(time + offset) > threshold);
-        matches.push_back(align(received, bits.write, 1, write_guard, write_bits - write_guard, -latency_search, latency_search));
-        offsets.push_back(offset);
-    }
-    int best_start = -1, best_length = 0;
-    for (std::size_t i = 0; i < matches.size();) {
-        if (matches[i].errors != 0) {
-            ++i;
-            continue;
-        }
-        std::size_t end = i;
-        while (end + 1 < matches.size() && matches[end + 1].errors == 0 && matches[end + 1].shift == matches[i].shift) ++end;
-        if (static_cast<int>(end - i + 1) > best_length) {
-            best_length = end - i + 1;
-            best_start = i;
-        }
-        i = end + 1;
-    }
     WriteResult result;
-    if (best_start >= 0) {
-        const Match& centre = matches[best_start + best_length / 2];
-        double offset = offsets[best_start + best_length / 2];
-        result = {centre.errors, centre.compared, (best_length - 1) * step / ui, bit0_edge(centre.shift, offset), offset};
-    } else {
-        auto fewest = std::min_element(matches.begin(), matches.end(),
-                                       [](const Match& a, const Match& b) { return a.errors < b.errors; });
-        double offset = offsets[fewest - matches.begin()];
-        result = {fewest->errors, fewest->compared, 0, bit0_edge(fewest->shift, offset), offset};
+    result.bit0_edge = write_preamble_edges;
+    result.training = train_offset(setup, bits.write, training_from, training_to, ui, 2.5 * ps);
+    result.tally = compare_levels(setup, bits.write, training_to, write_compare_to, result.training.offset);
+
+    Waveform above = dq;
+    for (double& value : above.v) value -= setup.threshold;
+    std::vector<Sample> samples;
+    for (int j = training_to; j < write_compare_to; ++j) {
+        std::size_t index = write_preamble_edges + j;
+        if (index < edges.size()) samples.push_back({edges[index] + result.training.offset, bits.write[j]});
     }
+    if (!samples.empty()) result.eye = eye_width(above, samples, ui, eye_margin);
     return result;
 }
 
 struct ReadResult {
-    int errors, compared;
+    Tally rise, fall;
     Eye eye;
+    double strobe_lag = 0;  // sampler clock after DQ at the sampler input, less the DRAM's skew, s
+    bool lag_measured = false;
 };
 
-std::vector<bool> words(const Table& table, const std::string& side, const Plan& plan, double vdd) {
-    Waveform wclk = waveform(table, "v(" + side + "wclk)");
-    auto reads = crossings(wclk, vdd / 2, Edge::rising, plan.read_from, plan.stop - 0.5 * ns);
-    std::vector<bool> stream;
-    for (double time : reads)
-        for (int bit = 0; bit < 4; ++bit)
-            stream.push_back(waveform(table, "v(" + side + "q" + std::to_string(bit) + ")").at(time) > vdd / 2);
-    return stream;
+double median(std::vector<double> values) {
+    if (values.empty()) throw std::runtime_error("median of nothing");
+    std::sort(values.begin(), values.end());
+    return values[values.size() / 2];
 }
 
-ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits, const Corner& corner) {
-    ReadResult result{0, 0, {}};
-    Match rise = align(words(table, "r", plan, corner.vdd), bits.read, 2, read_guard, read_bits - read_guard, -latency_search, latency_search);
-    Match fall = align(words(table, "f", plan, corner.vdd), bits.read, 2, read_guard, read_bits - read_guard, -latency_search, latency_search);
-    if ((rise.shift - fall.shift) % 2 == 0)
-        throw std::runtime_error("read: both samplers line up with the same bits (rise: shift " +
-                                 std::to_string(rise.shift) + ", " + std::to_string(rise.errors) + " errors in " +
-                                 std::to_string(rise.compared) + "; fall: shift " + std::to_string(fall.shift) + ", " +
-                                 std::to_string(fall.errors) + " errors in " + std::to_string(fall.compared) + ")");
-    result.errors = rise.errors + fall.errors;
-    result.compared = rise.compared + fall.compared;
+// Strobe path from the pad to the fall sampler's clock, less the DQ path from the pad to the
+// sampler input, less the skew that the DRAM put between them. Printed beside the plan's
+// strobe_whole_ui, which it does not set.
+double strobe_lag(const Table& table, const Plan& plan, const Supplies& corner, const Codes& codes, double skew) {
+    Waveform pad_strobe = difference(table, "v(dqs_t)", "v(dqs_c)");
+    auto pad_edges = strobe_edges(pad_strobe, 0.05, plan.read_from, plan.read_to);
+    auto clock = crossings(waveform(table, "v(xslice.clkb)"), corner.vdd / 2, Edge::rising, plan.read_from, plan.read_to);
+    std::vector<double> strobe_path;
+    for (std::size_t k = 0; 2 * k < pad_edges.size() && k < clock.size(); ++k) strobe_path.push_back(clock[k] - pad_edges[2 * k]);
 
-    // eye at the sampler input, each bit from its own sampler's clock edge
+    double level = (16 + codes.vref) / 174.0 * corner.vddq;
+    double first = plan.read_start.front(), last = plan.read_start.back();
+    auto pad = crossings(waveform(table, "v(dq)"), level, Edge::both, first, last);
+    auto input = crossings(difference(table, "v(xslice.outp)", "v(xslice.outn)"), 0, Edge::both, first, plan.read_to);
+    std::vector<double> dq_path;
+    for (double time : pad) {
+        auto next = std::upper_bound(input.begin(), input.end(), time);
+        if (next != input.end() && *next - time < 1.5 * ui) dq_path.push_back(*next - time);
+    }
+    return median(strobe_path) - median(dq_path) - skew;
+}
+
+ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits, const Supplies& corner,
+                      const LaneInputs& inputs, double skew) {
+    ReadResult result;
+    ReadTiming timing{read_preamble_slots, inputs.setup.strobe_whole_ui};
+    const long from = read_guard, to = read_bits - read_guard;
+    double stop = plan.stop - 0.5 * ns;
+    auto words = [&](const std::string& side) {
+        std::vector<std::string> q;
+        for (int bit = 0; bit < 4; ++bit) q.push_back("v(" + side + "q" + std::to_string(bit) + ")");
+        return collect_words(table, "v(" + side + "wclk)", q, corner.vdd, plan.read_from, stop);
+    };
+    result.rise = compare_stream(words("r"), bits.read, first_word_bit(timing, Sampler::rise), 2, from, to);
+    result.fall = compare_stream(words("f"), bits.read, first_word_bit(timing, Sampler::fall), 2, from, to);
+
+    // eye at the sampler input, each bit at the clock edge that the plan gives it
     Waveform input = difference(table, "v(xslice.outp)", "v(xslice.outn)");
     std::vector<Sample> samples;
-    for (const char* clock : {"v(xslice.clk)", "v(xslice.clkb)"}) {
+    for (Sampler sampler : {Sampler::rise, Sampler::fall}) {
+        const char* clock = sampler == Sampler::rise ? "v(xslice.clk)" : "v(xslice.clkb)";
         auto times = crossings(waveform(table, clock), corner.vdd / 2, Edge::rising, plan.read_from, plan.read_to);
-        std::vector<bool> decided;
-        for (double time : times) decided.push_back(input.at(time) > 0);
-        Match match = align(decided, bits.read, 2, read_guard, read_bits - read_guard, -latency_search, latency_search);
         for (std::size_t k = 0; k < times.size(); ++k) {
-            long index = static_cast<long>(k) * 2 + match.shift;
-            if (index >= read_guard && index < read_bits - read_guard) samples.push_back({times[k], bits.read[index]});
+            long index = sampled_bit(timing, sampler, static_cast<long>(k));
+            if (index >= from && index < to) samples.push_back({times[k], bits.read[index]});
         }
     }
-    result.eye = eye_width(input, samples, ui, eye_margin);
+    if (!samples.empty()) result.eye = eye_width(input, samples, ui, eye_margin);
+
+    try {
+        result.strobe_lag = strobe_lag(table, plan, corner, inputs.codes, skew);
+        result.lag_measured = true;
+    } catch (const std::exception& error) {
+        std::cerr << "lane: strobe lag not measured: " << error.what() << "\n";
+    }
     return result;
 }
 
@@ -498,20 +473,25 @@ const std::vector<std::string> lane_blocks = {"txser",  "lvstl_drv", "pad_esd", 
 
 // Development runs by hand: the named blocks as behavioural stand-ins, the rest from cells/,
 // and the kit's typical models, which the bench's DRAM side needs in any case.
-std::string mixed_netlist(const Settings& settings, const std::string& work, bool* needs_models) {
+std::string mixed_netlist(const Settings& settings, const std::string& work) {
     std::string root = fs::absolute(settings.root).string(), text = "* stand-ins and cells for a development run\n";
     text += ".include \"" + root + "/benches/standin/digital.spice\"\n";
     bool all = settings.standin.size() == 1 && settings.standin[0] == "all";
     for (const auto& block : settings.standin)
         if (!all && std::find(lane_blocks.begin(), lane_blocks.end(), block) == lane_blocks.end())
             throw std::runtime_error("no stand-in for " + block);
-    *needs_models = true;  // the bench's DRAM side is made of the kit's transistors
     for (const auto& block : lane_blocks) {
         bool standin = all || std::find(settings.standin.begin(), settings.standin.end(), block) != settings.standin.end();
         text += ".include \"" + root + (standin ? "/benches/standin/" : "/cells/") + block + ".spice\"\n";
     }
     write_text(work + "/standin.spice", text);
     return work + "/standin.spice";
+}
+
+double child_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 }  // namespace
@@ -534,13 +514,11 @@ int main(int argc, char** argv) {
 
         std::string header, netlist;
         if (!settings.standin.empty()) {
-            bool needs_models = false;
-            netlist = mixed_netlist(settings, work, &needs_models);
-            if (needs_models) {
-                if (settings.corner != "tt") throw std::runtime_error("development runs with transistors are at tt only");
-                write_text(work + "/header.spice", kit_models("tt") + "\n.temp 27\n.param vdd=1.8 vddq=1.2\n");
-                header = work + "/header.spice";
-            }
+            netlist = mixed_netlist(settings, work);
+            // the bench's DRAM side is made of the kit's transistors
+            if (settings.corner != "tt") throw std::runtime_error("development runs with transistors are at tt only");
+            write_text(work + "/header.spice", kit_models("tt") + "\n.temp 27\n.param vdd=1.8 vddq=1.2\n");
+            header = work + "/header.spice";
         } else {
             if (!signoff_header || !signoff_netlist)
                 throw std::runtime_error("transistor runs take their models and cells from signoff (make lane)");
@@ -548,12 +526,14 @@ int main(int argc, char** argv) {
             netlist = signoff_netlist;
         }
 
-        Corner corner = corner_supplies(settings.corner);
+        Supplies corner = corner_supplies(settings.corner);
         std::string section = settings.section;
         if (section.empty())
             section = settings.standin.size() == 1 && settings.standin[0] == "all" ? "standin-" + settings.corner
                                                                                    : settings.corner;
-        Codes codes = read_codes(settings.root + "/" + settings.codes, section);
+        LaneInputs inputs = read_lane_inputs(settings.root + "/" + settings.codes, section);
+        double skew = dram_dq_skew_ui(lane_dq) * ui;
+
         // Two decks of the same lane, simulated at once, each in one ngspice thread: the write
         // burst, and a shorter write followed by the turnaround and the read burst. The read
         // still comes right after a write, and the two take about half the time of one deck.
@@ -566,16 +546,19 @@ int main(int argc, char** argv) {
         };
         Run runs[2];
         runs[0].folder = work + "/write";
-        runs[0].deck = build_deck(settings, codes, corner, write_plan, bits, header, netlist);
+        runs[0].deck = build_deck(settings, inputs, corner, write_plan, bits, skew, header, netlist);
         runs[1].folder = work + "/read";
-        runs[1].deck = build_deck(settings, codes, corner, read_plan, bits, header, netlist);
+        runs[1].deck = build_deck(settings, inputs, corner, read_plan, bits, skew, header, netlist);
+        double cpu_seconds = -1;
         if (!settings.judge_only) {
+            double before = child_cpu_seconds();
             std::vector<std::thread> threads;
             for (auto& run : runs) {
                 fs::create_directories(run.folder);
                 threads.emplace_back([&run] { run.ok = run_ngspice(run.folder, "lane", run.deck, &run.log); });
             }
             for (auto& thread : threads) thread.join();
+            cpu_seconds = child_cpu_seconds() - before;
             for (auto& run : runs)
                 if (!run.ok) {
                     std::cerr << "lane: ngspice failed, see " << run.folder << "/lane.log\n";
@@ -588,37 +571,55 @@ int main(int argc, char** argv) {
             for (auto& run : runs) fs::remove(run.folder + "/lane.txt");
 
         WriteResult write = judge_write(write_table, write_plan, bits, corner);
-        ReadResult read = judge_read(read_table, read_plan, bits, corner);
+        ReadResult read = judge_read(read_table, read_plan, bits, corner, inputs, skew);
 
         double vdd = corner.vdd, vddq = corner.vddq;
-        auto pj = [&](const Table& table, const std::string& current, double volts, double from, double to, int count) {
-            return integrate(table, current, volts, from, to) / count * 1e12;
+        auto pj = [](const Table& table, const std::string& current, double volts, const Plan& plan, int count) {
+            double from = plan.read ? plan.read_from : plan.write_from, to = plan.read ? plan.read_to : plan.write_to;
+            return supply_energy(table, current, volts, from, to) / count * 1e12;
         };
-        double write_dq_vdd = pj(write_table, "i(vvdd_txdq)", vdd, write_plan.write_from, write_plan.write_to, write_bits);
-        double write_dq_vddq = pj(write_table, "i(vvddq_txdq)", vddq, write_plan.write_from, write_plan.write_to, write_bits);
-        double write_strobe = (pj(write_table, "i(vvdd_txdqs)", vdd, write_plan.write_from, write_plan.write_to, write_bits) +
-                               pj(write_table, "i(vvddq_txdqs)", vddq, write_plan.write_from, write_plan.write_to, write_bits)) /
+        double write_dq_vdd = pj(write_table, "i(vvdd_txdq)", vdd, write_plan, write_bits);
+        double write_dq_vddq = pj(write_table, "i(vvddq_txdq)", vddq, write_plan, write_bits);
+        double write_strobe = (pj(write_table, "i(vvdd_txdqs)", vdd, write_plan, write_bits) +
+                               pj(write_table, "i(vvddq_txdqs)", vddq, write_plan, write_bits)) /
                               strobe_share;
-        double read_dq = pj(read_table, "i(vvdd_rxdq)", vdd, read_plan.read_from, read_plan.read_to, read_bits);
-        double read_vref = pj(read_table, "i(vvddq_ref)", vddq, read_plan.read_from, read_plan.read_to, read_bits);
-        double read_delay = pj(read_table, "i(vvdd_dly)", vdd, read_plan.read_from, read_plan.read_to, read_bits);
-        double read_bias = pj(read_table, "i(vvdd_bias)", vdd, read_plan.read_from, read_plan.read_to, read_bits);
-        double read_strobe = pj(read_table, "i(vvdd_rxdqs)", vdd, read_plan.read_from, read_plan.read_to, read_bits) / strobe_share;
+        double read_dq = pj(read_table, "i(vvdd_rxdq)", vdd, read_plan, read_bits);
+        double read_vref = pj(read_table, "i(vvddq_ref)", vddq, read_plan, read_bits);
+        double read_delay = pj(read_table, "i(vvdd_dly)", vdd, read_plan, read_bits);
+        double read_bias = pj(read_table, "i(vvdd_bias)", vdd, read_plan, read_bits);
+        double read_strobe = pj(read_table, "i(vvdd_rxdqs)", vdd, read_plan, read_bits) / strobe_share;
+        int ones = static_cast<int>(std::count(bits.write.begin(), bits.write.end(), true));
 
-        std::printf("lane at %s: %d bits written in one deck; %d read in another, after a %d-bit write and the "
-                    "turnaround; the strobe pair and its receiver count 1/%d per DQ\n",
-                    settings.corner.c_str(), write_bits, read_bits, turnaround_write_bits, strobe_share);
+        int compared = write.tally.compared + read.rise.compared + read.fall.compared;
+        int errors = write.tally.errors + read.rise.errors + read.fall.errors;
+        std::printf("lane at %s: %d bits written in one deck, of which %d train the far end's sampling offset and %d "
+                    "are compared; %d read in another, after a %d-bit write and the turnaround; the strobe pair and "
+                    "its receiver count 1/%d per DQ\n",
+                    settings.corner.c_str(), write_bits, training_to - training_from, write_compare_to - training_to,
+                    read_bits, turnaround_write_bits, strobe_share);
         std::printf("bits_sent = %d\n", write_bits + read_bits);
-        std::printf("bits = %d\n", write.compared + read.compared);
-        std::printf("errors = %d\n", write.errors + read.errors);
-        std::printf("write_bits = %d\nwrite_errors = %d\nread_bits = %d\nread_errors = %d\n", write.compared,
-                    write.errors, read.compared, read.errors);
-        std::printf("write_eye_ui = %.4f\nwrite_offset_ps = %.1f\nwrite_bit0_edge = %d\n", write.eye_ui,
-                    write.offset / ps, write.bit0_edge);
+        std::printf("bits = %d\n", compared);
+        std::printf("errors = %d\n", errors);
+        std::printf("write_bits = %d\nwrite_errors = %d\n", write.tally.compared, write.tally.errors);
+        std::printf("read_bits = %d\nread_errors = %d\nread_rise_errors = %d\nread_fall_errors = %d\n",
+                    read.rise.compared + read.fall.compared, read.rise.errors + read.fall.errors, read.rise.errors,
+                    read.fall.errors);
+        std::printf("write_training_passed = %d\nwrite_offset_ps = %.1f\nwrite_training_window_ps = %.1f\n",
+                    write.training.found ? 1 : 0, write.training.offset / ps, write.training.window / ps);
+        std::printf("write_bit0_edge = %d\n", write.bit0_edge);
+        std::printf("write_eye_ui = %.4f\nwrite_left_margin_ui = %.4f\nwrite_right_margin_ui = %.4f\n",
+                    write.eye.width / ui, write.eye.left_margin / ui, write.eye.right_margin / ui);
         std::printf("eye_width_ui = %.4f\n", read.eye.width / ui);
         std::printf("left_margin_ui = %.4f\nright_margin_ui = %.4f\nsampling_in_eye = %d\n", read.eye.left_margin / ui,
                     read.eye.right_margin / ui, read.eye.open ? 1 : 0);
         std::printf("eye_centre_ps = %.1f\n", read.eye.centre / ps);
+        std::printf("DRAM-side DQS-to-DQ skew of DQ%d from seed %u, positive with DQ after DQS\n", lane_dq,
+                    dram_skew_seed);
+        std::printf("dram_skew_ps = %.1f\n", skew / ps);
+        std::printf("strobe_whole_ui = %d\n", inputs.setup.strobe_whole_ui);
+        if (read.lag_measured) std::printf("strobe_lag_ui = %.3f\n", read.strobe_lag / ui);
+        std::printf("write energy with traffic chosen at %d ones in %d bits (%.1f %%)\n", ones, write_bits,
+                    100.0 * ones / write_bits);
         std::printf("write_dq_vdd_pj_per_bit = %.4f\nwrite_dq_vddq_pj_per_bit = %.4f\nwrite_strobe_pj_per_bit = %.4f\n",
                     write_dq_vdd, write_dq_vddq, write_strobe);
         std::printf("write_pj_per_bit = %.4f\n", write_dq_vdd + write_dq_vddq + write_strobe);
@@ -626,6 +627,12 @@ int main(int argc, char** argv) {
                     "read_bias_pj_per_bit = %.4f\nread_strobe_pj_per_bit = %.4f\n",
                     read_dq, read_vref, read_delay, read_bias, read_strobe);
         std::printf("read_pj_per_bit = %.4f\n", read_dq + read_vref + read_delay + read_bias + read_strobe);
+        int simulated = write_bits + turnaround_write_bits + read_bits;
+        if (cpu_seconds >= 0) {
+            std::printf("ngspice CPU time of both decks over the %d bits that they simulate\n", simulated);
+            std::printf("cpu_s_per_bit = %.2f\n", cpu_seconds / simulated);
+        } else
+            std::printf("no simulation in this run, so no CPU time\n");
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "lane: " << error.what() << "\n";

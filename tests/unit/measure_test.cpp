@@ -1,8 +1,10 @@
 #include <algorithm>
+#include <fstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "common/prbs.hpp"
 #include "measure/eye.hpp"
 #include "measure/waveform.hpp"
 
@@ -18,16 +20,7 @@ constexpr double margin = 0.01;
 
 const std::string cases_folder = CASES_FOLDER;
 
-std::vector<bool> pattern() {
-    std::vector<bool> bits;
-    unsigned state = 0x7f;
-    for (int i = 0; i < 40; ++i) {
-        unsigned next = ((state >> 6) ^ (state >> 5)) & 1u;
-        state = ((state << 1) | next) & 0x7fu;
-        bits.push_back(next);
-    }
-    return bits;
-}
+std::vector<bool> pattern() { return prbs7(0x7f, 40); }
 
 // NRZ as a sum of linear ramps, one for each boundary k with a transition, centred at
 // k UI + shift (k even) or k UI - shift (k odd)
@@ -153,11 +146,15 @@ CASE(good_file_reads) {
     check::near(difference_wave.at(1.5e-9), 0.1, 1e-12, "interpolated difference");
 }
 
+// Each garbled case must be there, so that a lost file does not pass as a refused one.
 CASE(garbled_files_fail) {
     for (const char* name : {"measure-garbled-token.txt", "measure-short-row.txt", "measure-time-backwards.txt",
-                             "measure-not-finite.txt", "measure-no-header.txt", "measure-empty.txt",
-                             "measure-missing.txt"})
+                             "measure-not-finite.txt", "measure-no-header.txt", "measure-empty.txt"}) {
+        check::truth(std::ifstream(cases_folder + "/" + name).good(), std::string("case file ") + name + " is there");
         check::throws([&] { read_wrdata(cases_folder + "/" + name); }, std::string("reading ") + name);
+    }
+    check::truth(!std::ifstream(cases_folder + "/measure-missing.txt").good(), "measure-missing.txt is absent");
+    check::throws([&] { read_wrdata(cases_folder + "/measure-missing.txt"); }, "reading a missing file");
 }
 
 CASE(missing_vector_fails) {
@@ -172,6 +169,62 @@ CASE(window_outside_waveform_fails) {
     check::throws([&] { eye_width(wave, late, ui, margin); }, "a bit past the end");
     check::throws([&] { eye_width(wave, {}, ui, margin); }, "no bits");
     check::throws([&] { crossings(wave, 0, Edge::both, wave.start() - 1e-9, wave.stop()); }, "window before the start");
+}
+
+// One bit and three passing runs of phases, the longest in the middle: 205, 550 and 455 ps
+CASE(longest_run_is_kept) {
+    const double at = 2e-9;
+    Waveform wave;
+    for (double t = 0; t <= 4e-9; t += 1e-12) {
+        double phase = t - at;
+        bool notch = (phase > -420.5e-12 && phase < -399.5e-12) || (phase > 149.5e-12 && phase < 170.5e-12);
+        wave.t.push_back(t);
+        wave.v.push_back(notch ? -0.2 : 0.2);
+    }
+    Eye eye = eye_width(wave, {{at, true}}, ui, margin);
+    check::near(eye.width, 550e-12, 2e-12, "the middle run is the longest");
+    check::near(eye.centre, -125e-12, 2e-12, "centre of the middle run");
+    check::truth(eye.open, "the sampling point lies in it");
+    check::near(eye.left_margin, 400e-12, 2e-12, "left margin");
+    check::near(eye.right_margin, 150e-12, 2e-12, "right margin");
+}
+
+// A waveform as ngspice writes it, with samples 20 ps apart, is read between its samples.
+CASE(waveform_interpolates_between_samples) {
+    Waveform ramp{{0, 20e-12, 40e-12}, {0, 0.2, 0.6}};
+    check::near(ramp.at(5e-12), 0.05, 1e-12, "a quarter of the first step");
+    check::near(ramp.at(30e-12), 0.4, 1e-12, "half of the second step");
+
+    auto bits = pattern();
+    Waveform fine = nrz(bits), coarse;
+    for (std::size_t i = 0; i < fine.t.size(); i += 20) {
+        coarse.t.push_back(fine.t[i]);
+        coarse.v.push_back(fine.v[i]);
+    }
+    Eye eye = eye_width(coarse, samples(bits, 20e-12), ui, margin);
+    check::near(eye.width, 515e-12, 1.5e-12, "the known eye from 20 ps samples");
+}
+
+// 5 mV on the right side is inside the 10 mV margin, for zeros as for ones
+CASE(bits_inside_the_margin_fail) {
+    Waveform low{{0, 4e-9}, {-0.005, -0.005}}, high{{0, 4e-9}, {0.005, 0.005}}, clear{{0, 4e-9}, {-0.015, -0.015}};
+    Eye zero = eye_width(low, {{2e-9, false}}, ui, margin);
+    check::near(zero.width, 0, 1e-15, "a zero at -5 mV closes the eye");
+    check::truth(!zero.open, "no sampling point inside");
+    Eye one = eye_width(high, {{2e-9, true}}, ui, margin);
+    check::near(one.width, 0, 1e-15, "a one at +5 mV closes the eye");
+    Eye passing = eye_width(clear, {{2e-9, false}}, ui, margin);
+    check::near(passing.width, ui, 1e-15, "a zero at -15 mV passes at every phase");
+}
+
+// the strobe rings through zero on its way up, and the edge is its last crossing
+CASE(ring_before_an_edge_keeps_the_last_crossing) {
+    Waveform strobe{{0, 1e-9, 1.04e-9, 1.08e-9, 1.12e-9, 2e-9, 2.05e-9, 3e-9},
+                    {-0.4, -0.4, 0.02, -0.02, 0.4, 0.4, -0.4, -0.4}};
+    auto edges = strobe_edges(strobe, 0.05, 0, 3e-9);
+    check::truth(edges.size() == 2, "two edges");
+    check::near(edges[0], 1.08e-9 + 0.04e-9 * 0.02 / 0.42, 1e-15, "the rise at its last crossing");
+    check::near(edges[1], 2.025e-9, 1e-15, "the fall");
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -1,4 +1,4 @@
-#include "lane/prbs.hpp"
+#include "common/prbs.hpp"
 
 #include <stdexcept>
 
