@@ -3,6 +3,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 
 // Named cases, run one at a time by CTest: `measure_test CASE`.
@@ -22,9 +23,11 @@ struct Failure {
 };
 
 inline void near(double got, double want, double tolerance, const std::string& what) {
-    if (!(std::fabs(got - want) <= tolerance))
-        throw Failure{what + ": got " + std::to_string(got) + ", want " + std::to_string(want) + " +- " +
-                      std::to_string(tolerance)};
+    if (!(std::fabs(got - want) <= tolerance)) {
+        std::ostringstream text;
+        text << what << ": got " << got << ", want " << want << " +- " << tolerance;
+        throw Failure{text.str()};
+    }
 }
 
 inline void truth(bool value, const std::string& what) {
