@@ -26,16 +26,18 @@ constexpr double loss_low_db = 5.7, loss_high_db = 6.3;
 constexpr double pulse_tolerance_pct = 2.0;
 constexpr double port_ohm = 40.0;
 
+// Z0 and delay of the line without its losses, each within 10 % of 40 ohm and 400 ps
+constexpr double z0_low_ohm = 36, z0_high_ohm = 44;
+constexpr double delay_low_ps = 360, delay_high_ps = 440;
+
 // AC grid for the pulse reference. 10 MHz steps give a 100 ns period, far longer than the response,
 // and by 20 GHz the line passes nothing of the pulse that matters.
 constexpr int sweep_points = 2001;
 constexpr double sweep_stop = 20e9;
 constexpr std::size_t transform_size = 16384;
 
-// 625 ps pulse with 50 ps linear edges, compared over the first 10 ns. The 5 ps step is one that a
-// lane can afford, and it leaves about 0.2 % of interpolation error.
+// 625 ps pulse with 50 ps linear edges, compared over the first 10 ns, at the lane's time step
 const Pulse pulse{100e-12, 50e-12, 625e-12};
-constexpr double transient_step = 5e-12;
 constexpr double transient_stop = 12e-9;
 constexpr double compare_stop = 10e-9;
 
@@ -44,14 +46,15 @@ const char* ports = "dq_near dq_far aggl_near aggl_far aggr_near aggr_far dqst_n
 struct Options {
     fs::path work, netlist;
     double shift = 0;
-    double transient_loss_db = 0;
-    bool expect_mismatch = false;
+    double transient_loss_db = 0;  // a ladder of this loss in the transient alone
+    double impedance = 0, delay = 0;  // a ladder of this Z0 or delay in every run
+    std::string expect_fail;       // a check that must fail: pulse, z0 or delay
     bool cost = false;
 };
 
 [[noreturn]] void usage() {
     std::cerr << "usage: channel_check WORK_FOLDER CHANNEL_NETLIST [--shift-ps X] [--transient-loss-db X] "
-                 "[--expect-mismatch] [--cost]\n";
+                 "[--impedance-ohm X] [--delay-ps X] [--expect-fail pulse|z0|delay] [--cost]\n";
     std::exit(2);
 }
 
@@ -71,10 +74,15 @@ Options parse(int argc, char** argv) {
         };
         if (flag == "--shift-ps") options.shift = number() * 1e-12;
         else if (flag == "--transient-loss-db") options.transient_loss_db = number();
-        else if (flag == "--expect-mismatch") options.expect_mismatch = true;
+        else if (flag == "--impedance-ohm") options.impedance = number();
+        else if (flag == "--delay-ps") options.delay = number() * 1e-12;
+        else if (flag == "--expect-fail" && i + 1 < argc) options.expect_fail = argv[++i];
         else if (flag == "--cost") options.cost = true;
         else usage();
     }
+    if (!options.expect_fail.empty() && options.expect_fail != "pulse" && options.expect_fail != "z0" &&
+        options.expect_fail != "delay")
+        usage();
     return options;
 }
 
@@ -144,19 +152,21 @@ std::string impedance_deck(const fs::path& netlist) {
     return deck.str();
 }
 
+// DQ and DQS_t each get the pulse, which is harmless because DQS_t couples to nothing
 std::string pulse_deck(const fs::path& netlist) {
     std::ostringstream deck;
     deck << "channel pulse response, 40 ohm source and load\n"
          << ".include \"" << netlist.string() << "\"\n"
-         << "x1 " << ports << " channel\n"
-         << "vdq src 0 " << pulse.spice() << "\n"
-         << "rdq src dq_near " << port_ohm << "\nrdq_far dq_far 0 " << port_ohm << "\n";
-    for (std::string line : {"dqst", "dqsc"})
-        deck << "r" << line << " " << line << "_near 0 " << port_ohm << "\nr" << line << "_far " << line << "_far 0 "
-             << port_ohm << "\n";
-    deck << neighbour_terminations() << ".control\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran " << transient_step << " " << transient_stop << " 0 " << transient_step << "\n"
-         << "wrdata channel_pulse.txt v(dq_far)\n.endc\n.end\n";
+         << "x1 " << ports << " channel\n";
+    for (std::string line : {"dq", "dqst"})
+        deck << "v" << line << " src_" << line << " 0 " << pulse.spice() << "\n"
+             << "r" << line << " src_" << line << " " << line << "_near " << port_ohm << "\n"
+             << "r" << line << "_far " << line << "_far 0 " << port_ohm << "\n";
+    deck << "rdqsc dqsc_near 0 " << port_ohm << "\nrdqsc_far dqsc_far 0 " << port_ohm << "\n";
+    deck << neighbour_terminations() << ".options " << lane_transient.options << "\n"
+         << ".control\nset wr_singlescale\nset wr_vecnames\n"
+         << "tran " << lane_transient.print_step << " " << transient_stop << " 0 " << lane_transient.largest_step << "\n"
+         << "wrdata channel_pulse.txt v(dq_far) v(dq_near) v(dqst_far) v(dqst_near)\n.endc\n.end\n";
     return deck.str();
 }
 
@@ -197,8 +207,8 @@ std::string cost_deck(const fs::path& netlist) {
         deck << "v" << line << " src_" << line << " 0 " << source << "\n"
              << "r" << line << " src_" << line << " " << line << "_near " << port_ohm << "\n"
              << "r" << line << "_far " << line << "_far 0 48\n";
-    deck << ".control\ntran " << transient_step << " 400n 0 " << transient_step << "\n"
-         << "rusage traniter tranpoints\n.endc\n.end\n";
+    deck << ".options " << lane_transient.options << "\n.control\ntran " << lane_transient.print_step << " 400n 0 "
+         << lane_transient.largest_step << "\nrusage traniter tranpoints\n.endc\n.end\n";
     return deck.str();
 }
 
@@ -206,6 +216,30 @@ double child_cpu_seconds() {
     rusage usage{};
     getrusage(RUSAGE_CHILDREN, &usage);
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// Z0 and delay without the losses, from the open and short input impedance at one frequency.
+// Those give the line's series Z = R + jwL and shunt Y, and the skin effect's internal
+// reactance is taken as equal to the resistance above DC, so the outer inductance is
+// (Im Z - (Re Z - Rdc)) / w. tanh of the line's gamma l fixes its phase only to a multiple of
+// pi, and the multiple is the one that puts the phase delay nearest the pulse's first arrival.
+struct LineFigures {
+    double z0, delay, resistance, capacitance;
+};
+
+LineFigures lossless_figures(Complex open, Complex shorted, double frequency, double dc_resistance, double arrival) {
+    constexpr double pi = 3.14159265358979323846;
+    double w = 2 * pi * frequency;
+    Complex z0 = std::sqrt(open * shorted), base = std::atanh(std::sqrt(shorted / open));
+    Complex gamma = base;
+    for (int k = -1; k <= 4; ++k) {
+        Complex candidate = base + Complex(0, k * pi);
+        if (std::fabs(candidate.imag() / w - arrival) < std::fabs(gamma.imag() / w - arrival)) gamma = candidate;
+    }
+    Complex series = gamma * z0, shunt = gamma / z0;
+    double outer = (series.imag() - (series.real() - dc_resistance)) / w, capacitance = shunt.imag() / w;
+    if (!(outer > 0) || !(capacitance > 0)) throw std::runtime_error("no positive L and C from the impedance run");
+    return {std::sqrt(outer / capacitance), std::sqrt(outer * capacitance), series.real(), capacitance};
 }
 
 Complex input_impedance(const Table& table, const std::string& source) {
@@ -224,9 +258,20 @@ int main(int argc, char** argv) {
     Options options = parse(argc, argv);
     setenv("SPICE_USERINIT_DIR", ORGALOW_SPICE_DIR, 0);
     int failures = 0;
+    bool caught = false;
     auto fail = [&](const std::string& text) {
         std::printf("FAIL %s\n", text.c_str());
         ++failures;
+    };
+    // a failed limit, or the one that this run is meant to catch
+    auto limit = [&](const std::string& check, bool met, const std::string& text) {
+        if (met) return;
+        if (check == options.expect_fail) {
+            std::printf("caught, as this run expects: %s\n", text.c_str());
+            caught = true;
+        } else {
+            fail(text);
+        }
     };
 
     try {
@@ -239,7 +284,18 @@ int main(int argc, char** argv) {
         if (read_text(netlist.string()) != orgalow::netlist(ladder))
             fail(netlist.string() + " differs from the output of channel_gen, regenerate it");
 
-        fs::path transient_netlist = netlist;
+        // a ladder built for another Z0 or delay, in every run
+        fs::path measured = netlist;
+        if (options.impedance > 0 || options.delay > 0) {
+            LadderSpec other;
+            if (options.impedance > 0) other.impedance = options.impedance;
+            if (options.delay > 0) other.delay = options.delay;
+            measured = fs::absolute(options.work / "channel_built.spice");
+            write_text(measured.string(), orgalow::netlist(design(other)));
+            std::printf("measured netlist built for %g ohm and %g ps\n", other.impedance, other.delay * 1e12);
+        }
+
+        fs::path transient_netlist = measured;
         if (options.transient_loss_db > 0) {
             LadderSpec other;
             other.loss_db = options.transient_loss_db;
@@ -249,7 +305,7 @@ int main(int argc, char** argv) {
         }
 
         // S21 and crosstalk
-        simulate(options.work, "channel_ac", ac_deck(netlist));
+        simulate(options.work, "channel_ac", ac_deck(measured));
         Table ac = read_wrdata((options.work / "channel_ac.txt").string());
         Response through = read_response(ac, "v(dq_far)");
         if (through.frequency.size() != std::size_t(sweep_points)) throw std::runtime_error("AC sweep is short");
@@ -288,7 +344,7 @@ int main(int argc, char** argv) {
         write_text((options.work / "channel_loss.csv").string(), csv.str());
 
         // characteristic impedance
-        simulate(options.work, "channel_z0", impedance_deck(netlist));
+        simulate(options.work, "channel_z0", impedance_deck(measured));
         Table z0_table = read_wrdata((options.work / "channel_z0.txt").string());
         Complex z0 = std::sqrt(input_impedance(z0_table, "vdq_open") * input_impedance(z0_table, "vdq_short"));
         Complex z0_strobe = std::sqrt(input_impedance(z0_table, "vdqst_open") * input_impedance(z0_table, "vdqst_short"));
@@ -298,6 +354,12 @@ int main(int argc, char** argv) {
         std::printf("z0_800mhz_ohm = %.2f %+.2fj (DQ, sqrt(Zopen Zshort))\n", z0.real(), z0.imag());
         std::printf("z0_dqs_800mhz_ohm = %.2f %+.2fj (DQS_t)\n", z0_strobe.real(), z0_strobe.imag());
 
+        // where the loss goes, from the ladder's own formulas
+        LossSplit split = loss_split(ladder);
+        std::printf("loss_dc_db = %.2f\nloss_conductor_db = %.2f (800 MHz, dielectric branches left out)\n"
+                    "loss_dielectric_db = %.2f (800 MHz, series resistance left out)\n",
+                    split.dc_db, split.conductor_db, split.dielectric_db);
+
         // pulse response against the inverse FFT of S21
         simulate(options.work, "channel_pulse", pulse_deck(transient_netlist));
         Table transient_table = read_wrdata((options.work / "channel_pulse.txt").string());
@@ -306,39 +368,57 @@ int main(int argc, char** argv) {
         for (double& t : transient.t) t += options.shift;
         if (options.shift != 0) std::printf("transient_shift_ps = %g\n", options.shift * 1e12);
 
+        // Z0 and delay without the losses, for DQ and DQS_t
+        for (std::string line : {"dq", "dqst"}) {
+            Waveform far = waveform(transient_table, "v(" + line + "_far)");
+            double peak = 0;
+            for (double value : far.v) peak = std::max(peak, value);
+            double arrival = finite(rising_crossing(far, peak / 10, 0) - pulse.middle_of_rise(), line + "_front_delay");
+            double dc = std::abs(read_response(ac, "v(" + line + "_far)").value[0]);
+            double dc_resistance = finite(port_ohm / dc - 2 * port_ohm, line + "_dc_resistance");
+            Complex open = input_impedance(z0_table, "v" + line + "_open");
+            Complex shorted = input_impedance(z0_table, "v" + line + "_short");
+            LineFigures figures = lossless_figures(open, shorted, loss_frequency, dc_resistance, arrival);
+            std::printf("%s_front_delay_ps = %.1f (source 50 %% to a tenth of the received peak)\n", line.c_str(),
+                        arrival * 1e12);
+            std::printf("%s_rdc_ohm = %.2f\n%s_r_800mhz_ohm = %.1f\n%s_c_800mhz_pf = %.2f\n", line.c_str(),
+                        dc_resistance, line.c_str(), figures.resistance, line.c_str(), figures.capacitance * 1e12);
+            std::printf("%s_z0_lossless_ohm = %.2f (limits %g to %g)\n", line.c_str(), figures.z0, z0_low_ohm,
+                        z0_high_ohm);
+            std::printf("%s_delay_lossless_ps = %.1f (limits %g to %g)\n", line.c_str(), figures.delay * 1e12,
+                        delay_low_ps, delay_high_ps);
+            limit("z0", figures.z0 >= z0_low_ohm && figures.z0 <= z0_high_ohm, line + "_z0_lossless_ohm out of its limits");
+            limit("delay", figures.delay * 1e12 >= delay_low_ps && figures.delay * 1e12 <= delay_high_ps,
+                  line + "_delay_lossless_ps out of its limits");
+        }
+
         Waveform reference = pulse_response(through, pulse, transform_size);
         Comparison comparison = compare(transient, reference, options.shift > 0 ? options.shift : 0, compare_stop);
         finite(comparison.percent(), "pulse_error_pct");
         double delay = rising_crossing(transient, comparison.peak / 2, 0) - pulse.middle_of_rise();
-        double front = rising_crossing(transient, comparison.peak / 10, 0) - pulse.middle_of_rise();
         std::printf("pulse = 0 to 1 V open circuit, %g ps at 50 %%, %g ps linear edges, 40 ohm source and load, "
-                    "%g ps largest step\n", pulse.width * 1e12, pulse.rise * 1e12, transient_step * 1e12);
+                    "the lane's transient (%s largest step, %s)\n", pulse.width * 1e12, pulse.rise * 1e12,
+                    lane_transient.largest_step, lane_transient.options);
         std::printf("reference = inverse FFT of S21, %d points from 0 to %g GHz, %zu-point transform\n", sweep_points,
                     sweep_stop * 1e-9, transform_size);
         std::printf("pulse_peak_v = %.4f\n", comparison.peak);
         std::printf("delay_ps = %.1f (source 50 %% to half the received peak)\n", delay * 1e12);
-        std::printf("front_delay_ps = %.1f (source 50 %% to a tenth of the received peak)\n", front * 1e12);
         std::printf("pulse_error_pct = %.3f (largest difference at %.0f ps, tolerance %.1f %% of the peak)\n",
                     comparison.percent(), comparison.at * 1e12, pulse_tolerance_pct);
 
-        bool mismatch = comparison.percent() > pulse_tolerance_pct;
-        if (options.expect_mismatch) {
-            if (mismatch) std::printf("mismatch caught, as this run expects\n");
-            else fail("pulse_error_pct within tolerance where a mismatch was expected");
-        } else if (mismatch) {
-            fail("pulse_error_pct above its tolerance");
-        }
+        limit("pulse", comparison.percent() <= pulse_tolerance_pct, "pulse_error_pct above its tolerance");
 
         if (options.cost) {
             double before = child_cpu_seconds();
             simulate(options.work, "channel_cost", cost_deck(netlist));
-            std::printf("cost_400ns_cpu_s = %.1f (five driven lines, %g ps largest step, ngspice and its shell)\n",
-                        child_cpu_seconds() - before, transient_step * 1e12);
+            std::printf("cost_400ns_cpu_s = %.1f (five driven lines, the lane's transient, ngspice and its shell)\n",
+                        child_cpu_seconds() - before);
         }
     } catch (const std::exception& error) {
         fail(std::string("channel_check: ") + error.what());
     }
 
+    if (!options.expect_fail.empty() && !caught) fail("the " + options.expect_fail + " check passed where this run expects it to fail");
     if (failures == 0) std::printf("PASS channel_check\n");
     return failures == 0 ? 0 : 1;
 }

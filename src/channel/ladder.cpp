@@ -208,6 +208,16 @@ Ladder design(const LadderSpec& spec) {
     return ladder;
 }
 
+LossSplit loss_split(const Ladder& ladder) {
+    auto db = [](Complex value) { return -20 * std::log10(std::abs(value)); };
+    Ladder conductor = ladder, dielectric = ladder;
+    conductor.dielectric.clear();
+    dielectric.dc_resistance = 0;
+    dielectric.skin.clear();
+    double f = ladder.spec.loss_frequency;
+    return {db(transmission(ladder, 0)), db(transmission(conductor, f)), db(transmission(dielectric, f))};
+}
+
 std::string netlist(const Ladder& ladder) {
     const LadderSpec& spec = ladder.spec;
     int n = spec.sections;

@@ -45,6 +45,13 @@ std::complex<double> series_impedance(const Ladder& ladder, double frequency);
 std::complex<double> shunt_admittance(const Ladder& ladder, double frequency);
 std::complex<double> transmission(const Ladder& ladder, double frequency);
 
+// Insertion loss between port_ohm ports at DC, and at the loss frequency with only the series
+// resistance or only the dielectric branches
+struct LossSplit {
+    double dc_db, conductor_db, dielectric_db;
+};
+LossSplit loss_split(const Ladder& ladder);
+
 std::string netlist(const Ladder& ladder);
 
 // Nonnegative least squares by trying every subset of the columns, fine for a handful of them

@@ -119,17 +119,17 @@ Comparison compare(const Waveform& transient, const Waveform& reference, double 
     if (result.peak <= 0) throw std::runtime_error("compare: the transient is zero in the window");
 
     std::size_t counted = 0;
-    for (std::size_t i = 0; i < reference.t.size(); ++i) {
-        double t = reference.t[i];
+    for (std::size_t i = 0; i < transient.t.size(); ++i) {
+        double t = transient.t[i];
         if (t < start || t > stop) continue;
         ++counted;
-        double difference = std::fabs(transient.at(t) - reference.v[i]);
+        double difference = std::fabs(transient.v[i] - reference.at(t));
         if (difference > result.worst) {
             result.worst = difference;
             result.at = t;
         }
     }
-    if (counted < 2) throw std::runtime_error("compare: fewer than two reference points in the window");
+    if (counted < 2) throw std::runtime_error("compare: fewer than two transient points in the window");
     return result;
 }
 

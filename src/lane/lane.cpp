@@ -331,9 +331,10 @@ std::string build_deck(const Settings& settings, const LaneInputs& inputs, const
     // KLU halves the time of this deck against the default sparse solver (40 ns runs at tt).
     // Device bypass took a third off the load time, but the runs with it stopped with a time
     // step too small in a pad diode, before pad_esd moved to the kit's ESD diodes, and it has
-    // not been tried since. 10 ps print step and 20 ps largest step: the
-    // truncation-error control takes steps of a few ps through the edges themselves.
-    deck << "\n.options klu\n.tran 10p " << fmt(plan.stop) << " 0 20p\n"
+    // not been tried since. The truncation-error control takes steps of a few ps through the
+    // edges themselves.
+    deck << "\n.options klu " << lane_transient.options << "\n.tran " << lane_transient.print_step << " "
+         << fmt(plan.stop) << " 0 " << lane_transient.largest_step << "\n"
          << ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
          << "save" << saved_vectors << "\nrun\n"
          << "wrdata lane.txt" << saved_vectors << "\n"

@@ -1,0 +1,30 @@
+Channel pulse check at the lane's time step
+===========================================
+
+The pulse check compared the channel's transient with the inverse FFT of its S21 at a 5 ps
+largest step, while the lane runs the same netlist at 20 ps. At the lane's step
+(``tran 10p 12n 0 20p``) the check gave 2.26 % of the peak against its 2 % tolerance, with the
+largest difference at about 600 ps, where the pulse's leading edge arrives.
+
+We first suspected the comparison, which interpolated the transient linearly onto the reference's
+6.1 ps grid. Comparing at the transient's own time points instead gave 2.23 %, and a 65536-point
+transform for a finer reference gave the same, so the error lies in the simulation. A finer ladder
+did not help either (30 and 40 sections gave 2.78 % and 2.67 %), and neither did dropping the
+8 GHz dielectric branch (2.50 %). The error falls with the square of the step (0.19 % at 5 ps),
+as the trapezoidal rule's does: ngspice's truncation-error control, at its default ``trtol`` of 7,
+lets a linear ladder run at the full 20 ps through the 50 ps edges.
+
+Tightening the control fixes it. Runs of the check on 2026-12-20:
+
+=============  ===============  ===========
+trtol          pulse error, %   time points
+=============  ===============  ===========
+7 (default)    2.23             650
+3              1.19             684
+2              0.79             707
+1              0.46             752
+=============  ===============  ===========
+
+The lane deck and the check now share one set of transient settings (``lane_transient`` in
+src/common/ngspice.hpp: 10 ps print step, 20 ps largest step, ``trtol=2``), and the check compares
+at the transient's own points. ``gear`` integration was worse (4.09 %).
