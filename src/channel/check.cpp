@@ -14,6 +14,7 @@
 #include "channel/ladder.hpp"
 #include "channel/spectrum.hpp"
 #include "common/ngspice.hpp"
+#include "common/prbs.hpp"
 #include "measure/waveform.hpp"
 
 namespace fs = std::filesystem;
@@ -170,19 +171,14 @@ std::string pulse_deck(const fs::path& netlist) {
     return deck.str();
 }
 
-// PRBS7 (x^7 + x^6 + 1) or a clock as a PWL of 0 to 400 mV with 50 ps edges
-std::string bit_source(int seed, int bits, bool inverted_clock) {
+// PRBS7 from a seed, or with seed 0 a clock, as a PWL of 0 to 400 mV with 50 ps edges
+std::string bit_source(unsigned seed, int bits, bool inverted_clock) {
     std::ostringstream points;
     points << "PWL(0 0";
-    int state = seed, previous = 0;
+    std::vector<bool> pattern = seed == 0 ? std::vector<bool>() : prbs7(seed, bits);
+    int previous = 0;
     for (int i = 0; i < bits; ++i) {
-        int bit;
-        if (seed == 0) {
-            bit = (i % 2) ^ int(inverted_clock);
-        } else {
-            bit = ((state >> 6) ^ (state >> 5)) & 1;
-            state = ((state << 1) | bit) & 0x7f;
-        }
+        int bit = seed == 0 ? (i % 2) ^ int(inverted_clock) : int(pattern[i]);
         if (bit != previous) {
             double start = 1e12 * (i * 625e-12 + 1e-12);
             points << " " << start << "p " << 0.4 * previous << " " << start + 50 << "p " << 0.4 * bit;
