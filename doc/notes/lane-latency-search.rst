@@ -13,3 +13,6 @@ take 12 to 13 bits of latency.
 Fix: the lane searches latencies of -40 to 40 bits on both bursts, well inside
 PRBS7's period of 127. The stand-in lane then compared 448 bits with 0 errors
 at codes 25, 40 and 55.
+
+The search has since been replaced by the latency that the timing plan gives (design note
+"Lane: a read stream one sample off passed the compare").
