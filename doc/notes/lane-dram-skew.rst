@@ -12,4 +12,6 @@ does not change, so until training on the model sets them the sampling point mov
 eye's centre by the skew.
 
 DQ0 draws -0.030 UI (-18.7 ps, DQ ahead of the strobe). In a development run at tt on 2026-12-20
-the eye centre then lay 18.8 ps before the sampling point, and the read had no error.
+the eye centre then lay 18.8 ps before the sampling point, and the read had no error. The
+``make lane`` run at tt on the same day put it 16.0 ps before, with margins of 0.370 and
+0.318 UI.

@@ -25,5 +25,6 @@ own waveforms beside it.
 
 In a development run at tt on 2026-12-20 (waveforms kept, judged again with ``--judge-only``),
 n = 2 gave no error in 288 read bits, and the measured lag was 2.598 UI. Judged with n = 1 and
-n = 3, the same waveforms gave 140 and 141 errors. The unit cases ``link.*`` cover a known shift,
+n = 3, the same waveforms gave 140 and 141 errors. The ``make lane`` run at tt on the same day
+measured 2.594 UI and had no read error. The unit cases ``link.*`` cover a known shift,
 the fall stream one sample ahead and both samplers on the same bits.

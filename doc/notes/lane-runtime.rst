@@ -60,3 +60,8 @@ followed by the turnaround, the 20 ns idle and the 320-bit read burst. The read 
 right after a write, through the same resets and releases, and the longer deck is 261 ns
 instead of 361 ns. In lane runs of 2026-12-20 the three corners' six decks, run at once, took 36.5 min at tt,
 35.3 min at ss and 40.5 min at ff, with the same bits compared and no errors.
+
+The decks later took ``trtol=2`` so that the channel's pulse matches its S21 at the lane's
+20 ps step (design note "Channel pulse check at the lane's time step"). That raised the cost at
+tt from 5.98 to 8.59 CPU seconds a simulated bit, which the lane now prints (``cpu_s_per_bit``,
+the CPU time of both ngspice runs over the 544 bits that they simulate).

@@ -10,4 +10,5 @@ exactly 104 ones, and 104 transitions in its 207 bit boundaries. The energy is t
 whole burst and divided by its 208 bits, and the lane prints the share of ones beside it.
 
 In a development run at tt on 2026-12-20 the write took 4.71 pJ/bit: 0.94 from VDD and 2.76
-from VDDQ for DQ, and 1.00 for the strobe pair shared over 8 DQ.
+from VDDQ for DQ, and 1.00 for the strobe pair shared over 8 DQ. The ``make lane`` run at tt on
+the same day gave 4.708 pJ/bit.

@@ -20,4 +20,5 @@ after a crossing and the 0 to 1 UI window holds it whole.
 
 In a development run at tt on 2026-12-20, training passed over 420 ps and put the offset at
 332.5 ps. The 160 compared bits had no error, and their eye was 0.617 UI with margins of 0.314
-and 0.303 UI.
+and 0.303 UI. The ``make lane`` run at tt on the same day, with ``trtol=2``, trained to the same
+offset and gave 0.621 UI with margins of 0.315 and 0.306 UI.
