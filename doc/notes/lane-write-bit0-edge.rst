@@ -14,3 +14,7 @@ Fix: write_bit0_edge is now the edge that last precedes bit 0's sampling point (
 plus the whole UIs of a negative offset), and the lane prints the offset too
 (write_offset_ps). It then read 4 in the stand-in run and at tt, ss and ff in the CI run of
 2026-12-20 at commit 4f86345.
+
+The offset search has since gone. Bit 0 is now required at edge 4 and the offset is trained
+once within the UI after it (design note "Lane: the write compare searched its sampling point on
+every run").
