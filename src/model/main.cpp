@@ -13,7 +13,7 @@
 
 #include "common/ngspice.hpp"
 #include "lane/codes.hpp"
-#include "lane/prbs.hpp"
+#include "common/prbs.hpp"
 #include "measure/bathtub.hpp"
 #include "measure/eye.hpp"
 #include "model/characterise.hpp"
@@ -277,17 +277,17 @@ int main(int argc, char** argv) {
         write_text(work + "/spiceinit/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n");
         setenv("SPICE_USERINIT_DIR", fs::absolute(work + "/spiceinit").c_str(), 1);
 
-        Codes lane = read_codes(settings.root + "/" + settings.lane_codes, settings.corner);
+        LaneInputs lane = read_lane_inputs(settings.root + "/" + settings.lane_codes, settings.corner);
         Setup setup;
         setup.corner = settings.corner;
         setup.root = settings.root;
         setup.work = fs::absolute(work).string();
         setup.header = header;
         setup.netlist = netlist;
-        setup.dram_pd_legs = lane.get("dram_pd_legs", 1, 200);
-        setup.dram_pu_legs = lane.get("dram_pu_legs", 1, 200);
-        setup.pd_code = lane.get("pd", 0, 63);
-        setup.pu_code = lane.get("pu", 0, 63);
+        setup.dram_pd_legs = lane.setup.dram_pd_legs;
+        setup.dram_pu_legs = lane.setup.dram_pu_legs;
+        setup.pd_code = lane.codes.pd;
+        setup.pu_code = lane.codes.pu;
         setup.judge_only = settings.judge_only;
         Parameters p = characterise(setup);
         print_parameters(p);
@@ -307,11 +307,11 @@ int main(int argc, char** argv) {
         Scan quick = margin_scan(fast, true, settings.reads);
         Codes8 codes_on = on.chosen, codes_off = off.chosen, codes_fast = quick.chosen;
         if (!settings.codes.empty()) {
-            Codes given = read_codes(settings.root + "/" + settings.codes, settings.corner);
+            Codes given = read_lane_inputs(settings.root + "/" + settings.codes, settings.corner).codes;
             for (Codes8* c : {&codes_on, &codes_off, &codes_fast}) {
-                c->dqs.fill(given.get("dqs_delay", 0, 127));
-                c->vref.fill(given.get("vref", 0, 63));
-                c->fd.fill(given.get("fd", 0, 31));
+                c->dqs.fill(given.dqs_delay);
+                c->vref.fill(given.vref);
+                c->fd.fill(given.fd);
             }
         }
         print_scan(on, "1.6 Gb/s, afen high");
@@ -341,12 +341,12 @@ int main(int argc, char** argv) {
         // lane replica: DQ0 with the lane's read and aggressors at the lane's codes
         ReadPath replica = base;
         replica.keep_history(true);
-        replica.set_dqs_delay(0, lane.get("dqs_delay", 0, 127));
-        replica.set_vref(0, lane.get("vref", 0, 63));
-        replica.set_fd(0, lane.get("fd", 0, 31));
-        replica.set_dq_vs(lane.get("dq_vs", 0, 3));
-        replica.set_dqs_vs(lane.get("dqs_vs", 0, 3));
-        replica.set_afen(lane.get("afen", 0, 1) == 1);
+        replica.set_dqs_delay(0, lane.codes.dqs_delay);
+        replica.set_vref(0, lane.codes.vref);
+        replica.set_fd(0, lane.codes.fd);
+        replica.set_dq_vs(lane.codes.dq_vs);
+        replica.set_dqs_vs(lane.codes.dqs_vs);
+        replica.set_afen(lane.codes.afen == 1);
         Burst lane_burst;
         lane_burst.preamble = first_read;
         lane_burst.slots = 320;

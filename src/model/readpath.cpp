@@ -6,7 +6,7 @@
 #include <random>
 #include <stdexcept>
 
-#include "lane/prbs.hpp"
+#include "common/prbs.hpp"
 #include "model/ctle.hpp"
 
 namespace orgalow::model {

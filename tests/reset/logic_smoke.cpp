@@ -11,7 +11,7 @@
 #include <vector>
 
 #include "Vorgalow_top.h"
-#include "lane/prbs.hpp"
+#include "common/prbs.hpp"
 #include "verilated.h"
 
 namespace {
