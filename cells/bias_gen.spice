@@ -30,9 +30,12 @@ XM2c pg n1 ns VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.
 XM2d pg n1 ns VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * degeneration, about 8.1 kohm
-* Trimmed for 20 uA at the sinks at tt. res_high_po rises with temperature
-* while the mobility falls, so the current holds within a few percent over
-* the three corners.
+* Trimmed for 20 uA at the sinks at tt. The cell holds gm rather than
+* current, and the current goes as 1/(mobility R^2). It rises with
+* temperature and with a low resistor corner, from 13.7 uA (res high,
+* -40 C) to 30.5 uA (res low, 105 C). The signoff corners pair high
+* resistance with hot and low with cold, which keeps them within 19.5 to
+* 20.8 uA.
 XRs ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
 
 * cascode bias

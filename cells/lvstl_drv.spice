@@ -28,14 +28,15 @@ XPoe oe_n oe VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 Xupen VDD VSS oe_n odt up_enable lvstl_drv_nor2 wp=0.84 wn=0.42
 
 * pull-up data path, up_n low turns the enabled pull-up units on
-* The last inverter has a weak PMOS, so up_n rises later than it falls.
-* That trims the rise and fall delays at the pad to within about 12 ps.
+* The last inverter's NMOS sets how late up_n falls. That keeps the pull-up
+* behind the pull-down's turn-off and trims the rise and fall delays at the
+* pad to within 28 ps over the process, supply and temperature range.
 * series NMOS at 1.6 um for the falling edge that starts a pad rise
 Xupnand VDD VSS din_up up_enable up_nand lvstl_drv_nand2 wp=1.2 wn=1.6
 * FO3 into the last inverter
 Xupbuf VDD VSS up_nand up_buf lvstl_drv_inv wp=2.4 wn=1.6
-* drives 5 NOR2 inputs and the wire, about 50 fF
-Xupdrv VDD VSS up_buf up_n lvstl_drv_inv wp=5.8 wn=3.5
+* drives 5 NOR2 inputs and the wire, about 70 fF, NMOS held back for the trim
+Xupdrv VDD VSS up_buf up_n lvstl_drv_inv wp=5.8 wn=2.5
 * estimated wire load: up_n runs across the five pull-up units
 Cup up_n VSS 20f
 
@@ -43,9 +44,9 @@ Cup up_n VSS 20f
 * These edges only need to turn the pull-down off before the pull-up comes
 * on, so down_n rises fast and falls slowly.
 * wide PMOS for the fast rise of down_aoi
-Xdownaoi VDD VSS dinb_down oe odt down_aoi lvstl_drv_aoi21 wp=3.6 wn=1.2
+Xdownaoi VDD VSS dinb_down oe odt down_aoi lvstl_drv_aoi21 wp=6 wn=1.2
 * strong NMOS into the last inverter's PMOS
-Xdownbuf VDD VSS down_aoi down_buf lvstl_drv_inv wp=1.5 wn=1.5
+Xdownbuf VDD VSS down_aoi down_buf lvstl_drv_inv wp=1.5 wn=3
 * 8 um PMOS for a fast turn-off, 2 um NMOS for a slower turn-on
 Xdowndrv VDD VSS down_buf down_n lvstl_drv_inv wp=8 wn=2
 * estimated wire load: down_n runs across the five pull-down units
@@ -118,13 +119,15 @@ XS0 leg0 t0 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * over corners, so the range leans further to the slow side and code 32
 * is about 6 % strong at tt.
 * The pad follows this gate down as well as up, because the line and the
-* far-end ODT pull the pad low once the pull-up lets go. Both gate edges
-* are therefore slow, and they set the pad edges.
+* far-end ODT pull the pad low once the pull-up lets go, so both gate edges
+* set the pad edges. The pad crosses its middle about a threshold below the
+* gate, late on a rise and early on a fall, and the threshold moves with
+* temperature. Fast gate edges keep that shift small in time.
 .subckt lvstl_drv_puunit VDD VDDQ VSS pad up_n enable t0 t1 t2 t3 t4 t5
 * data FET, 55 ohm at VGS = 1.4 V and tt, from a DC run
 XN drain gate pad VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-* about 100 ps pad edges at tt both ways, the NMOS at minimum width
-Xnor VDD VSS up_n enable_n gate lvstl_drv_nor2 wp=1.9 wn=0.42
+* about 60 ps pad edges at tt, 85 ps at ss and -40 C
+Xnor VDD VSS up_n enable_n gate lvstl_drv_nor2 wp=3.8 wn=0.84
 * minimum size, static
 XNen enable_n enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, static
