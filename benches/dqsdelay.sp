@@ -80,13 +80,13 @@ set period = 1.25e-9
 
 * Each code gets a short transient from idle. Delays are taken on the second
 * rising and falling edges of in, once the line has carried one whole pulse, and
-* the window ends 0.1 ns after the longest delay seen so far (after 1.5 ns for
+* the window ends 0.1 ns after the longest delay seen so far (after 3 ns for
 * code 0), since the delay grows with the code. The current is
 * averaged over the period after the first clk edge, when every stage toggles.
 * Measures print nothing, so that the figures below are the run's only
 * name = number lines. A failed one still reports, and the check after the
 * measures keeps its code from counting.
-let guess = 1.5e-9
+let guess = 3e-9
 let code = 0
 while code lt codes
   let bit0 = vsup*(code - 2*floor(code/2))
@@ -149,6 +149,7 @@ let delay = (rise + fall)/2
 let step = 1e12*(delay[1,127] - delay[0,126])
 let step_max_ps = vecmax(step)
 let step_min_ps = vecmin(step)
+let step_mean_ps = mean(step)
 let range_ui = (delay[127] - delay[0])/625e-12
 let delay0_ps = 1e12*delay[0]
 let rise_fall_max_ps = 1e12*vecmax(abs(rise - fall))
@@ -159,6 +160,7 @@ if bad eq 0
   echo "step_max_ps = $&step_max_ps"
   echo "range_ui = $&range_ui"
   echo "step_min_ps = $&step_min_ps"
+  echo "step_mean_ps = $&step_mean_ps"
   echo "delay0_ps = $&delay0_ps"
   echo "rise_fall_max_ps = $&rise_fall_max_ps"
   echo "ivdd_ua = $&ivdd_ua"

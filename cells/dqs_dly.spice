@@ -1,18 +1,11 @@
-* dqs_dly: switched-load DQS delay line, 128 codes, clk and clkb
+* dqs_dly: DQS delay line of switched MOS loads, 128 codes, clk and clkb
 
 .subckt dqs_dly VDD VSS in dl0 dl1 dl2 dl3 dl4 dl5 dl6 clk clkb
-
-* low bits
-Xbb0 b0b dl0 VDD VSS dqs_dly_invmin
-Xbb1 b1b dl1 VDD VSS dqs_dly_invmin
-Xbb2 b2b dl2 VDD VSS dqs_dly_invmin
-Xbb3 b3b dl3 VDD VSS dqs_dly_invmin
 
 * top bits to thermometer, t<n> high for dl6..dl4 >= n
 Xt1 t1b dl4 dl5 dl6 VDD VSS dqs_dly_nor3
 Xt2 t2b dl5 dl6 VDD VSS dqs_dly_nor2
 Xt3 t3b dl5 dl4 dl6 VDD VSS dqs_dly_aoi21
-Xt4 t4b dl6 VDD VSS dqs_dly_invmin
 Xt5 t5b dl5 dl4 dl6 VDD VSS dqs_dly_oai21
 Xt6 t6b dl5 dl6 VDD VSS dqs_dly_nand2
 Xt7 t7b dl4 dl5 dl6 VDD VSS dqs_dly_nand3
@@ -27,57 +20,55 @@ Xte7 t7 t7b VDD VSS dqs_dly_invmin
 Xin x0 in VDD VSS dqs_dly_inv
 
 * delay stages
-* Odd nodes sit low while in idles low and their loads switch to VSS. Even nodes
-* sit high and their loads switch to VDD. The floating plate of an off load then
-* leaks towards its own node's level through a long idle, so the first strobe
-* edge finds no charged plate. This holds only while in idles low.
-*
 * The binary groups sit on the first pair of stages and each thermometer group
 * on the next free pair, so a group that turns on always has one loaded
 * neighbour, as the binary groups it replaces do. This keeps the steps at
 * codes 16, 32 ... 112 close to the others.
 Xs1 x1 x0 VDD VSS dqs_dly_inv
-Xl1a x1 dl3 VDD VSS dqs_dly_load4n
-Xl1b x1 dl2 VDD VSS dqs_dly_load2n
-Xl1c x1 dl1 VDD VSS dqs_dly_load1n
-Xl1d x1 dl0 VDD VSS dqs_dly_load1n
+Xl1a x1 dl3 VDD VSS dqs_dly_load4
+Xl1b x1 dl2 VDD VSS dqs_dly_load2
+Xl1c x1 dl1 VDD VSS dqs_dly_load1
+Xl1d x1 dl0 VDD VSS dqs_dly_load1
 Xs2 x2 x1 VDD VSS dqs_dly_inv
-Xl2a x2 b3b VDD VSS dqs_dly_load4p
-Xl2b x2 b2b VDD VSS dqs_dly_load2p
-Xl2c x2 b1b VDD VSS dqs_dly_load1p
-Xl2d x2 VDD VDD VSS dqs_dly_load1p  $ keeps x2 loaded like x1
+Xl2a x2 dl3 VDD VSS dqs_dly_load4
+Xl2b x2 dl2 VDD VSS dqs_dly_load2
+Xl2c x2 dl1 VDD VSS dqs_dly_load1
+Xl2d x2 VSS VDD VSS dqs_dly_load1  $ keeps x2 loaded like x1
 Xs3 x3 x2 VDD VSS dqs_dly_inv
-Xl3 x3 t1 VDD VSS dqs_dly_load8n
+Xl3 x3 t1 VDD VSS dqs_dly_load8
 Xs4 x4 x3 VDD VSS dqs_dly_inv
-Xl4 x4 t1b VDD VSS dqs_dly_load8p
+Xl4 x4 t1 VDD VSS dqs_dly_load8
 Xs5 x5 x4 VDD VSS dqs_dly_inv
-Xl5 x5 t2 VDD VSS dqs_dly_load8n
+Xl5 x5 t2 VDD VSS dqs_dly_load8
 Xs6 x6 x5 VDD VSS dqs_dly_inv
-Xl6 x6 t2b VDD VSS dqs_dly_load8p
+Xl6 x6 t2 VDD VSS dqs_dly_load8
 Xs7 x7 x6 VDD VSS dqs_dly_inv
-Xl7 x7 t3 VDD VSS dqs_dly_load8n
+Xl7 x7 t3 VDD VSS dqs_dly_load8
 Xs8 x8 x7 VDD VSS dqs_dly_inv
-Xl8 x8 t3b VDD VSS dqs_dly_load8p
+Xl8 x8 t3 VDD VSS dqs_dly_load8
 Xs9 x9 x8 VDD VSS dqs_dly_inv
-Xl9 x9 dl6 VDD VSS dqs_dly_load8n
+Xl9 x9 dl6 VDD VSS dqs_dly_load8
 Xs10 x10 x9 VDD VSS dqs_dly_inv
-Xl10 x10 t4b VDD VSS dqs_dly_load8p
+Xl10 x10 dl6 VDD VSS dqs_dly_load8
 Xs11 x11 x10 VDD VSS dqs_dly_inv
-Xl11 x11 t5 VDD VSS dqs_dly_load8n
+Xl11 x11 t5 VDD VSS dqs_dly_load8
 Xs12 x12 x11 VDD VSS dqs_dly_inv
-Xl12 x12 t5b VDD VSS dqs_dly_load8p
+Xl12 x12 t5 VDD VSS dqs_dly_load8
 Xs13 x13 x12 VDD VSS dqs_dly_inv
-Xl13 x13 t6 VDD VSS dqs_dly_load8n
+Xl13 x13 t6 VDD VSS dqs_dly_load8
 Xs14 x14 x13 VDD VSS dqs_dly_inv
-Xl14 x14 t6b VDD VSS dqs_dly_load8p
+Xl14 x14 t6 VDD VSS dqs_dly_load8
 Xs15 x15 x14 VDD VSS dqs_dly_inv
-Xl15 x15 t7 VDD VSS dqs_dly_load8n
+Xl15 x15 t7 VDD VSS dqs_dly_load8
 Xs16 x16 x15 VDD VSS dqs_dly_inv
-Xl16 x16 t7b VDD VSS dqs_dly_load8p
+Xl16 x16 t7 VDD VSS dqs_dly_load8
 
-* two unloaded stages, so x16 drives the same gate as every other node
+* two stages with groups that are always off, so the last pair drives the same
+* next stage as every other pair
 Xs17 x17 x16 VDD VSS dqs_dly_inv
+Xl17 x17 VSS VDD VSS dqs_dly_load8
 Xs18 x18 x17 VDD VSS dqs_dly_inv
+Xl18 x18 VSS VDD VSS dqs_dly_load8
 Xsplit_n xs x18 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fan-out 3 into the splitter
 Xsplit_p xs x18 VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ rise and fall of clk balanced at tt
 
@@ -99,73 +90,41 @@ Xclkb_p clkb q VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.
 .ends dqs_dly
 
 * unit loads
-* Every code step is one MIM unit of 1.12 x 1.12 um (about 3.2 fF at tt), and
-* a group's units share one switch sized with their number.
-.subckt dqs_dly_load1n x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xs y en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42 um a unit, 3.8 kohm and 16 ps with the plate at ss
-.ends dqs_dly_load1n
+* A load is the gate of a native NMOS on the node, whose source and drain form a
+* plate that a static inverter pulls low when the code turns the load on and
+* holds high when it is off. A native channel forms almost at once on a low
+* plate, so the load counts over nearly the whole swing, and a high plate keeps
+* it depleted. Every code step is one device of 1.5 x 0.9 um with its own pair
+* of plate devices, and a group is that many in parallel. A holder shared by a
+* group is weaker per unit and lets the off plate follow the node, and such a
+* group counted about 10 % more per unit than single units.
+.subckt dqs_dly_load1 x en VDD VSS
+Xc plate x plate VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1  $ one step, about 11 ps at tt, and L 0.9 keeps the overlap that loads an off unit small
+Xdn plate en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1  $ twice minimum, clear of the narrow-width loss at 0.42 um
+Xdp plate en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1  $ minimum, holds an off plate at VDD through the edge
+.ends dqs_dly_load1
 
-.subckt dqs_dly_load1p x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xs y en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um a unit, 4.4 kohm at ss against 3.8 for loadn
-.ends dqs_dly_load1p
+.subckt dqs_dly_load2 x en VDD VSS
+Xc plate x plate VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2  $ 2 steps
+Xdn plate en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2  $ as load1
+Xdp plate en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2  $ as load1
+.ends dqs_dly_load2
 
-.subckt dqs_dly_load2n x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xc1 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xs y en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 0.42 um a unit, 3.8 kohm and 16 ps with the plate at ss
-.ends dqs_dly_load2n
+.subckt dqs_dly_load4 x en VDD VSS
+Xc plate x plate VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4  $ 4 steps
+Xdn plate en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4  $ as load1
+Xdp plate en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4  $ as load1
+.ends dqs_dly_load4
 
-.subckt dqs_dly_load2p x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xc1 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xs y en VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 um a unit, 4.4 kohm at ss against 3.8 for loadn
-.ends dqs_dly_load2p
-
-.subckt dqs_dly_load4n x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xc1 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc2 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc3 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xs y en VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 0.42 um a unit, 3.8 kohm and 16 ps with the plate at ss
-.ends dqs_dly_load4n
-
-.subckt dqs_dly_load4p x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xc1 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc2 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc3 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xs y en VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 um a unit, 4.4 kohm at ss against 3.8 for loadn
-.ends dqs_dly_load4p
-
-.subckt dqs_dly_load8n x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xc1 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc2 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc3 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc4 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc5 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc6 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc7 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xs y en VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ 0.42 um a unit, 3.8 kohm and 16 ps with the plate at ss
-.ends dqs_dly_load8n
-
-.subckt dqs_dly_load8p x en VDD VSS
-Xc0 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step, about 10 ps at tt
-Xc1 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc2 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc3 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc4 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc5 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc6 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xc7 x y sky130_fd_pr__cap_mim_m3_1 w=1.12 l=1.12  $ one step
-Xs y en VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 um a unit, 4.4 kohm at ss against 3.8 for loadn
-.ends dqs_dly_load8p
+.subckt dqs_dly_load8 x en VDD VSS
+Xc plate x plate VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8  $ 8 steps
+Xdn plate en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8  $ as load1
+Xdp plate en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ as load1
+.ends dqs_dly_load8
 
 * 1 um drive: about 2.1 ps/fF falling and 2.8 ps/fF rising at tt (inverter table)
 .subckt dqs_dly_inv y a VDD VSS
-Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ eight units give about 80 ps at tt
+Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ eight units give about 85 ps at tt
 Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ rise and fall slopes closer than at 2 um
 .ends dqs_dly_inv
 

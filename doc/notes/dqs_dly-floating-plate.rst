@@ -20,3 +20,7 @@ rising edge is 28 ps later than the settled one, which is incomplete settling of
 the heavily loaded stages and not a charged plate (it shrinks with code and is
 gone at code 0). The block assumes that in idles low, as the DQS AF-CTLE's rstb
 and hysteresis ensure.
+
+The native NMOS loads that replaced the MIM units (see "Loads whose delay
+tracks the corners less") hold every plate at a rail whether the unit is on or
+off, so no plate floats through an idle.

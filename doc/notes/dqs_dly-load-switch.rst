@@ -18,3 +18,6 @@ The switch now sits at the bottom plate of the MIM unit, from the plate to a
 rail, with its gate at full drive whatever the node does. Off, the node sees
 only the switch junction in series with the unit. A slow RC run of eight units
 at tt gave 2.5 fF off against 26 fF on.
+
+The native NMOS loads that later replaced the MIM units keep the switch at the
+plate, which is the source and drain of the load device.

@@ -16,3 +16,7 @@ eye can then lose up to about 0.2 UI to the ends of the line at ff only, and the
 training treats the two ends as separate runs. Larger MIM units would lower the
 ratio only slowly (the MIM part is still 1.5 at 2 um) and need proportionally
 stronger stages.
+
+That margin proved too thin for the eye, and native NMOS loads with a ratio of
+about 1.5 replaced the MIM units (see "Loads whose delay tracks the corners
+less").

@@ -16,3 +16,6 @@ ff over all codes. The ss figure comes at low codes, where most units are off.
 The NMOS junctions of the off switches on the low nodes and the PMOS junctions
 on the high nodes both take more charge on the rising edge of in, which we take
 to be the cause.
+
+With the native NMOS loads the same bench gives 6.4 ps at tt, 5.2 ps at ss and
+7.8 ps at ff (2026-12-20).

@@ -22,3 +22,7 @@ from the input end, so every group that turns on has one loaded neighbour, and
 two unloaded stages of the standard size separate the last pair from the
 splitter. The dqsdelay bench (signoff sim at each corner) gives steps of 13.7 to
 20.0 ps at ss, 8.1 to 12.2 ps at tt and 4.8 to 7.8 ps at ff.
+
+The figures above are for the MIM units. The native NMOS loads keep the same
+order, and their step figures are in "Groups that counted more than single
+units".
