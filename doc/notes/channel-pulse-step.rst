@@ -26,12 +26,16 @@ trtol          pulse error, %   time points
 =============  ===============  ===========
 
 The lane deck and the check now share one set of transient settings (``lane_transient`` in
-src/common/ngspice.hpp: 10 ps print step, 20 ps largest step, ``trtol=2``), and the check compares
+src/common/ngspice.hpp: 10 ps print step, 20 ps largest step, ``trtol=3``), and the check compares
 at the transient's own points. ``gear`` integration was worse (4.09 %).
 
 The tighter control costs the lane much more than it costs the channel alone. Against a
 development run at the default ``trtol``, the ``make lane`` run at tt on 2026-12-20 took 17593
 time points for the write deck instead of 11448 and 33211 for the read deck instead of 22864, and
 8.59 CPU seconds a simulated bit instead of 5.98. The read deck took 59 minutes on a loaded
-machine, against the lane bench's limit of 75. ``trtol=3``, which still passes the check at
-1.19 %, has not been run in the lane.
+machine, against the lane bench's limit of 75.
+
+So the lane now runs at ``trtol=3``, which still passes the check at 1.19 %. Hand runs of the first
+25 ns of the tt read deck, each on one core of the loaded machine on 2026-12-20, took 118 s of
+analysis at the default, 143 s at ``trtol=3`` and 168 s at ``trtol=2`` (1472, 1713 and 1905
+accepted time points).

@@ -19,7 +19,7 @@ struct TransientSettings {
     const char* largest_step;
     const char* options;
 };
-constexpr TransientSettings lane_transient{"10p", "20p", "trtol=2"};
+constexpr TransientSettings lane_transient{"10p", "20p", "trtol=3"};
 
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
