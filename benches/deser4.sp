@@ -11,8 +11,12 @@ deser4 PRBS7 capture behind a sa_latch
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 
-* 800 MHz strobe, 50 ps edges behind 50 ohm, rising crossings at 0.525 ns + n 1.25 ns
-Vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 575p 1.25n)
+* 800 MHz strobe, 50 ps edges behind 50 ohm, rising crossings at 0.525 ns + n 1.25 ns.
+* It stops after deser4 edge 82, as a burst stops after 11 edges, with 83 mod 4 = 11 mod 4.
+* The last edge stays high for 40 ns, as the fall sampler's clock does, then falls and stays
+* low for 40 ns, as the rise sampler's clock does.
+Vck ckx cklast pulse(0 {vdd} 0.5n 50p 50p 575p 1.25n 90)
+Vcklast cklast 0 pwl(0 0 113n 0 113.05n {vdd} 153n {vdd} 153.05n 0)
 Rck ckx clk 50
 
 * reset released in the low phase before clock edge 8, which is deser4 edge 0
@@ -43,14 +47,18 @@ Rp inps inp {rsrc}
 Rn inns inn {rsrc}
 
 Xsampler vdds 0 inp inn clk d db sa_latch
-Xdut vdd 0 d clk rstb q0 q1 q2 q3 wclk deser4
+Xdut vdd 0 d clk rstb q0 q1 q2 q3 wclk p0 p1 p2 phase deser4
 
-* estimated des8to16 loads
+* estimated des8to16 loads, a flop input and its route
 Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f
 Cq3 q3 0 5f
 Cwclk wclk 0 20f
+Cp0 p0 0 5f
+Cp1 p1 0 5f
+Cp2 p2 0 5f
+Cphase phase 0 5f
 
 .control
 * expected bits from the same LFSR, bit i is sampled at clock edge i
@@ -77,8 +85,8 @@ while i < nbits
   let i = i + 1
 end
 
-tran 2p 113.2n 0 20p
-linearize v(clk) v(q0) v(q1) v(q2) v(q3) v(wclk) i(vdd)
+tran 2p 194n 0 20p
+linearize v(clk) v(q0) v(q1) v(q2) v(q3) v(wclk) v(p0) v(p1) v(p2) v(phase) i(vdd)
 let tlin = 2e-12
 let vh = $&vhalf
 let period = 1.25e-9
@@ -88,6 +96,7 @@ let tzero = 0.525e-9 + 8*period
 * pattern bits 4w+7 to 4w+10. It is loaded at edge 4w+3 and read at edge 4w+5,
 * where wclk rises.
 let bit_errors = 0
+let shift_errors = 0
 let wclk_errors = 0
 let bits_checked = 0
 let tq_max = 0
@@ -128,19 +137,61 @@ while w < 20
     let j = j + 1
   end
 
-* wclk is low half a period after the update edge and high half a period after the read edge
+* shift stages before the read edge hold pattern bits 4w+11 (p0) down to 4w+9 (p2)
+  if (v(p0)[kread] gt vh) ne prbs[base + 4]
+    let shift_errors = shift_errors + 1
+  end
+  if (v(p1)[kread] gt vh) ne prbs[base + 3]
+    let shift_errors = shift_errors + 1
+  end
+  if (v(p2)[kread] gt vh) ne prbs[base + 2]
+    let shift_errors = shift_errors + 1
+  end
+
+* wclk and phase are low half a period after the update edge, both high half a period after
+* the read edge
   if v(wclk)[kupdate + 312] gt vh
     let wclk_errors = wclk_errors + 1
   end
   if v(wclk)[kread + 312] lt vh
     let wclk_errors = wclk_errors + 1
   end
+  if v(phase)[kupdate + 312] gt vh
+    let wclk_errors = wclk_errors + 1
+  end
+  if v(phase)[kread + 312] lt vh
+    let wclk_errors = wclk_errors + 1
+  end
   let w = w + 1
+end
+
+* Held after the strobe stops, 39 ns after the last edge with the clock high and again 39 ns
+* after it fell: word 19 (pattern bits 83 to 86), the decisions of edges 79 to 81 in the shift
+* stages (bits 87 to 89, p0 the newest), and the count 83 mod 4 = 3 (phase low, wclk high).
+let held_bits = 0
+let held_errors = 18
+let h = 0
+while h < 2
+  let khold = floor((152e-9 + h*40e-9)/tlin)
+  let got = (v(q0)[khold] gt vh) + 2*(v(q1)[khold] gt vh) + 4*(v(q2)[khold] gt vh) + 8*(v(q3)[khold] gt vh)
+  let want = prbs[83] + 2*prbs[84] + 4*prbs[85] + 8*prbs[86]
+  let j = 0
+  while j < 4
+    let held_errors = held_errors - ((floor(got/2^j) % 2) eq (floor(want/2^j) % 2))
+    let j = j + 1
+  end
+  let held_errors = held_errors - ((v(p0)[khold] gt vh) eq prbs[89])
+  let held_errors = held_errors - ((v(p1)[khold] gt vh) eq prbs[88])
+  let held_errors = held_errors - ((v(p2)[khold] gt vh) eq prbs[87])
+  let held_errors = held_errors - (v(wclk)[khold] gt vh)
+  let held_errors = held_errors - (v(phase)[khold] lt vh)
+  let held_bits = held_bits + 9
+  let h = h + 1
 end
 
 let bits = bits_checked
 let tq_ps = 1e12*tq_max
 let ivdd_ua = -1e6*mean(i(vdd)[floor(tzero/tlin),floor((tzero+80*period)/tlin)])
-print bit_errors bits wclk_errors tq_ps ivdd_ua
+print bit_errors bits shift_errors held_errors held_bits wclk_errors tq_ps ivdd_ua
 .endc
 .end

@@ -1,6 +1,6 @@
 * deser4: 1:4 deserialiser with its own /4 word clock
 
-.subckt deser4 VDD VSS d clk rstb q0 q1 q2 q3 wclk
+.subckt deser4 VDD VSS d clk rstb q0 q1 q2 q3 wclk p0 p1 p2 phase
 
 * clock phases
 Xckb ckb clk VDD VSS deser4_inv2
@@ -41,7 +41,22 @@ Xq2 q2 o2b VDD VSS deser4_inv1
 Xq3 q3 o3b VDD VSS deser4_inv1
 Xwclkb wclkb b VDD VSS deser4_inv1
 Xwclk wclk wclkb VDD VSS deser4_inv2
+
+* shift stages and counter phase for the collect after the strobe stops
+* Each buffer takes the stage's driven output, never its storage node, so a long route on
+* these pins cannot disturb the stored bit or slow the next stage.
+Xp0 p0 s0 VDD VSS deser4_buf
+Xp1 p1 s1 VDD VSS deser4_buf
+Xp2 p2 s2 VDD VSS deser4_buf
+Xphase phase a VDD VSS deser4_buf
 .ends deser4
+
+* non-inverting output buffer, small first stage to keep the load on the stage low
+.subckt deser4_buf y a VDD VSS
+Xn yb a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, about 1.5 fF on the stage output
+Xp yb a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ balanced edges
+Xo y yb VDD VSS deser4_inv1
+.ends deser4_buf
 
 * positive-edge master-slave flip-flop, qb is the slave storage node
 .subckt deser4_dff d ck ckb q qb VDD VSS
