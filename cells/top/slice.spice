@@ -7,6 +7,7 @@
 + fd0 fd1 fd2 fd3 fd4 dqvs0 dqvs1 dqsvs0 dqsvs1 afen rstb_dqs rstb_rx
 + dq dqs_t dqs_c
 + rq0 rq1 rq2 rq3 rwclk fq0 fq1 fq2 fq3 fwclk txwclk
++ rp0 rp1 rp2 rphase fp0 fp1 fp2 fphase
 
 * write serialisers, dividers released together
 xserdq VDD_TXDQ VSS d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstb_tx txwclk dqdin dqdinb txser
@@ -52,6 +53,6 @@ coutp outp VSS 10f $ estimated wire load, receiver to samplers
 coutn outn VSS 10f $ estimated wire load, receiver to samplers
 xsarise VDD_RXDQ VSS outp outn clk rise riseb sa_latch
 xsafall VDD_RXDQ VSS outp outn clkb fall fallb sa_latch
-xderise VDD_RXDQ VSS rise clk rstb_rx rq0 rq1 rq2 rq3 rwclk deser4
-xdefall VDD_RXDQ VSS fall clkb rstb_rx fq0 fq1 fq2 fq3 fwclk deser4
+xderise VDD_RXDQ VSS rise clk rstb_rx rq0 rq1 rq2 rq3 rwclk rp0 rp1 rp2 rphase deser4
+xdefall VDD_RXDQ VSS fall clkb rstb_rx fq0 fq1 fq2 fq3 fwclk fp0 fp1 fp2 fphase deser4
 .ends orgalow_slice

@@ -320,12 +320,14 @@ std::string build_deck(const Settings& settings, const LaneInputs& inputs, const
          << "+ ck ckb rstb_tx" << nodes("d", 8) << " oe_dq oe_dqs odt\n+" << nodes("pd", 6) << nodes("pu", 6) << "\n+"
          << nodes("c", 6) << nodes("dl", 7) << "\n+" << nodes("fd", 5) << nodes("dqvs", 2) << nodes("dqsvs", 2)
          << " afen0 rstb_dqs rstb_rx\n"
-         << "+ dq dqs_t dqs_c rq0 rq1 rq2 rq3 rwclk fq0 fq1 fq2 fq3 fwclk txwclk orgalow_slice\n"
+         << "+ dq dqs_t dqs_c rq0 rq1 rq2 rq3 rwclk fq0 fq1 fq2 fq3 fwclk txwclk\n"
+         << "+ rp0 rp1 rp2 rphase fp0 fp1 fp2 fphase orgalow_slice\n"
          << "xchannel dq fdq aggl_near aggl_far aggr_near aggr_far dqs_t fdqst dqs_c fdqsc 0 channel\n"
          << "xdram vddq_dram 0 dram_pu_dq dram_pd_dq dram_pu_dqst dram_pd_dqst dram_pu_dqsc dram_pd_dqsc"
          << " fdq fdqst fdqsc lane_dram pd_legs=" << inputs.setup.dram_pd_legs
          << " pu_legs=" << inputs.setup.dram_pu_legs << "\n";
-    for (const char* load : {"rq0", "rq1", "rq2", "rq3", "rwclk", "fq0", "fq1", "fq2", "fq3", "fwclk", "txwclk"})
+    for (const char* load : {"rq0", "rq1", "rq2", "rq3", "rwclk", "rp0", "rp1", "rp2", "rphase", "fq0", "fq1", "fq2",
+                             "fq3", "fwclk", "fp0", "fp1", "fp2", "fphase", "txwclk"})
         deck << "cload_" << load << " " << load << " 0 5f\n";  // read-side flops of the logic
 
     // KLU halves the time of this deck against the default sparse solver (40 ns runs at tt).
