@@ -38,6 +38,10 @@ module orgalow_top #(
     input  logic [NUM_DQ-1:0]     rx_fwclk,
     input  logic [NUM_DQ*4-1:0]   rx_rq,
     input  logic [NUM_DQ*4-1:0]   rx_fq,
+    input  logic [NUM_DQ*3-1:0]   rx_rp,
+    input  logic [NUM_DQ*3-1:0]   rx_fp,
+    input  logic [NUM_DQ-1:0]     rx_rphase,
+    input  logic [NUM_DQ-1:0]     rx_fphase,
     output logic                  rx_rstb,
     output logic                  rx_dqs_rstb,
 
@@ -174,11 +178,13 @@ module orgalow_top #(
 
     // read path and checkers, one for each DQ
     for (genvar i = 0; i < NUM_DQ; i++) begin : lane
-        logic [15:0] word, mask, aligned, unused_expected;
+        logic [23:0] word, mask;
+        logic [15:0] aligned, unused_expected;
 
         des8to16 deserialiser (
             .clk(clk), .rst_n(rst_sys_n), .rx_hold(rx_hold),
             .rx_rwclk(rx_rwclk[i]), .rx_fwclk(rx_fwclk[i]), .rx_rq(rx_rq[4*i +: 4]), .rx_fq(rx_fq[4*i +: 4]),
+            .rx_rp(rx_rp[3*i +: 3]), .rx_fp(rx_fp[3*i +: 3]), .rx_rphase(rx_rphase[i]), .rx_fphase(rx_fphase[i]),
             .collect(collect), .latency(trained_latency[4*i +: 4]),
             .word(word), .mask(mask), .aligned(aligned)
         );

@@ -12,8 +12,8 @@ module prbs7 #(
     input  logic        advance,
     input  logic        clear,
     input  logic        check,
-    input  logic [15:0] word,
-    input  logic [15:0] mask,
+    input  logic [23:0] word,
+    input  logic [23:0] mask,
     input  logic [3:0]  latency_max,
 
     output logic [15:0] expected,
@@ -43,17 +43,18 @@ module prbs7 #(
         end
 
     // checker, one lane per latency
-    // Word bit j is compared with burst bit j - L, so a later latency compares fewer bits. A
-    // latency passes only if the bits it compared held both levels, so an idle or dead DQ fails.
+    // Word bit j is compared with burst bit j - L for the 16 bits of the burst, so a latency
+    // above 8 compares fewer bits. A latency passes only if the bits it compared held both
+    // levels, so an idle or dead DQ fails.
     logic [15:0] agree, both_levels;
     logic checked;
-    logic [15:0] compared [16];
+    logic [23:0] compared [16];
     logic [15:0] mismatch, levels_seen;
 
     always_comb
         for (int l = 0; l < 16; l++) begin
-            compared[l] = mask & (16'hffff << l);
-            mismatch[l] = |((word ^ (expected << l)) & compared[l]);
+            compared[l] = mask & (24'h00ffff << l);
+            mismatch[l] = |((word ^ (24'(expected) << l)) & compared[l]);
             levels_seen[l] = |(word & compared[l]) && |(~word & compared[l]);
         end
 

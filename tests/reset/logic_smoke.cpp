@@ -45,7 +45,8 @@ constexpr int reg_status = 0x01, reg_reads_per_point = 0x0a, reg_train_window = 
 Time floor_div(Time a, Time b) { return a >= 0 ? a / b : -((-a + b - 1) / b); }
 
 // deser4 as the cell counts: Johnson counter, three shift stages, word register loaded
-// before every fourth edge with the newest bit straight from the input
+// before every fourth edge with the newest bit straight from the input. The shift stages
+// (p0 = s0) and the counter's first stage (phase = a) are outputs too.
 struct Deser4 {
     int a = 0, b = 0, s0 = 0, s1 = 0, s2 = 0, held = 0;
     int q[4] = {0, 0, 0, 0};
@@ -154,6 +155,11 @@ public:
         phase_ = phase;
         gate_delay_ = gate_delay;
     }
+    // the DRAM's strobe and data against clk, and a strobe cut short after `edges` edges
+    void set_read(Time phase, int edges) {
+        read_phase_ = phase;
+        burst_edges_ = edges;
+    }
 
     // controller reads seen at rd_valid
     struct ReadWord {
@@ -207,6 +213,8 @@ private:
     // txser
     Time phase_ = 300;
     int gate_delay_ = 0;
+    Time read_phase_ = 0;
+    int burst_edges_ = 22;
     bool tx_running_ = false;
     int enabled_edges_ = 0;
     long tx_edge_ = 0;
@@ -258,7 +266,7 @@ private:
         // outputs as they stand before the edge
         if (top_->rd_cmd) {
             int burst = bursts_++;
-            Time start = now_ + read_latency;
+            Time start = now_ + read_latency + read_phase_;
             at(start, [this, burst, start] { schedule_burst(burst, start); });
         }
         if (top_->rd_valid) {
@@ -297,7 +305,7 @@ private:
         for (int i = 0; i < num_dq; ++i) {
             Time lag = channels_[i].strobe_delay + code(i, "delay") * delay_step;
             int vref = code(i, "vref"), fd = code(i, "fd");
-            for (int edge = 0; edge < 22; ++edge) {
+            for (int edge = 0; edge < burst_edges_; ++edge) {
                 int side = edge % 2;
                 Time when = start + edge * ui + lag;
                 at(when, [this, i, side, when, start, burst, vref, fd] {
@@ -327,16 +335,24 @@ private:
     }
 
     void publish(int dq) {
-        std::uint32_t mask = 0xfu << (4 * dq);
+        std::uint32_t mask = 0xfu << (4 * dq), stage_mask = 0x7u << (3 * dq);
         std::uint32_t rise = 0, fall = 0;
         for (int b = 0; b < 4; ++b) {
             rise |= std::uint32_t(deser_[dq][0].q[b]) << (4 * dq + b);
             fall |= std::uint32_t(deser_[dq][1].q[b]) << (4 * dq + b);
         }
+        const Deser4& r = deser_[dq][0];
+        const Deser4& f = deser_[dq][1];
+        std::uint32_t rise_stages = std::uint32_t(r.s0 | r.s1 << 1 | r.s2 << 2) << (3 * dq);
+        std::uint32_t fall_stages = std::uint32_t(f.s0 | f.s1 << 1 | f.s2 << 2) << (3 * dq);
         top_->rx_rq = (top_->rx_rq & ~mask) | rise;
         top_->rx_fq = (top_->rx_fq & ~mask) | fall;
-        top_->rx_rwclk = (top_->rx_rwclk & ~(1u << dq)) | (std::uint32_t(deser_[dq][0].b) << dq);
-        top_->rx_fwclk = (top_->rx_fwclk & ~(1u << dq)) | (std::uint32_t(deser_[dq][1].b) << dq);
+        top_->rx_rp = (top_->rx_rp & ~stage_mask) | rise_stages;
+        top_->rx_fp = (top_->rx_fp & ~stage_mask) | fall_stages;
+        top_->rx_rwclk = (top_->rx_rwclk & ~(1u << dq)) | (std::uint32_t(r.b) << dq);
+        top_->rx_fwclk = (top_->rx_fwclk & ~(1u << dq)) | (std::uint32_t(f.b) << dq);
+        top_->rx_rphase = (top_->rx_rphase & ~(1u << dq)) | (std::uint32_t(r.a) << dq);
+        top_->rx_fphase = (top_->rx_fphase & ~(1u << dq)) | (std::uint32_t(f.a) << dq);
         dirty_ = true;
     }
     void publish_all() {
@@ -406,7 +422,7 @@ private:
 std::vector<Channel> nominal_channels() {
     // Every eye is open at Vref code 19. Those of DQ3 and DQ6 have Vref pass runs that reach
     // code 0 and code 63.
-    return {{0, 850, 13, 12, 10, false},   {40, 875, 15, 12, 12, false}, {-60, 900, 11, 12, 14, false},
+    return {{0, 850, 13, 12, 10, false},   {40, 500, 15, 12, 12, false}, {-60, 900, 11, 12, 14, false},
             {90, 925, 8, 14, 16, false},   {-30, 950, 13, 12, 18, false}, {70, 975, 17, 12, 20, false},
             {-80, 1000, 40, 26, 22, false}, {20, 1025, 13, 12, 24, false}};
 }
@@ -449,22 +465,29 @@ void train(Bench& bench) {
     std::printf("sequence: %ld cycles, %d reads\n", bench.cycle() - begin, bench.reads());
 }
 
-// compares the aligned read words with the DRAM's bursts; returns the bits compared for each read
-int check_reads(Bench& bench, std::size_t from, const std::string& label) {
-    int bits = 16;
+// Compares the read words at rd_data with the DRAM's bursts, all 16 bits, and returns the
+// fewest bits right from bit 0 on. A burst cut short after `edges` strobe edges must give the
+// bits that its edges took and 0 above them.
+int check_reads(Bench& bench, std::size_t from, const std::string& label, int edges = 22) {
+    int right_bits = 16;
     for (std::size_t r = from; r < bench.read_words.size(); ++r) {
         const auto& word = bench.read_words[r];
         for (int i = 0; i < num_dq; ++i) {
             int latency = bench.bus_read(reg_latency + i) & 0xf;
             auto expected = bench.burst_bits(i, word.burst);
-            int errors = 0;
-            for (int j = 0; j < 16 - latency; ++j) errors += ((word.data[i] >> j) & 1) != expected[j];
-            bits = std::min(bits, 16 - latency);
+            int errors = 0, run = 0;
+            for (int j = 0; j < 16; ++j) {
+                bool want = j + latency < edges && expected[j];
+                bool wrong = ((word.data[i] >> j) & 1) != want;
+                errors += wrong;
+                if (!wrong && run == j) ++run;
+            }
+            right_bits = std::min(right_bits, run);
             bench.expect(errors == 0, label + ": DQ" + std::to_string(i) + " read " + std::to_string(r) + " has " +
                                           std::to_string(errors) + " wrong bits");
         }
     }
-    return bits;
+    return right_bits;
 }
 
 // a 16-bit word of every DQ, driven, somewhere on the line
@@ -510,14 +533,27 @@ void nominal() {
     bench.cycles(30);
     bench.expect(bench.read_words.size() == first + 2, "two controller reads give two words");
     int bits = check_reads(bench, first, "consecutive reads");
-    std::printf("bits of each 16-bit burst reaching rd_data: %d\n", bits);
+    std::printf("bits of each 16-bit burst right at rd_data from bit 0: %d\n", bits);
 
-    // writes at several phases of ck (and so of tx_wclk) against clk, each followed by a read
-    int bit0_edges_seen = -1;
+    // strobes cut short: the collect takes exactly the bits that deser4 took
+    for (int edges = 1; edges < 22; ++edges) {
+        bench.set_read(0, edges);
+        std::size_t before = bench.read_words.size();
+        bench.read();
+        bench.cycles(30);
+        bench.expect(bench.read_words.size() == before + 1, "read cut after " + std::to_string(edges) + " edges");
+        check_reads(bench, before, "read cut after " + std::to_string(edges) + " strobe edges", edges);
+    }
+
+    // Writes at several phases of ck (and so of tx_wclk) against clk, each followed by a single
+    // read whose strobe comes at its own phase against clk, 16 phases over one clk period.
+    int bit0_edges_seen = -1, whole_reads = 0;
     bool same_edge = true;
     for (int gate = 0; gate < 4; ++gate)
         for (Time phase : {Time(0), Time(310), Time(620), Time(940)}) {
             bench.set_ck(phase, gate);
+            Time read_phase = (4 * gate + phase / 310) * clk_period / 16 + 37;
+            bench.set_read(read_phase, 22);
             bench.line.clear();
             bench.written_.clear();
             std::array<std::uint16_t, num_dq> one{}, two{};
@@ -585,8 +621,12 @@ void nominal() {
             bench.read();
             bench.cycles(30);
             bench.expect(bench.read_words.size() == before + 1, where + ": read after the write");
-            check_reads(bench, before, where + ", read after it");
+            std::string read_where = where + ", single read after it at " + std::to_string(read_phase) + " ps";
+            whole_reads += check_reads(bench, before, read_where) == 16;
         }
+    bench.set_read(0, 22);
+    std::printf("single reads after a write with all 16 bits of every DQ right, bit 15 included: %d of 16 phases\n",
+                whole_reads);
     bench.expect(same_edge, "bit 0 of every write on one strobe edge");
 
     // a second write after gaps that reach into the closing of the write clock gate

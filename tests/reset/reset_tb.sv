@@ -17,6 +17,8 @@ module reset_tb;
     logic start = 1'b0, wr_valid = 1'b0, rd_req = 1'b0;
     logic [NUM_DQ*16-1:0] wr_data = '0;
     logic [NUM_DQ*4-1:0] rx_rq = '0, rx_fq = '0;
+    logic [NUM_DQ*3-1:0] rx_rp = '0, rx_fp = '0;
+    logic [NUM_DQ-1:0] rx_rphase = '0, rx_fphase = '0;
     logic zq_pd_q = 1'b0, zq_pu_q = 1'b0;
 
     wire [15:0] bus_rdata;
@@ -49,6 +51,10 @@ module reset_tb;
     // deser4 words and comparator outputs change with their clocks
     always @(negedge rx_rwclk[0]) rx_rq <= {rx_rq[NUM_DQ*4-2:0], !rx_rq[NUM_DQ*4-1]};
     always @(negedge rx_fwclk[0]) rx_fq <= {rx_fq[NUM_DQ*4-2:0], !rx_fq[NUM_DQ*4-1]};
+    always @(posedge rx_rwclk[0]) rx_rp <= {rx_rp[NUM_DQ*3-2:0], !rx_rp[NUM_DQ*3-1]};
+    always @(posedge rx_fwclk[0]) rx_fp <= {rx_fp[NUM_DQ*3-2:0], !rx_fp[NUM_DQ*3-1]};
+    always @(posedge rx_rwclk[0]) rx_rphase <= ~rx_rphase;
+    always @(posedge rx_fwclk[0]) rx_fphase <= ~rx_fphase;
 
     // unknown output bits, counted once each
     localparam int OUTPUTS = 32;
