@@ -119,18 +119,38 @@ idle before every read and off at the start of every write.
 On each rising edge of the rise deser4's word clock, des8to16 takes the rise word ``q0..q3`` and
 the fall word of the same DQ and interleaves them, rise bit first, into a byte. The first rising
 edge after the reset comes before deser4 has loaded any word, so it is skipped. The next two
-bytes form a 16-bit FIFO word, first byte in the low half. After the strobe has stopped, the
-collect takes the FIFO word. When a read ends early, for example with a strobe that stops right
-after its preamble, the collect falls back to a lone first byte and to the deser4 word that was
-loaded after the last rising edge of its word clock (both word clocks low). Each of those bytes
-counts only when present, and ``mask`` marks the bits that are real.
+bytes form a 16-bit FIFO word, first byte in the low half.
 
-``rd_data`` of DQ ``i`` is that word shifted down by the latency that training found for the DQ,
-so bit 0 of ``rd_data`` is bit 0 of the burst. With the deser4 timing below, the bits that reach
-the FIFO are the sampler decisions from one edge before the first strobe edge to edge 6 of each
-sampler. Bit 0 of the burst lands at word bit 4 or 5, depending on whether the trained strobe
-delay puts bit 0 on the rise or on the fall sampler, so 12 or 11 bits of each 16-bit burst reach
-``rd_data`` and the upper bits are 0. The rest stay in deser4, as the open points below explain.
+The end of a burst never reaches the FIFO, because the strobe stops before the word clock can
+take it. Once the strobe has stopped, the collect therefore builds a 24-bit read word from
+everything the read left behind, in order: the bytes in the FIFO (or a lone first byte), the
+word that each deser4 loaded after the last rising edge of its word clock, and the newest bits
+in each deser4's shift stages ``p0..p2``. How many of those bits are new follows from the bytes
+taken and from each deser4's ``phase`` and ``wclk``, which count its edges since the release
+modulo 4. The fall deser4 has had as many edges as the rise deser4 or one fewer. ``mask`` marks
+the bits of the read word that are real, so a strobe that stops early, for example right after
+its preamble, gives a shorter word and never a stale bit.
+
+A 16-bit burst gives each sampler 11 edges, and the read word then holds 22 bits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word bits
+     - Source
+   * - 0 to 15
+     - the FIFO word, from the words that deser4 loaded at edges 3 and 7
+   * - 16 to 21
+     - ``p2``, ``p1`` and ``p0`` of the rise and fall deser4, interleaved, the decisions of
+       edges 7 to 9
+   * - 22 and 23
+     - not real
+
+These are the decisions of each sampler from one edge before its first edge to its edge 9.
+Bit 0 of the burst lands at word bit 4 or 5, depending on whether the trained strobe delay puts
+it on the rise or on the fall sampler, so the last bit lands at word bit 19 or 20. ``rd_data``
+of DQ ``i`` is the read word shifted down by the latency that training found for the DQ, so
+``rd_data`` carries the whole burst, bit 0 of the burst in bit 0.
 
 PRBS checker
 ------------
@@ -139,7 +159,8 @@ Each DQ has its own ``prbs7``. The generator starts from the DQ's seed at reset 
 0x4B, 0x13, 0x5A, 0x39, 0x66 and 0x0F for DQ0 to DQ7) and steps x^7 + x^6 + 1 by 16 bits on every
 ``rd_cmd``, so it follows the DRAM's stream for that DQ. The checker compares each read word with
 the expected burst at every latency from 0 to LATENCY_MAX at once: word bit ``j`` against burst
-bit ``j - L``, only where ``mask`` is set. A latency passes a code point when it matched on
+bit ``j - L`` for the 16 bits of the burst, only where ``mask`` is set. Up to latency 8 the
+whole burst is compared. A latency passes a code point when it matched on
 every read of the point and the bits that it compared held both levels, so an all-zero or
 all-one input fails even where a short compare would match. The lowest passing latency is the
 one reported.
@@ -401,7 +422,11 @@ Timing is counted in strobe edges, as the cells count it.
      - Edge 0 is the first clk rising edge after rstb is released. The bit taken at edge k is the
        sampler's decision at edge k - 1. Word w holds the bits taken at edges 4w to 4w + 3 (q0 the
        earliest), is updated by edge 4w + 3 and holds until edge 4w + 7. wclk rises at edges
-       4w + 1 and falls at edges 4w + 3, so des8to16 takes a word on wclk's rising edge.
+       4w + 1 and falls at edges 4w + 3, so des8to16 takes a word on wclk's rising edge. After
+       edge k, p0, p1 and p2 hold the bits taken at edges k, k - 1 and k - 2. phase rises at
+       edges 4w and falls at edges 4w + 2. After n edges, (phase, wclk) is (0, 0), (1, 0),
+       (1, 1) or (0, 1) for n modulo 4 equal to 0, 1, 2 or 3. Every output holds while the
+       clock stops, high or low.
 
 Bursts and resets
 -----------------
@@ -420,9 +445,10 @@ polarity in that time and stops with the strobe. The rules below follow from it.
    count 3), and word boundaries move against the data.
 3. Once the strobe has stopped, the system clock collects what deser4 still holds: q0..q3 keep
    the last completed word, which no wclk edge will take, and the bits of an incomplete word
-   stay in deser4's shift register. The reset before the next read must come after that. A
-   check reads a single 16-bit burst after a write at the FIFO's system-side output and
-   compares every bit, the last one included.
+   stay in deser4's shift stages, which it brings out on p0..p2. phase and wclk tell how many
+   of those bits are new. The reset before the next read must come after that. A check reads
+   a single 16-bit burst after a write at the FIFO's system-side output and compares every
+   bit, the last one included.
 4. The write strobe is built from the same words as DQ: its 1010 pattern and the drivers' output
    enables pass through the same FIFO and ser16to8 timing as the data, and the dividers of both
    txser cells are released by one rstb. Bit 0 of a burst then meets the same strobe edge on
@@ -432,26 +458,11 @@ polarity in that time and stops with the strobe. The rules below follow from it.
    read, so our own write strobe does not run the read samplers, and the clock of the write
    serialisers is gated off (ck low, ckb high) once a write has left them.
 
-The logic follows rules 1, 2, 4 and 5 as the sections above describe, and rule 3 as far as the
-bits reach q0..q3, which is the open point below. The lane follows rules 1, 2, 4 and 5 at the
-level it has: its one read comes after a reset of deser4 released in the idle, and both txser
+The logic follows all five rules as the sections above describe. The lane follows rules 1, 2,
+4 and 5 at the level it has: its one read comes after a reset of deser4 released in the idle, and both txser
 cells share ck and rstb, so the lane prints the far-end strobe edge that last precedes the
 sampling point of bit 0 of the write (figure write_bit0_edge, counted from 0 at the first edge).
 It compares the middle of each burst, so it does not show rule 3.
-
-Open points
------------
-
-The last bits of a read never reach the logic. With the 11 edges of a burst, deser4 loads words
-on edges 3 and 7, so its q0..q3 show the decisions up to edge 6. The decisions at edges 7, 8 and
-9 are taken into the shift register at edges 8 to 10, and the word that would hold them needs an
-edge 11 that the postamble does not give. Whichever sampler takes bit 0, the data decisions are
-edges 1 to 8 or 2 to 9, so 4 or 5 bits of every 16-bit burst stay inside deser4, where no port
-shows them. No choice of reset timing in the logic changes this, since deser4 must be released
-in the idle. Rule 3 as written therefore cannot be met by the logic alone. Either deser4 brings
-out its three shift stages, which the collect would then take like the rest, or the burst gets
-one more strobe edge of each polarity. Until then training and ``rd_data`` use the 11 or 12 bits
-that arrive, and the logic bench case that compares every bit of a burst will fail.
 
 Verification
 ------------
@@ -470,7 +481,7 @@ These runs were made on 2026-12-20.
    * - Synthesis
      - ``make synth`` (Yosys with read_slang, sky130_fd_sc_hd at tt, ``rtl/synth.tcl``), CTest
        ``logic.synth``
-     - 17 585 cells, 204 062 um2, 4474 flip-flops (68 of them on the falling edge of
+     - 21 127 cells, 231 287 um2, 4842 flip-flops (68 of them on the falling edge of
        ``tx_wclk``), no latch
    * - Reset test
      - ``make reset``, ``signoff sim signoff/orgalow.toml reset``, CTest ``logic.reset_clean``
@@ -481,7 +492,8 @@ These runs were made on 2026-12-20.
      - unknown_outputs = 1 (``tx_oe_dqs``)
    * - Smoke test, nominal
      - CTest ``logic.smoke_nominal``
-     - 291 checks, no failure
+     - 480 checks, no failure. A single read after each of the 16 writes has all 16 bits of
+       every DQ right
    * - Smoke test, open ZQ pin and a dead DQ
      - CTest ``logic.smoke_faults``
      - 12 checks, no failure
@@ -499,11 +511,14 @@ The smoke test in ``tests/reset/logic_smoke.cpp`` runs ``orgalow_top`` in Verila
 behavioural cells: a txser and its clock gate with the timing above, samplers and deser4 pairs
 that count as the cell does, a DRAM that sends PRBS7 bursts with the interface's slots and seeds,
 and ZQ comparators. Each DQ gets its own DRAM skew, strobe path delay, Vref eye and best fd, and
-two of the eyes have Vref runs that reach code 0 and code 63. The nominal run checks the ZQ codes,
-that every DQ's delay lands within 20 ps of its eye centre and its Vref and fd within 2 codes of
-the eye's, two reads in a row, writes at 16 phases of ``ck`` against ``clk`` with a read after
-each, the enable timing, and second writes that start while the gate is closing. The fault run
-opens the ZQ pin and kills DQ7. The behavioural cells are the test's own and only as good as
+two of the eyes have Vref runs that reach code 0 and code 63. DQ1's short strobe path puts bit 0
+of its bursts on the fall sampler (latency 5), the other DQ train to latency 4. The nominal run
+checks the ZQ codes, that every DQ's delay lands within 20 ps of its eye centre and its Vref and
+fd within 2 codes of the eye's, two reads in a row, reads whose strobe stops after 1 to 21 of its
+22 edges, writes at 16 phases of ``ck`` against ``clk``, the enable timing, and second writes
+that start while the gate is closing. A single read follows each of the 16 writes, with the
+strobe at its own phase against ``clk`` (16 steps over one period), and all 16 bits of every DQ
+are compared at ``rd_data``. The fault run opens the ZQ pin and kills DQ7. The behavioural cells are the test's own and only as good as
 their reading of the block timing.
 
 Design notes
