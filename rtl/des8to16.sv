@@ -136,7 +136,7 @@ module des8to16 (
             taken_mask = {8'h00, {8{held_half}}};
         end
 
-        // a strobe longer than a burst leaves a third byte that only the FIFO holds
+        // taken bytes, then what deser4 still holds
         case (taken)
             4'd0: begin
                 next_word = {14'd0, extra};
@@ -154,6 +154,8 @@ module des8to16 (
                 next_word = {held_first, taken_word};
                 next_mask = {8'hff, taken_mask};
             end
+            // A strobe that ran for four bytes or more leaves the third in the FIFO's second
+            // entry, which is not read, so that byte is left out of the word.
             default: begin
                 next_word = {8'h00, taken_word};
                 next_mask = {8'h00, taken_mask};

@@ -46,3 +46,9 @@ In the first smoke run with the new collect every DQ trained to latency 4, so th
 bit always came from the fall deser4's p0. A copy of des8to16 that dropped the rise p0 still
 passed every full-burst check. DQ1 of the smoke test now has a strobe path of 500 ps, which puts
 bit 0 on the fall sampler (latency 5) and the last bit in the rise deser4's p0.
+
+The lane's read deck with the new slice ports was run once at tt by hand, with the kit's
+transistors in deser4 and the behavioural stand-ins for the other blocks, extended to 300 ns
+(``orgalow_lane --standin`` for every other block, then ngspice on the read deck alone). Each
+deser4 had 163 edges, and 41 ns after the last one all nine outputs of both held the bits that
+the samplers had handed over and the count 163 modulo 4. The whole transistor lane was not run.
