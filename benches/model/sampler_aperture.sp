@@ -24,7 +24,7 @@ Rn inns inn 1k
 
 X1 vdd 0 inp inn clk q qb sa_latch
 Vddl vddl 0 {vdd}
-Xload vddl 0 q clk vddl lq0 lq1 lq2 lq3 lwclk deser4
+Xload vddl 0 q clk vddl lq0 lq1 lq2 lq3 lwclk lp0 lp1 lp2 lphase deser4
 Cl0 lq0 0 5f
 Cl1 lq1 0 5f
 Cl2 lq2 0 5f
