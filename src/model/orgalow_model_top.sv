@@ -38,6 +38,10 @@ module orgalow_model_top #(
     input  logic [NUM_DQ-1:0]     rx_fwclk,
     input  logic [NUM_DQ*4-1:0]   rx_rq,
     input  logic [NUM_DQ*4-1:0]   rx_fq,
+    input  logic [NUM_DQ*3-1:0]   rx_rp,
+    input  logic [NUM_DQ*3-1:0]   rx_fp,
+    input  logic [NUM_DQ-1:0]     rx_rphase,
+    input  logic [NUM_DQ-1:0]     rx_fphase,
     output logic                  rx_rstb,
     output logic                  rx_dqs_rstb,
 

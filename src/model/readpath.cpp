@@ -6,7 +6,7 @@
 #include <random>
 #include <stdexcept>
 
-#include "lane/prbs.hpp"
+#include "common/prbs.hpp"
 #include "model/ctle.hpp"
 
 namespace orgalow::model {
@@ -119,13 +119,15 @@ void ReadPath::set_rx_reset(bool held, double time) {
     if (held == rx_held_) return;
     rx_held_ = held;
     rx_release_ = time;
-    // the Johnson counter clears at once, which takes wclk low
+    // the Johnson counter clears at once, which takes wclk and phase low
     for (int i = 0; i < dq_count; ++i)
         for (int side = 0; side < 2; ++side) {
             Deser& d = deser_[i][side];
             d.count = held ? -1 : 0;
-            if (held && d.wclk) outbox_.push_back({time, i, side == 0 ? PinEvent::rwclk : PinEvent::fwclk, 0});
-            if (held) d.wclk = false;
+            if (!held) continue;
+            if (d.wclk) outbox_.push_back({time, i, side == 0 ? PinEvent::rwclk : PinEvent::fwclk, 0});
+            if (d.phase) outbox_.push_back({time, i, side == 0 ? PinEvent::rphase : PinEvent::fphase, 0});
+            d.wclk = d.phase = false;
         }
 }
 void ReadPath::set_dqs_reset(bool held, double time) {
@@ -355,11 +357,12 @@ void ReadPath::strike(int dq, const PendingStrike& s, std::vector<PinEvent>* sin
     bool decision = value > 0;
     if (keep_history_) strikes_[dq].push_back({s.clock, s.rise, decision, value});
 
-    // deser4: the bit taken at an edge is the decision of the edge before
+    // deser4: the bit taken at an edge is the decision of the edge before. The shift stages
+    // take it on every edge, the counter and the word register only once rstb is released.
     Deser& d = deser_[dq][s.rise ? 0 : 1];
+    d.word = (d.word >> 1) | (d.last ? 8u : 0u);
     if (d.count >= 0 && s.clock > rx_release_) {
         int phase = static_cast<int>(d.count % 4);
-        d.word = (d.word >> 1) | (d.last ? 8u : 0u);
         PinEvent::Pin clock_pin = s.rise ? PinEvent::rwclk : PinEvent::fwclk;
         if (phase == 1) {
             sink->push_back({s.clock, dq, clock_pin, 1});
@@ -370,7 +373,17 @@ void ReadPath::strike(int dq, const PendingStrike& s, std::vector<PinEvent>* sin
             sink->push_back({s.clock, dq, clock_pin, 0});
             sink->push_back({s.clock, dq, s.rise ? PinEvent::rq : PinEvent::fq, d.word});
         }
+        bool counter = phase == 0 || phase == 1;
+        if (counter != d.phase) {
+            d.phase = counter;
+            sink->push_back({s.clock, dq, s.rise ? PinEvent::rphase : PinEvent::fphase, counter ? 1u : 0u});
+        }
         ++d.count;
+    }
+    unsigned stages = ((d.word >> 3) & 1) | ((d.word >> 2) & 1) << 1 | ((d.word >> 1) & 1) << 2;
+    if (stages != d.stages) {
+        d.stages = stages;
+        sink->push_back({s.clock, dq, s.rise ? PinEvent::rp : PinEvent::fp, stages});
     }
     d.last = decision;
 }

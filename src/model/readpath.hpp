@@ -15,11 +15,11 @@ constexpr int dq_count = 8;
 
 // Outputs of the slice towards orgalow_top, as events in time order.
 struct PinEvent {
-    enum Pin { rwclk, fwclk, rq, fq };
+    enum Pin { rwclk, fwclk, rq, fq, rp, fp, rphase, fphase };
     double time;
     int dq;
     Pin pin;
-    unsigned value;  // wclk 0 or 1, q0..q3 as bits 0..3
+    unsigned value;  // wclk and phase 0 or 1, q0..q3 as bits 0..3, p0..p2 as bits 0..2
 };
 
 // One clock edge at a sampler: the clock crossing, the sampler and its decision.
@@ -122,9 +122,10 @@ private:
     };
     struct Deser {
         long count = -1;  // edges since release, -1 while held
-        bool wclk = false;
+        bool wclk = false, phase = false;
         bool last = false;
-        unsigned word = 0;
+        unsigned word = 0;    // the last four bits taken, the newest in bit 3
+        unsigned stages = 0;  // p0..p2 as last sent
     };
     struct PendingStrike {
         double clock;

@@ -161,12 +161,16 @@ private:
     }
 
     void apply(const PinEvent& e) {
-        std::uint32_t bit = 1u << e.dq, nibble = 0xfu << (4 * e.dq);
+        std::uint32_t bit = 1u << e.dq, nibble = 0xfu << (4 * e.dq), stages = 0x7u << (3 * e.dq);
         switch (e.pin) {
             case PinEvent::rwclk: top_->rx_rwclk = e.value ? top_->rx_rwclk | bit : top_->rx_rwclk & ~bit; break;
             case PinEvent::fwclk: top_->rx_fwclk = e.value ? top_->rx_fwclk | bit : top_->rx_fwclk & ~bit; break;
             case PinEvent::rq: top_->rx_rq = (top_->rx_rq & ~nibble) | (e.value << (4 * e.dq)); break;
             case PinEvent::fq: top_->rx_fq = (top_->rx_fq & ~nibble) | (e.value << (4 * e.dq)); break;
+            case PinEvent::rp: top_->rx_rp = (top_->rx_rp & ~stages) | (e.value << (3 * e.dq)); break;
+            case PinEvent::fp: top_->rx_fp = (top_->rx_fp & ~stages) | (e.value << (3 * e.dq)); break;
+            case PinEvent::rphase: top_->rx_rphase = e.value ? top_->rx_rphase | bit : top_->rx_rphase & ~bit; break;
+            case PinEvent::fphase: top_->rx_fphase = e.value ? top_->rx_fphase | bit : top_->rx_fphase & ~bit; break;
         }
     }
 

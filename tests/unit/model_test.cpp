@@ -5,7 +5,6 @@
 #include <vector>
 
 #include "check.hpp"
-#include "lane/prbs.hpp"
 #include "measure/eye.hpp"
 #include "model/readpath.hpp"
 #include "model/training.hpp"
