@@ -116,8 +116,9 @@ delay of its own code, rise and fall separately.
 **Samplers and deser4.** A sampler decides on the output averaged over a uniform window of
 1.25 apertures (which has the measured 10-90 % width), centred at the measured aperture
 middle, less its offset. deser4 follows the timing in the logic document: the bit taken at
-edge k is the decision at edge k-1, and word w is complete at edge 4w+3. When rx_rstb falls,
-the Johnson counter clears and wclk falls with it, as in the cell.
+edge k is the decision at edge k-1, and word w is complete at edge 4w+3. The shift stages
+(p0..p2) and the counter's first stage (phase) are sent to the logic as well. When rx_rstb
+falls, the Johnson counter clears and wclk and phase fall with it, as in the cell.
 
 **DRAM side.** ``rd_cmd`` at t0 starts the toggling preamble at t0 + 40 ns: 4 preamble slots,
 16 data slots, two toggling postamble slots and one low slot, then the drivers let go. DQ i
@@ -150,8 +151,9 @@ at 100 MHz and the inputs change on its falling edge, as in the logic's smoke te
    * - When
      - What passes between the logic and the read path
    * - every half period
-     - the read path runs to the edge and hands over the deser4 events up to it (wclk, q0..q3 of
-       every DQ, rise and fall), each group of events at one instant followed by an eval
+     - the read path runs to the edge and hands over the deser4 events up to it (wclk, q0..q3,
+       p0..p2 and phase of every DQ, rise and fall), each group of events at one instant
+       followed by an eval
    * - clk rising edge
      - ``rd_cmd`` seen high before the edge starts a burst at the edge; after the edge the DQS
        delay, Vref and fd codes, ``dq_vs``, ``dqs_vs``, ``afen``, ``rx_rstb`` and
@@ -323,7 +325,7 @@ returns the deser4 outputs up to t as events in time order.
      - ``set_dq_vs``, ``set_dqs_vs``, ``set_afen``
    * - rx_rstb, rx_dqs_rstb
      - ``set_rx_reset``, ``set_dqs_reset``
-   * - rx_rwclk, rx_fwclk, rx_rq, rx_fq
+   * - rx_rwclk, rx_fwclk, rx_rq, rx_fq, rx_rp, rx_fp, rx_rphase, rx_fphase
      - ``PinEvent`` from ``advance``
    * - pd, pu, zq_vref, zq_pd_q, zq_pu_q
      - ``zq_pd_q(pd, zq_vref)``, ``zq_pu_q(pd, pu, zq_vref)``

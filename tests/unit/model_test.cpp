@@ -110,6 +110,33 @@ CASE(deser_wclk_falls_on_reset) {
     check::truth(falls == dq_count, "wclk falls on every DQ when rstb falls, " + std::to_string(falls) + " seen");
 }
 
+// After a burst's 11 edges, p0..p2 of each deser4 hold the bits taken at edges 10, 9 and 8,
+// which are the sampler's decisions at edges 9, 8 and 7, and (phase, wclk) is (0, 1).
+CASE(deser_stages_hold_the_last_bits) {
+    Parameters p = clean_line();
+    ReadPath path(p, 1 / ui);
+    path.keep_history(true);
+    auto events = one_read(path);
+    for (int i = 0; i < dq_count; ++i)
+        for (int side = 0; side < 2; ++side) {
+            std::vector<bool> decisions;
+            for (const Strike& s : path.strikes(i))
+                if (s.rise == (side == 0)) decisions.push_back(s.decision);
+            check::truth(decisions.size() == 11, "11 edges at each sampler");
+            unsigned want = decisions[9] | decisions[8] << 1 | decisions[7] << 2;
+            unsigned stages = 0, phase = 9, wclk = 9;
+            for (const auto& e : events) {
+                if (e.dq != i) continue;
+                if (e.pin == (side == 0 ? PinEvent::rp : PinEvent::fp)) stages = e.value;
+                if (e.pin == (side == 0 ? PinEvent::rphase : PinEvent::fphase)) phase = e.value;
+                if (e.pin == (side == 0 ? PinEvent::rwclk : PinEvent::fwclk)) wclk = e.value;
+            }
+            std::string where = "DQ" + std::to_string(i) + (side == 0 ? " rise" : " fall");
+            check::truth(stages == want, where + ": p0..p2 " + std::to_string(stages) + ", expected " + std::to_string(want));
+            check::truth(phase == 0 && wclk == 1, where + ": phase and wclk after 11 edges");
+        }
+}
+
 // Jumping over the idle line must give the same decisions at the same instants as stepping
 // every sample.
 CASE(idle_skip_matches_every_sample) {
