@@ -64,9 +64,9 @@ that it found, so the channel is characterised under the trained termination.
        loads. The pad-to-clock delay at code k is the front end's delay at code 0 plus this
        line's change from code 0 to k.
 
-The whole characterisation took 365, 350 and 518 CPU seconds at tt, ss and ff (signoff sim
-of the model bench, 2026-12-20), against the three minutes of the architecture's budget.
-dqs_line and fbdelay are about half of it at tt and ss. The decks run with an ngspice init of their own, because the project's
+The whole characterisation took 378, 377 and 637 CPU seconds at tt, ss and ff (signoff sim
+of the model bench, 2026-12-20, with other simulations sharing the machine), against the three
+minutes of the architecture's budget. dqs_line and fbdelay are about half of it. The decks run with an ngspice init of their own, because the project's
 ``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
 
 How each block is modelled
@@ -167,7 +167,7 @@ The harness releases ``rst_n``, writes READS_PER_POINT, TRAIN_WINDOW and AFE, pu
 time-outs. It then reads the codes from the ports and the latency and run widths from the
 registers. At the default registers a training run makes about 23 000 to 26 500 reads in 400 000
 to 465 000 cycles, because every Vref run reaches code 0 and the clipped-run step sweeps the
-DQS delay window at each Vref code of the run. It takes 29 to 40 CPU s, of which the read path
+DQS delay window at each Vref code of the run. It takes 21 to 41 CPU s, of which the read path
 is most. The ZQ search alone takes 341 cycles.
 
 The bench trains three times: at 1.6 Gb/s with afen high, at 1.6 Gb/s with afen low (AFE
@@ -204,9 +204,10 @@ The lane replica runs DQ0 alone with the lane's 320 read bits (seed 0x25), its a
 Results
 -------
 
-From ``make train`` at each corner (signoff sim of the model bench), 2026-12-20. Each figure is
-the worst of the eight DQ, with DQ0's in brackets. The lane's read eye beside the replica is
-from the lane run of the same day at the lane's own codes.
+From ``make train`` at each corner (signoff sim of the model bench), 2026-12-20, on main's cells
+after the deser4 and dqs_dly changes. Each figure is the worst of the eight DQ, with DQ0's in
+brackets. The lane's read eye beside the replica is from the lane run in the README, made at the
+lane's own codes on the earlier cells.
 
 .. list-table::
    :header-rows: 1
@@ -217,39 +218,39 @@ from the lane run of the same day at the lane's own codes.
      - ff
      - Limit
    * - eye_width_ui
-     - 0.7280 (0.7376)
-     - 0.7496 (0.7744)
-     - 0.7424 (0.8440)
+     - 0.8120 (0.8272)
+     - 0.6912 (0.7088)
+     - 0.7616 (0.8296)
      -
    * - eye_1e12_ui
-     - 0.6568 (0.6624)
-     - 0.6640 (0.6912)
-     - 0.6528 (0.7704)
+     - 0.7312 (0.7464)
+     - 0.6048 (0.6272)
+     - 0.6888 (0.7528)
      - at least 0.35
    * - af_gain_ui
-     - -0.0968 (-0.0968)
-     - -0.0632 (-0.0184)
-     - -0.0976 (+0.0080)
+     - -0.0208 (-0.0168)
+     - -0.0200 (-0.0096)
+     - -0.0672 (-0.0224)
      - at least 0.05 (missed)
    * - eye_1e12_1866_ui
-     - 0.5355 (0.6783)
-     - 0.5486 (0.5925)
-     - 0.6027 (0.6774)
+     - 0.4712 (0.4805)
+     - 0.4637 (0.4702)
+     - 0.6550 (0.7277)
      - at least 0.35 (stretch)
    * - replica_eye_width_ui
-     - 0.7656
-     - 0.6696
-     - 0.6920
+     - 0.7672
+     - 0.6736
+     - 0.7136
      - lane 0.6728, 0.6240, 0.6392
    * - characterisation_cpu_s
-     - 364.8
-     - 350.3
-     - 517.6
+     - 377.6
+     - 377.1
+     - 637.2
      - budget about 180
    * - training_cpu_s
-     - 97.6
-     - 94.4
-     - 109.2
+     - 82.8
+     - 88.8
+     - 106.1
      -
 
 The codes that the logic trained for DQ0 at 1.6 Gb/s with afen high, and the ZQ codes:
@@ -265,27 +266,27 @@ The codes that the logic trained for DQ0 at 1.6 Gb/s with afen high, and the ZQ 
      - final DQS delay run
    * - tt
      - 26, 23
-     - 16
-     - 23
+     - 1
+     - 33
      - 6
-     - 46
+     - 50
    * - ss
      - 56, 52
-     - 4
-     - 27
+     - 6
+     - 38
      - 7
-     - 30
+     - 36
    * - ff
      - 4, 3
-     - 1
-     - 77
-     - 7
-     - 91
+     - 0
+     - 80
+     - 6
+     - 62
 
 No DQ was flagged at any corner, and every Vref run of step 2 reached code 0, so the clipped-run
-step ran on every DQ. At ff the final DQS delay runs of DQ1, DQ3 and DQ7 end at code 127, and
-the middle of DQ3's 1e-12 eye lies 40 ps from its clock crossing, against 21 ps or less on every
-DQ at tt and ss. That is the cost of the delay line's range at ff, which the skewed DQ meet.
+step ran on every DQ. The middle of every DQ's 1e-12 eye lies within 15 ps of its clock
+crossing at every corner. On the earlier dqs_dly, whose range at ff was shorter, the final delay
+runs of three DQ at ff ended at code 127 and one eye's middle lay 40 ps off.
 
 AF feedback narrows the eye on most DQ at every corner, so af_gain is missed. The note "Model:
 AF feedback narrows the read eye" traces it to the CTLE, which over-equalises the channel, and
