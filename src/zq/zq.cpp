@@ -1,0 +1,116 @@
+// ZQ bench: the RTL search closed on the transistor replicas through d_cosim, then the driver's impedance
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "common/ngspice.hpp"
+#include "zq/judge.hpp"
+
+namespace fs = std::filesystem;
+using namespace orgalow;
+
+namespace {
+
+// The short register settings reach the end of the pull-up search near 0.8 us, the reset
+// values near 3.9 us. Each window leaves room for the hold and a few comparator disagreements.
+constexpr double stop_short = 1.1e-6, stop_defaults = 4.8e-6;
+constexpr double zq_ohm = 240;
+constexpr double open_pin_ohm = 1e9;
+
+struct Settings {
+    std::string root = ".";
+    std::string work;
+    std::string corner = "tt";
+    bool keep_defaults = false;  // ZQ registers at their reset values
+    bool open_pin = false;       // no resistor on the ZQ pin
+};
+
+void usage() {
+    std::cerr << "usage: orgalow_zq [--root DIR] [--work DIR] [--corner tt] [--keep-defaults] [--open-pin]\n"
+                 "Under signoff the models, cells and folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and\n"
+                 "SIGNOFF_DIR. By hand it runs at tt on the kit's models and the cells in cells/.\n";
+}
+
+Settings parse(int argc, char** argv) {
+    Settings settings;
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw std::runtime_error(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--root") settings.root = value();
+        else if (arg == "--work") settings.work = value();
+        else if (arg == "--corner") settings.corner = value();
+        else if (arg == "--keep-defaults") settings.keep_defaults = true;
+        else if (arg == "--open-pin") settings.open_pin = true;
+        else {
+            usage();
+            throw std::runtime_error("unknown argument " + arg);
+        }
+    }
+    return settings;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Settings settings = parse(argc, argv);
+        const char* signoff_dir = std::getenv("SIGNOFF_DIR");
+        const char* signoff_header = std::getenv("SIGNOFF_HEADER");
+        const char* signoff_netlist = std::getenv("SIGNOFF_NETLIST");
+        if (const char* corner = std::getenv("SIGNOFF_CORNER")) settings.corner = corner;
+        std::string work = !settings.work.empty() ? settings.work
+                           : signoff_dir          ? std::string(signoff_dir)
+                                                  : "build/zq/" + settings.corner;
+        fs::create_directories(work);
+        work = fs::absolute(work).string();
+        setenv("SPICE_USERINIT_DIR", fs::absolute(fs::path(settings.root) / "spice").c_str(), 0);
+
+        // models and cells
+        std::string root = fs::absolute(settings.root).string();
+        if (signoff_header && signoff_netlist) {
+            write_text(work + "/zq_models.spice", ".include \"" + std::string(signoff_header) + "\"\n");
+            write_text(work + "/zq_cells.spice", ".include \"" + std::string(signoff_netlist) + "\"\n");
+        } else {
+            if (settings.corner != "tt") throw std::runtime_error("runs by hand are at tt only");
+            write_text(work + "/zq_models.spice", kit_models("tt") + "\n.temp 27\n.param vdd=1.8 vddq=1.2\n");
+            std::string cells;
+            for (const char* cell : {"lvstl_drv", "pad_esd", "vref_dac", "zq_cmp"})
+                cells += ".include \"" + root + "/cells/" + cell + ".spice\"\n";
+            write_text(work + "/zq_cells.spice", cells);
+        }
+
+        std::ostringstream run_settings;
+        run_settings << ".csparam tstop=" << (settings.keep_defaults ? stop_defaults : stop_short) << "\n"
+                     << ".param rzq=" << (settings.open_pin ? open_pin_ohm : zq_ohm)
+                     << " keep=" << (settings.keep_defaults ? 1 : 0) << "\n";
+        write_text(work + "/zq_settings.spice", run_settings.str());
+
+        // the Verilated logic, built with the command from benches/zq/zq_bench.sv and rtl/
+        fs::copy_file(ZQ_LOGIC_LIBRARY, work + "/zq_logic.so", fs::copy_options::overwrite_existing);
+        std::string deck = read_text(root + "/benches/zq/zq.sp");
+        std::string log;
+        bool ok = run_ngspice(work, "zq", deck, &log);
+        zq::Verdict verdict = zq::judge(log, ok);
+
+        std::printf("zq at %s%s%s\n", settings.corner.c_str(), settings.keep_defaults ? ", ZQ registers at reset values" : "",
+                    settings.open_pin ? ", ZQ pin open" : "");
+        for (const auto& [name, value] : verdict.figures) std::printf("%s = %.6g\n", name.c_str(), value);
+        for (const auto& reason : verdict.reasons) std::fprintf(stderr, "zq: %s\n", reason.c_str());
+        if (!verdict.pass) {
+            std::fprintf(stderr, "zq: run failed, log in %s/zq.log\n", work.c_str());
+            return 1;
+        }
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "zq: " << error.what() << "\n";
+        return 1;
+    }
+}
