@@ -1,5 +1,4 @@
 // orgalow_top for the ZQ bench, with a small controller in place of the system bus
-// d_cosim takes one input and one output vector, MSB first, because vlnggen reorders ports.
 module zq_bench #(
     parameter logic [7:0] RESET_CYCLES = 8'd2,
     parameter logic [7:0] SETTLE = 8'd2,
@@ -14,6 +13,7 @@ module zq_bench #(
     logic [5:0] pd, pu, zq_vref;
     logic zq_fail, zq_timeout, zq_over, drive_high;
 
+    // One vector each way, MSB first in the deck, because vlnggen reorders a module's ports.
     assign {clk, rst_n, zq_pd_q, zq_pu_q, keep_defaults} = inputs;
     assign outputs = {pd, pu, zq_vref, zq_fail, zq_timeout, zq_over, drive_high};
 

@@ -1,4 +1,4 @@
-// ZQ bench: the RTL search closed on the transistor replicas through d_cosim, then the driver's impedance
+// ZQ bench command: one ngspice run of the loop on transistors, judged here
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -6,7 +6,6 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <vector>
 
 #include "common/ngspice.hpp"
 #include "zq/judge.hpp"
@@ -19,19 +18,17 @@ namespace {
 // The short register settings reach the end of the pull-up search near 0.8 us, the reset
 // values near 3.9 us. Each window leaves room for the hold and a few comparator disagreements.
 constexpr double stop_short = 1.1e-6, stop_defaults = 4.8e-6;
-constexpr double zq_ohm = 240;
-constexpr double open_pin_ohm = 1e9;
 
 struct Settings {
     std::string root = ".";
     std::string work;
     std::string corner = "tt";
     bool keep_defaults = false;  // ZQ registers at their reset values
-    bool open_pin = false;       // no resistor on the ZQ pin
+    double zq_ohm = 240;         // the part on the ZQ pin
 };
 
 void usage() {
-    std::cerr << "usage: orgalow_zq [--root DIR] [--work DIR] [--corner tt] [--keep-defaults] [--open-pin]\n"
+    std::cerr << "usage: orgalow_zq [--root DIR] [--work DIR] [--corner tt] [--keep-defaults] [--zq-ohm R]\n"
                  "Under signoff the models, cells and folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and\n"
                  "SIGNOFF_DIR. By hand it runs at tt on the kit's models and the cells in cells/.\n";
 }
@@ -48,7 +45,7 @@ Settings parse(int argc, char** argv) {
         else if (arg == "--work") settings.work = value();
         else if (arg == "--corner") settings.corner = value();
         else if (arg == "--keep-defaults") settings.keep_defaults = true;
-        else if (arg == "--open-pin") settings.open_pin = true;
+        else if (arg == "--zq-ohm") settings.zq_ohm = std::stod(value());
         else {
             usage();
             throw std::runtime_error("unknown argument " + arg);
@@ -89,19 +86,19 @@ int main(int argc, char** argv) {
 
         std::ostringstream run_settings;
         run_settings << ".csparam tstop=" << (settings.keep_defaults ? stop_defaults : stop_short) << "\n"
-                     << ".param rzq=" << (settings.open_pin ? open_pin_ohm : zq_ohm)
+                     << ".param rzq=" << settings.zq_ohm
                      << " keep=" << (settings.keep_defaults ? 1 : 0) << "\n";
         write_text(work + "/zq_settings.spice", run_settings.str());
 
-        // the Verilated logic, built with the command from benches/zq/zq_bench.sv and rtl/
+        // Verilated logic from the build
         fs::copy_file(ZQ_LOGIC_LIBRARY, work + "/zq_logic.so", fs::copy_options::overwrite_existing);
         std::string deck = read_text(root + "/benches/zq/zq.sp");
         std::string log;
         bool ok = run_ngspice(work, "zq", deck, &log);
         zq::Verdict verdict = zq::judge(log, ok);
 
-        std::printf("zq at %s%s%s\n", settings.corner.c_str(), settings.keep_defaults ? ", ZQ registers at reset values" : "",
-                    settings.open_pin ? ", ZQ pin open" : "");
+        std::printf("zq at %s, %g ohm on the ZQ pin%s\n", settings.corner.c_str(), settings.zq_ohm,
+                    settings.keep_defaults ? ", ZQ registers at reset values" : "");
         for (const auto& [name, value] : verdict.figures) std::printf("%s = %.6g\n", name.c_str(), value);
         for (const auto& reason : verdict.reasons) std::fprintf(stderr, "zq: %s\n", reason.c_str());
         if (!verdict.pass) {
