@@ -102,8 +102,8 @@ Vforce force 0 {vddq/3}
 
 .control
 set noaskquit
-* XSPICE lowers trtol to 1 for the whole circuit. The logic's events are already met by
-* d_cosim's own breakpoints, so we keep the default of 7 and save a third of the time points.
+* XSPICE lowers trtol to 1 for the whole circuit. We keep ngspice's default of 7, as our other
+* benches run, which saves a third of the time points.
 set xtrtol=7
 tran 100p $&tstop 0 1n
 
