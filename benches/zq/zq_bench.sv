@@ -33,7 +33,8 @@ module zq_bench #(
         .start(start), .done(), .busy(), .zq_fail(zq_fail), .zq_timeout(zq_timeout), .train_timeout(),
         .wr_valid(1'b0), .wr_data('0), .rd_req(1'b0), .rd_valid(), .rd_data(), .rd_cmd(),
         .tx_wclk(1'b0), .tx_dq(), .tx_dqs(), .tx_oe_dq(), .tx_oe_dqs(), .tx_rstb(), .tx_ck_en(), .odt(),
-        .rx_rwclk('0), .rx_fwclk('0), .rx_rq('0), .rx_fq('0), .rx_rstb(), .rx_dqs_rstb(),
+        .rx_rwclk('0), .rx_fwclk('0), .rx_rq('0), .rx_fq('0), .rx_rp('0), .rx_fp('0),
+        .rx_rphase('0), .rx_fphase('0), .rx_rstb(), .rx_dqs_rstb(),
         .pd(pd), .pu(pu), .zq_vref(zq_vref), .zq_pd_q(zq_pd_q), .zq_pu_q(zq_pu_q),
         .dqs_delay(), .vref(), .fd(), .dq_vs(), .dqs_vs(), .afen()
     );
