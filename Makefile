@@ -35,11 +35,14 @@ model: build
 train: build
 	mkdir -p build/train
 	-signoff sim signoff/orgalow.toml model --corner $(CORNER) --samples 0 > build/train/model-$(CORNER).log
-	sed -n '/^ZQ in the logic/p; /^training in the logic/,/^  7 /p' $(MODEL_RUN)/command.log
 	grep -q '^training_cpu_s = ' $(MODEL_RUN)/command.log
+	sed -n '/^ZQ in the logic/p; /^training in the logic/,/^  7 /p' $(MODEL_RUN)/command.log
 
 # the model's margin scan, and its bathtub and training trace drawn into doc/plots (needs gnuplot)
-margin: model
+margin: build
+	mkdir -p build/train
+	-signoff sim signoff/orgalow.toml model --corner $(CORNER) --samples 0 > build/train/model-$(CORNER).log
+	grep -q '^training_cpu_s = ' $(MODEL_RUN)/command.log
 	sed -n '/^margin scan/,/^$$/p' $(MODEL_RUN)/command.log
 	gnuplot -e "data='$(MODEL_RUN)/bathtub.csv'; output='doc/plots/bathtub_$(CORNER).png'; corner='$(CORNER)'" doc/plots/bathtub.gp
 	gnuplot -e "data='$(MODEL_RUN)/training.csv'; codes='$(MODEL_RUN)/training_codes.csv'; output='doc/plots/training_$(CORNER).png'; corner='$(CORNER)'" doc/plots/training.gp
