@@ -500,6 +500,18 @@ These runs were made on 2026-12-20.
    * - Smoke test at the default registers
      - CTest ``logic.smoke_default_registers``
      - training in 674 825 cycles and 38 533 reads, no failure
+   * - Logic bench
+     - ``signoff sim signoff/orgalow.toml logic --corner tt --samples 0``, rows logic_bench and
+       logic_checks
+     - checks = 541, failures = 0
+   * - Logic bench, ZQ time-out that never fires
+     - fault ``zq_timeout_never_fires`` (``tests/faults/zq-timeout-never-fires.patch``), ``signoff
+       run signoff/orgalow.toml --only faults``
+     - failures = 4, all in the open-pin case, so logic_bench fails (the check's clean pass was
+       not run to its end)
+   * - Logic bench unit tests
+     - CTest ``logicbench.*``
+     - 15 tests pass
 
 The reset test in ``tests/reset/reset_tb.sv`` runs in Icarus. It holds ``rst_n`` low with ``clk``
 running three times: from power-up with the word clocks stopped, with every clock running, and
@@ -520,6 +532,168 @@ that start while the gate is closing. A single read follows each of the 16 write
 strobe at its own phase against ``clk`` (16 steps over one period), and all 16 bits of every DQ
 are compared at ``rd_data``. The fault run opens the ZQ pin and kills DQ7. The behavioural cells are the test's own and only as good as
 their reading of the block timing.
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench (``orgalow_logicbench``, ``src/logicbench``) runs ``orgalow_top`` against the link
+model instead of behavioural cells. It characterises the blocks at tt with the model's own
+characterisation, with the channel run at the ZQ codes that the logic finds on the replicas, and
+then steps the Verilated logic through ``LogicSession`` (``src/model/training.hpp``), the same
+harness that trains in the model bench. The read path is the model's, with its DQS-to-DQ skews.
+The DRAM belongs to the bench: it sends each DQ's PRBS7 from its seed in the interface's slots,
+40 ns after ``rd_cmd``, and it can hold lines at 0 V or move its bursts against ``clk``. The
+write side is behavioural. A txser of the bench, with the timing of the table above and a clock
+gate that latches the enable while ``ck`` is low, drives ``tx_wclk`` and records the line one UI
+at a time, with the enables as the driver sees them in the middle of each UI. No far-end
+receiver is modelled, so writes are judged at the driver.
+
+A few rules hold for every case:
+
+- Each step of a start-up sequence is bounded by its own time-out read from the logic, plus 64
+  cycles. The ZQ step gets RESET_CYCLES + ZQ_TIMEOUT, training TRAIN_TIMEOUT x 1024. A step that
+  reaches its bound fails a check and ends the case, whose later checks then fail as well.
+  Controller reads must come back within 40 cycles each and a write must release txser within
+  80 cycles.
+- A DQ's sampling point is inside its eye when its trained delay code lies in a passing run of
+  the model's scan, at least a quarter of the run's width from its nearer end. The scan runs
+  8 BL16 reads at the trained Vref and fd and passes a delay code when every bit of every burst
+  is decided at least 10 mV on its side. Each strobe edge is judged against the bit that its
+  count in the burst gives it, as deser4 takes it, not the one the timing plan puts under it
+  (see the note "Logic bench: the split-eye case and the first preamble edge").
+- Reads at ``rd_data`` are compared bit by bit with the burst that the DRAM sent for that read
+  command, all 16 bits of every DQ, with no search of alignment.
+- The program exits with 1 and prints no figure when the characterisation fails or a case
+  throws.
+
+The nominal start uses the default registers. The other starts use one read a code point,
+which costs a quarter of the time and is enough for the flags and choices that they check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Case
+     - What the bench does
+     - What is checked
+   * - 1 nominal
+     - Start-up with the model's skews, then four controller reads
+     - Both steps end within their bounds, ZQ ends with no flag on the codes at which the
+       characterised replicas cross the reference, no DQ is flagged, every DQ's sampling point is
+       inside its eye, and the reads carry the DRAM's bits
+   * - 2 open ZQ pin
+     - Both comparators random on every ``clk`` (mt19937, seed 7)
+     - The ZQ step ends within its bound with ``zq_timeout`` and ``zq_fail``, and the sequence
+       reaches done
+   * - 3 dead channel
+     - All eight lines at 0 V, then DQ2 and DQ5 only
+     - Exactly the dead DQ are flagged and keep their default codes, and the others are inside
+       their eyes
+   * - 4 eye split by the line's ends
+     - DQ1 and DQ6 skewed so that their eyes lie across code 0 and code 127, DQ1's cut evenly and
+       DQ6's unevenly (chosen from scans of 16 skews)
+     - The eye passes at both ends and the two end runs together are wider than the run between
+       them, so joining the ends would go wrong, and each DQ is trained on the widest run
+   * - 5 strobe stopped after its postamble
+     - Eight reads on case 1's slice with the bursts 0 to 8.75 ns late, so the strobe stops at
+       every phase of ``clk``
+     - Every bit of every DQ at ``rd_data``, the last bits included
+   * - 6 clipped Vref run
+     - Every DQ receiver 20 mV off at its input (the Vref table moved up), which pushes the Vref
+       pass runs further past code 0
+     - Every Vref run reaches code 0 or 63, and the trained Vref is the one that the clipped-run
+       rule gives when it is replayed from the training trace, and every DQ is inside its eye
+   * - 7 D1
+     - A single read after each write of case 10
+     - Every bit of every DQ at the read FIFO's system-side output (``rd_data``)
+   * - 8 D2
+     - Three reads asked for in consecutive cycles, no write between them
+     - Three words from consecutive read commands, every bit
+   * - 9 D3
+     - Eight reads; then four more with the deser4 shift stages withheld from the logic
+     - Every bit, the last included, and the shift stages and phase were driven. With the stages
+       withheld, bits 11 to 15 go wrong and no bit below them, which shows that the last bits
+       reach ``rd_data`` through ``p0..p2``
+   * - 10 D4
+     - Writes of two words at 16 phases of ``tx_wclk`` against ``clk`` (ck phase in steps of
+       312.5 ps and a gate that passes ``ck`` 0 to 3 edges late)
+     - Both words on the line, bit 0 on strobe edge 4, the enables 2 and 10 UI ahead of bit 0
+       and 6 UI past the last bit, the strobe ending low and the DQS receiver held while our
+       strobe is driven
+
+The line spans 2.2 UI from code 0 to code 127 at tt, so in case 4 a whole copy of each eye lies
+between the two cut ones and wins. The check that the joined ends would be wider makes sure the
+case still tells a trainer that joins the ends from one that keeps them apart.
+
+Results of ``signoff sim signoff/orgalow.toml logic --corner tt --samples 0`` (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Failures
+     - CPU s
+   * - 1 nominal
+     - 53
+     - 0
+     - 33.2
+   * - 2 open ZQ pin
+     - 4
+     - 0
+     - 8.8
+   * - 3 dead channel
+     - 38
+     - 0
+     - 8.1
+   * - 4 eye split by the line's ends
+     - 22
+     - 0
+     - 7.1
+   * - 5 strobe stopped after its postamble
+     - 72
+     - 0
+     - under 0.1
+   * - 6 clipped Vref run
+     - 35
+     - 0
+     - 9.2
+   * - 7 D1
+     - 144
+     - 0
+     - under 0.1
+   * - 8 D2
+     - 26
+     - 0
+     - under 0.1
+   * - 9 D3
+     - 67
+     - 0
+     - under 0.1
+   * - 10 D4
+     - 80
+     - 0
+     - under 0.1
+   * - all
+     - 541
+     - 0
+     - 66.4, and 367.5 for the characterisation
+
+The ZQ step took 320 cycles in case 1 and 4115 in case 2, where its time-out ended it. The
+nominal start-up took 416 741 cycles and 23 788 reads, at the default registers. In case 9 the
+model handed 1879 changes of the shift stages and phase to the logic over eight reads, and with
+the stages withheld 53 bits of bits 11 to 15 went wrong and none below. In case 6 every Vref run
+started at code 0 and ended at codes 20 to 24, and the trained Vref codes were 3 to 5 against 6
+to 8 in case 1.
+
+The planted fault ``tests/faults/zq-timeout-never-fires.patch`` drops the counting of the ZQ
+step's time-out. In the fault check (``signoff run signoff/orgalow.toml --only faults``,
+2026-12-20) the patched copy failed the row logic_bench. Its bench printed failures = 4, the four
+checks of case 2, whose ZQ step was still running at its bound of 4176 cycles with no flag
+raised, and every other case passed. The check's clean pass over the specification was not run
+to its end, so no verdict of the fault check itself is recorded here. The fault's build
+configures a tree of its own in the copy, because the copied ``build/cmake`` names the original
+tree's paths.
 
 Design notes
 ------------

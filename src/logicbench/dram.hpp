@@ -1,6 +1,5 @@
 #pragma once
-// The DRAM side of the read bench: BL16 bursts of each DQ's PRBS7, with lines that can be held
-// at 0 V and a burst timing that can be moved against clk
+// DRAM side of the logic bench's reads
 #include <cstdint>
 #include <vector>
 
@@ -11,6 +10,8 @@ namespace orgalow::logicbench {
 
 constexpr double read_latency = 40e-9;  // rd_cmd at the DRAM to its first preamble slot
 
+// BL16 bursts of each DQ's PRBS7, with lines that can be held at 0 V and bursts that can be
+// moved against clk
 class Dram {
 public:
     explicit Dram(model::ReadPath* path);
