@@ -4,7 +4,7 @@ Logic bench: the split-eye case and the first preamble edge
 **The model's eye and the logic disagreed on DQ6.** In the first run of the logic bench
 (signoff sim of the bench ``logic`` at tt, 2026-12-20) every check passed, but in the split-eye
 case DQ6 was trained on delay code 73 while the middle of its eye in the bench's scan was code
-68, 54.6 ps away. The logic's final delay run was 42 codes against 47 in the scan.
+68, 54.6 ps away. The logic's final delay run was 42 codes against 48 in the scan.
 
 The scan then judged each strobe edge against the data slot that the timing plan puts under its
 sampling instant. The logic instead takes a bit for every edge that deser4 counts. DQ6's skew put
