@@ -117,10 +117,18 @@ Cyb yb 0 5f
 
 .control
 * made before the first analysis, so they stay visible in later plots
-let edges = 0
-let missed_edges = 0
-let idle_margin_mv = 0
-let noise_peak_mv = 0
+* Every figure and every measure starts at a failing value, because a failed
+* meas keeps the value it had and the figure would then pass unseen.
+let edges = 1000
+let missed_edges = 1000
+let idle_margin_mv = -1000
+let post_margin_mv = -1000
+let noise_peak_mv = -1
+let y_delay_ps = -1
+let out_max = 1
+let post_max = 1
+let noise_max = 0
+let noise_min = 0
 
 run
 let dpad = v(padt) - v(padc)
@@ -138,7 +146,7 @@ if -noise_min > noise_max
 end
 
 * y as a bit on a 10 ps grid, where an edge is a change between neighbours
-linearize v(y) v(vdd)
+linearize v(y) v(vdd) dout
 let ybit = v(y) gt 0.5*v(vdd)
 let n = length(ybit)
 if n < 22000
@@ -155,7 +163,7 @@ let edges = length(change[idle_first, idle_last])*mean(change[idle_first, idle_l
 * sets the delay, and every strobe edge gets a window of a UI centred on
 * that delay. A window must hold exactly one edge of y and end at the
 * strobe's level, and the time after the last window must hold none.
-let delay_steps = 60
+let delay_steps = -1
 let k = 20263
 while k < 20563
   if ybit[k] gt 0.5
@@ -163,6 +171,12 @@ while k < 20563
     let k = 20563
   end
   let k = k + 1
+end
+if delay_steps < 0
+  echo "error: y never rose after the first strobe edge"
+  echo "edges = $&edges"
+  echo "missed_edges = $&missed_edges"
+  quit 1
 end
 let missed = 0
 let edge = 0
@@ -182,10 +196,16 @@ let last = n - 2
 let missed = missed + length(change[first, last])*mean(change[first, last])
 let missed_edges = missed
 
+* return to idle: the closest approach of the output to its threshold from
+* the end of the last window, where the CTLE overshoots the legs' fall to 0 V
+let post_max = vecmax(dout[first, last])
+let post_margin_mv = -1000*post_max
+let y_delay_ps = 10*delay_steps
+
 echo "edges = $&edges"
 echo "missed_edges = $&missed_edges"
 echo "idle_margin_mv = $&idle_margin_mv"
-let y_delay_ps = 10*delay_steps
+echo "post_margin_mv = $&post_margin_mv"
 echo "noise_peak_mv = $&noise_peak_mv"
 echo "y_delay_ps = $&y_delay_ps"
 .endc
