@@ -4,6 +4,8 @@ AF-CTLE feedback delay at fd = 0 and fd = 31, DQ mode
 .include "../cells/afctle.spice"
 .include "../cells/sa_latch.spice"
 .include "../cells/bias_gen.spice"
+.include "../channel/channel.spice"
+.include "lane/dram.spice"
 
 * The delay runs from the output crossing that an input step causes to the
 * middle of the offset step that follows it at the output. Three AF-CTLEs see
@@ -28,15 +30,57 @@ Cvref0 vref0 0 2p
 Cvref31 vref31 0 2p
 Cvrefz vrefz 0 2p
 
-* DQ step, 0 to 0.4 V with 50 ps edges behind 40 ohm and the 200 fF pad,
-* rising at 2 ns and falling at 7 ns
-Vdq dqs 0 pwl(0 0 1.975n 0 2.025n 0.4 6.975n 0.4 7.025n 0)
-Rdq0 dqs dq0 40
-Rdq31 dqs dq31 40
-Rdqz dqs dqz 40
+* DQ step from the DRAM side through the channel, one line for each AF-CTLE
+* The lane's DRAM output stage drives high from 2 ns to 7 ns, with its gates
+* switched by 50 ps edges behind 50 ohm. Its legs are the ones that give 48
+* ohm and VOH = VDDQ/3 at the corner, told apart by VDD.
+.param dram_pd_legs = {vdd < 1.755 ? 30 : vdd > 1.845 ? 13 : 20}
+.param dram_pu_legs = {vdd < 1.755 ? 61 : vdd > 1.845 ? 28 : 41}
+Vpu pus 0 pwl(0 0 1.975n 0 2.025n {vdd} 6.975n {vdd} 7.025n 0)
+Vpd pds 0 pwl(0 {vdd} 1.975n {vdd} 2.025n 0 6.975n 0 7.025n {vdd})
+Rpu pus pu 50
+Rpd pds pd 50
+Vdram vddq 0 {vddq}
+Xdrv0 vddq 0 pu pd far0 lane_dram_out pd_legs={dram_pd_legs} pu_legs={dram_pu_legs}
+Xdrv31 vddq 0 pu pd far31 lane_dram_out pd_legs={dram_pd_legs} pu_legs={dram_pu_legs}
+Xdrvz vddq 0 pu pd farz lane_dram_out pd_legs={dram_pd_legs} pu_legs={dram_pu_legs}
+Xline0 dq0 far0 al0 alf0 ar0 arf0 st0 stf0 sc0 scf0 0 channel
+Xline31 dq31 far31 al31 alf31 ar31 arf31 st31 stf31 sc31 scf31 0 channel
+Xlinez dqz farz alz alfz arz arfz stz stfz scz scfz 0 channel
+
+* quiet lines of each channel, ended in 48 ohm
+Ral0 al0 0 48
+Ralf0 alf0 0 48
+Rar0 ar0 0 48
+Rarf0 arf0 0 48
+Rst0 st0 0 48
+Rstf0 stf0 0 48
+Rsc0 sc0 0 48
+Rscf0 scf0 0 48
+Ral31 al31 0 48
+Ralf31 alf31 0 48
+Rar31 ar31 0 48
+Rarf31 arf31 0 48
+Rst31 st31 0 48
+Rstf31 stf31 0 48
+Rsc31 sc31 0 48
+Rscf31 scf31 0 48
+Ralz alz 0 48
+Ralfz alfz 0 48
+Rarz arz 0 48
+Rarfz arfz 0 48
+Rstz stz 0 48
+Rstfz stfz 0 48
+Rscz scz 0 48
+Rscfz scfz 0 48
+
+* our pads: 200 fF and the 48 ohm ODT
 Cpad0 dq0 0 200f
 Cpad31 dq31 0 200f
 Cpadz dqz 0 200f
+Rodt0 dq0 0 48
+Rodt31 dq31 0 48
+Rodtz dqz 0 48
 
 * DQ mode: pol high, vs = 1 (about 45 mV), reset released at 1 ns
 Vrst rsts 0 pwl(0 0 0.975n 0 1.025n {vdd})
@@ -79,7 +123,7 @@ Cqbrz qbrz 0 5f
 Cqfz qfz 0 5f
 Cqbfz qbfz 0 5f
 
-.tran 2p 12n
+.tran 2p 12n 0 5p
 
 .control
 run
