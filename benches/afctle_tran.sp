@@ -6,9 +6,11 @@ AF-CTLE read transient: PRBS7 through a lossy line, eye and VOS
 .include "../cells/bias_gen.spice"
 
 * Two AF-CTLEs see the same DQ: Xon in DQ mode with afen high and Xoff with
-* afen low. The first 82 ns carry one PRBS7 period. After it the source ramps
-* slowly up and down once for each vs code with both receivers in hold mode,
-* where the threshold sits at +VOS on the way up and at -VOS on the way down.
+* afen low. The first 82 ns carry one PRBS7 period. After it the pad ramps
+* at 50 mV/ns up and down about Vref once for each vs code with both
+* receivers in hold mode, where y rises at +VOS and falls at -VOS, and last
+* once at vs = 1 in DQ mode, where the signs swap. The ramps reach +-200 mV,
+* or +-400 mV for vs = 3.
 
 .param vdq=1.1 fd=10
 
@@ -26,7 +28,7 @@ Cib3 ib3 0 50f
 * DQ, PRBS7 x^7 + x^6 + 1 from all ones, oldest bit first, 50 ps edges
 * The source swings 0 to 1.1 V behind 40 ohm, so the pad sees 0 to 0.4 V with
 * the 48 ohm ODT. Three RC sections lose 5.9 dB at 800 MHz against DC.
-Vdq dqs 0 pwl( 0 0 1.9750n 0 2.0250n {vdq} 6.3500n {vdq} 6.4000n 0 10.1000n 0 10.1500n {vdq}
+Vdq dqa 0 pwl( 0 0 1.9750n 0 2.0250n {vdq} 6.3500n {vdq} 6.4000n 0 10.1000n 0 10.1500n {vdq}
 + 10.7250n {vdq} 10.7750n 0 13.8500n 0 13.9000n {vdq} 15.1000n {vdq} 15.1500n 0 17.6000n 0 17.6500n
 + {vdq} 18.2250n {vdq} 18.2750n 0 18.8500n 0 18.9000n {vdq} 19.4750n {vdq} 19.5250n 0 21.3500n 0
 + 21.4000n {vdq} 23.8500n {vdq} 23.9000n 0 25.1000n 0 25.1500n {vdq} 25.7250n {vdq} 25.7750n 0
@@ -43,9 +45,15 @@ Vdq dqs 0 pwl( 0 0 1.9750n 0 2.0250n {vdq} 6.3500n {vdq} 6.4000n 0 10.1000n 0 10
 + {vdq} 68.8500n {vdq} 68.9000n 0 69.4750n 0 69.5250n {vdq} 71.3500n {vdq} 71.4000n 0 71.9750n 0
 + 72.0250n {vdq} 73.8500n {vdq} 73.9000n 0 75.1000n 0 75.1500n {vdq} 76.3500n {vdq} 76.4000n 0
 + 77.6000n 0 77.6500n {vdq} 78.2250n {vdq} 78.2750n 0 78.8500n 0 78.9000n {vdq} 79.4750n {vdq}
-+ 79.5250n 0 80.1000n 0 80.1500n {vdq} 80.7250n {vdq} 80.7750n 0 82.0000n 0 83.0000n 0.14 85.0000n
-+ 0.14 90.0000n 0.97 95.0000n 0.14 97.0000n 0.14 102.0000n 0.97 107.0000n 0.14 109.0000n 0.14
-+ 114.0000n 0.97 119.0000n 0.14 121.0000n 0.14 126.0000n 0.97 131.0000n 0.14)
++ 79.5250n 0 80.1000n 0 80.1500n {vdq} 80.7250n {vdq} 80.7750n 0 82.0000n 0)
+
+* VOS ramps at the source, which the 40 ohm, the line and the ODT divide by
+* 133/48
+.param lo2={(vddq/6-0.2)*133/48} hi2={(vddq/6+0.2)*133/48}
+.param lo4={(vddq/6-0.4)*133/48} hi4={(vddq/6+0.4)*133/48}
+Vramp dqs dqa pwl(0 0 82n 0 83n {lo2} 84n {lo2} 92n {hi2} 94n {hi2} 102n {lo2} 104n {lo2} 112n {hi2}
++ 114n {hi2} 122n {lo2} 124n {lo2} 132n {hi2} 134n {hi2} 142n {lo2} 143n {lo4} 144n {lo4} 160n {hi4}
++ 162n {hi4} 178n {lo4} 180n {lo2} 188n {hi2} 190n {hi2} 198n {lo2} 200n {lo2})
 Rson dqs on0 40
 Rs1on on0 on1 15
 Cs1on on1 0 4p
@@ -72,13 +80,14 @@ Rvrefoff vrefs vrefoff 18k
 Cvrefon vrefon 0 2p
 Cvrefoff vrefoff 0 2p
 
-* controls: pol high (DFE) for the PRBS, low (hold) from 82 ns
-* vs = 1 for the PRBS, then 0, 1, 2 and 3 from 84, 96, 108 and 120 ns
-Vpol pols 0 pwl(0 {vdd} 82n {vdd} 82.05n 0)
+* controls: pol high (DFE) for the PRBS, low (hold) from 82 ns, high again
+* from 179 ns, and vs = 1 for the PRBS, then 0, 1, 2, 3 and 1 from 82, 103,
+* 123, 143 and 179 ns, each while the pad sits low
+Vpol pols 0 pwl(0 {vdd} 82n {vdd} 82.05n 0 179n 0 179.05n {vdd})
 Rpol pols pol 200
-Vvs0 vs0s 0 pwl(0 {vdd} 82n {vdd} 82.05n 0 96n 0 96.05n {vdd} 108n {vdd} 108.05n 0 120n 0 120.05n {vdd})
+Vvs0 vs0s 0 pwl(0 {vdd} 82n {vdd} 82.05n 0 103n 0 103.05n {vdd} 123n {vdd} 123.05n 0 143n 0 143.05n {vdd})
 Rvs0 vs0s vs0 200
-Vvs1 vs1s 0 pwl(0 0 108n 0 108.05n {vdd})
+Vvs1 vs1s 0 pwl(0 0 123n 0 123.05n {vdd} 179n {vdd} 179.05n 0)
 Rvs1 vs1s vs1 200
 Vfd0 fd0 0 {vdd*(fd - 2*floor(fd/2))}
 Vfd1 fd1 0 {vdd*(floor(fd/2) - 2*floor(fd/4))}
@@ -120,7 +129,7 @@ Cqbroff qbroff 0 5f
 Cqfoff qfoff 0 5f
 Cqbfoff qbfoff 0 5f
 
-.tran 5p 132n
+.tran 5p 200n 0 10p
 
 .control
 * made before the first analysis, so they stay visible in later plots
@@ -130,12 +139,16 @@ let latency = 0
 let out_cm_v = 0
 let swing_on_mv = 0
 let swing_off_mv = 0
-let vos = vector(4)
+* The VOS figures start at a failing value, so a ramp on which y does not
+* toggle leaves its code failing, and vos_failures counts those edges.
+let vos = vector(4)*0 - 1000
+let vos_dfe_mv = -1000
+let vos_failures = 20
 let up_on = 0
 let down_on = 0
 let up_off = 0
 let down_off = 0
-let cross_t = 0
+let edge_t = 0
 
 run
 let don = v(opon) - v(onon)
@@ -159,38 +172,64 @@ if latency < 50p
   let failed = 1
 end
 
-* threshold shift for each vs code, less the afen-low receiver's own
+* threshold for each ramp on the edges of y, less the afen-low receiver's
+let yon_level = v(yon) - 0.5*v(vdd)
+let yoff_level = v(yoff) - 0.5*v(vdd)
+compose starts values 84n 104n 124n 144n 180n
+compose turns values 94n 114n 134n 162n 190n
+compose ends values 104n 124n 144n 180n 200n
+let vos_failures = 0
+let shift = vector(5)*0 - 1000
 let code = 0
-while code < 4
-  let start = 85n + 12n*code
-  let turn = start + 5n
-  let cross_t = 0
-  meas tran cross_t when don=0 rise=1 from=$&start
-  if cross_t = 0
-    let failed = 1
+while code < 5
+  let start = starts[code]
+  let turn = turns[code]
+  let stop = ends[code]
+  let missing = 0
+  let edge_t = 0
+  meas tran edge_t when yon_level=0 rise=1 from=$&start to=$&turn
+  if edge_t = 0
+    let missing = missing + 1
+  else
+    meas tran up_on find inon at=$&edge_t
   end
-  meas tran up_on find inon at=$&cross_t
-  let cross_t = 0
-  meas tran cross_t when don=0 fall=1 from=$&turn
-  if cross_t = 0
-    let failed = 1
+  let edge_t = 0
+  meas tran edge_t when yon_level=0 fall=1 from=$&turn to=$&stop
+  if edge_t = 0
+    let missing = missing + 1
+  else
+    meas tran down_on find inon at=$&edge_t
   end
-  meas tran down_on find inon at=$&cross_t
-  let cross_t = 0
-  meas tran cross_t when doff=0 rise=1 from=$&start
-  if cross_t = 0
-    let failed = 1
+  let edge_t = 0
+  meas tran edge_t when yoff_level=0 rise=1 from=$&start to=$&turn
+  if edge_t = 0
+    let missing = missing + 1
+  else
+    meas tran up_off find inoff at=$&edge_t
   end
-  meas tran up_off find inoff at=$&cross_t
-  let cross_t = 0
-  meas tran cross_t when doff=0 fall=1 from=$&turn
-  if cross_t = 0
-    let failed = 1
+  let edge_t = 0
+  meas tran edge_t when yoff_level=0 fall=1 from=$&turn to=$&stop
+  if edge_t = 0
+    let missing = missing + 1
+  else
+    meas tran down_off find inoff at=$&edge_t
   end
-  meas tran down_off find inoff at=$&cross_t
-  let vos[code] = 1000*((up_on - down_on) - (up_off - down_off))/2
+  if missing = 0
+    let shift[code] = 1000*((up_on - down_on) - (up_off - down_off))/2
+  end
+  let vos_failures = vos_failures + missing
   let code = code + 1
 end
+let vos[0] = shift[0]
+let vos[1] = shift[1]
+let vos[2] = shift[2]
+let vos[3] = shift[3]
+* In DQ mode y first rises at -VOS and first falls at +VOS, so the DFE sign
+* gives a positive vos_dfe_mv.
+if shift[4] > -1000
+  let vos_dfe_mv = -shift[4]
+end
+
 if failed > 0
   echo "error: a measure failed, no figures"
   quit 1
@@ -276,6 +315,8 @@ echo "vos0_mv = $&vos0_mv"
 echo "vos1_mv = $&vos1_mv"
 echo "vos2_mv = $&vos2_mv"
 echo "vos3_mv = $&vos3_mv"
+echo "vos_dfe_mv = $&vos_dfe_mv"
+echo "vos_failures = $&vos_failures"
 echo "eye_height_on_mv = $&eye_height_on_mv"
 echo "eye_height_off_mv = $&eye_height_off_mv"
 echo "eye_width_on_ui = $&eye_width_on_ui"
