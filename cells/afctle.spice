@@ -90,11 +90,6 @@ Xpf osf self os VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xpe ose sele os VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ feeds the delayed DFE pair, afen and pol high, fd > 0
 Xph osh selh os VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ feeds the hold pair, afen high and pol low
 Xpz VDD afenb os VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dumps the offset current while afen is low
-* A pair whose tail is off still toggles its gates, and its floating tail
-* would then pump charge into the outputs, so an idle tail is held at VDD.
-Xqf osf self VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
-Xqe ose sele VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
-Xqh osh selh VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 
 * offset pairs
 * Each pair sinks the offset current from one output. Static switches in the
@@ -108,7 +103,7 @@ Xhn outn q osh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 * comparator
 Xkt kt nos VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 200 uA, which the falling decision needs at ss
-Xka kd outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for the loop delay at ss, 7.4 mV sigma
+Xka kd outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for the loop delay at ss, 7.4 mV sigma, kept small because the outputs are the peaking node
 Xkb c outn kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to Xka
 Xkp kd kd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror, L 0.25 for matching
 Xkq c kd VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.25 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ 10 % over Xkp, so c sits at the 1 V trip of Xqb at zero input
@@ -127,11 +122,13 @@ Cqb qb VSS 3f  $ estimated wire load
 
 * feedback delay
 * A minimum inverter charges the fd capacitors through transmission gates, and
-* two inverters sharpen its edge again for the delayed DFE pair.
+* two NOR gates sharpen its edge again for the delayed DFE pair. They hold
+* both its gates low at fd = 0, because its floating tail would otherwise
+* pump charge into the outputs as they toggle, just after the direct step.
 Xe1 e q VDD VSS afctle_invd
 Xce e fd0 fd1 fd2 fd3 fd4 fdb0 fdb1 fdb2 fdb3 fdb4 VDD VSS afctle_caps
-Xe2 qd e VDD VSS afctle_inv
-Xe3 qbd qd VDD VSS afctle_inv
+Xe2 qd e seleb VDD VSS afctle_nor2
+Xe3 qbd qd seleb VDD VSS afctle_nor2
 Ce e VSS 3f  $ estimated wire load
 
 * outputs
