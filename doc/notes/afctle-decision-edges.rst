@@ -16,3 +16,7 @@ gave max_ui 1.06. That cut was dropped.
 qb switches about one gate after the comparator on both edges, so y is now one
 inverter from qb and yb one inverter from y. The same hand run gives 425 and
 450 ps, and the feedback delay moved by less than 0.02 UI.
+
+The latch has since gone (see "AF-CTLE feedback delay"). y still comes from qb
+through one inverter, and qb is now one inverter from c, so both edges of y
+take the comparator and two inverters.

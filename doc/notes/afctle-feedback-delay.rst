@@ -35,3 +35,82 @@ The margin came with the CTLE changes for the sampler load (see that note),
 which sped up the output node. With the bias from bias_gen and the latch clear
 of the later fix, min_ui is now 0.749 (ss), 0.698 (tt) and 0.587 (ff), and
 max_ui 2.18 (ss), 1.74 (tt) and 1.32 (ff).
+
+Through the line and at both temperature ends
+---------------------------------------------
+
+The bench drove an ideal 50 ps step onto the pad, and it ran only at each
+corner's own temperature. It now drives the step from the lane's DRAM-side
+output stage (legs of the corner, gates switched by 50 ps edges behind 50
+ohm) through the DQ line of the channel, one line for each AF-CTLE, and an
+own row runs it at -40 and 105 C at every corner. On the cell of the first
+lane that gave min_ui 0.883 at ss and -40 C and 0.877 at ss and 105 C, against
+0.8. The slow edge was the falling one, and a probe of the latch showed where
+the time went at ss and -40 C: 188 ps from the output crossing to the
+comparator's decision, 182 ps more until qb rose through the NAND3, 71 ps to
+q, and 120 ps for the output to reach the middle of its step.
+
+The constant-gm bias explains the cold end. The comparator tail fell from 150
+to about 105 uA at ss and -40 C, so the comparator and the latch slowed
+together. The comparator tail now comes from the offset reference (see
+"AF-CTLE offset current over temperature"), which holds over temperature.
+
+Four cuts followed, each run with ``signoff sim`` of fbdelay at ss with
+``--at temp=-40,105`` (and ff for max_ui), 2026-12-20:
+
+1. Two mirror comparators with their diodes on opposite sides, for a
+   differential output, each at 90 uA with half of the old pair, into the same
+   latch: min_ui 0.892 (-40 C) and 0.953 (105 C). Each comparator had half the
+   current of the old one, and the fast edge of cn came 240 ps after the
+   crossing at ss and 105 C.
+2. One comparator at 150 uA from the reference, the SR latch replaced by
+   inverters (qb one inverter from c, q one more) with the fd capacitors on q
+   and qb: min_ui 0.712 and 0.791 at ss, but max_ui only 0.895 at ff and
+   -40 C. An NMOS capacitor switch stops passing near VDD - Vt, so on one edge
+   the capacitor hardly counts. Transmission gates and twice the capacitance
+   gave max_ui 1.01 to 1.13 at ff, with rise and fall far apart.
+3. The comparator at 200 uA with an lvt pair, q from its own light inverter so
+   both q and qb are one drive stage from c, and 37 fF units on q and qb:
+   min_ui 0.629 and 0.656 at ss, but max_ui 0.84 to 0.95 at ff. With both
+   gates of the pair slow, its tail node collapses while both sit near
+   mid-rail, so the offset passes zero early and the capacitors buy little.
+4. The direct DFE pair stays on q and qb with no capacitor, and a second DFE
+   pair is fed from q through a minimum inverter that charges the fd
+   capacitors (8 fF units behind transmission gates) and two NOR gates that
+   sharpen the edge. The tail goes to one pair or the other through static
+   switches, fd = 0 taking the direct pair, so the loop still has no mux in
+   it. This met both rows everywhere, once the idle pair was gated off (see
+   "AF-CTLE idle offset pair").
+
+A 10 % wider mirror output device puts c at the 1 V trip of the qb inverter at
+zero input, which balances the two edges of the decision at ss.
+
+Figures of the committed cell, ``signoff sim signoff/orgalow.toml fbdelay
+--corner C`` with and without ``--at temp=-40,105``, 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - min_ui (fd = 0)
+     - max_ui (fd = 31)
+     - step_mv
+   * - tt, 27 C
+     - TT
+   * - tt, -40 C
+     - TTC
+   * - tt, 105 C
+     - TTH
+   * - ss, -40 C
+     - SSC
+   * - ss, 105 C
+     - SSH
+   * - ff, -40 C
+     - FFC
+   * - ff, 105 C
+     - FFH
+
+At tt, hand runs with fd = 1, 6 and 12 on the second AF-CTLE gave about 0.85,
+0.97 and 1.19 UI, so the delayed pair starts about 0.35 UI above fd = 0 and
+then steps by about 0.03 UI a code. The lane's fd codes were chosen on the old
+cell and have to be found again.

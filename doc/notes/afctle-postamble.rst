@@ -15,3 +15,8 @@ postamble with missed_edges = 0 and an idle margin of 105 mV, and 20 mismatch
 samples at each of tt, ss and ff give idle margins of 51 to 143 mV with no
 edge missed or added. The larger hysteresis delays y by about 20 ps more at
 ss, which the DQS delay training absorbs.
+
+That fix held at each corner's own temperature only. At ss and -40 C the
+constant-gm offset current fell and the postamble failed again, and vs = 3
+now sits near 280 mV on a temperature-stable current (see "AF-CTLE offset
+current over temperature").

@@ -1,0 +1,24 @@
+AF-CTLE idle offset pair
+========================
+
+With two DFE pairs in the cell, the one that the tail does not feed still sees
+its gates toggle. Its source node floats, so each toggle moves charge between
+the outputs through it. The delayed pair toggles a few gates after the direct
+one, just as the direct step is settling, and at fd = 0 that pushed the middle
+of the falling step from 0.639 UI to 0.789 UI at ss and 105 C (hand runs of
+the fbdelay deck with and without the delayed pair, 2026-12-20).
+
+A first fix held every idle tail at VDD through a small PMOS. That is wrong
+for an NMOS pair, because a gate at VDD then turns its device on towards the
+output, which sits near 1 V. The ctle_ac bench at ff showed it at once: a DC
+gain of -11.5 dB, 21.8 dB of peaking near 957 MHz and 10 mV between the
+outputs at zero input, since the comparator's own output now fed back into
+the outputs through the idle pairs.
+
+The delayed pair's gates now come from two NOR gates that hold both low while
+the direct pair is selected, so that pair neither conducts nor pumps. The
+direct pair is left as it was when fd > 0, like the hold pair on DQ, because
+gating it would put a gate into the shortest loop, and its gates switch
+together with the active pair's first edge. With the NOR gates, fbdelay gives
+min_ui 0.590 and 0.638 at ss and -40 and 105 C, and ctle_ac at ff gives 0.80
+dB at DC and 4.97 dB of peaking (``signoff sim``, 2026-12-20).
