@@ -121,14 +121,15 @@ Cq q VSS 3f  $ estimated wire load
 Cqb qb VSS 3f  $ estimated wire load
 
 * feedback delay
-* A minimum inverter charges the fd capacitors through transmission gates, and
-* two NOR gates sharpen its edge again for the delayed DFE pair. They hold
-* both its gates low at fd = 0, because its floating tail would otherwise
-* pump charge into the outputs as they toggle, just after the direct step.
-Xe1 e q VDD VSS afctle_invd
+* A weak NOR gate charges the fd capacitors through transmission gates, and
+* two inverters sharpen its edge again for the delayed DFE pair. With the
+* direct pair selected the NOR holds e low, so the delayed pair's gates stay
+* still, because its floating tail would otherwise pump charge into the
+* outputs as they toggle, just after the direct step.
+Xe1 e qb seleb VDD VSS afctle_nord
 Xce e fd0 fd1 fd2 fd3 fd4 fdb0 fdb1 fdb2 fdb3 fdb4 VDD VSS afctle_caps
-Xe2 qd e seleb VDD VSS afctle_nor2
-Xe3 qbd qd seleb VDD VSS afctle_nor2
+Xe2 qbd e VDD VSS afctle_inv
+Xe3 qd qbd VDD VSS afctle_inv
 Ce e VSS 3f  $ estimated wire load
 
 * outputs
@@ -146,10 +147,12 @@ Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balanced edges
 .ends afctle_inv2
 
-.subckt afctle_invd y a VDD VSS
-Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sets the fd step with the capacitor unit
-Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ equal rising and falling steps
-.ends afctle_invd
+.subckt afctle_nord y a b VDD VSS
+Xna y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sets the fd step with the capacitor unit
+Xnb y b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static
+Xpb m b VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ static, wide so the stack acts as one 1.4 um device
+Xpa y a m VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ equal rising and falling steps
+.ends afctle_nord
 
 .subckt afctle_invf y a VDD VSS
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, loop delay at ss
@@ -192,19 +195,19 @@ Xpb y b m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .subckt afctle_caps n fd0 fd1 fd2 fd3 fd4 fdb0 fdb1 fdb2 fdb3 fdb4 VDD VSS
 * Transmission gates, because an NMOS alone stops passing at VDD - Vt and one
 * edge would then skip most of the capacitor.
-Xc0 t0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 8 fF unit
+Xc0 t0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5  $ 10 fF unit
 Xn0 t0 fd0 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 Xp0 t0 fdb0 n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc1 t1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=4.1  $ 2 units
+Xc1 t1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=5.1  $ 2 units
 Xn1 t1 fd1 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 Xp1 t1 fdb1 n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc2 t2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=8.3  $ 4 units
-Xn2 t2 fd2 n VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ well under the inverter's resistance
-Xp2 t2 fdb2 n VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as Xn2
-Xc3 t3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=16.7  $ 8 units
-Xn3 t3 fd3 n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well under the inverter's resistance
-Xp3 t3 fdb3 n VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xn3
-Xc4 t4 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=33.5  $ 16 units
-Xn4 t4 fd4 n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well under the inverter's resistance
-Xp4 t4 fdb4 n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as Xn4
+Xc2 t2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=10.3  $ 4 units
+Xn2 t2 fd2 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xp2 t2 fdb2 n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xc3 t3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=20.7  $ 8 units
+Xn3 t3 fd3 n VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ well under the NOR's resistance
+Xp3 t3 fdb3 n VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as Xn3
+Xc4 t4 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=41.5  $ 16 units
+Xn4 t4 fd4 n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well under the NOR's resistance
+Xp4 t4 fdb4 n VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xn4
 .ends afctle_caps

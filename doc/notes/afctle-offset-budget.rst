@@ -1,0 +1,129 @@
+AF-CTLE offset budget
+=====================
+
+The plan gave the AF-CTLE pair a 3 sigma offset of about 15 mV. The cell of
+the first lane was far from that. The offset bench (ctle_offset, 20 mismatch
+samples at tt, 2026-12-20) gave a sigma of 16.2 mV at the CTLE's output zero
+and 19.1 mV at the loop's decision, with +7.1 mV of systematic offset from the
+comparator's single-ended mirror. That is about 57 mV at 3 sigma, more than
+the DQ VOS of about 45 mV.
+
+The bench ramps the pad difference slowly through zero and back with afen
+low, first about 0 V as in the DQS idle and then about VDDQ/6 as on DQ. The
+mean of the pad difference at the rising and the falling edge of y is the
+decision offset (offset_mv and offset_dq_mv), and the ramp's lag drops out of
+it. ctle_offset_mv is the pad difference where the output crosses zero.
+
+Where it came from
+------------------
+
+A hand DC run of the first cell at tt, with 1 mV put on each device's gate or
+1 % on each resistor, gave the input-referred offset per unit of mismatch. With
+the kit's matching constants for each pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Per unit
+     - Sigma of the pair
+     - Input-referred sigma
+   * - input pair Xm1 (PMOS W 30, L 0.25)
+     - 1.0 mV/mV
+     - 3.0 mV
+     - 3.0 mV
+   * - split tails Xt1 (PMOS W 135, L 1)
+     - 6.0 mV/mV
+     - 0.71 mV
+     - 4.3 mV
+   * - stage-2 pair Xm2 (PMOS W 48, L 0.35)
+     - 3.8 mV/mV
+     - 2.0 mV
+     - 7.8 mV
+   * - output sinks Xsa, Xsb (NMOS W 20, L 0.5)
+     - 3.6 mV/mV
+     - 1.5 mV
+     - 5.4 mV
+   * - stage-1 loads Xr1 (W 2, L 8)
+     - 8.7 mV/%
+     - 0.73 %
+     - 6.3 mV
+   * - feedback resistors Xrf (W 1, L 30)
+     - 4.2 mV/%
+     - 0.53 %
+     - 2.2 mV
+
+Stage 1 loses DC gain by design (it is where the equalisation happens), so
+everything behind it counts about four times at the input. These add to
+12.7 mV, and the rest of the 16.2 mV is oxide and mobility mismatch.
+
+What changed
+------------
+
+The sinks went to L 2 at the same W, which lowers their gm/ID and quadruples
+their area, and the stage-1 loads to W 4 L 17, four times the area at the same
+resistance. The stage-2 pair stays as it is. Its gates load the TIA's input node, and
+a larger pair would lower the pole there, so it was not tried.
+
+The comparator could not grow. The CTLE's outputs are the node that sets the
+peaking, and every femtofarad there shows in ctle_ac at tt:
+
+1. Two comparators for a differential output, each pair half of an lvt W 6
+   L 0.25 device, dropped the peaking from 6.0 to 4.7 dB. With halves of W 3
+   L 0.18 the peaking came back, but each comparator then had 10.5 mV sigma,
+   and the loop got slower (see "AF-CTLE feedback delay").
+2. One lvt pair of W 10 L 0.2, 5.5 mV sigma, gave 4.95 dB of peaking and
+   min_ui 0.801 at ss and 105 C.
+3. A regular-Vt pair of W 6 L 0.18, 4.6 mV sigma, gave min_ui 0.822 at ss
+   and 105 C in a hand run of the fbdelay deck.
+
+The pair stays lvt W 6 L 0.18 (7.4 mV sigma). Its systematic offset is now set
+by a mirror output device 10 % wider than the diode, which puts c at the trip
+of the qb inverter at zero input.
+
+With the cell as committed, ``signoff sim signoff/orgalow.toml ctle_offset
+--corner tt --samples 20`` (2026-12-20) gives a sigma of 11.7 mV at the
+decision and 9.3 mV at the output zero, and 3 sigma about the mean spans -31.1
+to +39.2 mV. The systematic offset of the decision (the same bench without
+samples) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - Own temperature
+     - 105 C
+   * - tt
+     - TTC
+     - TT
+     - TTH
+   * - ss
+     - SSC
+     - SS
+     - SSH
+   * - ff
+     - FFC
+     - FF
+     - FFH
+
+The budget
+----------
+
+On DQ, Vref training takes out the part of the offset that the loop shares
+with the samplers, but the loop applies its tap around its own threshold. We
+keep 3 sigma of the decision offset, mean included, under the DQ VOS at vs =
+1, so the tap always outweighs the loop's own offset. The smallest DQ VOS is
+44 mV at ss (ctle_tran), so the rows ctle_offset_3sigma and
+ctle_offset_dq_3sigma allow 44 mV, against 39.2 mV measured.
+
+On DQS, the tightest moment is the return to idle after the postamble, where
+the output overshoots towards the threshold with the idle noise on top.
+dqs_idle prints that closest approach at the output as post_margin_mv, and it
+must cover the offset. At the output 3 sigma is about 42 mV (the DC gain is
+1.03 to 1.10), so the row dqs_post_margin_temps asks for at least 45 mV at
+both temperature ends of every corner. Without mismatch the bench gives 75.6
+mV at ss and 105 C, the smallest, so about 33 mV remain there. In the idle
+itself the margin is 206 mV or more at every corner and temperature, so about
+164 mV remain. The locked rows' 20 samples at ss give post margins of 50.1 to
+102.6 mV and idle margins of 182.7 to 234.1 mV.
