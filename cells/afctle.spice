@@ -121,13 +121,13 @@ Cq q VSS 3f  $ estimated wire load
 Cqb qb VSS 3f  $ estimated wire load
 
 * feedback delay
-* A weak NOR gate charges the fd capacitors through transmission gates, and
-* two inverters sharpen its edge again for the delayed DFE pair. With the
+* A weak NOR gate charges the fd capacitors, and two inverters sharpen its
+* edge again for the delayed DFE pair. With the
 * direct pair selected the NOR holds e low, so the delayed pair's gates stay
 * still, because its floating tail would otherwise pump charge into the
 * outputs as they toggle, just after the direct step.
 Xe1 e qb seleb VDD VSS afctle_nord
-Xce e fd0 fd1 fd2 fd3 fd4 fdb0 fdb1 fdb2 fdb3 fdb4 VDD VSS afctle_caps
+Xce e fd0 fd1 fd2 fd3 fd4 VSS afctle_caps
 Xe2 qbd e VDD VSS afctle_inv
 Xe3 qd qbd VDD VSS afctle_inv
 Ce e VSS 3f  $ estimated wire load
@@ -192,22 +192,18 @@ Xpa m a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xpb y b m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair
 .ends afctle_nor2
 
-.subckt afctle_caps n fd0 fd1 fd2 fd3 fd4 fdb0 fdb1 fdb2 fdb3 fdb4 VDD VSS
-* Transmission gates, because an NMOS alone stops passing at VDD - Vt and one
-* edge would then skip most of the capacitor.
-Xc0 t0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5  $ 10 fF unit
-Xn0 t0 fd0 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xp0 t0 fdb0 n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc1 t1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=5.1  $ 2 units
-Xn1 t1 fd1 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xp1 t1 fdb1 n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc2 t2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=10.3  $ 4 units
-Xn2 t2 fd2 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xp2 t2 fdb2 n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc3 t3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=20.7  $ 8 units
-Xn3 t3 fd3 n VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ well under the NOR's resistance
-Xp3 t3 fdb3 n VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as Xn3
-Xc4 t4 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=41.5  $ 16 units
-Xn4 t4 fd4 n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well under the NOR's resistance
-Xp4 t4 fdb4 n VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xn4
+.subckt afctle_caps n fd0 fd1 fd2 fd3 fd4 VSS
+* Each capacitor is switched at its bottom plate, where the NMOS sees its full
+* gate drive whatever n does. A transmission gate on n left a dead band near
+* mid-rail at ss, -40 C and 1.71 V, where neither device conducted.
+Xc0 n t0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ 6 fF unit, about 0.06 UI at ss
+Xs0 t0 fd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xc1 n t1 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.05  $ 2 units
+Xs1 t1 fd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xc2 n t2 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.15  $ 4 units
+Xs2 t2 fd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xc3 n t3 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.4  $ 8 units
+Xs3 t3 fd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ well under the NOR's resistance
+Xc4 n t4 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.8  $ 16 units
+Xs4 t4 fd4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ well under the NOR's resistance
 .ends afctle_caps

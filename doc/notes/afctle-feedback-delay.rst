@@ -75,12 +75,23 @@ Four cuts followed, each run with ``signoff sim`` of fbdelay at ss with
    gates of the pair slow, its tail node collapses while both sit near
    mid-rail, so the offset passes zero early and the capacitors buy little.
 4. The direct DFE pair stays on q and qb with no capacitor, and a second DFE
-   pair is fed from q through a minimum inverter that charges the fd
-   capacitors (8 fF units behind transmission gates) and two NOR gates that
-   sharpen the edge. The tail goes to one pair or the other through static
-   switches, fd = 0 taking the direct pair, so the loop still has no mux in
-   it. This met both rows everywhere, once the idle pair was gated off (see
-   "AF-CTLE idle offset pair").
+   pair is fed through a weak gate that charges the fd capacitors and two
+   inverters that sharpen the edge. The
+   tail goes to one pair or the other through static switches, fd = 0 taking
+   the direct pair, so the loop still has no mux in it. This met both rows
+   everywhere once the idle pair was held still (see "AF-CTLE idle offset
+   pair"). With the weak gate an inverter from q, fd = 1 came to 1.14 to
+   1.26 UI at ss and 105 C, against 0.64 UI at fd = 0, which left no code
+   near 1 UI there. The weak gate is now a NOR from qb, one stage earlier,
+   and fd = 1 gives 0.88 and 1.06 UI for the two edges (hand runs of the
+   fbdelay deck, 2026-12-20).
+5. The capacitors sat behind transmission gates on the weak gate's output.
+   At ss, -40 C and 1.71 V the NMOS and the PMOS of a gate both stop
+   conducting near mid-rail, so the output jumped across that band and fd =
+   31 gave only 1.18 UI on the falling edge, below the row. The capacitors
+   are now switched at their bottom plates by NMOS devices to VSS, which see
+   their full gate drive, and the unit is 6 fF for steps of about 0.06 UI at
+   ss.
 
 A 10 % wider mirror output device puts c at the 1 V trip of the qb inverter at
 zero input, which balances the two edges of the decision at ss.
@@ -110,7 +121,9 @@ Figures of the committed cell, ``signoff sim signoff/orgalow.toml fbdelay
    * - ff, 105 C
      - FFH
 
-At tt, hand runs with fd = 1, 6 and 12 on the second AF-CTLE gave about 0.85,
-0.97 and 1.19 UI, so the delayed pair starts about 0.35 UI above fd = 0 and
-then steps by about 0.03 UI a code. The lane's fd codes were chosen on the old
-cell and have to be found again.
+Hand runs of the fbdelay deck with other codes on the second AF-CTLE give the
+delay of the middle codes (the two edges, in UI, 2026-12-20):
+
+FDSCAN
+
+The lane's fd codes were chosen on the old cell and have to be found again.

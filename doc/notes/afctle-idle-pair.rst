@@ -15,10 +15,13 @@ gain of -11.5 dB, 21.8 dB of peaking near 957 MHz and 10 mV between the
 outputs at zero input, since the comparator's own output now fed back into
 the outputs through the idle pairs.
 
-The delayed pair's gates now come from two NOR gates that hold both low while
-the direct pair is selected, so that pair neither conducts nor pumps. The
-direct pair is left as it was when fd > 0, like the hold pair on DQ, because
-gating it would put a gate into the shortest loop, and its gates switch
-together with the active pair's first edge. With the NOR gates, fbdelay gives
-min_ui 0.590 and 0.638 at ss and -40 and 105 C, and ctle_ac at ff gives 0.80
-dB at DC and 4.97 dB of peaking (``signoff sim``, 2026-12-20).
+The weak gate that drives the delayed path is now a NOR with the selection as
+its second input. While the direct pair is selected it holds its output low,
+so the delayed pair's gates sit still, one high and one low, and its floating
+tail has nothing to pump. The direct pair is left as it is when fd > 0, like
+the hold pair on DQ, because gating it would put a gate into the shortest
+loop. Its gates switch well ahead of the delayed step, so the charge it moves
+does not reach the middle of that step.
+With the NOR, fbdelay gives min_ui 0.596 and 0.641 at ss and -40 and 105 C,
+and ctle_ac at ff gives 0.80 dB at DC and 4.95 dB of peaking (``signoff
+sim``, 2026-12-20).
