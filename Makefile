@@ -20,7 +20,7 @@ test: build
 	cd $(BUILD) && ctest -j $(JOBS) --output-on-failure
 	signoff run signoff/orgalow.toml
 
-# whole lane on transistors at one corner
+# the model bench, then the whole lane on transistors at DQ0's trained codes, at one corner
 lane: build
 	signoff sim signoff/orgalow.toml lane --corner $(CORNER) --samples 0
 
@@ -47,9 +47,9 @@ margin: build
 	gnuplot -e "data='$(MODEL_RUN)/bathtub.csv'; output='doc/plots/bathtub_$(CORNER).png'; corner='$(CORNER)'" doc/plots/bathtub.gp
 	gnuplot -e "data='$(MODEL_RUN)/training.csv'; codes='$(MODEL_RUN)/training_codes.csv'; output='doc/plots/training_$(CORNER).png'; corner='$(CORNER)'" doc/plots/training.gp
 
-# whole lane on the behavioural stand-ins
+# whole lane on the behavioural stand-ins, at tt, with its inputs from benches/lane/standin-inputs.txt
 lane-standin: build
-	$(BIN)/orgalow_lane --standin all --corner $(CORNER) --work build/lane/standin-$(CORNER)
+	$(BIN)/orgalow_lane --work build/lane/standin-tt
 
 # channel model from its generator, its check, and its loss plot in doc/
 channel: build

@@ -126,6 +126,22 @@ double first_crossing(const Waveform& wave, double level, Edge edge, double from
     return times.front();
 }
 
+// --- bench DRAM side
+
+DramLegs dram_legs(Runner& runner) {
+    std::string folder = runner.run("dram_legs");
+    Table table = read_table(folder + "/dram_legs.txt");
+    DramLegs legs;
+    legs.down_exact = table.column("pd_legs").front();
+    legs.up_exact = table.column("pu_legs").front();
+    legs.down = static_cast<int>(std::lround(legs.down_exact));
+    legs.up = static_cast<int>(std::lround(legs.up_exact));
+    if (legs.down < 1 || legs.down > 200 || legs.up < 1 || legs.up > 200)
+        throw std::runtime_error("dram_legs: " + std::to_string(legs.down_exact) + " and " + std::to_string(legs.up_exact) +
+                                 " legs lie outside 1 to 200");
+    return legs;
+}
+
 // --- driver tables and ZQ replicas
 
 void driver_tables(Runner& runner, Parameters& p) {
@@ -466,6 +482,13 @@ double Parameters::replica_volts(int pd, int pu) const {
         "second ZQ replica at pd " + std::to_string(pd) + " and pu " + std::to_string(pu));
 }
 
+DramLegs characterise_dram_legs(const Setup& setup) {
+    Runner runner{setup, "", 0};
+    DramLegs legs = dram_legs(runner);
+    legs.seconds = runner.seconds;
+    return legs;
+}
+
 Parameters characterise(const Setup& setup, const Termination& termination) {
     Parameters p;
     p.corner = setup.corner;
@@ -485,7 +508,13 @@ Parameters characterise(const Setup& setup, const Termination& termination) {
     p.dqs_vs = setup.dqs_vs;
 
     Runner runner{setup, "", 0};
-    runner.params = param_line("dram_pd_legs", setup.dram_pd_legs) + param_line("dram_pu_legs", setup.dram_pu_legs) +
+    int pd_legs = setup.dram_pd_legs, pu_legs = setup.dram_pu_legs;
+    if (pd_legs <= 0 || pu_legs <= 0) {
+        DramLegs legs = dram_legs(runner);
+        pd_legs = legs.down;
+        pu_legs = legs.up;
+    }
+    runner.params = param_line("dram_pd_legs", pd_legs) + param_line("dram_pu_legs", pu_legs) +
                     param_line("dq_vs", setup.dq_vs) + param_line("dqs_vs", setup.dqs_vs);
     driver_tables(runner, p);
     reference(runner, p);
@@ -509,6 +538,7 @@ AfCheckRun run_af_check(const Setup& setup, const Parameters& p, const std::vect
     Setup own = setup;
     own.judge_only = false;
     Runner runner{own, "", 0};
+    if (setup.dram_pd_legs <= 0 || setup.dram_pu_legs <= 0) throw std::runtime_error("af_check: the DRAM legs are not set");
     runner.params = param_line("dram_pd_legs", setup.dram_pd_legs) + param_line("dram_pu_legs", setup.dram_pu_legs) +
                     param_line("dq_vs", vs) + param_line("dqs_vs", p.dqs_vs) + param_line("pd_code", p.pd_code) +
                     param_line("pu_code", p.pu_code) + param_line("vref_volts", vref_volts) + param_line("fd_code", fd);

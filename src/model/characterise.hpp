@@ -15,11 +15,20 @@ struct Setup {
     std::string work;      // one folder per deck goes under it
     std::string header;    // models, temperature and supplies of the corner
     std::string netlist;   // the cells
-    int dram_pd_legs = 0, dram_pu_legs = 0;
+    int dram_pd_legs = 0, dram_pu_legs = 0;  // 0: characterised at the corner
     int pd_code = -1, pu_code = -1;  // the termination; -1 takes the codes nearest 48 and 96 ohm
     int dq_vs = 1, dqs_vs = 3;
     bool judge_only = false;  // read what a kept run left, without simulating
 };
+
+// Legs of the bench DRAM's output stages at the setup's corner (dram_legs.sp): pull-down legs
+// for 48 ohm at VDDQ/6 and pull-up legs for VOH = VDDQ/3 into 48 ohm, each rounded
+struct DramLegs {
+    int down = 0, up = 0;
+    double down_exact = 0, up_exact = 0;
+    double seconds = 0;
+};
+DramLegs characterise_dram_legs(const Setup& setup);
 
 // Runs the decks in benches/model at the setup's corner and reads the model's parameters
 // from them. Throws on a failed run or measure. Once the driver tables and the Vref table

@@ -1,6 +1,8 @@
-// Link model bench: characterise the blocks at the corner, train in the logic, take the figures.
+// Link model and lane benches: characterise the blocks at the corner, train in the logic, take
+// the model's figures, and for the lane go on to the whole transistor deck at DQ0's codes.
 #include <algorithm>
 #include <array>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -13,7 +15,8 @@
 
 #include "common/ngspice.hpp"
 #include "common/prbs.hpp"
-#include "lane/codes.hpp"
+#include "common/skew.hpp"
+#include "lane/run.hpp"
 #include "measure/bathtub.hpp"
 #include "measure/eye.hpp"
 #include "model/characterise.hpp"
@@ -35,10 +38,10 @@ constexpr double first_read = 10e-9;
 constexpr int read_spacing_ui = 40;
 
 struct Settings {
-    std::string corner = "tt", root = ".", work, lane_codes = "benches/lane-codes.txt";
+    std::string corner = "tt", root = ".", work;
     int reads = 32;
-    double replica_skew = 0;
     bool judge_only = false, af_check = false;
+    bool lane = false, keep = false;
 };
 
 struct Codes8 {
@@ -212,9 +215,8 @@ double training_seconds = 0;
 
 // Training in the logic on the read path. Every DQ's codes are printed with its flag, and a
 // flag on DQ0, the lane's DQ, or a ZQ failure stops the bench.
-Codes8 trained_codes(const ReadPath& path, bool afen, const char* title, const std::string& trace_file) {
-    Registers registers;
-    registers.afen = afen;
+Codes8 trained_codes(const ReadPath& path, const Registers& registers, const char* title, const std::string& trace_file,
+                     TrainingResult* result) {
     TrainingResult t = train(path, registers);
     training_seconds += t.seconds;
     std::printf("\ntraining in the logic, %s: ZQ pd %d, pu %d%s; %ld cycles, %ld reads, %.1f CPU s "
@@ -247,6 +249,7 @@ Codes8 trained_codes(const ReadPath& path, bool afen, const char* title, const s
     }
     if (t.zq_fail) throw std::runtime_error(std::string("training, ") + title + ": ZQ ended with its fail flag");
     if (t.flags & 1) throw std::runtime_error(std::string("training, ") + title + ": DQ0 flagged");
+    if (result) *result = std::move(t);
     return codes;
 }
 
@@ -331,6 +334,66 @@ void af_check(const Setup& setup, const ReadPath& base, int vref, int fd) {
         csv << t * 1e9 << " " << deck.off.at(t) << " " << deck.on.at(t) << " " << model[0].at(t) << " " << model[1].at(t) << "\n";
 }
 
+// First crossing of `level` by a response, on its fine grid
+double response_crossing(const Response& response, double level) {
+    for (std::size_t k = 1; k < response.head.size(); ++k) {
+        double a = response.head[k - 1] - level, b = response.head[k] - level;
+        if ((a < 0) != (b < 0)) return (k - 1 + a / (a - b)) * response.step;
+    }
+    throw std::runtime_error("a response that never crosses its Vref level");
+}
+
+// The lag of the fall sampler's clock behind DQ at the sampler input, less the DRAM's skew,
+// measured as the lane measures it: the strobe path from the pad's falling edge to clkb at the
+// DQS delay code, less the DQ path from the pad's crossing of Vref to the CTLE output's zero
+// crossing, rise and fall averaged. The AF offset is left out.
+double strobe_lag(const Parameters& p, int dqs_code, int vref_code, double skew) {
+    Response rise = filter(p.dq_rise, p.ctle, 30e-9), fall = filter(p.dq_fall, p.ctle, 30e-9);
+    double swing = p.dq_rise.final_value, level = p.vref_volts[vref_code] - p.low_level;
+    double output_level = p.ctle.gain * level - p.ctle.output_offset;
+    double rise_path = response_crossing(rise, output_level) - response_crossing(p.dq_rise, level);
+    double fall_path = response_crossing(fall, output_level - rise.final_value) - response_crossing(p.dq_fall, level - swing);
+    return p.strobe_fall[dqs_code] - (rise_path + fall_path) / 2 - skew;
+}
+
+// DQ0 alone with the lane's read burst and neighbours, at the lane's codes and skew
+Eye lane_replica(const ReadPath& base, const Codes& codes, double skew) {
+    LaneReadTraffic traffic = lane_read_traffic();
+    int bits = static_cast<int>(traffic.read.size());
+    ReadPath replica = base;
+    replica.keep_history(true);
+    replica.set_dqs_delay(0, codes.dqs_delay);
+    replica.set_vref(0, codes.vref);
+    replica.set_fd(0, codes.fd);
+    replica.set_dq_vs(codes.dq_vs);
+    replica.set_dqs_vs(codes.dqs_vs);
+    replica.set_afen(codes.afen == 1);
+    replica.set_skew(lane_dq + 1, skew);
+
+    Burst burst;
+    burst.preamble = first_read;
+    burst.slots = bits;
+    for (int line = 0; line < dq_count + 2; ++line) burst.bits[line].assign(bits, false);
+    burst.bits[lane_dq + 1] = traffic.read;
+    burst.bits[lane_dq] = traffic.left;
+    burst.bits[lane_dq + 2] = traffic.right;
+    burst.skew[lane_dq + 1] = skew;
+    replica.burst(burst);
+    replica.advance(first_read + (bits + 10) * base.ui() + 20e-9);
+    return eye_width(output_wave(replica, lane_dq, false), compared(replica, lane_dq, traffic.guard, bits - traffic.guard),
+                     base.ui(), eye_margin);
+}
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+class Stopwatch {
+public:
+    double seconds() const { return std::chrono::duration<double>(std::chrono::steady_clock::now() - start_).count(); }
+
+private:
+    std::chrono::steady_clock::time_point start_ = std::chrono::steady_clock::now();
+};
+
 Settings parse(int argc, char** argv) {
     Settings s;
     for (int i = 1; i < argc; ++i) {
@@ -342,9 +405,9 @@ Settings parse(int argc, char** argv) {
         if (arg == "--corner") s.corner = value();
         else if (arg == "--root") s.root = value();
         else if (arg == "--work") s.work = value();
-        else if (arg == "--lane-codes") s.lane_codes = value();
         else if (arg == "--reads") s.reads = std::stoi(value());
-        else if (arg == "--replica-skew-ps") s.replica_skew = std::stod(value()) * ps;
+        else if (arg == "--lane") s.lane = true;
+        else if (arg == "--keep") s.keep = true;
         else if (arg == "--judge-only") s.judge_only = true;
         else if (arg == "--af-check") s.af_check = true;
         else throw std::runtime_error("unknown argument " + arg);
@@ -354,6 +417,7 @@ Settings parse(int argc, char** argv) {
 }
 
 }  // namespace
+
 
 int main(int argc, char** argv) {
     try {
@@ -365,24 +429,33 @@ int main(int argc, char** argv) {
         if (!header || !netlist) throw std::runtime_error("the model takes its models and cells from signoff (make model)");
         std::string work = !settings.work.empty() ? settings.work : dir ? std::string(dir) : "build/model/" + settings.corner;
         fs::create_directories(work);
-        // Our decks get an init of their own without ngbehavior=hsa, which made the driver
-        // sweep six times slower at tt for the same numbers.
+
+        // The lane deck keeps the project's own init, as the lane has always run under it.
+        // Our decks get one without ngbehavior=hsa, which made the driver sweep six times slower
+        // at tt for the same numbers.
+        const char* project_init = std::getenv("SPICE_USERINIT_DIR");
+        std::string lane_init = project_init ? project_init : fs::absolute(fs::path(settings.root) / "spice").string();
         fs::create_directories(work + "/spiceinit");
         write_text(work + "/spiceinit/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n");
         setenv("SPICE_USERINIT_DIR", fs::absolute(work + "/spiceinit").c_str(), 1);
 
-        LaneInputs lane = read_lane_inputs(settings.root + "/" + settings.lane_codes, settings.corner);
         Setup setup;
         setup.corner = settings.corner;
         setup.root = settings.root;
         setup.work = fs::absolute(work).string();
         setup.header = header;
         setup.netlist = netlist;
-        setup.dram_pd_legs = lane.setup.dram_pd_legs;
-        setup.dram_pu_legs = lane.setup.dram_pu_legs;
         setup.judge_only = settings.judge_only;
 
-        // ZQ in the logic on the driver and Vref tables; the channel is then run at its codes
+        // characterisation, with ZQ in the logic on the driver and Vref tables; the channel is
+        // then run at its codes
+        Stopwatch characterisation_clock;
+        DramLegs legs = characterise_dram_legs(setup);
+        setup.dram_pd_legs = legs.down;
+        setup.dram_pu_legs = legs.up;
+        std::printf("DRAM side at %s: %d pull-down legs (%.2f for 48 ohm at VDDQ/6), %d pull-up legs (%.2f for VDDQ/3 "
+                    "into 48 ohm)\n",
+                    settings.corner.c_str(), legs.down, legs.down_exact, legs.up, legs.up_exact);
         auto zq = [](const Parameters& tables) {
             TrainingResult z = calibrate_zq(tables);
             std::printf("ZQ in the logic at %s: pd %d (%.1f ohm down), pu %d (%.1f ohm up), %ld cycles%s\n",
@@ -393,26 +466,41 @@ int main(int argc, char** argv) {
             return std::make_pair(z.pd, z.pu);
         };
         Parameters p = characterise(setup, zq);
+        p.seconds += legs.seconds;
         print_parameters(p);
+        double characterisation_wall = characterisation_clock.seconds();
 
+        // every DQ's DRAM-side skew from the one shared draw
         ReadPath base(p, rate_main), fast(p, rate_fast);
-        auto skews = dram_skews();
+        for (int i = 0; i < dq_count; ++i) {
+            base.set_skew(i + 1, dram_dq_skew(i));
+            fast.set_skew(i + 1, dram_dq_skew(i));
+        }
         std::printf("\nDRAM-side DQS-to-DQ skew of DQ0 %+.1f ps (mt19937 seed %u); DQ1..DQ7 add package and board skew "
                     "(seed %u); the CTLE output is %.1f ps behind the DRAM edge\n",
-                    skews[0] / ps, skew_seed, board_seed, base.output_delay() / ps);
+                    dram_dq_skew(0) / ps, dram_skew_seed, board_skew_seed, base.output_delay() / ps);
         std::printf("noise %.1f mV rms at the CTLE input, white to 2 GHz, is %.2f mV rms at the sampler input; DQS jitter "
                     "%.1f ps rms\n",
                     noise_input * 1e3, noise_input * noise_gain(p.ctle, noise_band) * 1e3, jitter / ps);
 
         // codes from training in the logic, three times
-        Codes8 codes_on = trained_codes(base, true, "1.6 Gb/s, afen high", work + "/training.csv");
+        Stopwatch training_clock;
+        Registers registers;
+        TrainingResult first;
+        Codes8 codes_on = trained_codes(base, registers, "1.6 Gb/s, afen high", work + "/training.csv", &first);
         if (settings.af_check) {
             af_check(setup, base, codes_on.vref[0], codes_on.fd[0]);
             return 0;
         }
-        Codes8 codes_off = trained_codes(base, false, "1.6 Gb/s, afen low", "");
-        Codes8 codes_fast = trained_codes(fast, true, "1.866 Gb/s, afen high", "");
+        Registers afen_low = registers;
+        afen_low.afen = false;
+        Codes8 codes_off = trained_codes(base, afen_low, "1.6 Gb/s, afen low", "", nullptr);
+        Codes8 codes_fast = trained_codes(fast, registers, "1.866 Gb/s, afen high", "", nullptr);
+        double training_wall = training_clock.seconds();
 
+        // the model's figures
+        Stopwatch figures_clock;
+        double figures_begin = cpu_seconds();
         Figures f_on = figures(base, true, codes_on, settings.reads);
         Figures f_off = figures(base, false, codes_off, settings.reads);
         Figures f_fast = figures(fast, true, codes_fast, settings.reads);
@@ -433,34 +521,36 @@ int main(int argc, char** argv) {
             csv << f_on.tubs[0].phase[k] / ps << " " << std::max(f_on.tubs[0].error_rate[k], 1e-30) << " "
                 << std::max(f_on.tubs[w].error_rate[k], 1e-30) << "\n";
 
-        print_scan(margin_scan(base, true, codes_on, settings.reads), codes_on, "1.6 Gb/s, afen high");
+        // The lane takes none of the scan, so it leaves it out to save its time.
+        if (!settings.lane) print_scan(margin_scan(base, true, codes_on, settings.reads), codes_on, "1.6 Gb/s, afen high");
 
-        // lane replica: DQ0 with the lane's read and aggressors at the lane's codes
-        ReadPath replica = base;
-        replica.keep_history(true);
-        replica.set_dqs_delay(0, lane.codes.dqs_delay);
-        replica.set_vref(0, lane.codes.vref);
-        replica.set_fd(0, lane.codes.fd);
-        replica.set_dq_vs(lane.codes.dq_vs);
-        replica.set_dqs_vs(lane.codes.dqs_vs);
-        replica.set_afen(lane.codes.afen == 1);
-        Burst lane_burst;
-        lane_burst.preamble = first_read;
-        lane_burst.slots = 320;
-        auto left = prbs7(0x4b, 176 + 320 + 64), right = prbs7(0x13, 176 + 320 + 64);
-        lane_burst.bits[1] = prbs7(0x25, 320);
-        for (int line = 0; line < dq_count + 2; ++line)
-            if (line != 1) lane_burst.bits[line].assign(320, false);
-        for (int j = 0; j < 320; ++j) {
-            lane_burst.bits[0][j] = left[176 + j];
-            lane_burst.bits[2][j] = right[176 + j];
-        }
-        lane_burst.skew[1] = settings.replica_skew;
-        replica.burst(lane_burst);
-        replica.advance(first_read + 330 * base.ui() + 20e-9);
-        Eye replica_eye = eye_width(output_wave(replica, 0, false), compared(replica, 0, 16, 304), base.ui(), eye_margin);
-        std::printf("\nlane replica: DQ0 at the lane's %s codes, skew %+.1f ps, 288 bits compared\n", settings.corner.c_str(),
-                    settings.replica_skew / ps);
+        // the lane's codes: ZQ and DQ0's trained codes, and the registers as the logic set them
+        LaneInputs lane;
+        lane.codes.pd = first.pd;
+        lane.codes.pu = first.pu;
+        lane.codes.dqs_delay = codes_on.dqs[lane_dq];
+        lane.codes.vref = codes_on.vref[lane_dq];
+        lane.codes.fd = codes_on.fd[lane_dq];
+        lane.codes.dq_vs = registers.dq_vs;
+        lane.codes.dqs_vs = registers.dqs_vs;
+        lane.codes.afen = registers.afen ? 1 : 0;
+        lane.setup.dram_pd_legs = legs.down;
+        lane.setup.dram_pu_legs = legs.up;
+        if (first.pd != p.pd_code || first.pu != p.pu_code)
+            throw std::runtime_error("training's ZQ codes differ from those the channel was characterised at");
+
+        // the lane replica and the strobe lag at those codes
+        double skew = dram_dq_skew(lane_dq);
+        Eye replica = lane_replica(base, lane.codes, skew);
+        double lag = strobe_lag(p, lane.codes.dqs_delay, lane.codes.vref, skew);
+        if (!(lag >= 0)) throw std::runtime_error("the characterised strobe path is shorter than the DQ path");
+        lane.setup.strobe_whole_ui = static_cast<int>(std::floor(lag / base.ui()));
+        double figures_cpu = cpu_seconds() - figures_begin, figures_wall = figures_clock.seconds();
+
+        std::printf("\nlane replica: DQ%d at its trained codes (dqs_delay %d, vref %d, fd %d), skew %+.1f ps, %zu bits "
+                    "compared; strobe lag at those codes %.3f UI\n",
+                    lane_dq, lane.codes.dqs_delay, lane.codes.vref, lane.codes.fd, skew / ps,
+                    lane_read_traffic().read.size() - 2 * lane_read_traffic().guard, lag / base.ui());
 
         for (const auto* values : {&f_on.eye, &f_on.eye_1e12, &f_off.eye_1e12, &f_fast.eye_1e12})
             for (double v : *values)
@@ -469,14 +559,62 @@ int main(int argc, char** argv) {
         std::printf("\nfigures from the model at %s; rates are estimates with %.0f mV rms noise at the CTLE input and %.0f ps "
                     "rms DQS jitter; worst of 8 DQ (DQ%d, DQ%d, DQ%d, DQ%d), DQ0 beside it\n",
                     settings.corner.c_str(), noise_input * 1e3, jitter / ps, worst_eye, w, worst_gain, worst_fast);
-        std::printf("eye_width_ui = %.4f\neye_width_dq0_ui = %.4f\n", f_on.eye[worst_eye], f_on.eye[0]);
-        std::printf("eye_1e12_ui = %.4f\neye_1e12_dq0_ui = %.4f\n", f_on.eye_1e12[w], f_on.eye_1e12[0]);
-        std::printf("af_gain_ui = %.4f\naf_gain_dq0_ui = %.4f\n", gain[worst_gain], gain[0]);
-        std::printf("eye_1e12_1866_ui = %.4f\neye_1e12_1866_dq0_ui = %.4f\n", f_fast.eye_1e12[worst_fast], f_fast.eye_1e12[0]);
-        std::printf("replica_eye_width_ui = %.4f\nreplica_left_margin_ui = %.4f\nreplica_right_margin_ui = %.4f\n",
-                    replica_eye.width / base.ui(), replica_eye.left_margin / base.ui(), replica_eye.right_margin / base.ui());
+
+        // The lane bench prints the model bench's figures under other names, because its own
+        // eye_width_ui is the lane's.
+        const char* prefix = settings.lane ? "model_bench_" : "";
+        auto figure = [&](const char* name, double value) { std::printf("%s%s = %.4f\n", prefix, name, value); };
+        figure("eye_width_ui", f_on.eye[worst_eye]);
+        figure("eye_width_dq0_ui", f_on.eye[0]);
+        figure("eye_1e12_ui", f_on.eye_1e12[w]);
+        figure("eye_1e12_dq0_ui", f_on.eye_1e12[0]);
+        figure("af_gain_ui", gain[worst_gain]);
+        figure("af_gain_dq0_ui", gain[0]);
+        figure("eye_1e12_1866_ui", f_fast.eye_1e12[worst_fast]);
+        figure("eye_1e12_1866_dq0_ui", f_fast.eye_1e12[0]);
+        if (!settings.lane) {
+            figure("replica_eye_width_ui", replica.width / base.ui());
+            figure("replica_left_margin_ui", replica.left_margin / base.ui());
+            figure("replica_right_margin_ui", replica.right_margin / base.ui());
+            std::printf("replica_strobe_lag_ui = %.3f\n", lag / base.ui());
+        }
         std::printf("characterisation_cpu_s = %.1f\n", p.seconds);
         std::printf("training_cpu_s = %.1f\n", training_seconds);
+        std::printf("model_figures_cpu_s = %.1f\n", figures_cpu);
+        std::fflush(stdout);
+        if (!settings.lane) return 0;
+
+        // the lane on transistors at the same codes and skew
+        LaneSettings run;
+        run.corner = settings.corner;
+        run.root = settings.root;
+        run.work = setup.work + "/lane";
+        run.header = header;
+        run.netlist = netlist;
+        run.keep = settings.keep;
+        run.judge_only = settings.judge_only;
+        fs::create_directories(run.work);
+        setenv("SPICE_USERINIT_DIR", lane_init.c_str(), 1);
+        std::printf("\n");
+        LaneResult result = run_lane(run, lane, skew);
+        print_lane(run, lane, skew, result);
+
+        double lane_eye = result.read_eye.width;
+        if (!(lane_eye > 0)) throw std::runtime_error("the lane's read eye is shut, so the model's error has no measure");
+        std::printf("model at the same codes and skew, on the same read bits (lane replica)\n");
+        std::printf("model_eye_width_ui = %.4f\nmodel_left_margin_ui = %.4f\nmodel_right_margin_ui = %.4f\n",
+                    replica.width / base.ui(), replica.left_margin / base.ui(), replica.right_margin / base.ui());
+        std::printf("model_strobe_lag_ui = %.3f\n", lag / base.ui());
+        std::printf("model_eye_error_pct = %.2f\n", 100 * std::abs(replica.width - lane_eye) / lane_eye);
+        std::printf("time on the clock: characterisation %.0f s, three trainings %.0f s, model figures %.0f s, lane %.0f s\n",
+                    characterisation_wall, training_wall, figures_wall, result.wall_seconds);
+        std::fflush(stdout);
+        if (!result.lag_agrees(lane.setup.strobe_whole_ui)) {
+            std::cerr << "lane: the strobe lag on the lane's waveforms does not lie in the whole UI that the model's "
+                         "characterisation gave (strobe_whole_ui "
+                      << lane.setup.strobe_whole_ui << ")\n";
+            return 1;
+        }
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "model: " << error.what() << "\n";

@@ -188,10 +188,15 @@ CASE(known_energy_per_bit) {
 }
 
 CASE(dram_skew_from_its_seed) {
-    double first = dram_dq_skew_ui(0);
-    check::near(first, dram_dq_skew_ui(0), 0, "the same figure on every call");
-    for (int dq = 0; dq < 8; ++dq) check::truth(std::fabs(dram_dq_skew_ui(dq)) <= dram_skew_limit_ui, "within the limit");
-    check::truth(dram_dq_skew_ui(1) != first, "DQ1 gets its own draw");
+    // mt19937 seeded with 1 starts 1791095845, 4282876139, 3093770124, 4005303368; seeded with
+    // 2 it gives 794921487, 111352301, 4000937544 for the second to fourth draws
+    check::near(dram_dq_skew(0) * 1e12, (2.0 * 1791095845 / 4294967296.0 - 1) * 110, 1e-9, "DQ0, no board skew");
+    check::near(dram_dq_skew(0) * 1e12, -18.255, 0.001, "DQ0 in ps");
+    check::near(dram_dq_skew(3) * 1e12, (2.0 * 4005303368 / 4294967296.0 - 1) * 110 + (2.0 * 4000937544 / 4294967296.0 - 1) * 60,
+                1e-9, "DQ3 with its board skew");
+    for (int dq = 0; dq < 8; ++dq)
+        check::truth(std::fabs(dram_dq_skew(dq)) <= dram_skew_limit + (dq > 0 ? board_skew_limit : 0), "within the limits");
+    check::throws([] { dram_dq_skew(-1); }, "a negative DQ index");
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }
