@@ -7,7 +7,9 @@ loops around it. Every analog block in it is described by numbers that the model
 measures on the transistors at the same corner, in the same run, just before it uses them. The
 program is ``orgalow_model`` (``src/model``), its decks are in ``benches/model``, and
 ``make model CORNER=tt`` runs it through ``signoff sim`` as the bench ``model``, which gives
-the model rows of the specification. ``make train CORNER=ff`` runs the same bench and prints
+the model rows of the specification. The same program with ``--lane`` is the bench ``lane``
+(``make lane``). It goes on from the model's figures to the whole transistor lane at the codes
+that the logic trained for DQ0, and compares the two (see Lane run). ``make train CORNER=ff`` runs the same bench and prints
 the ZQ codes and the trained codes of each DQ. ``make margin`` prints the margin scan and draws
 the bathtub and the training trace into doc/plots.
 
@@ -18,7 +20,8 @@ Each deck includes the corner's models and cells from signoff, drives its block 
 source impedance and edge, and loads it with its next stage. The program prints every
 parameter with the deck and corner it came from, and a failed run or measure stops it.
 
-lvstl_dc and vref run first. The logic then runs its ZQ search on the replicas that these two
+dram_legs runs first and sets the legs of the bench DRAM's output stage, which every deck with
+the DRAM side and the lane then use. lvstl_dc and vref follow. The logic then runs its ZQ search on the replicas that these two
 decks describe (see Training in the logic), and every later deck runs with the pd and pu codes
 that it found, so the channel is characterised under the trained termination.
 
@@ -27,6 +30,11 @@ that it found, so the channel is characterised under the trained termination.
 
    * - Deck
      - What it measures
+   * - dram_legs
+     - Operating point of one pull-down and one pull-up NMOS leg of the bench DRAM's output
+       stage (benches/lane/dram.spice). The pull-down legs give 48 ohm at VDDQ/6 and the
+       pull-up legs VOH = VDDQ/3 into 48 ohm, each count rounded. At tt that is 19.77 and
+       40.70, so 20 and 41.
    * - lvstl_dc
      - Current of two pull-down units (through odt, on a pad) and two pull-up units (on an
        internal node) against the node voltage from 0.18 to 0.62 V, for all 64 codes, in one
@@ -34,8 +42,8 @@ that it found, so the channel is characterised under the trained termination.
        (two pull-down units against 240 ohm to VDDQ) and the second (two pull-ups against
        two pull-downs) are solved on these tables.
    * - lvstl_edges
-     - Pad and far-end edges of the driver at the lane's codes into the channel and the
-       DRAM's pull-down legs.
+     - Pad and far-end edges of the driver at the ZQ codes into the channel and the DRAM's
+       pull-down legs.
    * - vref
      - vref_dac output at every code with the receiver load and the slice's 2 pF.
    * - ctle_ac
@@ -48,9 +56,9 @@ that it found, so the channel is characterised under the trained termination.
      - First y edge on slow ramps (-250 to +250 mV and back in 100 ns each) for vs 0 to 3, in
        DQ mode (pol high) and strobe mode (pol low). A ramp that leaves y untoggled fails.
    * - channel_steps
-     - Pad voltages of DQ, DQS_t and DQS_c when the lane's DRAM output stage steps, and of DQ
+     - Pad voltages of DQ, DQS_t and DQS_c when the DRAM's output stage steps, and of DQ
        when each aggressor's far end steps by 2/3 VDDQ behind 48 ohm, with our pads, ODT at
-       the lane's pd code and both AF-CTLEs as loads.
+       the ZQ's pd code and both AF-CTLEs as loads.
    * - fbdelay
      - Feedback delay at every fd code: the DRAM stage steps through the channel into the
        AF-CTLE, whose fd code moves on every 5 ns. The offset step is the afen-high output
@@ -122,9 +130,11 @@ falls, the Johnson counter clears and wclk and phase fall with it, as in the cel
 
 **DRAM side.** ``rd_cmd`` at t0 starts the toggling preamble at t0 + 40 ns: 4 preamble slots,
 16 data slots, two toggling postamble slots and one low slot, then the drivers let go. DQ i
-carries PRBS7 from its seed in the interface table. Its DQS-to-DQ skew is drawn from mt19937
-(seed 1) within +-110 ps (0.18 UI), and DQ1 to DQ7 add a package and board skew within
-+-60 ps (seed 2). DQ0's skew is -18.3 ps.
+carries PRBS7 from its seed in the interface table. Its DQS-to-DQ skew comes from
+``dram_dq_skew`` in src/common/skew, which the lane calls too. Every DQ draws within +-110 ps
+(0.18 UI) from mt19937 seeded with 1, and DQ1 to DQ7 add a package and board skew within
++-60 ps from a second mt19937 seeded with 2. DQ0's skew is -18.3 ps, with DQ ahead of the
+strobe, and training must find it like the others.
 
 **ZQ.** ``zq_pd_q`` is high when the first replica's node lies above the Vref code's voltage,
 and ``zq_pu_q`` when the second replica's does, both solved on the lvstl_dc tables. The
@@ -197,9 +207,9 @@ trained fd and marks every DQS delay code at which every bit is decided at least
 correct side. It is printed as the widest passing run and its centre for each Vref code, with
 the trained Vref marked, so that training can be compared with it.
 
-The lane replica runs DQ0 alone with the lane's 320 read bits (seed 0x25), its aggressors
-(0x4b and 0x13, from bit 176 of their streams) and the lane's codes, and measures the middle
-288 bits, so that the lane can put the model's eye beside its own.
+The lane replica runs DQ0 alone with the lane's own read burst and neighbours (src/lane hands
+over the bits), DQ0's trained codes and DQ0's skew, and measures the middle 288 bits on the
+sampler input, so that the lane can put the model's eye beside its own.
 
 Results
 -------
@@ -332,5 +342,4 @@ returns the deser4 outputs up to t as events in time order.
      - ``zq_pd_q(pd, zq_vref)``, ``zq_pu_q(pd, pu, zq_vref)``
 
 The channel responses belong to the pd code that ZQ found before the channel decks ran, so a
-later change of the pd code changes only the ZQ comparators. The lane replica keeps the lane's
-own DQS delay, Vref and fd codes.
+later change of the pd code changes only the ZQ comparators.

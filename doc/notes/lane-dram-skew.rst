@@ -15,3 +15,10 @@ DQ0 draws -0.030 UI (-18.7 ps, DQ ahead of the strobe). In a development run at 
 the eye centre then lay 18.8 ps before the sampling point, and the read had no error. The
 ``make lane`` run at tt on the same day put it 16.0 ps before, with margins of 0.370 and
 0.318 UI.
+
+The link model drew its own skew for DQ0 with the same generator and seed, but scaled the raw
+output without the half count and within +-110 ps instead of +-0.18 UI, so it gave -18.3 ps
+where the lane gave -18.7 ps, and training on the model centred DQ0 on a skew that the lane
+did not carry. Both now call ``dram_dq_skew`` in src/common/skew, which keeps the model's draw
+(DQ1 to DQ7 with their board skew too), so DQ0 is -18.3 ps in both. The unit case
+``link.dram_skew_from_its_seed`` pins the figure from mt19937's first outputs.

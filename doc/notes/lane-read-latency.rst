@@ -19,9 +19,10 @@ therefore bit n - 14, and the fall stream sits exactly one sample after it. Ever
 compared window that is elsewhere, or that the stream never reaches, is an error. The eye at the
 sampler input takes each bit at the clock edge that the same plan gives it.
 
-n is an input of the plan (``strobe_whole_ui`` in benches/lane-codes.txt), which the model's
-characterisation of the two paths will supply. The lane prints the lag that it measures on its
-own waveforms beside it.
+n is an input of the plan (``strobe_whole_ui``). It was first taken from a file of lane codes, and
+now comes from the model's characterisation of the two paths at the trained DQS delay and Vref
+codes (model document, "Lane run"). The lane prints the lag that it measures on its own
+waveforms beside it, and fails when the two lie in different whole UIs.
 
 In a development run at tt on 2026-12-20 (waveforms kept, judged again with ``--judge-only``),
 n = 2 gave no error in 288 read bits, and the measured lag was 2.598 UI. Judged with n = 1 and
