@@ -15,3 +15,11 @@ the following bit's crossing, about one UI later, and the lag came out one UI sh
 Fix: each pad crossing is paired with the input's next crossing in the same direction from a
 quarter UI before it on. Judged again with ``--judge-only`` on the kept waveforms, the
 stand-in lane gives 1.486 UI, inside its whole UI of 1.
+
+The lag is now measured in src/measure/link (``strobe_lag``), which also picks the pad's falling
+edges by their direction instead of taking every second edge, so an idle below the 50 mV band,
+which makes the preamble's first rise an edge of its own, no longer shifts the pairing by one
+edge. The unit cases ``link.strobe_lag_*`` hold a known answer, an input ahead of the pad, a
+counted switch-on and a missing clock. Each of the two old pairings was put back by hand in a copy
+on 2026-12-20: the case of the input ahead of the pad then failed ("no DQ crossing with its
+input crossing"), and the case of the counted switch-on gave 2115 ps against 1490 ps.

@@ -368,37 +368,13 @@ struct ReadResult {
     bool lag_measured = false;
 };
 
-double median(std::vector<double> values) {
-    if (values.empty()) throw std::runtime_error("median of nothing");
-    std::sort(values.begin(), values.end());
-    return values[values.size() / 2];
-}
-
 // Strobe path from the pad to the fall sampler's clock, less the DQ path from the pad to the
-// sampler input, less the skew that the DRAM put between them. Printed beside the plan's
-// strobe_whole_ui, which it does not set.
-double strobe_lag(const Table& table, const Plan& plan, const Supplies& corner, const Codes& codes, double skew) {
-    Waveform pad_strobe = difference(table, "v(dqs_t)", "v(dqs_c)");
-    auto pad_edges = strobe_edges(pad_strobe, 0.05, plan.read_from, plan.read_to);
-    auto clock = crossings(waveform(table, "v(xslice.clkb)"), corner.vdd / 2, Edge::rising, plan.read_from, plan.read_to);
-    std::vector<double> strobe_path;
-    for (std::size_t k = 0; 2 * k < pad_edges.size() && k < clock.size(); ++k) strobe_path.push_back(clock[k] - pad_edges[2 * k]);
-
-    // Each pad crossing of Vref pairs with the input's next crossing in the same direction from
-    // a quarter UI before it on, because the AF offset can move the input's crossing ahead of
-    // the pad's (the stand-ins, whose CTLE has almost no delay, do so on most edges).
-    double level = (16 + codes.vref) / 174.0 * corner.vddq;
-    double first = plan.read_start.front(), last = plan.read_start.back();
+// sampler input, less the skew that the DRAM put between them
+double measured_lag(const Table& table, const Plan& plan, const Supplies& corner, const Codes& codes, double skew) {
+    Waveform pad_strobe = difference(table, "v(dqs_t)", "v(dqs_c)"), clock = waveform(table, "v(xslice.clkb)");
     Waveform pad = waveform(table, "v(dq)"), input = difference(table, "v(xslice.outp)", "v(xslice.outn)");
-    std::vector<double> dq_path;
-    for (Edge direction : {Edge::rising, Edge::falling}) {
-        auto input_crossings = crossings(input, 0, direction, first - ui, plan.read_to);
-        for (double time : crossings(pad, level, direction, first, last)) {
-            auto next = std::lower_bound(input_crossings.begin(), input_crossings.end(), time - ui / 4);
-            if (next != input_crossings.end() && *next - time < 1.25 * ui) dq_path.push_back(*next - time);
-        }
-    }
-    return median(strobe_path) - median(dq_path) - skew;
+    LagWaves waves{&pad_strobe, &clock, corner.vdd / 2, &pad, (16 + codes.vref) / 174.0 * corner.vddq, &input};
+    return strobe_lag(waves, plan.read_from, plan.read_to, plan.read_start.front(), plan.read_start.back(), ui, skew);
 }
 
 ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits, const Supplies& corner,
@@ -429,7 +405,7 @@ ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits,
     if (!samples.empty()) result.eye = eye_width(input, samples, ui, eye_margin);
 
     try {
-        result.strobe_lag = strobe_lag(table, plan, corner, inputs.codes, skew);
+        result.strobe_lag = measured_lag(table, plan, corner, inputs.codes, skew);
         result.lag_measured = true;
     } catch (const std::exception& error) {
         std::cerr << "lane: strobe lag not measured: " << error.what() << "\n";
@@ -456,7 +432,7 @@ LaneReadTraffic lane_read_traffic() {
 }
 
 bool LaneResult::lag_agrees(int strobe_whole_ui) const {
-    return lag_measured && static_cast<int>(std::floor(strobe_lag / ui)) == strobe_whole_ui;
+    return lag_measured && lag_in_whole_ui(strobe_lag, ui, strobe_whole_ui);
 }
 
 LaneResult run_lane(const LaneSettings& settings, const LaneInputs& inputs, double skew) {

@@ -34,6 +34,40 @@ long first_word_bit(const ReadTiming& timing, Sampler sampler) {
     return sampled_bit(timing, sampler, -reset_word - pipeline);
 }
 
+namespace {
+
+double median(std::vector<double> values) {
+    if (values.empty()) throw std::runtime_error("median of nothing");
+    std::sort(values.begin(), values.end());
+    return values[values.size() / 2];
+}
+
+}  // namespace
+
+double strobe_lag(const LagWaves& waves, double from, double to, double first, double last, double ui, double skew) {
+    std::vector<double> falls;
+    for (double time : strobe_edges(*waves.pad_strobe, 0.05, from, to))
+        if (waves.pad_strobe->at(time + ui / 8) < 0) falls.push_back(time);
+    auto clock = crossings(*waves.clock, waves.clock_level, Edge::rising, from, to);
+    std::vector<double> strobe_path;
+    for (std::size_t k = 0; k < falls.size() && k < clock.size(); ++k) strobe_path.push_back(clock[k] - falls[k]);
+    if (strobe_path.empty()) throw std::runtime_error("strobe_lag: no strobe edge with its clock edge");
+
+    // The AF offset can move the input's crossing ahead of the pad's, hence the quarter UI.
+    std::vector<double> dq_path;
+    for (Edge direction : {Edge::rising, Edge::falling}) {
+        auto input = crossings(*waves.input, 0, direction, first - ui, to);
+        for (double time : crossings(*waves.pad_dq, waves.level, direction, first, last)) {
+            auto next = std::lower_bound(input.begin(), input.end(), time - ui / 4);
+            if (next != input.end() && *next - time < 1.25 * ui) dq_path.push_back(*next - time);
+        }
+    }
+    if (dq_path.empty()) throw std::runtime_error("strobe_lag: no DQ crossing with its input crossing");
+    return median(strobe_path) - median(dq_path) - skew;
+}
+
+bool lag_in_whole_ui(double lag, double ui, int whole) { return std::floor(lag / ui) == whole; }
+
 std::vector<bool> collect_words(const Table& table, const std::string& wclk, const std::vector<std::string>& q,
                                 double vdd, double from, double to) {
     std::vector<Waveform> outputs;

@@ -33,6 +33,25 @@ long sampled_bit(const ReadTiming& timing, Sampler sampler, long edge);
 // k - 1, and the first wclk rise reads its reset word.
 long first_word_bit(const ReadTiming& timing, Sampler sampler);
 
+// Lag of the fall sampler's clock behind DQ at the sampler input, less the DRAM's skew, as the
+// median strobe path less the median DQ path. The strobe path runs from the k-th falling edge of
+// the pad strobe (strobe_edges, 50 mV) to the k-th rising crossing of the clock, both in
+// [from, to]. The DQ path runs from each crossing of `level` by the pad's DQ in [first, last] to
+// the input's next zero crossing in the same direction, from a quarter UI before it on and
+// within 1.25 UI. Throws when either path has no pair.
+struct LagWaves {
+    const Waveform* pad_strobe;
+    const Waveform* clock;
+    double clock_level;
+    const Waveform* pad_dq;
+    double level;
+    const Waveform* input;
+};
+double strobe_lag(const LagWaves& waves, double from, double to, double first, double last, double ui, double skew);
+
+// The lag lies in the given whole UI
+bool lag_in_whole_ui(double lag, double ui, int whole);
+
 // q0..q3 read at every rising vdd/2 crossing of wclk in [from, to], q0 first
 std::vector<bool> collect_words(const Table& table, const std::string& wclk, const std::vector<std::string>& q,
                                 double vdd, double from, double to);

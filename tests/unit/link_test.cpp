@@ -52,6 +52,51 @@ FarEnd far_end(const std::vector<bool>& bits, int preamble_edges, double lag) {
     return end;
 }
 
+// Read side for the strobe lag: the pad strobe toggles from `start` on (high in even slots,
+// from an idle level), clkb rises `strobe_path` after each falling pad edge, DQ carries `bits`
+// from slot 4 on, `skew` late, with 100 ps edges between 0 and 350 mV, and the sampler input is
+// the pad's DQ less `level`, `dq_path` later.
+struct ReadSide {
+    Waveform strobe, clock, dq, input;
+};
+
+ReadSide read_side(const std::vector<bool>& bits, double strobe_path, double dq_path, double skew, double idle) {
+    constexpr double start = 2e-9, level = 0.12;
+    int slots = static_cast<int>(bits.size()) + 6;
+    auto ramp = [](double t, double at) { return std::clamp((t - at) / 100e-12 + 0.5, 0.0, 1.0); };
+    auto dq_at = [&](double t) {
+        double value = 0;
+        for (std::size_t j = 0; j < bits.size(); ++j)
+            if (bits[j]) value += 0.35 * (ramp(t, start + (4 + j) * ui + skew) - ramp(t, start + (5 + j) * ui + skew));
+        return value;
+    };
+    ReadSide side;
+    for (double t = 0; t < start + (slots + 6) * ui; t += 2e-12) {
+        double strobe = idle * (1 - ramp(t, start));
+        for (int slot = 0; slot < slots; slot += 2) strobe += 0.4 * (ramp(t, start + slot * ui) - ramp(t, start + (slot + 1) * ui));
+        for (int slot = 1; slot < slots; slot += 2)
+            strobe -= 0.4 * (ramp(t, start + slot * ui) - ramp(t, start + (slot + 1) * ui));
+        double clock = 0;
+        for (int slot = 1; slot < slots; slot += 2)
+            clock += 1.8 * (ramp(t, start + slot * ui + strobe_path) - ramp(t, start + (slot + 1) * ui + strobe_path));
+        side.strobe.t.push_back(t);
+        side.strobe.v.push_back(strobe);
+        side.clock.t.push_back(t);
+        side.clock.v.push_back(clock);
+        side.dq.t.push_back(t);
+        side.dq.v.push_back(dq_at(t));
+        side.input.t.push_back(t);
+        side.input.v.push_back(dq_at(t - dq_path) - level);
+    }
+    return side;
+}
+
+double lag_of(const ReadSide& side, double skew, int bits) {
+    LagWaves waves{&side.strobe, &side.clock, 0.9, &side.dq, 0.12, &side.input};
+    double first = 2e-9 + 4 * ui, last = first + bits * ui;
+    return strobe_lag(waves, 1e-9, side.strobe.stop(), first, last, ui, skew);
+}
+
 }  // namespace
 
 CASE(read_latency_from_the_plan) {
@@ -197,6 +242,41 @@ CASE(dram_skew_from_its_seed) {
     for (int dq = 0; dq < 8; ++dq)
         check::truth(std::fabs(dram_dq_skew(dq)) <= dram_skew_limit + (dq > 0 ? board_skew_limit : 0), "within the limits");
     check::throws([] { dram_dq_skew(-1); }, "a negative DQ index");
+}
+
+CASE(strobe_lag_known_answer) {
+    auto bits = prbs7(0x25, 64);
+    double skew = -18e-12;
+    ReadSide side = read_side(bits, 1700e-12, 210e-12, skew, 0);
+    check::near(lag_of(side, skew, 64) / 1e-12, 1700 - 210 + 18, 1, "lag in ps");
+}
+
+CASE(strobe_lag_with_the_input_ahead_of_the_pad) {
+    // an input that crosses before the pad must not pair with the next bit's crossing
+    auto bits = prbs7(0x25, 64);
+    ReadSide side = read_side(bits, 900e-12, -30e-12, 0, 0);
+    check::near(lag_of(side, 0, 64) / 1e-12, 930, 1, "lag in ps");
+}
+
+CASE(strobe_lag_with_a_counted_switch_on) {
+    // an idle below the strobe's hysteresis makes the preamble's first rise an edge of its own
+    auto bits = prbs7(0x25, 64);
+    ReadSide side = read_side(bits, 1700e-12, 210e-12, 0, -0.08);
+    check::near(lag_of(side, 0, 64) / 1e-12, 1490, 1, "lag in ps");
+}
+
+CASE(strobe_lag_without_a_clock_fails) {
+    auto bits = prbs7(0x25, 64);
+    ReadSide side = read_side(bits, 1700e-12, 210e-12, 0, 0);
+    for (double& value : side.clock.v) value = 0;
+    check::throws([&] { lag_of(side, 0, 64); }, "a clock that never rises");
+}
+
+CASE(lag_in_its_whole_ui) {
+    check::truth(lag_in_whole_ui(2.594 * ui, ui, 2), "2.594 UI lies in UI 2");
+    check::truth(!lag_in_whole_ui(2.594 * ui, ui, 3), "not in UI 3");
+    check::truth(!lag_in_whole_ui(1.98 * ui, ui, 2), "1.98 UI does not lie in UI 2");
+    check::truth(!lag_in_whole_ui(-0.2 * ui, ui, 0), "a negative lag lies in no whole UI from 0");
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }
