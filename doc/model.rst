@@ -211,6 +211,58 @@ The lane replica runs DQ0 alone with the lane's own read burst and neighbours (s
 over the bits), DQ0's trained codes and DQ0's skew, and measures the middle 288 bits on the
 sampler input, so that the lane can put the model's eye beside its own.
 
+Lane run
+--------
+
+With ``--lane`` the program does all of the above except the margin scan, which the lane takes
+nothing from, and then builds the whole transistor lane (src/lane/run) at the corner. None of
+the lane's inputs comes from a file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane input
+     - Where it comes from
+   * - pd, pu
+     - The logic's ZQ search on the model, which is also the termination that the channel was
+       characterised under
+   * - dqs_delay, vref, fd
+     - DQ0's codes from the first training (1.6 Gb/s, afen high)
+   * - dq_vs, dqs_vs, afen
+     - What the harness writes into AFE before training: 1, 3 and 1, the register reset values
+   * - DRAM legs
+     - dram_legs at the corner
+   * - DRAM-side skew of DQ
+     - ``dram_dq_skew(0)``, -18.3 ps, the value that training saw on DQ0
+   * - strobe_whole_ui
+     - The model's strobe lag at DQ0's codes, rounded down
+
+The read compare needs the whole UIs by which the fall sampler's clock lags DQ at the sampler
+input (design note "Lane: a read stream one sample off passed the compare"). We take that lag
+from the characterisation: the strobe path from a falling pad edge to clkb at the trained DQS
+delay code (dqs_front and dqs_line), less the DQ path from the pad's crossing of the trained
+Vref to the CTLE output's zero crossing (channel_steps filtered by the fitted CTLE, rise and
+fall averaged, AF offset left out), less DQ0's skew. The lane measures the same lag on its own
+read waveforms (``strobe_lag`` in src/measure/link) and prints both, as ``strobe_lag_ui`` and
+``model_strobe_lag_ui``. When the two lie in different whole UIs the program prints its figures
+and then fails. The compare is never searched.
+
+The lane prints its own figures as before, then the model's for the same bits: the lane replica
+at the same codes and skew gives ``model_eye_width_ui``, ``model_left_margin_ui`` and
+``model_right_margin_ui``, and ``model_eye_error_pct`` is 100 |model eye - lane eye| / lane eye
+on the sampler-input eye width. The model bench's own figures are printed with the prefix
+``model_bench_``, because the lane's ``eye_width_ui`` is the lane's.
+
+Note that both eyes are measured with each bit at its clock crossing, while the sampler decides
+an aperture middle later (122 ps at tt). Training centres the decision in the eye, so the clock
+crossing sits about 0.2 UI before the middle of the sampler-input eye, and the left margin is
+the smaller one by about 0.4 UI. That is expected and is the same in the model and the lane.
+
+The model part adds the characterisation, three trainings and the figures to the lane's own
+ngspice runs. The program prints the time of each part on the clock, and the CPU time of the
+characterisation (``characterisation_cpu_s``), the trainings (``training_cpu_s``), the figures
+and replica (``model_figures_cpu_s``) and the lane's two decks (``lane_cpu_s``).
+
 Results
 -------
 

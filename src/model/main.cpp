@@ -418,7 +418,6 @@ Settings parse(int argc, char** argv) {
 
 }  // namespace
 
-
 int main(int argc, char** argv) {
     try {
         Settings settings = parse(argc, argv);
