@@ -13,7 +13,6 @@
 #include <vector>
 
 #include "common/ngspice.hpp"
-#include "lane/codes.hpp"
 #include "logicbench/analysis.hpp"
 #include "logicbench/dram.hpp"
 #include "logicbench/scan.hpp"
@@ -555,7 +554,7 @@ struct Bench {
 };
 
 struct Settings {
-    std::string corner = "tt", root = ".", work, lane_codes = "benches/lane-codes.txt";
+    std::string corner = "tt", root = ".", work;
     bool judge_only = false;
 };
 
@@ -570,7 +569,6 @@ Settings parse(int argc, char** argv) {
         if (arg == "--corner") s.corner = value();
         else if (arg == "--root") s.root = value();
         else if (arg == "--work") s.work = value();
-        else if (arg == "--lane-codes") s.lane_codes = value();
         else if (arg == "--judge-only") s.judge_only = true;
         else throw std::runtime_error("unknown argument " + arg);
     }
@@ -593,16 +591,18 @@ int main(int argc, char** argv) {
         write_text(work + "/spiceinit/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n");
         setenv("SPICE_USERINIT_DIR", fs::absolute(work + "/spiceinit").c_str(), 1);
 
-        LaneInputs lane = read_lane_inputs(settings.root + "/" + settings.lane_codes, settings.corner);
         Setup setup;
         setup.corner = settings.corner;
         setup.root = settings.root;
         setup.work = fs::absolute(work).string();
         setup.header = header;
         setup.netlist = netlist;
-        setup.dram_pd_legs = lane.setup.dram_pd_legs;
-        setup.dram_pu_legs = lane.setup.dram_pu_legs;
         setup.judge_only = settings.judge_only;
+        // the DRAM side's legs from its own runs at this corner, as in the model bench
+        DramLegs legs = characterise_dram_legs(setup);
+        setup.dram_pd_legs = legs.down;
+        setup.dram_pu_legs = legs.up;
+        std::printf("DRAM side at %s: %d pull-down legs, %d pull-up legs\n", settings.corner.c_str(), legs.down, legs.up);
 
         // the channel is characterised under the termination that the logic's ZQ finds
         auto zq = [](const Parameters& tables) {
@@ -613,6 +613,7 @@ int main(int argc, char** argv) {
             return std::make_pair(z.pd, z.pu);
         };
         Parameters p = characterise(setup, zq);
+        p.seconds += legs.seconds;
         print_parameters(p);
         std::fflush(stdout);
 

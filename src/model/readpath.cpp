@@ -1,5 +1,7 @@
 #include "model/readpath.hpp"
 
+#include "common/skew.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
@@ -31,17 +33,9 @@ double response_crossing(const Response& r, double level) {
 }  // namespace
 
 std::array<double, dq_count> dram_skews() {
-    // DRAM-side DQS-to-DQ skew within +-110 ps (0.18 UI at 1.6 Gb/s) for every DQ, and for
-    // DQ1..DQ7 a further package and board skew within +-60 ps. Raw mt19937 output, whose
-    // sequence the standard fixes, so the values are the same with every compiler.
-    std::mt19937 dram(skew_seed), board(board_seed);
+    // the lane's own draw (common/skew), so the model and the lane see the same DRAM side
     std::array<double, dq_count> skews{};
-    for (int i = 0; i < dq_count; ++i) {
-        double u = dram() / 4294967296.0;
-        skews[i] = (2 * u - 1) * 110e-12;
-        double v = board() / 4294967296.0;
-        if (i > 0) skews[i] += (2 * v - 1) * 60e-12;
-    }
+    for (int i = 0; i < dq_count; ++i) skews[i] = dram_dq_skew(i);
     return skews;
 }
 

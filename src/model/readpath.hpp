@@ -188,7 +188,6 @@ private:
 
 // DRAM-side DQS-to-DQ skew of DQ0, and the further skews of DQ1..DQ7, from fixed seeds.
 std::array<double, dq_count> dram_skews();
-constexpr unsigned skew_seed = 1, board_seed = 2;
 
 // PRBS7 seeds of the DRAM side's DQ0..DQ7, and of the neighbours outside the byte.
 constexpr std::array<unsigned, dq_count + 2> read_seeds = {0x55, 0x7f, 0x25, 0x4b, 0x13, 0x5a, 0x39, 0x66, 0x0f, 0x2a};
