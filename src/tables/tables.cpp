@@ -9,6 +9,7 @@
 #include <thread>
 #include <vector>
 
+#include "common/corners.hpp"
 #include "common/ngspice.hpp"
 #include "measure/waveform.hpp"
 
@@ -17,12 +18,9 @@ using namespace orgalow;
 
 namespace {
 
-struct Corner {
-    std::string name, process;
-    double vdd, temp;
-};
+using Corner = CornerSetting;
 
-const std::vector<Corner> corners = {{"tt", "tt", 1.8, 27}, {"ss", "ss", 1.71, 105}, {"ff", "ff", 1.89, -40}};
+const std::vector<Corner> corners = {corner_setting("tt"), corner_setting("ss"), corner_setting("ff")};
 
 struct Device {
     std::string name;
