@@ -6,7 +6,8 @@ concrete cases through it: headroom and range at the worst corner with real load
 sequences, and the budgets. A second reading of the plan later added the cases D1 to D4. Each
 finding below was shown with a failing case. The table gives that case, how serious it is, what
 the design does about it, and which bench or run covers it now. Where the covering part is not
-built yet, the row names the part, and the case stands in signoff/pending until it is.
+built yet, the row names the part, and the case stands in signoff/pending until it is. The
+review of the first lane (L1 to L12) follows in a table of its own.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,9 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - serious
      - afctle has pol (high for DFE on DQ, low for hold on DQS) and vs0..vs1 for the size of
        VOS. The lane's slice ties pol high on the DQ receiver and low on the DQS receiver.
-     - Lane run (both receivers in one deck), ctle_tran bench (VOS for each vs and sign).
-       Rows dqs_idle_quiet and af_gain once their benches exist.
+     - Lane run (both receivers in one deck), ctle_tran bench (VOS for each vs and sign, rows
+       ctle_vos0 to ctle_vos3 and ctle_vos_dfe). Rows dqs_idle_quiet and af_gain, and the
+       planted fault af_sign_reversed.
    * - R2
      - 30 mV of idle noise reaches the DQS decision through 6 dB of peaking, so 60 mV meets a
        VOS of 50 mV before any offset of the pair.
@@ -39,14 +41,14 @@ built yet, the row names the part, and the case stands in signoff/pending until 
        -40 C.
      - serious
      - A separate zq_cmp with a PMOS-input preamplifier.
-     - zqcmp bench now. Row zq_pulldown once the ZQ loop exists.
+     - zqcmp bench, and the zq bench (the logic's ZQ loop on the transistor replicas, row
+       zq_pulldown).
    * - R4
      - The ZQ error budget took the comparator offset at one sigma, and a pad voltage error as
        a resistance error. At 1.5 times in resistance the three-sigma sum was 10.9 %.
      - serious
      - zq_cmp offset sigma at most 2 mV and a trim step of about 1 %, about 6 % in all.
-     - Rows zq_pulldown and zq_pulldown_mismatch once the ZQ loop exists. zqcmp bench for the
-       offset now.
+     - Rows zq_pulldown and zq_pulldown_mismatch (zq bench), zqcmp bench for the offset.
    * - R5
      - After power-up, or a write that stops with DQS_t high, the DQS receiver holds y high and
        the preamble adds one falling edge, so the fall sampler runs one bit ahead. The write
@@ -74,18 +76,19 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - The checker compares with the known sequence at a searched latency and fails an
        all-zero or transition-free input. Centring uses the widest contiguous run. The lane's
        own compare also searches its latency against the sent sequence.
-     - Logic bench cases (dead channel, split window), not built yet.
+     - Logic bench cases 3 (dead channel) and 4 (eye split by the line's ends), row
+       logic_bench.
    * - R8
      - Vref pass runs can reach code 0, so the midpoint lands about 20 mV high.
      - serious
      - When the run reaches an end, training keeps the code whose DQS-delay run is widest.
-     - Logic bench case with a clipped Vref run and row read_eye_ss, once training exists.
+     - Logic bench case 6 (clipped Vref run), row read_eye_ss on the trained codes.
    * - R9
      - The DQS delay was sized for 1.8 times between ss and ff, but the kit gives 2.1 to 2.3,
        so the range at ff fell to 0.84 UI. A range of just 1 UI can also split the eye.
      - serious
-     - dqs_dly is sized for about 1.6 UI at ff, with thermometer-coded top bits for monotonic
-       steps.
+     - dqs_dly reaches 1.80 UI at ff (L12 below), with thermometer-coded top bits for
+       monotonic steps.
      - Rows dqs_delay_range, dqs_delay_step and dqs_delay_monotonic (dqsdelay bench).
    * - R10
      - A feedback delay cell built for a ratio of 2.7 reaches only 0.96 UI at ff, and its
@@ -104,8 +107,10 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - The model trains 8 DQ with skews, and a code taken from a skewed DQ misplaces the lane's
        sampling point.
      - serious
-     - DQ0 has no skew and is the lane's DQ. The lane prints its left and right margins.
-     - Lane margins now. Row model_agreement once the model exists.
+     - DQ0 is the lane's DQ. It carries only the DRAM-side DQS-to-DQ skew, which the lane's
+       DRAM side has as well (L8), and DQ1 to DQ7 add package and board skew. The lane prints
+       its left and right margins.
+     - Lane margins, row model_agreement.
    * - R13
      - The lane's supplies give about 10 pJ/bit on a write, because one DQ carries a whole strobe
        pair. One dqs_dly per DQ and the fd capacitors were missing from the read budget.
@@ -118,8 +123,9 @@ built yet, the row names the part, and the case stands in signoff/pending until 
        edge races the clock tree.
      - minor
      - Asynchronous assert, synchronous release, and capture on the opposite wclk edge.
-     - Rows reset_unknowns and the flow's slack, not built yet. The lane reads deser4's words
-       on the rising wclk edge, the one opposite to the edge that updates them.
+     - Row reset_unknowns (reset bench). The flow's slack rows wait for the flow. The lane
+       reads deser4's words on the rising wclk edge, the one opposite to the edge that updates
+       them.
    * - R15
      - The hysteresis thresholds move with the pair's offset and split the two sampler eyes by
        20 to 40 ps.
@@ -139,8 +145,8 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - The wclk-domain logic (des8to16 and the read FIFO's write side) is released
        asynchronously in the idle before a read, while the strobe is stopped (rule 1 of the
        logic's boundary rules).
-     - Logic bench case: a single 16-bit read after a write, checked at the FIFO's system-side
-       output. Not built yet; on the pending list.
+     - Logic bench case 7: a single 16-bit read after each write of case 10, checked at the
+       FIFO's system-side output.
    * - D2
      - Two reads with no write between them: deser4 is reset only from the start of a write, so
        the 11 strobe edges of the first read leave its divide-by-4 at count 3, and the second
@@ -149,7 +155,7 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - deser4 and the half-word phase of des8to16 are reset in the idle before every read, after
        the previous read has been drained (rule 2). deser4's rstb already clears the divider
        asynchronously, as the lane's read uses it.
-     - Logic bench case with consecutive reads. Not built yet; on the pending list.
+     - Logic bench case 8: three reads in consecutive cycles.
    * - D3
      - A 16-bit read ends with words still inside deser4: the last complete word is not taken by
        any wclk edge, and an incomplete one stays in the shift register, because the strobe
@@ -157,9 +163,9 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - serious
      - The system clock collects what deser4 holds once the strobe has stopped, before the next
        reset (rule 3).
-     - Logic bench case comparing every bit of a 16-bit burst, the last included. Not built
-       yet; on the pending list. The lane compares the middle 288 bits of its read, so it does
-       not show this case.
+     - Logic bench case 9: every bit of a 16-bit burst, the last included, and the same reads
+       with deser4's shift stages withheld, which lose bits 11 to 15. The lane compares the
+       middle 288 bits of its read, so it does not show this case.
    * - D4
      - The strobe comes from a second txser with fixed inputs and bypasses the write FIFO, so a
        pointer synchroniser taking one wclk cycle more or less moves DQ by 8 UI against the
@@ -167,6 +173,117 @@ built yet, the row names the part, and the case stands in signoff/pending until 
      - serious
      - The strobe pattern and the output enables pass through the same FIFO and ser16to8 timing
        as DQ, and both txser dividers are released by one rstb (rule 4).
-     - Logic bench case with writes at several clock phases. Not built yet; on the pending
-       list. The lane's two txser cells share ck and rstb, and the lane prints
-       write_bit0_edge, the far-end strobe edge that carries bit 0.
+     - Logic bench case 10: writes at 16 phases of the write clock against the system clock.
+       The lane's two txser cells share ck and rstb, and the lane requires bit 0 on the
+       far-end strobe edge that the timing plan gives (L5).
+
+Review of the first lane
+------------------------
+
+The first lane carried 448 bits with no error at every corner, and a review of its netlists,
+benches, lane code and tests then found the cases below. Each was shown failing first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The DQS receiver at ss and -40 C added an edge 1.4 ns after the postamble. Its VOS was a
+       constant-gm current times a resistor, and that current falls at cold while the CTLE's
+       overshoot does not.
+     - serious
+     - The offset current is set by 0.2 VDD across a res_high_po resistor, so VOS tracks the
+       load resistor over temperature (note "AF-CTLE offset current over temperature").
+     - Own rows dqs_idle_quiet_temps, dqs_burst_edges_temps and dqs_post_margin_temps at -40
+       and 105 C at every corner.
+   * - L2
+     - The feedback delay at fd = 0 was 0.894 UI at ss and -40 C once its step came through the
+       line. The bench passed only with an ideal 50 ps step on the pad.
+     - serious
+     - A delayed DFE pair, gated off at fd = 0, leaves the shortest loop fast. fbdelay drives
+       its step from the DRAM-side output stage through the channel (note "AF-CTLE feedback delay").
+     - Rows fb_delay_min and fb_delay_max, and own rows fb_delay_min_temps and
+       fb_delay_max_temps at -40 and 105 C.
+   * - L3
+     - The AF-CTLE's offset was about 57 mV at 3 sigma against a DQ VOS of about 45 mV.
+     - serious
+     - Larger sinks and loads, direct decision inverters and a recomputed budget (note
+       "AF-CTLE offset budget", which gives the DQS idle margin that remains).
+     - Own rows ctle_offset_3sigma and ctle_offset_dq_3sigma, 20 mismatch samples of the
+       ctle_offset bench.
+   * - L4
+     - ctle_tran printed a VOS at ss from two brief output crossings while y never toggled,
+       because its ramp reached only 146 mV.
+     - serious
+     - VOS is taken from the edges of y on ramps to 200 and 400 mV either side, and every edge
+       not found is counted (note "VOS measured on the edges of y").
+     - Own rows ctle_vos0 to ctle_vos3, ctle_vos_dfe and ctle_vos_failures at every corner.
+   * - L5
+     - The read compare aligned each sampler's stream on its own, so a fall stream one sample
+       ahead passed.
+     - serious
+     - The read latency comes from the timing plan and is required exactly, with the fall
+       stream one sample after the rise stream. Bit 0 of a write is required on the strobe
+       edge that the plan gives.
+     - Rows prbs_errors and prbs_typical_errors, unit cases
+       link.stream_with_a_known_shift_fails, link.fall_stream_one_sample_ahead_fails and
+       link.both_samplers_on_the_same_bits_fail.
+   * - L6
+     - The write compare searched its sampling offset on every run against an exact
+       comparator.
+     - serious
+     - The far end's offset is trained once on write bits 8 to 39, and bits 40 to 207 are
+       compared with 10 mV of margin.
+     - Rows prbs_errors and prbs_typical_errors, unit cases link.write_training_finds_the_eye,
+       link.write_slip_fails_training and link.write_margin_and_missing_edges.
+   * - L7
+     - Write energy follows the share of ones, and the write seed gave the fewest ones of all.
+     - serious
+     - The write carries 104 ones in its 208 bits (PRBS7 seed 0x0e).
+     - Stretch row write_energy, unit case link.known_energy_per_bit.
+   * - L8
+     - The read eye was that of a DRAM with no DQS-to-DQ skew, at a strobe code corrected from
+       the judged run.
+     - serious
+     - The lane takes DQ0's codes from training in the logic on the model at the same corner
+       and within the same run. The DRAM side skews DQ0 against the strobe by a draw from
+       mt19937 with seed 1, the same draw as the model's (note "Lane: the DRAM side had no DQS-to-DQ
+       skew").
+     - Rows prbs_errors and model_agreement, unit case link.dram_skew_from_its_seed.
+   * - L9
+     - The lane's judging code had no test, and four mutations of the eye code passed every
+       unit test. run_ngspice had no failing case.
+     - serious
+     - Alignment, compare, word collection and energy live in src/measure with unit cases,
+       one for each mutation.
+     - Unit cases measure.longest_run_is_kept, measure.waveform_interpolates_between_samples,
+       measure.bits_inside_the_margin_fail, measure.ring_before_an_edge_keeps_the_last_crossing
+       and ngspice.error_at_exit_zero_is_refused, and the link cases.
+   * - L10
+     - channel_check passed a line built for 80 ohm, and its pulse check ran at a finer step
+       than the lane's.
+     - minor
+     - Measured Z0 within 36 to 44 ohm and delay within 360 to 440 ps on the lossless line,
+       the pulse check at the lane's time step, and the loss split stated in the channel note.
+     - Tests channel_check, channel_impedance_caught and channel_delay_caught.
+   * - L11
+     - dqs_idle.sp preset its figures to a passing 0, CMake dropped the channel tests silently
+       when a file was missing, this review gave 1.6 UI for the delay line, and PRBS7 and the
+       corner table were written more than once.
+     - minor
+     - Each mended. dqs_idle's figures start at failing values, a missing channel file stops
+       the configure step, R9 above gives the present range, and PRBS7 and the corners come
+       from src/common only.
+     - Rows on dqs_idle, the unit tests.
+   * - L12
+     - dqs_dly reached 1.24 UI at ff, so the lane's ff code put the eye's late edge past the
+       line's end.
+     - serious
+     - Native NMOS switched loads reach 1.80 UI at ff (1.78 UI at ff and 105 C) with the step
+       row kept at ss (15.3 ps), note "Loads whose delay tracks the corners less".
+     - Rows dqs_delay_range, dqs_delay_step and dqs_delay_monotonic, row eye_1e12 at ff.

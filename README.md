@@ -9,12 +9,13 @@ are hand-written ngspice subcircuits on the kit's devices.
 
 ```
  WRITE                                                                               far end (testbench)
- d0..d7 -> txser 8:1 -1.6G-> lvstl_drv -> pad_esd ===== channel ===== 400 fF, 48 ohm ODT, receiver
- txser (1010) -q/qb-> lvstl_drv x2 -> pad_esd x2 ====== DQS_t/DQS_c ====
+ logic: write FIFO -> ser16to8 -> txser 8:1 -1.6G-> lvstl_drv -> pad_esd ===== channel ===== 400 fF, 48 ohm ODT, receiver
+ logic: strobe pattern -> txser -q/qb-> lvstl_drv x2 -> pad_esd x2 ====== DQS_t/DQS_c ====
  READ                                                                                DRAM-side driver, VOH = VDDQ/3
- pad_esd + lvstl_drv (ODT) -> afctle (DQ vs Vref, DFE) -outp/outn-+-> sa_latch (rise) -> deser4 -+-> q0..q3
- pad_esd x2 + ODT -> afctle (DQS pair, hold) -y-> dqs_dly -clk/clkb-+-> sa_latch (fall) -> deser4 -+
- vref_dac -> Vref          bias_gen -> afctle bias          zq_cmp (ZQ calibration)
+ pad_esd + lvstl_drv (ODT) -> afctle (DQ vs Vref, DFE) -outp/outn-+-> sa_latch (rise) -> deser4 -+-> q0..q3, p0..p2, phase
+ pad_esd x2 + ODT -> afctle (DQS pair, hold) -y-> dqs_dly -clk/clkb-+-> sa_latch (fall) -> deser4 -+   -> logic: des8to16 -> read FIFO
+ vref_dac -> Vref          bias_gen -> afctle bias          zq_cmp -> logic: zq_loop (ZQ calibration)
+ logic: regs, sequencer, read_train (8 DQ), prbs7, on the system clock
 ```
 
 ## Results
@@ -84,44 +85,69 @@ over 8 DQ):
 
 ## The lane
 
-The lane is the bench of the link rows (bits, errors, read eye, energy). A write burst of 176
-PRBS7 bits leaves txser with its strobe pair from a second txser, through lvstl_drv, pad_esd
-and the channel to the testbench's DRAM side (400 fF and a 48 ohm ODT), where the lane samples
-DQ at the received strobe crossing plus an offset that it searches for, and compares the middle
-160 bits. A read burst of 320 PRBS7 bits then comes back from the DRAM side's LVSTL output stage, after the
-turnaround, a 20 ns idle at 0 V differential and a toggling 2-tCK preamble, and the middle 288
-are compared at the deser4 outputs. The two neighbours of DQ carry their own PRBS as
-aggressors. The codes are in benches/lane-codes.txt, with how each was found. Every block is
-transistors; the testbench's sources have 50 ohm and 50 ps edges. The two bursts run as two
-decks at once, the read after a 16-bit write of its own (design note "Lane: a transistor run
-longer than the bench's time limit").
+The lane is the bench of the link rows (bits, errors, read eye, energy). At each corner it first
+does what the model bench does (block characterisation, ZQ and read training in the Verilated
+logic on the link model), and then builds the transistor deck with DQ0's trained codes and the
+ZQ codes. No code comes from a file.
+
+A write burst of 208 PRBS7 bits (104 ones, so the write energy is quoted at 50 % ones) leaves
+txser with its strobe pair from a second txser, through lvstl_drv, pad_esd and the channel to
+the testbench's DRAM side (400 fF and a 48 ohm ODT). The far end's sampling offset from the
+strobe crossing is trained once on bits 8 to 39, and bits 40 to 199 are then compared with
+10 mV of margin, with bit 0 required on the strobe edge that the timing plan gives. A read burst
+of 320 PRBS7 bits comes back from the DRAM side's LVSTL output stage, after the turnaround, a
+20 ns idle at 0 V differential and a toggling 2-tCK preamble. The DRAM side skews DQ against its
+strobe by a draw from mt19937 with seed 1 (-18.3 ps), which training finds on the model. The
+middle 288 bits are compared at the deser4 outputs, at the read latency of the timing plan and
+with the fall stream exactly one sample after the rise stream. The two neighbours of DQ carry
+their own PRBS as aggressors. Every block is transistors, and the testbench's sources have
+50 ohm and 50 ps edges. The two bursts run as two decks at once, the read after a 16-bit write
+of its own (design note "Lane: a transistor run longer than the bench's time limit"). The lane
+prints its eye beside the model's eye of the same bits and the model's error
+(`model_eye_error_pct`), and the CPU seconds per simulated bit.
+
+The logic is in rtl/ and doc/logic.rst, the link model and training in src/model and
+doc/model.rst. The crossed corners of issue 5 (slow and cold, fast and hot at low supply,
+passives against transistors) were run once outside CI; their figures are in the design notes
+"Crossed corners of the leaf blocks" and those of afctle and dqs_dly.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the whole lane on transistors at one corner (tt, ss or ff), through `signoff sim`, and prints the bits sent, the bits compared, the errors, the read eye and the energy per bit. |
 | `make test` | What CI runs: the unit tests, then `signoff run signoff/orgalow.toml`, whole. |
+| `make lane CORNER=tt` | The model bench, then the whole lane on transistors at DQ0's trained codes, at one corner (tt, ss or ff), through `signoff sim`. Prints the bits compared, the errors, the read eye beside the model's, the energy per bit and the CPU seconds per bit. |
+| `make model CORNER=tt` | The model bench at one corner: block characterisation, ZQ and training in the logic, eye_width_ui, eye_1e12_ui, af_gain_ui and eye_1e12_1866_ui. |
+| `make train CORNER=ff` | The model bench, then the ZQ codes and each DQ's fd, DQS delay and Vref codes. |
+| `make margin CORNER=tt` | The model bench, then its margin scan, and the bathtub and training trace drawn in doc/plots (needs gnuplot). |
+| `make lint`, `make synth`, `make reset` | Verilator's lint with -Wall, Yosys synthesis to sky130_fd_sc_hd, and the Icarus reset test. |
 
-`make lane-standin` runs the same lane on the behavioural stand-ins in benches/standin, and
+The logic bench (`signoff sim signoff/orgalow.toml logic`) closes the logic's ZQ and training
+loops around the model in ten cases (doc/logic.rst), and the zq bench (`signoff sim
+signoff/orgalow.toml zq --corner tt`) runs the logic's ZQ search on the transistor replicas.
+`make lane-standin` runs the lane on the behavioural stand-ins in benches/standin, and
 `make channel` regenerates the channel model, runs its check and redraws its loss plot (this one
 needs gnuplot).
 
 ## Tools
 
-The project needs ngspice 45, CMake and a C++17 compiler, the SKY130 kit under `PDK_ROOT`, and
+The project needs ngspice 45 (with vlnggen for the zq bench), CMake and a C++17 compiler, Eigen,
+Verilator, Yosys with read_slang, Icarus Verilog, patch, the SKY130 kit under `PDK_ROOT`, and
 `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the
-specification at tt, ss and ff. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+specification at tt, ss and ff, and applies the planted faults of signoff/orgalow.toml to copies.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which CI prints. The plots need gnuplot,
+which CI does not install.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One leaf block a file, as transistors. cells/top/ holds the slice that the decks include. |
+| rtl/ | The logic in SystemVerilog, one module a file, and its synthesis script. |
 | channel/ | The channel model (an RLGC ladder, generated) and its description. |
-| benches/ | Block benches, the lane's far end and codes, and the behavioural stand-ins. |
-| src/ | C++: the lane run, the eye and crossing-time measurement, the channel generator and check, the sizing tables. |
-| tests/ | Unit tests; tests/cases holds their inputs. |
-| doc/ | Design review, design notes, sizing tables and plots. |
+| benches/ | Block benches, the model's characterisation decks, the lane's far end and the behavioural stand-ins. |
+| src/ | C++: the link model and training, the lane run, the logic and zq benches, the eye, bathtub and link measurement, the channel generator and check, the sizing tables. |
+| tests/ | Unit tests, the reset test and the planted faults; tests/cases holds their inputs. |
+| doc/ | Design review, logic and model documents, design notes, sizing tables and plots. |
 | signoff/ | The configuration, the locked limits and the pending list. |
