@@ -37,7 +37,11 @@ constexpr int strobe_share = 8;       // DQ that share one strobe pair
 constexpr unsigned write_seed = 0x0e;  // 104 ones in the 208 bits of the write
 constexpr unsigned read_seed = 0x25, left_seed = 0x4b, right_seed = 0x13;
 constexpr int write_bits = 208, read_bits = 320;
-constexpr int turnaround_write_bits = 16;  // the write that the read deck makes before its turnaround
+constexpr int turnaround_write_bits = 16;  // the write that each read deck makes before its turnaround
+
+// The read burst is simulated as two decks of 160 bits, at once beside the write deck, each
+// after its own write and turnaround. One 320-bit read deck was the lane's longest run by far.
+constexpr int read_decks = 2, read_deck_bits = read_bits / read_decks;
 
 // Write bits 8 to 39 train the far end's sampling offset and are not compared. Bits 40 to
 // 199 are compared, and the last 8 are left out with the postamble.
@@ -114,9 +118,10 @@ struct Plan {
 
 double word_change(double r0, int word) { return r0 + 2.5 * tck + 1 * ns + word * 4 * tck; }
 
-// A write of `written` bits, and a read after its turnaround when `read` is set
-Plan plan_lane(int written, bool read) {
+// A write of `written` bits, and a read of `reading` bits after its turnaround
+Plan plan_lane(int written, int reading) {
     Plan plan;
+    bool read = reading > 0;
     plan.read = read;
     plan.r0 = 4 * tck;
     plan.release = plan.r0 - 0.35 * ns;  // while ck is low
@@ -143,9 +148,9 @@ Plan plan_lane(int written, bool read) {
     plan.ctle_release = plan.idle + 7 * ns;
     plan.deser_release = plan.idle + 10 * ns;
     plan.preamble = plan.idle + 20 * ns;
-    for (int j = 0; j < read_bits; ++j) plan.read_start.push_back(plan.preamble + (read_preamble_slots + j) * ui);
+    for (int j = 0; j < reading; ++j) plan.read_start.push_back(plan.preamble + (read_preamble_slots + j) * ui);
     plan.dram_on = plan.preamble;
-    plan.dram_off = plan.preamble + (read_preamble_slots + read_bits + 3) * ui;
+    plan.dram_off = plan.preamble + (read_preamble_slots + reading + 3) * ui;
     plan.read_from = plan.dram_on - 1 * ns;
     plan.read_to = plan.dram_off + 3 * ns;
     plan.stop = plan.read_to + 0.5 * ns;
@@ -162,6 +167,16 @@ Traffic traffic() {
     bits.read = prbs7(read_seed, read_bits);
     bits.left = prbs7(left_seed, write_bits + read_bits + 64);
     bits.right = prbs7(right_seed, write_bits + read_bits + 64);
+    return bits;
+}
+
+// The bits of read deck k: its share of the read burst, and the neighbours' bits moved on so
+// that they stay in step with it
+Traffic deck_traffic(const Traffic& all, int deck) {
+    Traffic bits = all;
+    long from = static_cast<long>(deck) * read_deck_bits;
+    bits.read.assign(all.read.begin() + from, all.read.begin() + from + read_deck_bits);
+    for (auto* side : {&bits.left, &bits.right}) side->erase(side->begin() + write_bits, side->begin() + write_bits + from);
     return bits;
 }
 
@@ -258,10 +273,11 @@ std::string build_deck(const LaneSettings& settings, const LaneInputs& inputs, c
     std::vector<Pwl> pull_up(3, Pwl(0)), pull_down(3, Pwl(vdd));
     if (plan.read)
         for (auto& wave : pull_down) wave.set(plan.dqs_off + 1 * ns, 0);
-    for (int slot = -read_preamble_slots; plan.read && slot < read_bits + 3; ++slot) {
+    const int reading = static_cast<int>(plan.read_start.size());
+    for (int slot = -read_preamble_slots; plan.read && slot < reading + 3; ++slot) {
         double time = plan.preamble + (slot + read_preamble_slots) * ui;
-        bool strobe = (slot + read_preamble_slots) % 2 == 0 && slot < read_bits + 2;
-        bool high[3] = {slot >= 0 && slot < read_bits && bits.read[slot], strobe, !strobe};
+        bool strobe = (slot + read_preamble_slots) % 2 == 0 && slot < reading + 2;
+        bool high[3] = {slot >= 0 && slot < reading && bits.read[slot], strobe, !strobe};
         for (int line = 0; line < 3; ++line) {
             double when = line == 0 ? time + skew : time;
             pull_up[line].set(when, high[line] ? vdd : 0);
@@ -363,6 +379,8 @@ WriteResult judge_write(const Table& table, const Plan& plan, const Traffic& bit
 
 struct ReadResult {
     Tally rise, fall;
+    Waveform input;                // sampler input difference
+    std::vector<Sample> samples;   // each compared bit at its sampler clock edge
     Eye eye;
     double strobe_lag = 0;  // sampler clock after DQ at the sampler input, less the DRAM's skew, s
     bool lag_measured = false;
@@ -381,7 +399,7 @@ ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits,
                       const LaneInputs& inputs, double skew) {
     ReadResult result;
     ReadTiming timing{read_preamble_slots, inputs.setup.strobe_whole_ui};
-    const long from = read_guard, to = read_bits - read_guard;
+    const long from = read_guard, to = static_cast<long>(plan.read_start.size()) - read_guard;
     double stop = plan.stop - 0.5 * ns;
     auto words = [&](const std::string& side) {
         std::vector<std::string> q;
@@ -392,8 +410,8 @@ ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits,
     result.fall = compare_stream(words("f"), bits.read, first_word_bit(timing, Sampler::fall), 2, from, to);
 
     // eye at the sampler input, each bit at the clock edge that the plan gives it
-    Waveform input = difference(table, "v(xslice.outp)", "v(xslice.outn)");
-    std::vector<Sample> samples;
+    result.input = difference(table, "v(xslice.outp)", "v(xslice.outn)");
+    std::vector<Sample>& samples = result.samples;
     for (Sampler sampler : {Sampler::rise, Sampler::fall}) {
         const char* clock = sampler == Sampler::rise ? "v(xslice.clk)" : "v(xslice.clkb)";
         auto times = crossings(waveform(table, clock), corner.vdd / 2, Edge::rising, plan.read_from, plan.read_to);
@@ -402,7 +420,7 @@ ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits,
             if (index >= from && index < to) samples.push_back({times[k], bits.read[index]});
         }
     }
-    if (!samples.empty()) result.eye = eye_width(input, samples, ui, eye_margin);
+    if (!samples.empty()) result.eye = eye_width(result.input, samples, ui, eye_margin);
 
     try {
         result.strobe_lag = measured_lag(table, plan, corner, inputs.codes, skew);
@@ -412,6 +430,24 @@ ReadResult judge_read(const Table& table, const Plan& plan, const Traffic& bits,
     }
     return result;
 }
+// The eye over the bits of every read deck: the decks' sampler inputs laid end to end, 10 ns
+// apart, with each deck's samples moved along with its waveform
+Eye joined_eye(const std::vector<ReadResult>& decks) {
+    Waveform all;
+    std::vector<Sample> samples;
+    double shift = 0;
+    for (const ReadResult& deck : decks) {
+        for (std::size_t k = 0; k < deck.input.t.size(); ++k) {
+            all.t.push_back(deck.input.t[k] + shift);
+            all.v.push_back(deck.input.v[k]);
+        }
+        for (const Sample& sample : deck.samples) samples.push_back({sample.time + shift, sample.bit});
+        shift = all.t.back() + 10 * ns;
+    }
+    if (samples.empty()) return Eye{};
+    return eye_width(all, samples, ui, eye_margin);
+}
+
 double child_cpu_seconds() {
     rusage usage{};
     getrusage(RUSAGE_CHILDREN, &usage);
@@ -427,6 +463,7 @@ LaneReadTraffic lane_read_traffic() {
     read.left.assign(bits.left.begin() + write_bits, bits.left.begin() + write_bits + read_bits);
     read.right.assign(bits.right.begin() + write_bits, bits.right.begin() + write_bits + read_bits);
     read.preamble_slots = read_preamble_slots;
+    read.deck_bits = read_deck_bits;
     read.guard = read_guard;
     return read;
 }
@@ -439,21 +476,26 @@ LaneResult run_lane(const LaneSettings& settings, const LaneInputs& inputs, doub
     Supplies corner = corner_supplies(settings.corner);
     auto wall_start = std::chrono::steady_clock::now();
 
-    // Two decks of the same lane, simulated at once, each in one ngspice thread: the write
-    // burst, and a shorter write followed by the turnaround and the read burst. The read
-    // still comes right after a write, and the two take about half the time of one deck.
-    Plan write_plan = plan_lane(write_bits, false);
-    Plan read_plan = plan_lane(turnaround_write_bits, true);
+    // The write burst in one deck, and the read burst in read_decks more, each after a short
+    // write and the turnaround, so every read still comes right after a write. All run at
+    // once, each in one ngspice thread.
+    Plan write_plan = plan_lane(write_bits, 0);
+    Plan read_plan = plan_lane(turnaround_write_bits, read_deck_bits);
     Traffic bits = traffic();
+    std::vector<Traffic> read_bits_of;
+    for (int deck = 0; deck < read_decks; ++deck) read_bits_of.push_back(deck_traffic(bits, deck));
     struct Run {
         std::string folder, deck, log;
         bool ok = true;
     };
-    Run runs[2];
+    std::vector<Run> runs(1 + read_decks);
     runs[0].folder = settings.work + "/write";
     runs[0].deck = build_deck(settings, inputs, corner, write_plan, bits, skew, settings.header, settings.netlist);
-    runs[1].folder = settings.work + "/read";
-    runs[1].deck = build_deck(settings, inputs, corner, read_plan, bits, skew, settings.header, settings.netlist);
+    for (int deck = 0; deck < read_decks; ++deck) {
+        runs[1 + deck].folder = settings.work + "/read" + std::to_string(deck + 1);
+        runs[1 + deck].deck =
+            build_deck(settings, inputs, corner, read_plan, read_bits_of[deck], skew, settings.header, settings.netlist);
+    }
 
     LaneResult result;
     if (!settings.judge_only) {
@@ -469,19 +511,34 @@ LaneResult run_lane(const LaneSettings& settings, const LaneInputs& inputs, doub
             if (!run.ok) throw std::runtime_error("ngspice failed, see " + run.folder + "/lane.log");
     }
     Table write_table = read_wrdata(runs[0].folder + "/lane.txt");
-    Table read_table = read_wrdata(runs[1].folder + "/lane.txt");
+    std::vector<Table> read_tables;
+    std::vector<ReadResult> reads;
+    for (int deck = 0; deck < read_decks; ++deck) {
+        read_tables.push_back(read_wrdata(runs[1 + deck].folder + "/lane.txt"));
+        reads.push_back(judge_read(read_tables.back(), read_plan, read_bits_of[deck], corner, inputs, skew));
+    }
 
     WriteResult write = judge_write(write_table, write_plan, bits, corner);
-    ReadResult read = judge_read(read_table, read_plan, bits, corner, inputs, skew);
     result.write = write.tally;
     result.write_training = write.training;
     result.write_eye = write.eye;
     result.write_bit0_edge = write.bit0_edge;
-    result.read_rise = read.rise;
-    result.read_fall = read.fall;
-    result.read_eye = read.eye;
-    result.strobe_lag = read.strobe_lag;
-    result.lag_measured = read.lag_measured;
+    for (const ReadResult& read : reads) {
+        result.read_rise.compared += read.rise.compared;
+        result.read_rise.errors += read.rise.errors;
+        result.read_fall.compared += read.fall.compared;
+        result.read_fall.errors += read.fall.errors;
+    }
+    result.read_eye = joined_eye(reads);
+
+    // every deck's strobe lag must land in the plan's whole UI; the first is printed
+    result.strobe_lag = reads.front().strobe_lag;
+    result.lag_measured = true;
+    for (const ReadResult& read : reads) {
+        result.lag_measured = result.lag_measured && read.lag_measured;
+        if (read.lag_measured && !lag_in_whole_ui(read.strobe_lag, ui, inputs.setup.strobe_whole_ui))
+            result.strobe_lag = read.strobe_lag;
+    }
 
     // energy of each supply and path over its burst
     double vdd = corner.vdd, vddq = corner.vddq;
@@ -494,15 +551,17 @@ LaneResult run_lane(const LaneSettings& settings, const LaneInputs& inputs, doub
     result.write_strobe = (pj(write_table, "i(vvdd_txdqs)", vdd, write_plan, write_bits) +
                            pj(write_table, "i(vvddq_txdqs)", vddq, write_plan, write_bits)) /
                           strobe_share;
-    result.read_dq = pj(read_table, "i(vvdd_rxdq)", vdd, read_plan, read_bits);
-    result.read_vref = pj(read_table, "i(vvddq_ref)", vddq, read_plan, read_bits);
-    result.read_delay = pj(read_table, "i(vvdd_dly)", vdd, read_plan, read_bits);
-    result.read_bias = pj(read_table, "i(vvdd_bias)", vdd, read_plan, read_bits);
-    result.read_strobe = pj(read_table, "i(vvdd_rxdqs)", vdd, read_plan, read_bits) / strobe_share;
+    for (const Table& read_table : read_tables) {
+        result.read_dq += pj(read_table, "i(vvdd_rxdq)", vdd, read_plan, read_bits);
+        result.read_vref += pj(read_table, "i(vvddq_ref)", vddq, read_plan, read_bits);
+        result.read_delay += pj(read_table, "i(vvdd_dly)", vdd, read_plan, read_bits);
+        result.read_bias += pj(read_table, "i(vvdd_bias)", vdd, read_plan, read_bits);
+        result.read_strobe += pj(read_table, "i(vvdd_rxdqs)", vdd, read_plan, read_bits) / strobe_share;
+    }
     result.ones = static_cast<int>(std::count(bits.write.begin(), bits.write.end(), true));
     result.write_bits = write_bits;
     result.read_bits = read_bits;
-    result.simulated_bits = write_bits + turnaround_write_bits + read_bits;
+    result.simulated_bits = write_bits + read_decks * turnaround_write_bits + read_bits;
     result.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count();
 
     // A run with an error, or a lag outside the plan's whole UI, keeps its waveforms so that
@@ -516,10 +575,11 @@ LaneResult run_lane(const LaneSettings& settings, const LaneInputs& inputs, doub
 void print_lane(const LaneSettings& settings, const LaneInputs& inputs, double skew, const LaneResult& result) {
     const Codes& codes = inputs.codes;
     std::printf("lane at %s: %d bits written in one deck, of which %d train the far end's sampling offset and %d "
-                "are compared; %d read in another, after a %d-bit write and the turnaround; the strobe pair and "
-                "its receiver count 1/%d per DQ\n",
+                "are compared; %d read in %d more decks of %d, each after a %d-bit write and the turnaround, with "
+                "the middle %d of each compared; the strobe pair and its receiver count 1/%d per DQ\n",
                 settings.corner.c_str(), result.write_bits, training_to - training_from, write_compare_to - training_to,
-                result.read_bits, turnaround_write_bits, strobe_share);
+                result.read_bits, read_decks, read_deck_bits, turnaround_write_bits, read_deck_bits - 2 * read_guard,
+                strobe_share);
     std::printf("codes: pd %d, pu %d, DQ%d's dqs_delay %d, vref %d, fd %d; dq_vs %d, dqs_vs %d, afen %d; DRAM legs %d "
                 "down and %d up\n",
                 codes.pd, codes.pu, lane_dq, codes.dqs_delay, codes.vref, codes.fd, codes.dq_vs, codes.dqs_vs, codes.afen,
@@ -557,7 +617,7 @@ void print_lane(const LaneSettings& settings, const LaneInputs& inputs, double s
     std::printf("read_pj_per_bit = %.4f\n",
                 result.read_dq + result.read_vref + result.read_delay + result.read_bias + result.read_strobe);
     if (result.cpu_seconds >= 0) {
-        std::printf("ngspice CPU time of both decks over the %d bits that they simulate, %.0f s on the clock\n",
+        std::printf("ngspice CPU time of every deck over the %d bits that they simulate, %.0f s on the clock\n",
                     result.simulated_bits, result.wall_seconds);
         std::printf("lane_cpu_s = %.1f\n", result.cpu_seconds);
         std::printf("cpu_s_per_bit = %.2f\n", result.cpu_seconds / result.simulated_bits);

@@ -27,7 +27,8 @@ struct LaneSettings {
 struct LaneReadTraffic {
     std::vector<bool> read, left, right;
     int preamble_slots = 0;
-    int guard = 0;  // bits left out of the compare at each end
+    int deck_bits = 0;  // the lane reads the burst in decks of this many bits
+    int guard = 0;      // bits left out of the compare at each end of a deck
 };
 LaneReadTraffic lane_read_traffic();
 

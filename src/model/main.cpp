@@ -380,8 +380,13 @@ Eye lane_replica(const ReadPath& base, const Codes& codes, double skew) {
     burst.skew[lane_dq + 1] = skew;
     replica.burst(burst);
     replica.advance(first_read + (bits + 10) * base.ui() + 20e-9);
-    return eye_width(output_wave(replica, lane_dq, false), compared(replica, lane_dq, traffic.guard, bits - traffic.guard),
-                     base.ui(), eye_margin);
+    // the bits that the lane compares: the middle of each of its read decks
+    std::vector<Sample> samples;
+    for (int from = 0; from < bits; from += traffic.deck_bits) {
+        auto deck = compared(replica, lane_dq, from + traffic.guard, from + traffic.deck_bits - traffic.guard);
+        samples.insert(samples.end(), deck.begin(), deck.end());
+    }
+    return eye_width(output_wave(replica, lane_dq, false), samples, base.ui(), eye_margin);
 }
 
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
@@ -549,7 +554,7 @@ int main(int argc, char** argv) {
         std::printf("\nlane replica: DQ%d at its trained codes (dqs_delay %d, vref %d, fd %d), skew %+.1f ps, %zu bits "
                     "compared; strobe lag at those codes %.3f UI\n",
                     lane_dq, lane.codes.dqs_delay, lane.codes.vref, lane.codes.fd, skew / ps,
-                    lane_read_traffic().read.size() - 2 * lane_read_traffic().guard, lag / base.ui());
+                    lane_read_traffic().read.size() - 2 * lane_read_traffic().guard * (lane_read_traffic().read.size() / lane_read_traffic().deck_bits), lag / base.ui());
 
         for (const auto* values : {&f_on.eye, &f_on.eye_1e12, &f_off.eye_1e12, &f_fast.eye_1e12})
             for (double v : *values)
