@@ -66,3 +66,10 @@ The decks later took ``trtol=2`` so that the channel's pulse matches its S21 at 
 tt from 5.98 to 8.59 CPU seconds a simulated bit, which the lane now prints (``cpu_s_per_bit``,
 the CPU time of both ngspice runs over the 544 bits that they simulate). They now run at
 ``trtol=3``, which still passes the check and takes about 15 % less time than ``trtol=2``.
+
+The 320-bit read deck was then the lane's long pole, about 261 ns against the write deck's
+153 ns, and the CI run of 2026-12-20 took 76.6 minutes in all. The read is now simulated as two
+decks of 160 bits, each after its own 16-bit write, turnaround and 20 ns idle, so the longest
+deck is about 161 ns. The middle 128 bits of each are compared, which with the write's 160
+gives 416 bits against the 384 that the rows ask for. Each lane now runs three ngspice
+threads, and the CPU time grows by the second read deck's write, idle and preamble.
