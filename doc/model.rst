@@ -53,8 +53,9 @@ that it found, so the channel is characterised under the trained termination.
      - sa_latch offset from a 0.5 mV-a-cycle triangle, and its aperture from a 10 mV step
        swept through the clock edge in 5 ps steps, with a real deser4 as load.
    * - vos
-     - First y edge on slow ramps (-250 to +250 mV and back in 100 ns each) for vs 0 to 3, in
-       DQ mode (pol high) and strobe mode (pol low). A ramp that leaves y untoggled fails.
+     - First y edge on slow ramps at 5 mV/ns (-250 to +250 mV and back for vs 0 to 2, -450
+       to +450 mV for vs 3, the strobe code), in DQ mode (pol high) and strobe mode (pol low).
+       A ramp that leaves y untoggled fails.
    * - channel_steps
      - Pad voltages of DQ, DQS_t and DQS_c when the DRAM's output stage steps, and of DQ
        when each aggressor's far end steps by 2/3 VDDQ behind 48 ohm, with our pads, ODT at

@@ -2,10 +2,11 @@ Model characterisation: AF-CTLE offset sign and size on y edges, DFE and hold
 .include "setup.spice"
 
 * Two AF-CTLEs with afen high and fd 0: Xdfe in DQ mode (pol high) against Vref, and Xhold
-* in strobe mode (pol low) on a differential pair. For each vs code from 0 to 3 the input
-* difference ramps from -250 mV to +250 mV in 100 ns, holds, and ramps back in 100 ns; vs
-* moves on while the input holds at -250 mV. A slow ramp keeps the error from the loop's
-* own delay near 1 mV.
+* in strobe mode (pol low) on a differential pair. For vs codes 0 to 2 the input difference
+* ramps from -250 mV to +250 mV in 100 ns, holds, and ramps back in 100 ns, and vs moves on
+* while the input holds at -250 mV. The strobe code 3 holds near 290 mV, so its ramps run
+* from -450 mV to +450 mV in 180 ns, at the same 5 mV/ns, which keeps the error from the
+* loop's own delay near 1 mV.
 .param slope_window=210n
 
 Vvdd vdd 0 {vdd}
@@ -17,7 +18,8 @@ Cib3 ib3 0 20f
 
 * input difference against time, the same for both receivers
 Vdiff diff 0 pwl(0 -0.25 2n -0.25 102n 0.25 107n 0.25 207n -0.25 212n -0.25 312n 0.25 317n 0.25 417n -0.25
-+ 422n -0.25 522n 0.25 527n 0.25 627n -0.25 632n -0.25 732n 0.25 737n 0.25 837n -0.25 845n -0.25)
++ 422n -0.25 522n 0.25 527n 0.25 627n -0.25 632n -0.25 637n -0.45 817n 0.45 822n 0.45 1002n -0.45
++ 1010n -0.45)
 
 * DQ: pad at Vref plus the difference, behind 40 ohm, with the pad and a 48 ohm termination
 Bdq dqs 0 v = ({vddq/6} + v(diff))*88/48
@@ -68,7 +70,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(dq) v(vref) v(dqst) v(dqsc) v(dy) v(hy)
-tran 0.1n 845n 0 0.2n
+tran 0.1n 1010n 0 0.2n
 let ddfe = v(dq) - v(vref)
 let dhold = v(dqst) - v(dqsc)
 wrdata vos.txt ddfe v(dy) dhold v(hy)

@@ -304,14 +304,16 @@ void offsets(Runner& runner, Parameters& p) {
     Waveform dfe_y = waveform(table, "v(dy)"), hold_y = waveform(table, "v(hy)");
     double half = p.vdd / 2;
     for (int code = 0; code < 4; ++code) {
-        double up_from = 2 * ns + code * 210 * ns, down_from = up_from + 105 * ns;
+        // codes 0 to 2 ramp over 100 ns from 2 ns on, 210 ns apart; code 3 over 180 ns
+        double up_from = 2 * ns + code * 210 * ns, down_from = up_from + 105 * ns, span = 100 * ns;
+        if (code == 3) up_from = 637 * ns, down_from = 822 * ns, span = 180 * ns;
         std::string where = "vos at vs code " + std::to_string(code);
         // the first y edge on each ramp; a ramp that leaves y untoggled fails the run
-        double dfe_up = dfe.at(first_crossing(dfe_y, half, Edge::rising, up_from, up_from + 100 * ns, where + ", DFE up"));
-        double dfe_down = dfe.at(first_crossing(dfe_y, half, Edge::falling, down_from, down_from + 100 * ns, where + ", DFE down"));
-        double hold_up = hold.at(first_crossing(hold_y, half, Edge::rising, up_from, up_from + 100 * ns, where + ", hold up"));
+        double dfe_up = dfe.at(first_crossing(dfe_y, half, Edge::rising, up_from, up_from + span, where + ", DFE up"));
+        double dfe_down = dfe.at(first_crossing(dfe_y, half, Edge::falling, down_from, down_from + span, where + ", DFE down"));
+        double hold_up = hold.at(first_crossing(hold_y, half, Edge::rising, up_from, up_from + span, where + ", hold up"));
         double hold_down =
-            hold.at(first_crossing(hold_y, half, Edge::falling, down_from, down_from + 100 * ns, where + ", hold down"));
+            hold.at(first_crossing(hold_y, half, Edge::falling, down_from, down_from + span, where + ", hold down"));
         p.vos_dfe[code] = (dfe_up - dfe_down) / 2;
         p.vos_hold[code] = (hold_up - hold_down) / 2;
         p.centre_dfe[code] = (dfe_up + dfe_down) / 2;
