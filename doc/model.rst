@@ -116,9 +116,12 @@ slow ramps give only 27 mV input-referred at vs 1 with a centre of +15.7 mV, aga
 that the 2 ns step gives, so we take the size from the transient and the sign and code ratio
 from the ramps. The centre offsets are printed and not used.
 
-**Strobe.** DQS_t and DQS_c are summed like DQ. The receiver toggles when the pad difference
-passes its hold offset (``vos_hold`` of the dqs_vs code) and is timed from the zero crossing
-before that, as dqs_front measures it. A short gap between bursts can leave the pair idling a few
+**Strobe.** DQS_t and DQS_c are summed like DQ, once at the pads and once through
+:math:`H`. The receiver toggles when the CTLE output passes its hold offset taken to the
+output (:math:`G` times ``vos_hold`` of the dqs_vs code), and the edge is timed from the pad's
+zero crossing before that, as dqs_front measures it. The decision must see the peaking,
+because the strobe code's offset (about 265 mV at tt) is larger than the strobe's swing at the
+pad at 800 MHz, and the receiver toggles only through the CTLE's gain at that frequency. A short gap between bursts can leave the pair idling a few
 mV off zero. The first preamble edge is then timed from where it leaves that idle level. Each DQ's sampler clocks follow at the pad-to-clock
 delay of its own code, rise and fall separately.
 

@@ -19,7 +19,12 @@ constexpr double head_time = 8e-9;   // ring part of each response; an exponenti
 constexpr int samples_per_ui = 32;
 constexpr double read_latency = 40e-9;
 constexpr int preamble_slots = 4, postamble_slots = 3;
-enum { dq_rise, dq_fall, left_crosstalk, right_crosstalk, true_rise, true_fall, comp_rise, comp_fall, comp_release };
+enum {
+    dq_rise, dq_fall, left_crosstalk, right_crosstalk,
+    true_rise, true_fall, comp_rise, comp_fall, comp_release,
+    true_rise_out, true_fall_out, comp_rise_out, comp_fall_out, comp_release_out
+};
+constexpr int to_output = true_rise_out - true_rise;
 
 // Time of the first crossing of `level` by a response, searched on its fine grid.
 double response_crossing(const Response& r, double level) {
@@ -41,12 +46,13 @@ std::array<double, dq_count> dram_skews() {
 
 ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
     : p_(parameters), ui_(1 / bit_rate), dt_(ui_ / samples_per_ui) {
-    // DQ responses at the CTLE output, strobe legs at the pads
+    // DQ responses at the CTLE output, strobe legs at the pads and at the CTLE output
     const Response* pads[] = {&p_.dq_rise, &p_.dq_fall, &p_.crosstalk_left, &p_.crosstalk_right};
     for (const Response* pad : pads) kinds_.push_back({filter(*pad, p_.ctle, 30e-9), 0, {}});
     for (const Response* leg : {&p_.strobe_true_rise, &p_.strobe_true_fall, &p_.strobe_comp_rise, &p_.strobe_comp_fall,
                                 &p_.strobe_comp_release})
         kinds_.push_back({*leg, 0, {}});
+    for (int leg = true_rise; leg <= comp_release; ++leg) kinds_.push_back({filter(kinds_[leg].response, p_.ctle, 30e-9), 0, {}});
     for (auto& kind : kinds_) kind.decay = kind.response.tail_tau > 0 ? std::exp(-dt_ / kind.response.tail_tau) : 0;
 
     std::size_t ring = static_cast<std::size_t>(head_time / dt_) + 4;
@@ -62,6 +68,12 @@ ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
     strobe_comp_.kind_begin = comp_rise;
     strobe_comp_.kind_end = comp_release + 1;
     strobe_true_.level = strobe_comp_.level = p_.low_level;
+    strobe_true_out_.ring.assign(ring, 0);
+    strobe_true_out_.kind_begin = true_rise_out;
+    strobe_true_out_.kind_end = true_fall_out + 1;
+    strobe_comp_out_.ring.assign(ring, 0);
+    strobe_comp_out_.kind_begin = comp_rise_out;
+    strobe_comp_out_.kind_end = comp_release_out + 1;
 
     double swing = kinds_[dq_rise].response.final_value;
     output_delay_ = (response_crossing(kinds_[dq_rise].response, swing / 2) +
@@ -235,9 +247,13 @@ void ReadPath::step_sample() {
         EdgeOrder e = orders_.front();
         orders_.pop_front();
         if (e.line == 10) {
-            add(strobe_true_, e.kind == 0 ? true_rise : true_fall, e.time, 1, n);
+            int kind = e.kind == 0 ? true_rise : true_fall;
+            add(strobe_true_, kind, e.time, 1, n);
+            add(strobe_true_out_, kind + to_output, e.time, 1, n);
         } else if (e.line == 11) {
-            add(strobe_comp_, e.kind == 0 ? comp_rise : e.kind == 1 ? comp_fall : comp_release, e.time, 1, n);
+            int kind = e.kind == 0 ? comp_rise : e.kind == 1 ? comp_fall : comp_release;
+            add(strobe_comp_, kind, e.time, 1, n);
+            add(strobe_comp_out_, kind + to_output, e.time, 1, n);
         } else {
             double sign = e.kind == 0 ? 1 : -1;
             int dq = e.line - 1;
@@ -283,13 +299,16 @@ void ReadPath::step_sample() {
         ++recent_start_;
     }
 
-    // strobe receiver: hysteresis at its hold offset, timing from the pad's zero crossing
+    // Strobe receiver: the CTLE output against the hold offset taken to the output, timed
+    // from the pad's zero crossing. The strobe code's offset can exceed the strobe's swing at
+    // the pad, so the decision must see the peaking.
     double s = line_value(strobe_true_, n) - line_value(strobe_comp_, n);
+    double out = line_value(strobe_true_out_, n) - line_value(strobe_comp_out_, n);
     strobe_recent_.push_back(s);
     if (strobe_recent_.size() > 2 * samples_per_ui) strobe_recent_.pop_front();
-    double threshold = std::abs(p_.vos_hold[dqs_vs_]);
+    double threshold = p_.ctle.gain * std::abs(p_.vos_hold[dqs_vs_]);
     if (!strobe_held_ && t > dqs_release_) {
-        bool up = !strobe_y_ && s > threshold, down = strobe_y_ && s < -threshold;
+        bool up = !strobe_y_ && out > threshold, down = strobe_y_ && out < -threshold;
         if (up || down) {
             strobe_y_ = up;
             strobe_edge(zero_crossing(up), up);
@@ -387,7 +406,7 @@ void ReadPath::strike(int dq, const PendingStrike& s, std::vector<PinEvent>* sin
 // exponentials, so they decay over the jump exactly as sample by sample. The jump stops
 // 64 samples before the next edge, so the receivers have recent samples when it arrives.
 void ReadPath::skip_idle(double limit) {
-    for (const Line* line : {&strobe_true_, &strobe_comp_})
+    for (const Line* line : {&strobe_true_, &strobe_comp_, &strobe_true_out_, &strobe_comp_out_})
         if (line->ring_end >= n_ || !line->starts.empty()) return;
     for (int i = 0; i < dq_count; ++i)
         if (dq_lines_[i].ring_end >= n_ || !dq_lines_[i].starts.empty() || !steps_[i].empty() || !pending_[i].empty()) return;
@@ -400,7 +419,7 @@ void ReadPath::skip_idle(double limit) {
         return;
     }
 
-    for (Line* line : {&strobe_true_, &strobe_comp_, &dq_lines_[0], &dq_lines_[1], &dq_lines_[2], &dq_lines_[3],
+    for (Line* line : {&strobe_true_, &strobe_comp_, &strobe_true_out_, &strobe_comp_out_, &dq_lines_[0], &dq_lines_[1], &dq_lines_[2], &dq_lines_[3],
                        &dq_lines_[4], &dq_lines_[5], &dq_lines_[6], &dq_lines_[7]})
         for (int k = line->kind_begin; k < line->kind_end; ++k) line->tail[k] *= std::pow(kinds_[k].decay, target - n_);
     for (auto& r : recent_) r.clear();
@@ -426,7 +445,8 @@ bool ReadPath::held_idle(long from, long to) const {
             if (afen_ && ((!y_[i] && out > 0) || (y_[i] && out < 0))) return false;
             if (!afen_ && (out > 0) != y_[i]) return false;
         }
-        double s = value(strobe_true_, at) - value(strobe_comp_, at), threshold = std::abs(p_.vos_hold[dqs_vs_]);
+        double s = value(strobe_true_out_, at) - value(strobe_comp_out_, at);
+        double threshold = p_.ctle.gain * std::abs(p_.vos_hold[dqs_vs_]);
         if (!strobe_held_ && ((!strobe_y_ && s > threshold) || (strobe_y_ && s < -threshold))) return false;
     }
     return true;

@@ -109,7 +109,7 @@ private:
         long ring_end = -1;  // last sample that an edge's ring reaches
         int kind_begin = 0, kind_end = 0;  // the kinds of response that this line sums
         double level = 0;
-        std::array<double, 9> tail{};
+        std::array<double, 14> tail{};
         std::deque<TailStart> starts;
     };
     struct EdgeOrder {
@@ -146,9 +146,9 @@ private:
     const Parameters& p_;
     double ui_, dt_;
     long n_ = 0;  // next sample to compute
-    std::vector<Kind> kinds_;  // 0..3 DQ rise, fall, crosstalk left, right; 4..8 strobe legs
+    std::vector<Kind> kinds_;  // 0..3 DQ rise, fall, crosstalk left, right; 4..8 strobe legs; 9..13 those at the CTLE output
     std::array<Line, dq_count> dq_lines_;
-    Line strobe_true_, strobe_comp_;
+    Line strobe_true_, strobe_comp_, strobe_true_out_, strobe_comp_out_;
     std::deque<EdgeOrder> orders_;
     std::vector<Burst> bursts_;
     double last_slot_end_ = -1;
