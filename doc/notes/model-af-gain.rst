@@ -79,3 +79,10 @@ for this row.
 lighter than the one tracking and one deciding sampler that ctle_ac and a read present. Its
 peaks then stood about 50 mV above the model's, and the afen-low output differed by 33.4 mV
 rms. With the ctle_ac load it differs by 11.3 mV rms on the same cells.
+
+**Attempts in the cell.** The note "AF-CTLE: less peaking on DQ, the strobe's peaking
+switched by pol" keeps the strobe's 6 dB and gives DQ under 1 dB, which turns h1 at the DQ
+output to about +34 mV at tt. Three attempts are recorded there. The best, with 9 fF fixed,
+widens the eye by +0.0648 UI on DQ0 and by +0.030 to +0.066 UI on six more DQ at tt, but the
+row stays missed at -0.1096 UI, set by one DQ that trained at latency 2. Those runs needed a
+model that fits the strobe's CTLE with pol low, which the committed model does not do.
