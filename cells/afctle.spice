@@ -11,16 +11,7 @@ Xt1b sb ib VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=1 nf=6 ad=19.575 as=26.1 pd=1
 Xm1a xa inp sa VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74  $ gm/ID 9 at tt: 150 uA at 5 uA/um, L 0.25 keeps the input capacitance low
 Xm1b xb inn sb VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74  $ matched to Xm1a
 Xrs sa sb VSS sky130_fd_pr__res_high_po w=1 l=20  $ 6.9 k for 0 dB at DC, zero and pole 15 dB apart
-Xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ about 9 fF, under 1 dB of peaking on DQ, so the line's h1 survives for the DFE
-
-* strobe peaking, pol low
-* The strobe's hold offset needs about 6 dB of peaking at 800 MHz, which
-* over-equalises DQ, so the extra capacitance is switched in by pol. The switch
-* is a PMOS because its plates float while it is off, and near VDD they never
-* forward-bias a junction (an NMOS there stalled the transient near ground).
-Xcpa sa peaka sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1  $ 2 x 132 fF in series, 66 fF more across Xrs, zero near 300 MHz again
-Xcpb sb peakb sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1  $ matched to Xcpa
-Xcps peaka pol peakb VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 200 ohm at 1.8 V of gate drive, well under the 3 k of 66 fF at 800 MHz
+Xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, zero near 300 MHz
 Xr1a xa VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ 1.5 k puts the stage-2 gates near 0.3 V, 68 um2 for matching
 Xr1b xb VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ matched to Xr1a
 Cxa xa VSS 3f  $ estimated wire load

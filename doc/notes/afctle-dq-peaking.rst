@@ -94,13 +94,41 @@ in both), where its afen-high eye is about 0.15 UI narrower than the others. The
 trained at latency 3 near code 40 with afen low. The row takes the worst of eight, so it
 stays missed at -0.1096, the best figure.
 
-**Other rows at tt on the 9 fF cell** (signoff sim, 2026-12-20). ctle_ac in DQ mode: 0.60 dB
-at DC, 0.90 dB at 800 MHz, 1.30 mA from VDD as before. ctle_tran: VOS 25.2, 46.1, 73.5 and
-274.6 mV for vs 0 to 3, DFE 43.9 mV, no failures, latency 481 ps (375 ps before).
-fbdelay: min_ui 0.637, max_ui 2.00, and 0.609 to 0.668 and 1.947 to 2.096 at -40 and 105 C.
-dqs_idle at -40 and 105 C: no idle or missed edges, post margin 137.9 mV at least.
-ctle_offset: 4.68 mV at the DQ common mode on the nominal die.
+**Other rows on the 9 fF cell** (signoff sim, 2026-12-20). ctle_ac in DQ mode at tt: 0.60
+dB at DC, 0.90 dB at 800 MHz, 1.30 mA from VDD as before. ctle_tran met every VOS row at tt,
+ss and ff (vs = 1 at 46.1, 44.0 and 47.6 mV, vs = 3 at 274.6, 256.7 and 284.2 mV, DFE 43.9,
+42.9 and 51.3 mV), but its latency grew from 375 to 481 ps at tt. dqs_idle at -40 and 105 C
+gave no idle or missed edges at tt, ss and ff, with post margins of 137.9, 75.7 and 203.2 mV
+at least. fbdelay met at tt and ff and missed at ss:
 
-**Open.** The model's fbdelay deck at ss stopped at fd code 26 with "offset step: no
-crossing found". Its falling offset step at codes 25 and up lands after the 5 ns window,
-now that the DQ output crosses later. At 1.866 Gb/s the DQ eye closes without the peaking.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - min_ui (at most 0.8)
+     - max_ui (at least 1.2)
+     - min_ui at -40 and 105 C
+   * - tt
+     - 0.637
+     - 2.00
+     - 0.609, 0.668
+   * - ss
+     - 0.838 (missed)
+     - 2.72
+     - 0.685, 0.838 (missed)
+   * - ff
+     - 0.449
+     - 1.46
+     - 0.449, 0.532
+
+We did not probe the ss loop. The likely cause is the slower DQ output edge, which reaches
+the comparator's trip later after the zero crossing, while the note on the feedback delay
+gives the fd = 0 loop only about 0.05 UI to spare at ss.
+
+**Outcome.** The cell is back at its 75 fF degeneration. The 9 fF cell still missed af_gain
+on the worst DQ, missed fb_delay_min at ss, and needs a model change before the model bench
+can train with it. The model's fbdelay deck also stopped on it at ss at fd code 26 with
+"offset step: no crossing found", because the falling offset step at codes 25 and up lands
+after the deck's 5 ns window. At 1.866 Gb/s the DQ eye closes without the peaking. A next
+attempt would have to keep the fd = 0 loop at ss, for example with the comparator's tail
+raised, before less DQ peaking can stay.

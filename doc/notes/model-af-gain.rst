@@ -85,4 +85,5 @@ switched by pol" keeps the strobe's 6 dB and gives DQ under 1 dB, which turns h1
 output to about +34 mV at tt. Three attempts are recorded there. The best, with 9 fF fixed,
 widens the eye by +0.0648 UI on DQ0 and by +0.030 to +0.066 UI on six more DQ at tt, but the
 row stays missed at -0.1096 UI, set by one DQ that trained at latency 2. Those runs needed a
-model that fits the strobe's CTLE with pol low, which the committed model does not do.
+model that fits the strobe's CTLE with pol low, which the committed model does not do. The
+same cell missed fb_delay_min at ss (0.838 UI), so the cell went back to 75 fF.
