@@ -2,7 +2,7 @@ AF-CTLE: less peaking on DQ, the strobe's peaking switched by pol
 ================================================================
 
 **What fails.** af_gain_ui must be at least +0.05 and the model gave -0.0720 at tt on the
-cell of main (worst DQ7, DQ0 -0.0136, eye_1e12_ui 0.6312, signoff sim of the model bench at
+cell as it stands (worst DQ7, DQ0 -0.0136, eye_1e12_ui 0.6312, signoff sim of the model bench at
 tt, 2026-12-20). The cause is in "Model: AF feedback narrows the read eye". The CTLE
 over-equalises the read channel, so h1 at its output is negative and the DFE sign of the DQ
 loop adds to the ISI instead of cancelling it.
@@ -19,7 +19,7 @@ has h0 = 276.6 mV and h1 = +35.8 mV.
      - Gain at 800 MHz over DC (dB)
      - h0 (mV)
      - h1 (mV)
-   * - 6.9 k, 75 fF (main)
+   * - 6.9 k, 75 fF (the cell)
      - 5.4
      - 436.3
      - -62.9
@@ -88,7 +88,11 @@ sim and judged by ``orgalow_model --judge-only``, 2026-12-20.
      - 0.5816
      - all flagged
 
-With 9 fF the loop widens the eye on seven DQ, by 0.055 to 0.066 UI on five of them. The
+The same 9 fF cell and model copy at ff gave af_gain_ui -0.0184 (DQ2), +0.0784 on DQ0 and up
+to +0.0976 on the others, eye_1e12_ui 0.6512, and trained at 1.866 Gb/s (0.6578 UI). The ss
+run stopped in the model's fbdelay deck (see below).
+
+With 9 fF the loop widens the eye on seven DQ at tt, by 0.055 to 0.066 UI on five of them. The
 worst DQ in each run is one that trained at latency 2 with a DQS delay code near 100 (fd 10
 in both), where its afen-high eye is about 0.15 UI narrower than the others. The same DQ
 trained at latency 3 near code 40 with afen low. The row takes the worst of eight, so it
@@ -132,3 +136,9 @@ can train with it. The model's fbdelay deck also stopped on it at ss at fd code 
 after the deck's 5 ns window. At 1.866 Gb/s the DQ eye closes without the peaking. A next
 attempt would have to keep the fd = 0 loop at ss, for example with the comparator's tail
 raised, before less DQ peaking can stay.
+
+**The planted fault.** tests/faults/af-sign-reversed.patch crosses the gates of both DFE
+pairs, so DQ gets the hold sign. On the 75 fF cell the model at tt then measures +45.6 mV of
+hold at vs = 1 in DQ mode and gives af_gain_ui -0.0440 (DQ5), DQ0 +0.0048, against -0.0720
+without the fault (model bench at tt on a patched copy, 2026-12-20). The row fails either
+way, so it can't show the fault caught, and the patch has no fault entry yet.
