@@ -1,6 +1,11 @@
 #include "model/characterise.hpp"
 
 #include <algorithm>
+#include <chrono>
+#include <condition_variable>
+#include <future>
+#include <map>
+#include <mutex>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -63,34 +68,94 @@ double child_seconds() {
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-struct Runner {
-    const Setup& setup;
-    std::string params;  // .param lines for every deck
-    double seconds = 0;
+// Runs the characterisation decks. start() launches a deck in the background with the .param
+// lines known at that moment, at most four at once, and run() waits for it (or runs it then)
+// and reports it in the order of the calls.
+class Runner {
+public:
+    Runner(const Setup& setup, std::string params) : setup_(setup), params(std::move(params)) {}
+    ~Runner() {
+        for (auto& job : jobs_)
+            if (job.second.done.valid()) job.second.done.wait();
+    }
 
-    std::string run(const std::string& name, const std::string& extra = "") {
-        std::string folder = setup.work + "/" + name;
+    void start(const std::string& name, const std::string& extra = "") {
+        if (jobs_.count(name)) throw std::runtime_error(name + ".sp started twice");
+        std::string folder = setup_.work + "/" + name;
         fs::create_directories(folder);
-        std::string root = fs::absolute(setup.root).string();
+        std::string root = fs::absolute(setup_.root).string();
         std::ostringstream text;
-        text << "* written by orgalow_model for " << name << ".sp at " << setup.corner << "\n"
-             << ".include \"" << setup.header << "\"\n"
-             << ".include \"" << setup.netlist << "\"\n"
+        text << "* written by orgalow_model for " << name << ".sp at " << setup_.corner << "\n"
+             << ".include \"" << setup_.header << "\"\n"
+             << ".include \"" << setup_.netlist << "\"\n"
              << ".include \"" << root << "/channel/channel.spice\"\n"
              << ".include \"" << root << "/benches/lane/dram.spice\"\n"
              << params << extra;
         write_text(folder + "/setup.spice", text.str());
         std::string deck = read_text(root + "/benches/model/" + name + ".sp");
-        double before = child_seconds();
-        std::string log;
-        bool ok = setup.judge_only || run_ngspice(folder, name, deck, &log);
-        double spent = child_seconds() - before;
-        seconds += spent;
-        std::printf("run %-16s at %s: %6.1f s\n", name.c_str(), setup.corner.c_str(), spent);
+        Job& job = jobs_[name];
+        job.extra = extra;
+        bool judge_only = setup_.judge_only;
+        job.done = std::async(std::launch::async, [this, folder, name, deck, judge_only]() {
+            if (judge_only) return Outcome{true, 0};
+            Slot slot(*this);
+            auto begin = std::chrono::steady_clock::now();
+            std::string log;
+            bool ok = run_ngspice(folder, name, deck, &log);
+            return Outcome{ok, std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count()};
+        });
+    }
+
+    std::string run(const std::string& name, const std::string& extra = "") {
+        if (!jobs_.count(name)) start(name, extra);
+        Job& job = jobs_.at(name);
+        if (!job.done.valid()) throw std::runtime_error(name + ".sp was taken twice");
+        if (job.extra != extra) throw std::runtime_error(name + ".sp was started with other parameters");
+        Outcome outcome = job.done.get();
+        std::string folder = setup_.work + "/" + name;
+        std::printf("run %-16s at %s: %6.1f s on the clock\n", name.c_str(), setup_.corner.c_str(), outcome.wall);
         std::fflush(stdout);
-        if (!ok) throw std::runtime_error(name + ".sp failed at " + setup.corner + ", see " + folder + "/" + name + ".log");
+        if (!outcome.ok)
+            throw std::runtime_error(name + ".sp failed at " + setup_.corner + ", see " + folder + "/" + name + ".log");
         return folder;
     }
+
+    // CPU time of every deck that has finished, from the process's reaped children
+    double seconds() const { return child_seconds() - start_seconds_; }
+
+private:
+    struct Outcome {
+        bool ok;
+        double wall;
+    };
+    struct Job {
+        std::string extra;
+        std::future<Outcome> done;
+    };
+    struct Slot {
+        explicit Slot(Runner& runner) : runner_(runner) {
+            std::unique_lock<std::mutex> lock(runner_.mutex_);
+            runner_.free_.wait(lock, [&] { return runner_.running_ < parallel_runs; });
+            ++runner_.running_;
+        }
+        ~Slot() {
+            std::lock_guard<std::mutex> lock(runner_.mutex_);
+            --runner_.running_;
+            runner_.free_.notify_one();
+        }
+        Runner& runner_;
+    };
+    static constexpr int parallel_runs = 4;
+
+    const Setup& setup_;
+    double start_seconds_ = child_seconds();
+    std::map<std::string, Job> jobs_;
+    std::mutex mutex_;
+    std::condition_variable free_;
+    int running_ = 0;
+
+public:
+    std::string params;  // .param lines for every deck started after they are set
 };
 
 std::string param_line(const std::string& name, double value) {
@@ -485,9 +550,9 @@ double Parameters::replica_volts(int pd, int pu) const {
 }
 
 DramLegs characterise_dram_legs(const Setup& setup) {
-    Runner runner{setup, "", 0};
+    Runner runner(setup, "");
     DramLegs legs = dram_legs(runner);
-    legs.seconds = runner.seconds;
+    legs.seconds = runner.seconds();
     return legs;
 }
 
@@ -509,7 +574,7 @@ Parameters characterise(const Setup& setup, const Termination& termination) {
     p.dq_vs = setup.dq_vs;
     p.dqs_vs = setup.dqs_vs;
 
-    Runner runner{setup, "", 0};
+    Runner runner(setup, "");
     int pd_legs = setup.dram_pd_legs, pu_legs = setup.dram_pu_legs;
     if (pd_legs <= 0 || pu_legs <= 0) {
         DramLegs legs = dram_legs(runner);
@@ -518,12 +583,16 @@ Parameters characterise(const Setup& setup, const Termination& termination) {
     }
     runner.params = param_line("dram_pd_legs", pd_legs) + param_line("dram_pu_legs", pu_legs) +
                     param_line("dq_vs", setup.dq_vs) + param_line("dqs_vs", setup.dqs_vs);
+
+    // decks that need no termination code start at once, the longest first
+    for (const char* name : {"dqs_line", "vos", "lvstl_dc", "vref", "sampler_offset", "ctle_ac"}) runner.start(name);
     driver_tables(runner, p);
     reference(runner, p);
     if (termination) std::tie(p.pd_code, p.pu_code) = termination(p);
     if (p.pd_code < 0 || p.pd_code > 63 || p.pu_code < 0 || p.pu_code > 63)
         throw std::runtime_error("termination codes out of range");
     runner.params += param_line("pd_code", p.pd_code) + param_line("pu_code", p.pu_code);
+    for (const char* name : {"fbdelay", "channel_steps", "dqs_front", "lvstl_edges"}) runner.start(name);
     driver_edges(runner, p);
     ctle(runner, p);
     sampler(runner, p);
@@ -531,7 +600,7 @@ Parameters characterise(const Setup& setup, const Termination& termination) {
     channel(runner, p);
     strobe(runner, p);
     feedback(runner, p);
-    p.seconds = runner.seconds;
+    p.seconds = runner.seconds();
     return p;
 }
 
@@ -539,7 +608,7 @@ AfCheckRun run_af_check(const Setup& setup, const Parameters& p, const std::vect
                         double ui, double vref_volts, int fd, int vs) {
     Setup own = setup;
     own.judge_only = false;
-    Runner runner{own, "", 0};
+    Runner runner(own, "");
     if (setup.dram_pd_legs <= 0 || setup.dram_pu_legs <= 0) throw std::runtime_error("af_check: the DRAM legs are not set");
     runner.params = param_line("dram_pd_legs", setup.dram_pd_legs) + param_line("dram_pu_legs", setup.dram_pu_legs) +
                     param_line("dq_vs", vs) + param_line("dqs_vs", p.dqs_vs) + param_line("pd_code", p.pd_code) +
@@ -574,7 +643,7 @@ AfCheckRun run_af_check(const Setup& setup, const Parameters& p, const std::vect
     run.on = waveform(on, "out");
     run.y_on = waveform(on, "v(y)");
     if (run.off.stop() < stop - 1e-10 || run.on.stop() < stop - 1e-10) throw std::runtime_error("af_check: a run ended early");
-    run.seconds = runner.seconds;
+    run.seconds = runner.seconds();
     return run;
 }
 
