@@ -62,7 +62,7 @@ that it found, so the channel is characterised under the trained termination.
        the ZQ's pd code and both AF-CTLEs as loads.
    * - fbdelay
      - Feedback delay at every fd code: the DRAM stage steps through the channel into the
-       AF-CTLE, whose fd code moves on every 5 ns. The offset step is the afen-high output
+       AF-CTLE, whose fd code moves on every 8 ns. The offset step is the afen-high output
        less the afen-low output of a second run.
    * - dqs_front
      - Strobe from the DRAM stage through the channel, pads, ODT, the DQS AF-CTLE in hold
@@ -75,7 +75,10 @@ that it found, so the channel is characterised under the trained termination.
 
 The whole characterisation took 378, 377 and 637 CPU seconds at tt, ss and ff (signoff sim
 of the model bench, 2026-12-20, with other simulations sharing the machine), against the three
-minutes of the architecture's budget. dqs_line and fbdelay are about half of it. The decks run with an ngspice init of their own, because the project's
+minutes of the architecture's budget. dqs_line and fbdelay are about half of it. The decks
+therefore run four at once, each started as soon as the codes it needs are known: everything
+but the termination-dependent decks at once, and those after ZQ. At tt the characterisation
+then took 2.5 minutes on the clock for 508 CPU seconds (make model, 2026-12-20). The decks run with an ngspice init of their own, because the project's
 ``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
 
 How each block is modelled

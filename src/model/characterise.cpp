@@ -391,7 +391,7 @@ void feedback(Runner& runner, Parameters& p) {
     Table off_table = read_wrdata(folder + "/fbdelay_off.txt");
     Table on_table = read_wrdata(folder + "/fbdelay_on.txt");
     Waveform reference = waveform(off_table, "out"), on = waveform(on_table, "out"), y = waveform(on_table, "v(y)");
-    const double period = 5 * ns;
+    const double period = 8 * ns, fall_at = 4.5 * ns;
     double step_sum = 0, time_sum = 0;
     for (int code = 0; code < 32; ++code) {
         double w = code * period;
@@ -402,17 +402,18 @@ void feedback(Runner& runner, Parameters& p) {
             offset.t.push_back(t);
             offset.v.push_back(on.at(t) - reference.at(t - w));
         }
-        double before = offset.at(w + 0.45 * ns), middle = offset.at(w + 2.7 * ns), after = offset.at(w + 4.95 * ns);
-        double cross_rise = first_crossing(on, 0, Edge::rising, w + 0.5 * ns, w + 2.7 * ns, where + ", output rise");
-        double cross_fall = first_crossing(on, 0, Edge::falling, w + 2.75 * ns, w + 4.95 * ns, where + ", output fall");
+        double rise_end = w + fall_at - 0.05 * ns, fall_end = w + period - 0.05 * ns;
+        double before = offset.at(w + 0.45 * ns), middle = offset.at(rise_end), after = offset.at(fall_end);
+        double cross_rise = first_crossing(on, 0, Edge::rising, w + 0.5 * ns, rise_end, where + ", output rise");
+        double cross_fall = first_crossing(on, 0, Edge::falling, w + fall_at, fall_end, where + ", output fall");
         Edge first = middle < before ? Edge::falling : Edge::rising;
         Edge second = first == Edge::falling ? Edge::rising : Edge::falling;
-        double mid_rise = first_crossing(offset, (before + middle) / 2, first, cross_rise, w + 2.7 * ns, where + ", offset step");
-        double mid_fall = first_crossing(offset, (middle + after) / 2, second, cross_fall, w + 4.95 * ns, where + ", offset step");
+        double mid_rise = first_crossing(offset, (before + middle) / 2, first, cross_rise, rise_end, where + ", offset step");
+        double mid_fall = first_crossing(offset, (middle + after) / 2, second, cross_fall, fall_end, where + ", offset step");
         p.feedback_rise[code] = mid_rise - cross_rise;
         p.feedback_fall[code] = mid_fall - cross_fall;
         step_sum += std::abs(middle - before) + std::abs(after - middle);
-        time_sum += transition(offset, cross_rise, w + 2.7 * ns, std::min(before, middle), std::max(before, middle), first,
+        time_sum += transition(offset, cross_rise, rise_end, std::min(before, middle), std::max(before, middle), first,
                                where + ", offset step time");
     }
     p.offset_step = step_sum / 128;  // 64 steps of twice the offset
