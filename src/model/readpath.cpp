@@ -56,24 +56,17 @@ ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
     for (auto& kind : kinds_) kind.decay = kind.response.tail_tau > 0 ? std::exp(-dt_ / kind.response.tail_tau) : 0;
 
     std::size_t ring = static_cast<std::size_t>(head_time / dt_) + 4;
-    for (auto& line : dq_lines_) {
+    auto set_up = [ring](Line& line, int first, int last) {
         line.ring.assign(ring, 0);
-        line.kind_begin = dq_rise;
-        line.kind_end = right_crosstalk + 1;
-    }
-    strobe_true_.ring.assign(ring, 0);
-    strobe_true_.kind_begin = true_rise;
-    strobe_true_.kind_end = true_fall + 1;
-    strobe_comp_.ring.assign(ring, 0);
-    strobe_comp_.kind_begin = comp_rise;
-    strobe_comp_.kind_end = comp_release + 1;
+        line.kind_begin = first;
+        line.kind_end = last + 1;
+    };
+    for (auto& line : dq_lines_) set_up(line, dq_rise, right_crosstalk);
+    set_up(strobe_true_, true_rise, true_fall);
+    set_up(strobe_comp_, comp_rise, comp_release);
+    set_up(strobe_true_out_, true_rise_out, true_fall_out);
+    set_up(strobe_comp_out_, comp_rise_out, comp_release_out);
     strobe_true_.level = strobe_comp_.level = p_.low_level;
-    strobe_true_out_.ring.assign(ring, 0);
-    strobe_true_out_.kind_begin = true_rise_out;
-    strobe_true_out_.kind_end = true_fall_out + 1;
-    strobe_comp_out_.ring.assign(ring, 0);
-    strobe_comp_out_.kind_begin = comp_rise_out;
-    strobe_comp_out_.kind_end = comp_release_out + 1;
 
     double swing = kinds_[dq_rise].response.final_value;
     output_delay_ = (response_crossing(kinds_[dq_rise].response, swing / 2) +
