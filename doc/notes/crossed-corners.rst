@@ -6,7 +6,8 @@ resistors and capacitors, and the fast process with -40 C, the high supplies and
 low passives. The specification's ranges (VDD 1.8 V and VDDQ 1.2 V, both 5 %,
 -40 to 105 C) also allow the crossings below, so we ran each block's shortest
 bench once at each of them, by hand and outside CI, on 2026-12-20. The afctle
-and dqs_dly are not covered here.
+and dqs_dly crossings are in "Crossed corners of the AF-CTLE" and "Crossed
+corners of the delay line".
 
 =====================  =======  =====  ======  ===========  ========
 Crossing               Process  VDD    VDDQ    Temperature  res, cap
