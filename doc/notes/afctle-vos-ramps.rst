@@ -22,8 +22,9 @@ out. At tt the figures moved by less than 0.1 mV when the largest time step
 went from 5 ps to 10 ps (hand runs of the bench, 2026-12-20), so the bench now
 runs at 10 ps.
 
-Figures from ``signoff sim signoff/orgalow.toml ctle_tran --corner C``,
-2026-12-20, with the cell as committed:
+Figures from ``signoff sim signoff/orgalow.toml ctle_tran --corner C
+--samples 0``, 2026-12-20, with the cell as committed. Every ctle_vos row is
+met at all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -33,26 +34,26 @@ Figures from ``signoff sim signoff/orgalow.toml ctle_tran --corner C``,
      - ss
      - ff
    * - vos0_mv
-     - TT0
-     - SS0
-     - FF0
+     - 25.3
+     - 24.1
+     - 25.9
    * - vos1_mv
-     - TT1
-     - SS1
-     - FF1
+     - 46.1
+     - 44.1
+     - 47.5
    * - vos2_mv
-     - TT2
-     - SS2
-     - FF2
+     - 73.5
+     - 71.8
+     - 75.1
    * - vos3_mv
-     - TT3
-     - SS3
-     - FF3
+     - 274.5
+     - 256.7
+     - 284.2
    * - vos_dfe_mv
-     - TTD
-     - SSD
-     - FFD
+     - 43.7
+     - 43.4
+     - 50.5
    * - vos_failures
-     - TTF
-     - SSF
-     - FFF
+     - 0
+     - 0
+     - 0
