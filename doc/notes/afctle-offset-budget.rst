@@ -84,28 +84,31 @@ of the qb inverter at zero input.
 With the cell as committed, ``signoff sim signoff/orgalow.toml ctle_offset
 --corner tt --samples 20`` (2026-12-20) gives a sigma of 11.7 mV at the
 decision and 9.3 mV at the output zero, and 3 sigma about the mean spans -31.1
-to +39.2 mV. The systematic offset of the decision (the same bench without
-samples) is:
+to +39.2 mV. The systematic offset of the decision comes from the same bench
+without samples, ``signoff sim signoff/orgalow.toml ctle_offset --corner C
+--samples 0``, at each corner's own temperature and with ``--at temp=-40`` and
+``--at temp=105`` (2026-12-20). The own temperature of ss is 105 C and that of
+ff is -40 C, so each of them has two rows. All figures are in mV.
 
-.. list-table::
-   :header-rows: 1
+=======  ===========  =========  ============  ==============  =============
+Corner   Temperature  offset_mv  offset_dq_mv  ctle_offset_mv  hysteresis_mv
+=======  ===========  =========  ============  ==============  =============
+tt       -40 C        8.08       7.99          -2.07           9.05
+tt       27 C         4.66       4.68          -2.21           8.89
+tt       105 C        0.11       0.08          -2.39           8.85
+ss       -40 C        8.96       9.09          -3.06           13.81
+ss       105 C        2.46       2.42          -3.48           11.01
+ff       -40 C        6.50       6.49          -1.17           6.57
+ff       105 C        -3.18      -3.21         -1.47           7.06
+=======  ===========  =========  ============  ==============  =============
 
-   * - Corner
-     - -40 C
-     - Own temperature
-     - 105 C
-   * - tt
-     - TTC
-     - TT
-     - TTH
-   * - ss
-     - SSC
-     - SS
-     - SSH
-   * - ff
-     - FFC
-     - FF
-     - FFH
+offset_mv and offset_dq_mv are the decision offsets at the two common modes,
+and they agree within 0.14 mV. The CTLE output zero (ctle_offset_mv) hardly
+moves with temperature, but the decision offset falls by about 8 to 10 mV from
+-40 to 105 C at every corner, so it is the comparator's trip that drifts. The
+mismatch rows run at each corner's own temperature only, which leaves ss at
+-40 C, the largest mean (8.96 mV, 6.5 mV above ss at 105 C), without a
+3 sigma figure.
 
 The budget
 ----------
