@@ -121,9 +121,5 @@ Figures of the committed cell, ``signoff sim signoff/orgalow.toml fbdelay
    * - ff, 105 C
      - FFH
 
-Hand runs of the fbdelay deck with other codes on the second AF-CTLE give the
-delay of the middle codes (the two edges, in UI, 2026-12-20):
-
-FDSCAN
-
-The lane's fd codes were chosen on the old cell and have to be found again.
+The delay of the middle codes is not tabled here. The model's own fbdelay deck measures
+every code at each corner, and the lane's fd code now comes from training on the model.
