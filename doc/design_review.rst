@@ -75,7 +75,7 @@ review of the first lane (L1 to L12) follows in a table of its own.
      - serious
      - The checker compares with the known sequence at a searched latency and fails an
        all-zero or transition-free input. Centring uses the widest contiguous run. The lane's
-       own compare also searches its latency against the sent sequence.
+       own compare takes its latency from the timing plan (L5).
      - Logic bench cases 3 (dead channel) and 4 (eye split by the line's ends), row
        logic_bench.
    * - R8
