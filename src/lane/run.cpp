@@ -36,12 +36,13 @@ constexpr int strobe_share = 8;       // DQ that share one strobe pair
 // traffic
 constexpr unsigned write_seed = 0x0e;  // 104 ones in the 208 bits of the write
 constexpr unsigned read_seed = 0x25, left_seed = 0x4b, right_seed = 0x13;
-constexpr int write_bits = 208, read_bits = 320;
+constexpr int write_bits = 208, read_bits = 272;
 constexpr int turnaround_write_bits = 16;  // the write that each read deck makes before its turnaround
 
-// The read burst is simulated as two decks of 160 bits, at once beside the write deck, each
-// after its own write and turnaround. One 320-bit read deck was the lane's longest run by far.
-constexpr int read_decks = 2, read_deck_bits = read_bits / read_decks;
+// The read deck is the lane's longest run, so it carries no more bits than the rows need
+// (160 written and 240 read are compared). Each ngspice run of the lane holds about 2.7 GB,
+// so three decks a corner ran the machine out of memory when the corners ran at once.
+constexpr int read_decks = 1, read_deck_bits = read_bits / read_decks;
 
 // Write bits 8 to 39 train the far end's sampling offset and are not compared. Bits 40 to
 // 199 are compared, and the last 8 are left out with the postamble.
