@@ -216,7 +216,7 @@ the trained Vref marked, so that training can be compared with it.
 
 The lane replica runs DQ0 alone with the lane's own read burst and neighbours (src/lane hands
 over the bits), DQ0's trained codes and DQ0's skew, and measures on the sampler input the bits
-that the lane compares (the middle 128 of each 160-bit read deck), so that the lane can put the model's eye beside its own.
+that the lane compares (the middle 240 of its 272), so that the lane can put the model's eye beside its own.
 
 Lane run
 --------
@@ -268,7 +268,7 @@ the smaller one by about 0.4 UI. That is expected and is the same in the model a
 The model part adds the characterisation, three trainings and the figures to the lane's own
 ngspice runs. The program prints the time of each part on the clock, and the CPU time of the
 characterisation (``characterisation_cpu_s``), the trainings (``training_cpu_s``), the figures
-and replica (``model_figures_cpu_s``) and the lane's three decks (``lane_cpu_s``).
+and replica (``model_figures_cpu_s``) and the lane's two decks (``lane_cpu_s``).
 
 Results
 -------

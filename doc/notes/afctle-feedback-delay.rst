@@ -96,8 +96,8 @@ Four cuts followed, each run with ``signoff sim`` of fbdelay at ss with
 A 10 % wider mirror output device puts c at the 1 V trip of the qb inverter at
 zero input, which balances the two edges of the decision at ss.
 
-Figures of the committed cell, ``signoff sim signoff/orgalow.toml fbdelay
---corner C`` with and without ``--at temp=-40,105``, 2026-12-20:
+Figures of the committed cell from the fbdelay runs of the CI run of 2026-12-20 on a clean
+clone (``.ci/run``, rows fb_delay_min, fb_delay_max and their own rows at -40 and 105 C):
 
 .. list-table::
    :header-rows: 1
@@ -107,19 +107,33 @@ Figures of the committed cell, ``signoff sim signoff/orgalow.toml fbdelay
      - max_ui (fd = 31)
      - step_mv
    * - tt, 27 C
-     - TT
+     - 0.548
+     - 1.910
+     - 112.6
    * - tt, -40 C
-     - TTC
+     - 0.518
+     - 2.008
+     - 118.9
    * - tt, 105 C
-     - TTH
+     - 0.628
+     - 1.853
+     - 101.7
    * - ss, -40 C
-     - SSC
+     - 0.596
+     - 3.161
+     - 112.8
    * - ss, 105 C
-     - SSH
+     - 0.641
+     - 2.607
+     - 100.7
    * - ff, -40 C
-     - FFC
+     - 0.471
+     - 1.382
+     - 123.0
    * - ff, 105 C
-     - FFH
+     - 0.474
+     - 1.388
+     - 96.5
 
 The delay of the middle codes is not tabled here. The model's own fbdelay deck measures
 every code at each corner, and the lane's fd code now comes from training on the model.

@@ -34,8 +34,9 @@ at ss together (see "AF-CTLE offset budget"). The DQ codes 0 to 2 keep their
 currents. The reference adds 30 uA, and vs = 3 adds 58 uA in the DQS
 receiver only.
 
-Figures from ``signoff sim signoff/orgalow.toml dqs_idle --corner C --at
-temp=-40,105 --samples 0``, 2026-12-20, with the cell as committed:
+Figures from the dqs_idle runs at -40 and 105 C of the CI run of 2026-12-20 on a clean clone
+(``.ci/run``, own rows dqs_idle_quiet_temps, dqs_burst_edges_temps and dqs_post_margin_temps),
+with the cell as committed:
 
 .. list-table::
    :header-rows: 1
@@ -47,14 +48,38 @@ temp=-40,105 --samples 0``, 2026-12-20, with the cell as committed:
      - post_margin_mv
      - y_delay_ps
    * - tt, -40 C
-     - TTC
+     - 0
+     - 0
+     - 252.6
+     - 142.8
+     - 615
    * - tt, 105 C
-     - TTH
+     - 0
+     - 0
+     - 226.2
+     - 140.4
+     - 595
    * - ss, -40 C
-     - SSC
+     - 0
+     - 0
+     - 236.0
+     - 86.4
+     - 695
    * - ss, 105 C
-     - SSH
+     - 0
+     - 0
+     - 206.8
+     - 75.8
+     - 665
    * - ff, -40 C
-     - FFC
+     - 0
+     - 0
+     - 267.7
+     - 221.3
+     - 565
    * - ff, 105 C
-     - FFH
+     - 0
+     - 0
+     - 239.8
+     - 207.1
+     - 565

@@ -68,8 +68,11 @@ the CPU time of both ngspice runs over the 544 bits that they simulate). They no
 ``trtol=3``, which still passes the check and takes about 15 % less time than ``trtol=2``.
 
 The 320-bit read deck was then the lane's long pole, about 261 ns against the write deck's
-153 ns, and the CI run of 2026-12-20 took 76.6 minutes in all. The read is now simulated as two
-decks of 160 bits, each after its own 16-bit write, turnaround and 20 ns idle, so the longest
-deck is about 161 ns. The middle 128 bits of each are compared, which with the write's 160
-gives 416 bits against the 384 that the rows ask for. Each lane now runs three ngspice
-threads, and the CPU time grows by the second read deck's write, idle and preamble.
+153 ns, and the CI run of 2026-12-20 took 76.6 minutes in all. We first split the read into two
+decks of 160 bits, each after its own write and turnaround, which cut the longest deck to about
+161 ns. In the next CI run on a clean clone (2026-12-20, 74.4 minutes) the kernel killed the tt
+read deck for want of memory: each lane deck holds about 2.7 GB from its start (a 0.05 ns run
+of the deck, ``/usr/bin/time -v``), so nine lane decks and the mismatch samples ran past the
+24 GB of the machine. The read is now one deck of 272 bits, the most the rows need with some
+margin: the middle 240 are compared, which with the write's 160 gives 400 bits against 384.
+The deck is about 231 ns long.

@@ -95,16 +95,15 @@ txser with its strobe pair from a second txser, through lvstl_drv, pad_esd and t
 the testbench's DRAM side (400 fF and a 48 ohm ODT). The far end's sampling offset from the
 strobe crossing is trained once on bits 8 to 39, and bits 40 to 199 are then compared with
 10 mV of margin, with bit 0 required on the strobe edge that the timing plan gives. A read burst
-of 320 PRBS7 bits comes back from the DRAM side's LVSTL output stage, after the turnaround, a
+of 272 PRBS7 bits comes back from the DRAM side's LVSTL output stage, after the turnaround, a
 20 ns idle at 0 V differential and a toggling 2-tCK preamble. The DRAM side skews DQ against its
 strobe by a draw from mt19937 with seed 1 (-18.3 ps), which training finds on the model. The
-read is simulated as two decks of 160 bits, each after its own 16-bit write and turnaround,
-and the middle 128 bits of each (256 in all) are compared at the deser4 outputs, at the read latency of the timing plan and
+middle 240 bits are compared at the deser4 outputs, at the read latency of the timing plan and
 with the fall stream exactly one sample after the rise stream. The two neighbours of DQ carry
 their own PRBS as aggressors. Every block is transistors, and the testbench's sources have
-50 ohm and 50 ps edges. The write deck and the two read decks run at once, one ngspice thread
-each (design note "Lane: a transistor run longer than the bench's time limit"). The lane
-compares 416 bits, against the 384 that the rows ask for. The lane
+50 ohm and 50 ps edges. The write burst and the read, which follows a 16-bit write of its own, run
+as two decks at once, one ngspice thread each (design note "Lane: a transistor run longer than
+the bench's time limit"). The lane compares 400 bits, against the 384 that the rows ask for. The lane
 prints its eye beside the model's eye of the same bits and the model's error
 (`model_eye_error_pct`), and the CPU seconds per simulated bit.
 
