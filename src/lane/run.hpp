@@ -15,7 +15,7 @@ constexpr int lane_dq = 0;  // the model's DQ that the lane carries
 struct LaneSettings {
     std::string corner = "tt";
     std::string root = ".";
-    std::string work;  // write/ and read/ go under it
+    std::string work;  // write/ and read1/ go under it
     std::string channel = "channel/channel.spice";
     std::string header, netlist;  // models of the corner, and the cells
     bool standin = false;         // the stand-in cells take their delay and fd codes as parameters
