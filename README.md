@@ -108,7 +108,7 @@ prints its eye beside the model's eye of the same bits and the model's error
 (`model_eye_error_pct`), and the CPU seconds per simulated bit.
 
 The logic is in rtl/ and doc/logic.rst, the link model and training in src/model and
-doc/model.rst. The crossed corners of issue 5 (slow and cold, fast and hot at low supply,
+doc/model.rst. The crossed corners (slow and cold, fast and hot at low supply,
 passives against transistors) were run once outside CI; their figures are in the design notes
 "Crossed corners of the leaf blocks" and those of afctle and dqs_dly.
 
