@@ -83,11 +83,17 @@ public:
         points_.push_back({time, points_.back().second});
         points_.push_back({time + edge, value});
     }
-    std::string text() const {
+    // The value of a behavioural source. A PWL voltage source makes each of its corners a
+    // breakpoint, where ngspice cuts the step to a tenth of the next interval and restarts at
+    // first order; the DRAM side's data, strobe and neighbours put some eight of them in every
+    // UI of a read. A B source's pwl() sets none, and the truncation-error control still takes
+    // small steps through each 50 ps edge that a node follows. Its pwl() carries the last
+    // segment's slope on past the last point, so the last level is held out to 1 s.
+    std::string expression() const {
         std::ostringstream out;
-        out << "pwl(";
-        for (const auto& point : points_) out << " " << point.first << " " << point.second;
-        out << ")";
+        out << "v=pwl(time";
+        for (const auto& point : points_) out << ", " << point.first << ", " << point.second;
+        out << ", 1, " << points_.back().second << ")";
         return out.str();
     }
 
@@ -182,7 +188,7 @@ Traffic deck_traffic(const Traffic& all, int deck) {
 }
 
 std::string logic_source(const std::string& name, const std::string& node, const Pwl& wave) {
-    return "v" + name + " " + node + "_src 0 " + wave.text() + "\nr" + name + " " + node + "_src " + node + " " +
+    return "b" + name + " " + node + "_src 0 " + wave.expression() + "\nr" + name + " " + node + "_src " + node + " " +
            fmt(bench_ohm) + "\n";
 }
 
@@ -306,9 +312,9 @@ std::string build_deck(const LaneSettings& settings, const LaneInputs& inputs, c
             far.set(plan.read_start[j], pattern[write_bits + j] ? swing : 0);
         if (plan.read) far.set(plan.read_start.back() + ui, 0);
         std::string name = side == 0 ? "aggl" : "aggr";
-        deck << "v" << name << "near " << name << "_near_src 0 " << near.text() << "\n"
+        deck << "b" << name << "near " << name << "_near_src 0 " << near.expression() << "\n"
              << "r" << name << "near " << name << "_near_src " << name << "_near 48\n"
-             << "v" << name << "far " << name << "_far_src 0 " << far.text() << "\n"
+             << "b" << name << "far " << name << "_far_src 0 " << far.expression() << "\n"
              << "r" << name << "far " << name << "_far_src " << name << "_far 48\n";
     }
 
