@@ -496,26 +496,38 @@ int main(int argc, char** argv) {
             af_check(setup, base, codes_on.vref[0], codes_on.fd[0]);
             return 0;
         }
-        Registers afen_low = registers;
-        afen_low.afen = false;
-        Codes8 codes_off = trained_codes(base, afen_low, "1.6 Gb/s, afen low", "", nullptr);
-        Codes8 codes_fast = trained_codes(fast, registers, "1.866 Gb/s, afen high", "", nullptr);
+        // The AF gain and the 1.866 Gb/s eye are the model bench's rows, so the lane, which
+        // takes only DQ0's codes at 1.6 Gb/s, leaves out the two trainings that they need.
+        bool model_rows = !settings.lane;
+        Codes8 codes_off{}, codes_fast{};
+        if (model_rows) {
+            Registers afen_low = registers;
+            afen_low.afen = false;
+            codes_off = trained_codes(base, afen_low, "1.6 Gb/s, afen low", "", nullptr);
+            codes_fast = trained_codes(fast, registers, "1.866 Gb/s, afen high", "", nullptr);
+        }
         double training_wall = training_clock.seconds();
 
         // the model's figures
         Stopwatch figures_clock;
         double figures_begin = cpu_seconds();
         Figures f_on = figures(base, true, codes_on, settings.reads);
-        Figures f_off = figures(base, false, codes_off, settings.reads);
-        Figures f_fast = figures(fast, true, codes_fast, settings.reads);
+        Figures f_off, f_fast;
         std::array<double, dq_count> gain{};
-        for (int i = 0; i < dq_count; ++i) gain[i] = f_on.eye_1e12[i] - f_off.eye_1e12[i];
-
-        std::printf("\nper DQ (UI): eye width, 1e-12 eye, 1e-12 eye with afen low, AF widening, 1e-12 eye at 1.866 Gb/s; "
-                    "middle of the 1e-12 eye from the clock crossing (ps)\n");
-        for (int i = 0; i < dq_count; ++i)
-            std::printf("  DQ%d  %.4f  %.4f  %.4f  %+.4f  %.4f  %+.1f\n", i, f_on.eye[i], f_on.eye_1e12[i], f_off.eye_1e12[i],
-                        gain[i], f_fast.eye_1e12[i], f_on.tubs[i].centre / ps);
+        if (model_rows) {
+            f_off = figures(base, false, codes_off, settings.reads);
+            f_fast = figures(fast, true, codes_fast, settings.reads);
+            for (int i = 0; i < dq_count; ++i) gain[i] = f_on.eye_1e12[i] - f_off.eye_1e12[i];
+            std::printf("\nper DQ (UI): eye width, 1e-12 eye, 1e-12 eye with afen low, AF widening, 1e-12 eye at 1.866 "
+                        "Gb/s; middle of the 1e-12 eye from the clock crossing (ps)\n");
+            for (int i = 0; i < dq_count; ++i)
+                std::printf("  DQ%d  %.4f  %.4f  %.4f  %+.4f  %.4f  %+.1f\n", i, f_on.eye[i], f_on.eye_1e12[i],
+                            f_off.eye_1e12[i], gain[i], f_fast.eye_1e12[i], f_on.tubs[i].centre / ps);
+        } else {
+            std::printf("\nper DQ (UI): eye width, 1e-12 eye; middle of the 1e-12 eye from the clock crossing (ps)\n");
+            for (int i = 0; i < dq_count; ++i)
+                std::printf("  DQ%d  %.4f  %.4f  %+.1f\n", i, f_on.eye[i], f_on.eye_1e12[i], f_on.tubs[i].centre / ps);
+        }
 
         // bathtub of DQ0 and of the worst DQ, for the plot
         int w = worst_dq(f_on.eye_1e12);
@@ -561,8 +573,10 @@ int main(int argc, char** argv) {
                 if (!std::isfinite(v)) throw std::runtime_error("a figure that is not a number");
         int worst_gain = worst_dq(gain), worst_fast = worst_dq(f_fast.eye_1e12), worst_eye = worst_dq(f_on.eye);
         std::printf("\nfigures from the model at %s; rates are estimates with %.0f mV rms noise at the CTLE input and %.0f ps "
-                    "rms DQS jitter; worst of 8 DQ (DQ%d, DQ%d, DQ%d, DQ%d), DQ0 beside it\n",
-                    settings.corner.c_str(), noise_input * 1e3, jitter / ps, worst_eye, w, worst_gain, worst_fast);
+                    "rms DQS jitter; worst of 8 DQ (DQ%d, DQ%d",
+                    settings.corner.c_str(), noise_input * 1e3, jitter / ps, worst_eye, w);
+        if (model_rows) std::printf(", DQ%d, DQ%d", worst_gain, worst_fast);
+        std::printf("), DQ0 beside it\n");
 
         // The lane bench prints the model bench's figures under other names, because its own
         // eye_width_ui is the lane's.
@@ -572,10 +586,12 @@ int main(int argc, char** argv) {
         figure("eye_width_dq0_ui", f_on.eye[0]);
         figure("eye_1e12_ui", f_on.eye_1e12[w]);
         figure("eye_1e12_dq0_ui", f_on.eye_1e12[0]);
-        figure("af_gain_ui", gain[worst_gain]);
-        figure("af_gain_dq0_ui", gain[0]);
-        figure("eye_1e12_1866_ui", f_fast.eye_1e12[worst_fast]);
-        figure("eye_1e12_1866_dq0_ui", f_fast.eye_1e12[0]);
+        if (model_rows) {
+            figure("af_gain_ui", gain[worst_gain]);
+            figure("af_gain_dq0_ui", gain[0]);
+            figure("eye_1e12_1866_ui", f_fast.eye_1e12[worst_fast]);
+            figure("eye_1e12_1866_dq0_ui", f_fast.eye_1e12[0]);
+        }
         if (!settings.lane) {
             figure("replica_eye_width_ui", replica.width / base.ui());
             figure("replica_left_margin_ui", replica.left_margin / base.ui());

@@ -15,9 +15,11 @@ using namespace orgalow;
 
 namespace {
 
-// The short register settings reach the end of the pull-up search near 0.8 us, the reset
-// values near 3.9 us. Each window leaves room for the hold and a few comparator disagreements.
-constexpr double stop_short = 1.1e-6, stop_defaults = 4.8e-6;
+// The short register settings reach the end of the pull-up search near 0.8 us (0.766 to 0.786 us
+// at tt, ss, ff and ten mismatch samples in a sign-off run of 2026-12-20), the reset values near
+// 3.9 us. The pull-down is read 20 ns before din rises, 100 ns after the end, and the deck wants
+// 50 ns after that, so 1.0 us still leaves some ten comparator cycles for disagreements.
+constexpr double stop_short = 1.0e-6, stop_defaults = 4.8e-6;
 
 struct Settings {
     std::string root = ".";
