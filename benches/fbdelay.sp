@@ -123,6 +123,9 @@ Cqbrz qbrz 0 5f
 Cqfz qfz 0 5f
 Cqbfz qbfz 0 5f
 
+* KLU, as in the lane and the model's decks: at tt on 2026-12-20 this deck took 51 CPU seconds
+* against 69 with the default solver, with the delays within 0.001 UI.
+.options klu
 .tran 2p 12n 0 5p
 
 .control

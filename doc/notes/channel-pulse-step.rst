@@ -39,3 +39,12 @@ So the lane now runs at ``trtol=3``, which still passes the check at 1.19 %. Han
 25 ns of the tt read deck, each on one core of the loaded machine on 2026-12-20, took 118 s of
 analysis at the default, 143 s at ``trtol=3`` and 168 s at ``trtol=2`` (1472, 1713 and 1905
 accepted time points).
+
+A looser ``trtol=4`` was tried for the lane's cost on 2026-12-20. The check on the real channel
+gave 1.18, 1.55 and 1.91 % at ``trtol`` 3, 4 and 5, and the channel alone took 28.7 CPU seconds
+for 400 ns at 4 against 31.4 at 3 (``channel_check --cost``). But at 4 the unit test
+``channel_impedance_caught``, whose 80 ohm mutant reflects at both 40 ohm ends, failed the pulse
+check as well as the impedance check it is meant to fail (2.43 % against 2 %). A step control
+that loses accuracy on a reflecting line is not one to run the lane's mismatched pads and
+terminations with, so the lane stays at ``trtol=3``. ``gear`` integration was worse again on
+cost and error (2.07 % and 42.5 CPU seconds at ``trtol=3``).
