@@ -76,3 +76,51 @@ of the deck, ``/usr/bin/time -v``), so nine lane decks and the mismatch samples 
 24 GB of the machine. The read is now one deck of 272 bits, the most the rows need with some
 margin: the middle 240 are compared, which with the write's 160 gives 400 bits against 384.
 The deck is about 231 ns long.
+
+Where a whole CI run's time goes
+--------------------------------
+
+The CI run of 2026-12-20 at 3e312fb took 74.4 minutes and 500 CPU minutes on 8 cores, so it is
+bound by CPU rather than by its longest bench. A sign-off run without the lane bench on the same
+day (a scratch clone with the lane's entry taken out, while other runs shared the machine) took
+185 CPU minutes, faults included; the lane is the rest. Summed over their runs on that loaded
+machine, zq (13 runs) took 59 minutes, the model bench 37 (with four decks at once inside each
+run), dqsdelay 39, fbdelay (9 runs) 26 and dqs_idle (66 runs) 25; alone on the machine a
+dqsdelay run takes about 3 minutes and a zq run about 3. Block characterisation runs seven
+times in a CI run (model and lane at three corners, and the logic bench), at 650 to 930 CPU
+seconds each.
+
+Each lane deck also spends about 93 s, and 2.3 GB, expanding the kit's transistor subcircuits
+before its first time point: every instance carries its own copies of some 60 binned models.
+Without ``ngbehavior=hsa`` the expansion takes twice as long and the transient about 9 % less,
+a wash over a whole deck (the first 90 ns of the tt read deck, 2026-12-20).
+
+Attempts of 2026-12-20 on the lane decks, each checked on whole decks before it was kept:
+
+- Device bypass, untried since the pad diode fix. On the first 90 ns of the tt read deck it
+  took 19 % off the CPU time. Whole lanes with it at tt, ss and ff, three corners at once, took
+  7.70, 6.62 and 8.03 CPU seconds a simulated bit, but at tt and ss the read was lost: 128 and
+  122 read errors, with the strobe lag measured at 23.3 and 20.4 UI where the plan puts it in
+  the fourth UI. At ff the lane carried its 400 bits with no error, but its read energy came out
+  at 4.40 pJ/bit against 4.05 without bypass. Bypass skips the model of a device whose voltages
+  have moved less than the tolerances, and in this deck that changes what the circuit does, so
+  it is not used. (With the bench sources below as well, the 90 ns run stopped at 30.3 ns with a
+  time step too small at a pad diode's inner node.)
+- The bench sources (DRAM-side gates, aggressors, data words, resets and enables) as
+  behavioural sources. A PWL voltage source makes each of its corners a breakpoint, after which
+  ngspice cuts the step to a tenth of the next interval and restarts at first order; the read
+  puts some eight of them in every UI. A B source's ``pwl(time, ...)`` sets none. In the first
+  90 ns of the tt read deck the read burst's 35 ns took 3708 time points instead of 4344, with
+  the sampler input's crossings within 1.8 ps and the samplers' clock crossings within 1.9 ps of
+  the PWL run. The whole lane at tt then carried its 400 bits with no error, read eye 0.7368 UI
+  (0.7336 before), model_eye_error_pct 4.34 (4.80), with 4551 CPU seconds for both decks against
+  4752, about 4 % less. It is kept.
+- ``trtol=4``: see the design note "Channel pulse check at the lane's time step"; not kept.
+
+Outside the lane decks: the lane bench no longer runs the AF-low and 1.866 Gb/s trainings and
+figures, which only the model bench's rows need (about 70 CPU seconds a corner); the zq bench
+stops at 1.0 us instead of 1.1 (its loops end at 0.766 to 0.786 us); and the fbdelay and
+ctle_tran decks use KLU (at tt, 51 CPU seconds against 69, and 159 against 176). The ngspice init
+with ``ngbehavior=hsa`` stays with the decks that use it: without it zq took 165 CPU seconds
+against 178 at tt, and the characterisation decks, which run without it, took 483 CPU seconds
+against 562 with it.

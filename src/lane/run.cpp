@@ -340,10 +340,10 @@ std::string build_deck(const LaneSettings& settings, const LaneInputs& inputs, c
         deck << "cload_" << load << " " << load << " 0 5f\n";  // read-side flops of the logic
 
     // KLU halves the time of this deck against the default sparse solver (40 ns runs at tt).
-    // Device bypass took a third off the load time, but the runs with it stopped with a time
-    // step too small in a pad diode, before pad_esd moved to the kit's ESD diodes, and it has
-    // not been tried since. The truncation-error control takes steps of a few ps through the
-    // edges themselves.
+    // No device bypass: it cut the CPU time by a fifth, but in the whole lane at tt and ss it
+    // lost the read (128 and 122 read errors, the strobe some 20 UI late) and moved ff's read
+    // energy by 9 % (design note "Lane: a transistor run longer than the bench's time limit").
+    // The truncation-error control takes steps of a few ps through the edges themselves.
     deck << "\n.options klu " << lane_transient.options << "\n.tran " << lane_transient.print_step << " "
          << fmt(plan.stop) << " 0 " << lane_transient.largest_step << "\n"
          << ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
