@@ -124,3 +124,17 @@ ctle_tran decks use KLU (at tt, 51 CPU seconds against 69, and 159 against 176).
 with ``ngbehavior=hsa`` stays with the decks that use it: without it zq took 165 CPU seconds
 against 178 at tt, and the characterisation decks, which run without it, took 483 CPU seconds
 against 562 with it.
+
+With these, the CI run of 2026-12-20 at f1dd9e3 on a clean clone with an empty HOME took 64.9
+minutes on 8 cores and 393 CPU minutes (``/usr/bin/time`` around ``.ci/run``), against 74.4
+and 500: 3 minutes of build and unit tests, 57.7 of sign-off rows and 5.0 of faults. It ended
+SIGNOFF OPEN, with the lane's 400 bits at each corner carried with no error. The lane took
+8.21, 7.08 and 8.63 CPU seconds a simulated bit at tt, ss and ff (9.58, 8.12 and 10.24 in the
+``make lane`` runs before these changes, three corners at once), and its decks 3004, 2771 and
+3077 s on the clock, after 5 to 6 minutes of characterisation and training. In the last quarter
+hour of the sign-off rows no more than four lane decks were left running on the 8 cores, so the
+run is now bound by the read deck (about 231 ns) as much as by CPU. It is still over the 60
+minutes asked for. What is left to try: a read deck that starts from reset without the 16-bit
+write, with the write deck carrying the turnaround into a short read instead, which takes about
+26 ns off the longest deck; and a third deck a corner, which needs the memory of nine lane decks
+(2.3 GB each) at once.

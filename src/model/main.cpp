@@ -626,7 +626,7 @@ int main(int argc, char** argv) {
                     replica.width / base.ui(), replica.left_margin / base.ui(), replica.right_margin / base.ui());
         std::printf("model_strobe_lag_ui = %.3f\n", lag / base.ui());
         std::printf("model_eye_error_pct = %.2f\n", 100 * std::abs(replica.width - lane_eye) / lane_eye);
-        std::printf("time on the clock: characterisation %.0f s, three trainings %.0f s, model figures %.0f s, lane %.0f s\n",
+        std::printf("time on the clock: characterisation %.0f s, training %.0f s, model figures %.0f s, lane %.0f s\n",
                     characterisation_wall, training_wall, figures_wall, result.wall_seconds);
         std::fflush(stdout);
         if (!result.lag_agrees(lane.setup.strobe_whole_ui)) {

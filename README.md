@@ -20,14 +20,9 @@ are hand-written ngspice subcircuits on the kit's devices.
 
 ## Results
 
-From the CI run of 2026-12-20 on a clean clone at commit 3e312fb (`.ci/run`, 74.4 minutes on 8
-cores), except the lane rows. In that run the kernel killed the tt lane's read deck for want of
-memory (three lane decks a corner then, design note "Lane: a transistor run longer than the
-bench's time limit"), so signoff ended SIGNOFF FAIL on the four lane rows at tt. The lane now
-reads in one deck, and its rows below come from `make lane CORNER=C` at tt, ss and ff on the
-final code (three corners at once, 2026-12-20). The whole CI was not run again on that code.
-"On the schematic" means that no layout is extracted yet. Rows not met stand in
-signoff/pending with their reasons.
+From the CI run of 2026-12-20 on a clean clone beside ../shared with an empty HOME, at commit
+f1dd9e3 (`.ci/run`, 64.9 minutes on 8 cores), which ended SIGNOFF OPEN. "On the schematic"
+means that no layout is extracted yet. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,15 +32,15 @@ signoff/pending with their reasons.
 | Lane bits compared, write and read, every corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
 | Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.6368 | UI | ss | 0.6368 | 0.6368 | met on the schematic |
 | Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.6368 | UI | ss | 0.6368 | 0.6368 | met on the schematic (stretch) |
-| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 14.57 | % | ss | 0.3 | 14.57 | met on the schematic |
-| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.0513 | pJ/bit | ff | 3.1402 | 4.0513 | missed on the schematic (stretch) |
-| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3504 | pJ/bit | ff | 4.3245 | 5.3504 | missed on the schematic (stretch) |
+| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 14.57 | % | ss | 0.2 | 14.57 | met on the schematic |
+| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.0515 | pJ/bit | ff | 3.1403 | 4.0515 | missed on the schematic (stretch) |
+| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3503 | pJ/bit | ff | 4.3246 | 5.3503 | missed on the schematic (stretch) |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, mismatch, no trim (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 | 48.681 | ohm | ff | 48.095 | 48.681 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration, mismatch at the typical corner (transistors) | at least 43.2, at most 52.8 | 48.817 | ohm | tt sample 10 | 47.596 | 48.817 | met on the schematic |
-| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.64094 | UI | ss | 0.47057 | 0.64094 | met on the schematic |
-| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.382 | UI | ff | 1.382 | 2.6074 | met on the schematic |
+| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.64126 | UI | ss | 0.47057 | 0.64126 | met on the schematic |
+| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.382 | UI | ff | 1.382 | 2.6071 | met on the schematic |
 | DQS delay largest step, slow corner (transistors) | at most 25 | 15.325 | ps | ss | 15.325 | 15.325 | met on the schematic |
 | DQS delay range, fast corner (transistors) | at least 1 | 1.795 | UI | ff | 1.795 | 1.795 | met on the schematic |
 | DQS delay smallest step, every corner (transistors) | at least 0 | 8.065 | ps | ff | 8.065 | 12.245 | met on the schematic |
@@ -68,14 +63,14 @@ signoff/pending with their reasons.
 | Worst hold slack of the logic, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| DQ feedback delay at its shortest code, step through the channel, -40 and 105 C (transistors) | at most 0.8 | 0.64094 | UI | ss temp=105 | 0.47057 | 0.64094 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, -40 and 105 C (transistors) | at most 0.8 | 0.64126 | UI | ss temp=105 | 0.47057 | 0.64126 | met on the schematic |
 | DQ feedback delay at its longest code, step through the channel, -40 and 105 C (transistors) | at least 1.2 | 1.382 | UI | ff temp=-40 | 1.382 | 3.1606 | met on the schematic |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
 | DQS receiver output margin to its threshold as the legs return to idle after the postamble, against the 3-sigma offset, -40 and 105 C (transistors) | at least 45 | 75.791 | mV | ss temp=105 | 75.791 | 221.31 | met on the schematic |
 | AF-CTLE decision offset at 0 V common mode (DQS idle), 3 sigma over mismatch (transistors) | at most 44 | 39.31 | mV | tt, 3sigma of 20 samples | -31.115 | 39.31 | met on the schematic |
 | AF-CTLE decision offset at VDDQ/6 common mode (DQ), 3 sigma over mismatch (transistors) | at most 44 | 39.414 | mV | tt, 3sigma of 20 samples | -31.205 | 39.414 | met on the schematic |
-| AF-CTLE VOS at vs = 0, input-referred, hold sign (transistors) | at least 15, at most 45 | 24.1 | mV | ss | 24.1 | 25.894 | met on the schematic |
+| AF-CTLE VOS at vs = 0, input-referred, hold sign (transistors) | at least 15, at most 45 | 24.1 | mV | ss | 24.1 | 25.892 | met on the schematic |
 | AF-CTLE VOS at vs = 1, the DQ code, input-referred, hold sign (transistors) | at least 30, at most 60 | 47.541 | mV | ff | 44.053 | 47.541 | met on the schematic |
 | AF-CTLE VOS at vs = 2, input-referred, hold sign (transistors) | at least 50, at most 100 | 71.8 | mV | ss | 71.8 | 75.085 | met on the schematic |
 | AF-CTLE VOS at vs = 3, the DQS code, input-referred, hold sign (transistors) | at least 230, at most 400 | 256.65 | mV | ss | 256.65 | 284.17 | met on the schematic |
@@ -83,7 +78,7 @@ signoff/pending with their reasons.
 | Edges of y that the VOS ramps of the AF-CTLE read transient did not produce (transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | lvstl_drv rise delay less fall delay from din to the pad, at -40 and 105 C at each corner, within 0.05 UI (transistors) | at least -31.25, at most 31.25 | -27.57 | ps | ff temp=105 | -27.57 | 19.905 | met on the schematic |
 
-The lane's own figures in the same lane runs, at each corner (bits compared, errors, write and
+The lane's own figures in the same CI run, at each corner (bits compared, errors, write and
 read eye in UI, margins of the sampling point in UI, the model's eye of the same bits and its
 error, energy in pJ/bit with the strobe pair shared over 8 DQ, and ngspice CPU seconds per
 simulated bit):
@@ -94,23 +89,24 @@ simulated bit):
 | errors | 0 | 0 | 0 |
 | write_errors | 0 | 0 | 0 |
 | read_errors | 0 | 0 | 0 |
-| write_eye_ui | 0.6912 | 0.6832 | 0.6792 |
+| write_eye_ui | 0.6904 | 0.6824 | 0.6808 |
 | write_bit0_edge | 4 | 4 | 4 |
-| eye_width_ui | 0.7336 | 0.6368 | 0.7896 |
-| left_margin_ui | 0.1192 | 0.0648 | 0.1608 |
-| right_margin_ui | 0.6144 | 0.572 | 0.6288 |
+| eye_width_ui | 0.7368 | 0.6368 | 0.7904 |
+| left_margin_ui | 0.1224 | 0.0656 | 0.1624 |
+| right_margin_ui | 0.6144 | 0.5712 | 0.628 |
 | model_eye_width_ui | 0.7688 | 0.7296 | 0.792 |
-| model_eye_error_pct | 4.8 | 14.57 | 0.3 |
-| write_pj_per_bit | 4.8515 | 4.3245 | 5.3504 |
-| read_pj_per_bit | 3.4295 | 3.1402 | 4.0513 |
-| cpu_s_per_bit | 9.58 | 8.12 | 10.24 |
+| model_eye_error_pct | 4.34 | 14.57 | 0.2 |
+| write_pj_per_bit | 4.8512 | 4.3246 | 5.3503 |
+| read_pj_per_bit | 3.4296 | 3.1403 | 4.0515 |
+| cpu_s_per_bit | 8.21 | 7.08 | 8.63 |
 
 ## The lane
 
 The lane is the bench of the link rows (bits, errors, read eye, energy). At each corner it first
 does what the model bench does (block characterisation, ZQ and read training in the Verilated
-logic on the link model), and then builds the transistor deck with DQ0's trained codes and the
-ZQ codes. No code comes from a file.
+logic on the link model, without the AF-low and 1.866 Gb/s trainings that only the model
+bench's rows need), and then builds the transistor deck with DQ0's trained codes and the ZQ
+codes. No code comes from a file.
 
 A write burst of 208 PRBS7 bits (104 ones, so the write energy is quoted at 50 % ones) leaves
 txser with its strobe pair from a second txser, through lvstl_drv, pad_esd and the channel to
