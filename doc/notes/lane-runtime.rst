@@ -109,12 +109,16 @@ Attempts of 2026-12-20 on the lane decks, each checked on whole decks before it 
 - The bench sources (DRAM-side gates, aggressors, data words, resets and enables) as
   behavioural sources. A PWL voltage source makes each of its corners a breakpoint, after which
   ngspice cuts the step to a tenth of the next interval and restarts at first order; the read
-  puts some eight of them in every UI. A B source's ``pwl(time, ...)`` sets none. In the first
-  90 ns of the tt read deck the read burst's 35 ns took 3708 time points instead of 4344, with
-  the sampler input's crossings within 1.8 ps and the samplers' clock crossings within 1.9 ps of
-  the PWL run. The whole lane at tt then carried its 400 bits with no error, read eye 0.7368 UI
-  (0.7336 before), model_eye_error_pct 4.34 (4.80), with 4551 CPU seconds for both decks against
-  4752, about 4 % less. It is kept.
+  puts some eight of them in every UI. A B source's ``pwl(time, ...)`` sets none. The first try
+  drove DQ to -0.53 V at 32 ns: a B source's ``pwl()`` carries the last segment's slope on past
+  its last point, and each source's last segment is an edge, so the near-end aggressors ramped
+  without end once their bits ran out and pulled DQ with them through the coupling. Each source
+  now holds its last level out to 1 s. With that, the first 90 ns of the tt read deck took 3708
+  time points in the read burst's 35 ns instead of 4344, with the sampler input's crossings
+  within 1.8 ps and the samplers' clock crossings within 1.9 ps of the PWL run. ``make lane
+  CORNER=tt`` with it then carried its 400 bits with no error, read eye 0.7368 UI (0.7336
+  before), model_eye_error_pct 4.34 (4.80), with 4551 CPU seconds for both decks against 4752,
+  about 4 % less. It is kept.
 - ``trtol=4``: see the design note "Channel pulse check at the lane's time step"; not kept.
 
 Outside the lane decks: the lane bench no longer runs the AF-low and 1.866 Gb/s trainings and
