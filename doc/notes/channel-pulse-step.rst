@@ -25,8 +25,8 @@ trtol          pulse error, %   time points
 1              0.46             752
 =============  ===============  ===========
 
-The lane deck and the check now share one set of transient settings (``lane_transient`` in
-src/common/ngspice.hpp: 10 ps print step, 20 ps largest step, ``trtol=3``), and the check compares
+The lane deck and the check then took one set of transient settings (``lane_transient`` in
+src/common/ngspice.hpp, at the time a 10 ps print step, a 20 ps largest step and ``trtol=3``), and the check compares
 at the transient's own points. ``gear`` integration was worse (4.09 %).
 
 The tighter control costs the lane much more than it costs the channel alone. Against a
@@ -48,3 +48,26 @@ check as well as the impedance check it is meant to fail (2.43 % against 2 %). A
 that loses accuracy on a reflecting line is not one to run the lane's mismatched pads and
 terminations with, so the lane stays at ``trtol=3``. ``gear`` integration was worse again on
 cost and error (2.07 % and 42.5 CPU seconds at ``trtol=3``).
+
+On 2026-12-21 we tried a shorter largest step at ngspice's default ``trtol`` instead. The check
+on the real channel and on the 80 ohm mutant of ``channel_impedance_caught``, with the channel's
+cost for 400 ns (``channel_check`` and ``channel_check --cost``, one ngspice thread each):
+
+====================  ===============  ================  ==============
+largest step, trtol   pulse error, %   80 ohm mutant, %  400 ns, CPU s
+====================  ===============  ================  ==============
+20 ps, 3              1.18             1.81              32.1
+20 ps, 7              2.24             3.58              23.8
+15 ps, 5              1.39             2.25              26.4
+14 ps, 7              1.31             2.10              23.4
+12 ps, 7              1.00             1.68              23.7
+10 ps, 7              0.71             1.19              26.4
+====================  ===============  ================  ==============
+
+At 12 ps and ``trtol=7`` both the channel and the reflecting mutant come closer to their S21
+than at 20 ps and ``trtol=3``, for a quarter less time. On the first 90 ns of the tt read deck
+of the CI run at d61bf48 (three at once, one thread each, 2026-12-21) the analysis took 752 s
+against 801 s at 20 ps and ``trtol=3``, with 7887 accepted and 562 rejected time points against
+7274 and 2056, and every crossing of DQ, the CTLE's differential output, the samplers' clocks
+and deser4's word clocks fell within 2.4 ps of the ``trtol=3`` run. At 10 ps it took 813 s. The
+lane and the check now run at a 12 ps largest step with ``trtol=7``.

@@ -142,3 +142,30 @@ minutes asked for. What is left to try: a read deck that starts from reset witho
 write, with the write deck carrying the turnaround into a short read instead, which takes about
 26 ns off the longest deck; and a third deck a corner, which needs the memory of nine lane decks
 (2.3 GB each) at once.
+
+Attempts of 2026-12-21
+----------------------
+
+In the CI run at d61bf48 (fresh clone, empty HOME, 64.3 minutes) the lane started with the
+sign-off rows and ended 57.8 minutes later, while every other bench had ended by 35.8 minutes.
+Its characterisation and training took 6.4 to 7.3 minutes, on a machine shared with the twenty
+mismatch samples of dqs_idle at a time (lvstl_dc took 170 s on the clock at ff there, against
+13 s at tt in the faults' run on an idle machine), and its decks 38 to 51 minutes, the read deck
+the longer at every corner (at ff 41.7 minutes for the write and 50.5 for the read).
+
+- Bits moved from the read deck to the write deck. A ``make lane CORNER=ff`` run with 240 bits in
+  each deck (2026-12-21, six cores, with one two-core job beside it) carried its 400 bits with no
+  error, read eye 0.7920 UI, model_eye_error_pct 0.10, 8.22 CPU seconds a simulated bit; the
+  write deck (173 ns) took 32.9 minutes and the read deck (211 ns) 39.7, the same cost a
+  nanosecond. The write's higher cost in the CI run came from sharing the machine while the read
+  deck ran on alone. The decks now carry 272 bits written (224 compared) and 208 read (176
+  compared), about 193 and 191 ns.
+- A 12 ps largest step at ngspice's default ``trtol`` instead of 20 ps and ``trtol=3``: 6 % less
+  analysis on the first 90 ns of the tt read deck, crossings within 2.4 ps, and a channel check
+  that is closer to S21 (design note "Channel pulse check at the lane's time step").
+- The characterisation runs up to six decks at once instead of four, so the six that need no
+  termination code start together.
+
+A read deck that starts from reset, with the turnaround moved into the write deck, was not tried:
+it moves the turnaround and idle from one deck to the other and adds about 20 ns to the two
+together, where moving bits leaves their sum as it is.
