@@ -66,8 +66,8 @@ review of the first lane (L1 to L12) follows in a table of its own.
        unsampled. Fewer than 384 bits were compared.
      - serious
      - Toggling preamble of 2 tCK and postamble of 1.5 tCK. deser4 updates a word within one
-       strobe edge of its last bit. The lane writes 272 bits and compares 224 of them, and
-       reads 208 and compares the middle 176.
+       strobe edge of its last bit. The lane writes 208 bits and compares 160 of them, and
+       reads 272 and compares the middle 240.
      - Rows prbs_typical_bits and prbs_bits.
    * - R7
      - A dead channel passes training, because a self-seeded checker locks on all zeros and
@@ -165,7 +165,7 @@ review of the first lane (L1 to L12) follows in a table of its own.
        reset (rule 3).
      - Logic bench case 9: every bit of a 16-bit burst, the last included, and the same reads
        with deser4's shift stages withheld, which lose bits 11 to 15. The lane compares the
-       middle 176 bits of its read, so it does not show this case.
+       middle 240 bits of its read, so it does not show this case.
    * - D4
      - The strobe comes from a second txser with fixed inputs and bypasses the write FIFO, so a
        pointer synchroniser taking one wclk cycle more or less moves DQ by 8 UI against the
@@ -244,7 +244,7 @@ benches, lane code and tests then found the cases below. Each was shown failing 
    * - L7
      - Write energy follows the share of ones, and the write seed gave the fewest ones of all.
      - serious
-     - The write carries 136 ones in its 272 bits (PRBS7 seed 0x05).
+     - The write carries 104 ones in its 208 bits (PRBS7 seed 0x0e).
      - Stretch row write_energy, unit case link.known_energy_per_bit.
    * - L8
      - The read eye was that of a DRAM with no DQS-to-DQ skew, at a strobe code corrected from

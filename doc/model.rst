@@ -76,8 +76,8 @@ that it found, so the channel is characterised under the trained termination.
 The whole characterisation took 378, 377 and 637 CPU seconds at tt, ss and ff (signoff sim
 of the model bench, 2026-12-20, with other simulations sharing the machine), against the three
 minutes of the architecture's budget. dqs_line and fbdelay are about half of it. The decks
-therefore run up to six at once, each started as soon as the codes it needs are known: the six
-decks that need no termination code at once, and the rest after ZQ. At tt the characterisation
+therefore run four at once, each started as soon as the codes it needs are known: everything
+but the termination-dependent decks at once, and those after ZQ. At tt the characterisation
 then took 2.5 minutes on the clock for 508 CPU seconds (make model, 2026-12-20). The decks run with an ngspice init of their own, because the project's
 ``ngbehavior=hsa`` made the dc sweep six times slower with the same numbers.
 
@@ -216,7 +216,7 @@ the trained Vref marked, so that training can be compared with it.
 
 The lane replica runs DQ0 alone with the lane's own read burst and neighbours (src/lane hands
 over the bits), DQ0's trained codes and DQ0's skew, and measures on the sampler input the bits
-that the lane compares (the middle 176 of its 208), so that the lane can put the model's eye beside its own.
+that the lane compares (the middle 240 of its 272), so that the lane can put the model's eye beside its own.
 
 Lane run
 --------

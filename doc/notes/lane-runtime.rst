@@ -153,18 +153,23 @@ mismatch samples of dqs_idle at a time (lvstl_dc took 170 s on the clock at ff t
 13 s at tt in the faults' run on an idle machine), and its decks 38 to 51 minutes, the read deck
 the longer at every corner (at ff 41.7 minutes for the write and 50.5 for the read).
 
-- Bits moved from the read deck to the write deck. A ``make lane CORNER=ff`` run with 240 bits in
-  each deck (2026-12-21, six cores, with one two-core job beside it) carried its 400 bits with no
-  error, read eye 0.7920 UI, model_eye_error_pct 0.10, 8.22 CPU seconds a simulated bit; the
-  write deck (173 ns) took 32.9 minutes and the read deck (211 ns) 39.7, the same cost a
-  nanosecond. The write's higher cost in the CI run came from sharing the machine while the read
-  deck ran on alone. The decks now carry 272 bits written (224 compared) and 208 read (176
-  compared), about 193 and 191 ns.
 - A 12 ps largest step at ngspice's default ``trtol`` instead of 20 ps and ``trtol=3``: 6 % less
   analysis on the first 90 ns of the tt read deck, crossings within 2.4 ps, and a channel check
-  that is closer to S21 (design note "Channel pulse check at the lane's time step").
-- The characterisation runs up to six decks at once instead of four, so the six that need no
-  termination code start together.
+  that comes closer to S21 (design note "Channel pulse check at the lane's time step"). Kept.
+- Bits moved from the read deck to the write deck, with the characterisation running six decks
+  at once instead of four. A ``make lane CORNER=ff`` run with 240 bits in each deck and the
+  12 ps step (2026-12-21, six cores, one two-core job beside it) carried its 400 bits with no
+  error, read eye 0.7920 UI, model_eye_error_pct 0.10, 8.22 CPU seconds a simulated bit, and
+  its write deck (173 ns) took 32.9 minutes and its read deck (211 ns) 39.7, the same cost a
+  nanosecond. The CI run at fe89bfb then split the bits as 272 written (224 compared) and 208
+  read (176 compared), about 193 and 191 ns. It took 71.8 minutes and 450 CPU minutes against
+  64.3 and 381 (spec rows 62.8 minutes, faults 6.3), with a two-core job started beside it in
+  its last 12 minutes. Every bench ran longer: the six lane decks ran side by side to the end,
+  each 49 to 54 minutes, and the logic bench's characterisation took 689 CPU seconds in the
+  sign-off rows against 399 in the faults' run, where the machine was otherwise idle. On this
+  machine a run's CPU time grows with the number of runs beside it, so more runs at once and
+  longer overlaps cost more than they save. Neither change was kept, and the decks are back at
+  208 written and 272 read, four characterisation decks at once.
 
 A read deck that starts from reset, with the turnaround moved into the write deck, was not tried:
 it moves the turnaround and idle from one deck to the other and adds about 20 ns to the two

@@ -12,7 +12,3 @@ whole burst and divided by its 208 bits, and the lane prints the share of ones b
 In a development run at tt on 2026-12-20 the write took 4.71 pJ/bit: 0.94 from VDD and 2.76
 from VDDQ for DQ, and 1.00 for the strobe pair shared over 8 DQ. The ``make lane`` run at tt on
 the same day gave 4.708 pJ/bit.
-
-On 2026-12-21 the write burst grew to 272 bits so that the lane's two decks are about equally
-long (design note "Lane: a transistor run longer than the bench's time limit"). It now comes from
-seed 0x05, which holds exactly 136 ones.

@@ -34,20 +34,19 @@ constexpr double eye_margin = 0.010;  // V on the correct side, at the sampler i
 constexpr int strobe_share = 8;       // DQ that share one strobe pair
 
 // traffic
-constexpr unsigned write_seed = 0x05;  // 136 ones in the 272 bits of the write
+constexpr unsigned write_seed = 0x0e;  // 104 ones in the 208 bits of the write
 constexpr unsigned read_seed = 0x25, left_seed = 0x4b, right_seed = 0x13;
-constexpr int write_bits = 272, read_bits = 208;
+constexpr int write_bits = 208, read_bits = 272;
 constexpr int turnaround_write_bits = 16;  // the write that each read deck makes before its turnaround
 
-// The two decks run at once and cost about the same a nanosecond, so the 400 compared bits
-// are split to make them about equally long (224 written, 176 read). Each ngspice run of
-// the lane holds about 2.3 GB, so three decks a corner ran the machine out of memory when the
-// corners ran at once.
+// The read deck is the lane's longest run, so it carries no more bits than the rows need
+// (160 written and 240 read are compared). Each ngspice run of the lane holds about 2.7 GB,
+// so three decks a corner ran the machine out of memory when the corners ran at once.
 constexpr int read_decks = 1, read_deck_bits = read_bits / read_decks;
 
 // Write bits 8 to 39 train the far end's sampling offset and are not compared. Bits 40 to
-// 263 are compared, and the last 8 are left out with the postamble.
-constexpr int training_from = 8, training_to = 40, write_compare_to = 264;
+// 199 are compared, and the last 8 are left out with the postamble.
+constexpr int training_from = 8, training_to = 40, write_compare_to = 200;
 constexpr int read_guard = 16;  // read bits left out of the compare at each end
 
 // Strobe preambles. The write strobe switches on half a UI into a low slot and makes 4 edges

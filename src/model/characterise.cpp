@@ -69,7 +69,7 @@ double child_seconds() {
 }
 
 // Runs the characterisation decks. start() launches a deck in the background with the .param
-// lines known at that moment, at most six at once, and run() waits for it (or runs it then)
+// lines known at that moment, at most four at once, and run() waits for it (or runs it then)
 // and reports it in the order of the calls.
 class Runner {
 public:
@@ -145,8 +145,7 @@ private:
         }
         Runner& runner_;
     };
-    // the six decks that need no termination code start together
-    static constexpr int parallel_runs = 6;
+    static constexpr int parallel_runs = 4;
 
     const Setup& setup_;
     double start_seconds_ = child_seconds();

@@ -108,15 +108,15 @@ logic on the link model, without the AF-low and 1.866 Gb/s trainings that only t
 bench's rows need), and then builds the transistor deck with DQ0's trained codes and the ZQ
 codes. No code comes from a file.
 
-A write burst of 272 PRBS7 bits (136 ones, so the write energy is quoted at 50 % ones) leaves
+A write burst of 208 PRBS7 bits (104 ones, so the write energy is quoted at 50 % ones) leaves
 txser with its strobe pair from a second txser, through lvstl_drv, pad_esd and the channel to
 the testbench's DRAM side (400 fF and a 48 ohm ODT). The far end's sampling offset from the
-strobe crossing is trained once on bits 8 to 39, and bits 40 to 263 are then compared with
+strobe crossing is trained once on bits 8 to 39, and bits 40 to 199 are then compared with
 10 mV of margin, with bit 0 required on the strobe edge that the timing plan gives. A read burst
-of 208 PRBS7 bits comes back from the DRAM side's LVSTL output stage, after the turnaround, a
+of 272 PRBS7 bits comes back from the DRAM side's LVSTL output stage, after the turnaround, a
 20 ns idle at 0 V differential and a toggling 2-tCK preamble. The DRAM side skews DQ against its
 strobe by a draw from mt19937 with seed 1 (-18.3 ps), which training finds on the model. The
-middle 176 bits are compared at the deser4 outputs, at the read latency of the timing plan and
+middle 240 bits are compared at the deser4 outputs, at the read latency of the timing plan and
 with the fall stream exactly one sample after the rise stream. The two neighbours of DQ carry
 their own PRBS as aggressors. Every block is transistors, and the testbench's sources have
 50 ohm and 50 ps edges. The write burst and the read, which follows a 16-bit write of its own, run
