@@ -174,3 +174,20 @@ the longer at every corner (at ff 41.7 minutes for the write and 50.5 for the re
 A read deck that starts from reset, with the turnaround moved into the write deck, was not tried:
 it moves the turnaround and idle from one deck to the other and adds about 20 ns to the two
 together, where moving bits leaves their sum as it is.
+
+The CI run at 8fd1023 (fresh clone, empty HOME, 2026-12-21), with the 12 ps step alone, ended
+SIGNOFF OPEN with the lane's 400 bits at each corner carried with no error, read eye 0.7344,
+0.6360 and 0.7904 UI and model_eye_error_pct 4.68, 14.72 and 0.20 at tt, ss and ff. Its time is
+no measure of the change: another job ran on two of the eight cores for the whole run, and it
+took 82.1 minutes and 437 CPU minutes. The lane's decks still took less CPU than in the run at
+d61bf48, 7.77, 7.36 and 8.17 CPU seconds a simulated bit against 8.21, 7.08 and 8.63 there
+(3856, 3652 and 4053 CPU seconds for both decks against 4466, 3852 and 4695).
+
+CI therefore still runs over the 60 minutes asked for. The runs of this day showed that the
+runs' CPU time sets the time, and that it grows with the number of runs beside them. A next
+lever to try is the lane decks' size in memory. ngspice gives every transistor its own copy of
+each model bin of its kit subcircuit (0.5 MB a transistor with ``ngbehavior=hsa`` and 0.7 MB
+without, from a test deck of 1 and of 200 kit transistors on 2026-12-21), so a lane deck holds
+2.3 GB, and six of them at once may be running from main memory rather than from cache. We have
+not measured that. Transistors of one size that share one model would shrink it, which asks for
+the kit's subcircuits to be expanded by the bench rather than by ngspice.

@@ -20,8 +20,9 @@ are hand-written ngspice subcircuits on the kit's devices.
 
 ## Results
 
-From the CI run of 2026-12-20 on a clean clone beside ../shared with an empty HOME, at commit
-f1dd9e3 (`.ci/run`, 64.9 minutes on 8 cores), which ended SIGNOFF OPEN. "On the schematic"
+From the CI run of 2026-12-21 on a clean clone beside ../shared with an empty HOME, at commit
+8fd1023 (`.ci/run`, 82.1 minutes on 8 cores, two of which another job shared for the whole run),
+which ended SIGNOFF OPEN. "On the schematic"
 means that no layout is extracted yet. Rows not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -30,11 +31,11 @@ means that no layout is extracted yet. Rows not met stand in signoff/pending wit
 | Lane bits compared, write and read, typical corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
 | Lane bit errors, write and read, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Lane bits compared, write and read, every corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
-| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.6368 | UI | ss | 0.6368 | 0.6368 | met on the schematic |
-| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.6368 | UI | ss | 0.6368 | 0.6368 | met on the schematic (stretch) |
-| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 14.57 | % | ss | 0.2 | 14.57 | met on the schematic |
-| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.0515 | pJ/bit | ff | 3.1403 | 4.0515 | missed on the schematic (stretch) |
-| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3503 | pJ/bit | ff | 4.3246 | 5.3503 | missed on the schematic (stretch) |
+| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.636 | UI | ss | 0.636 | 0.636 | met on the schematic |
+| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.636 | UI | ss | 0.636 | 0.636 | met on the schematic (stretch) |
+| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 14.72 | % | ss | 0.2 | 14.72 | met on the schematic |
+| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.0519 | pJ/bit | ff | 3.1399 | 4.0519 | missed on the schematic (stretch) |
+| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3499 | pJ/bit | ff | 4.3259 | 5.3499 | missed on the schematic (stretch) |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, mismatch, no trim (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 | 48.681 | ohm | ff | 48.095 | 48.681 | met on the schematic |
@@ -89,16 +90,16 @@ simulated bit):
 | errors | 0 | 0 | 0 |
 | write_errors | 0 | 0 | 0 |
 | read_errors | 0 | 0 | 0 |
-| write_eye_ui | 0.6904 | 0.6824 | 0.6808 |
+| write_eye_ui | 0.6904 | 0.6824 | 0.6864 |
 | write_bit0_edge | 4 | 4 | 4 |
-| eye_width_ui | 0.7368 | 0.6368 | 0.7904 |
-| left_margin_ui | 0.1224 | 0.0656 | 0.1624 |
-| right_margin_ui | 0.6144 | 0.5712 | 0.628 |
+| eye_width_ui | 0.7344 | 0.636 | 0.7904 |
+| left_margin_ui | 0.12 | 0.0632 | 0.1608 |
+| right_margin_ui | 0.6144 | 0.5728 | 0.6296 |
 | model_eye_width_ui | 0.7688 | 0.7296 | 0.792 |
-| model_eye_error_pct | 4.34 | 14.57 | 0.2 |
-| write_pj_per_bit | 4.8512 | 4.3246 | 5.3503 |
-| read_pj_per_bit | 3.4296 | 3.1403 | 4.0515 |
-| cpu_s_per_bit | 8.21 | 7.08 | 8.63 |
+| model_eye_error_pct | 4.68 | 14.72 | 0.2 |
+| write_pj_per_bit | 4.8506 | 4.3259 | 5.3499 |
+| read_pj_per_bit | 3.4296 | 3.1399 | 4.0519 |
+| cpu_s_per_bit | 7.77 | 7.36 | 8.17 |
 
 ## The lane
 
