@@ -179,9 +179,9 @@ The CI run at 8fd1023 (fresh clone, empty HOME, 2026-12-21), with the 12 ps step
 SIGNOFF OPEN with the lane's 400 bits at each corner carried with no error, read eye 0.7344,
 0.6360 and 0.7904 UI and model_eye_error_pct 4.68, 14.72 and 0.20 at tt, ss and ff. Its time is
 no measure of the change: another job ran on two of the eight cores for the whole run, and it
-took 82.1 minutes and 437 CPU minutes. The lane's decks still took less CPU than in the run at
-d61bf48, 7.77, 7.36 and 8.17 CPU seconds a simulated bit against 8.21, 7.08 and 8.63 there
-(3856, 3652 and 4053 CPU seconds for both decks against 4466, 3852 and 4695).
+took 82.1 minutes and 437 CPU minutes. The lane's decks took 7.77, 7.36 and 8.17 CPU seconds a
+simulated bit at tt, ss and ff (3856, 3652 and 4053 CPU seconds for both decks), against 8.21,
+7.08 and 8.63 in the CI run at f1dd9e3, on a machine more loaded than in that run.
 
 CI therefore still runs over the 60 minutes asked for. The runs of this day showed that the
 runs' CPU time sets the time, and that it grows with the number of runs beside them. A next
