@@ -166,7 +166,8 @@ the longer at every corner (at ff 41.7 minutes for the write and 50.5 for the re
   64.3 and 381 (spec rows 62.8 minutes, faults 6.3), with a two-core job started beside it in
   its last 12 minutes. Every bench ran longer: the six lane decks ran side by side to the end,
   each 49 to 54 minutes, and the logic bench's characterisation took 689 CPU seconds in the
-  sign-off rows against 399 in the faults' run, where the machine was otherwise idle. On this
+  sign-off rows against 399 in the faults' run of the CI at d61bf48, where the machine was
+  otherwise idle (578 in this run's faults, beside the two-core job). On this
   machine a run's CPU time grows with the number of runs beside it, so more runs at once and
   longer overlaps cost more than they save. Neither change was kept, and the decks are back at
   208 written and 272 read, four characterisation decks at once.
