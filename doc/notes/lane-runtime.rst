@@ -33,7 +33,8 @@ diode"). Bypass has not been tried since that fix.
 
 Fixes, each kept only where it left every block of ours in the deck:
 
-- The deck asks for KLU, and its ``.tran`` line sets a 20 ps largest step.
+- The deck asks for KLU, and its ``.tran`` line sets a 20 ps largest step (12 ps since the
+  attempts of 2026-12-21 below).
 - The bench's DRAM side, which used three of our own lvstl_drv cells (480 transistors with
   their trim decoders), is now an LVSTL output stage of one pull-up and one pull-down NMOS a
   line, with legs set at each corner by the dram_legs bench, driven by bench sources of
@@ -64,8 +65,9 @@ instead of 361 ns. In lane runs of 2026-12-20 the three corners' six decks, run 
 The decks later took ``trtol=2`` so that the channel's pulse matches its S21 at the lane's
 20 ps step (design note "Channel pulse check at the lane's time step"). That raised the cost at
 tt from 5.98 to 8.59 CPU seconds a simulated bit, which the lane now prints (``cpu_s_per_bit``,
-the CPU time of both ngspice runs over the 544 bits that they simulate). They now run at
-``trtol=3``, which still passes the check and takes about 15 % less time than ``trtol=2``.
+the CPU time of both ngspice runs over the 544 bits that they simulate). They then ran at
+``trtol=3``, which still passes the check and takes about 15 % less time than ``trtol=2``, until
+the 12 ps step of 2026-12-21 below.
 
 The 320-bit read deck was then the lane's long pole, about 261 ns against the write deck's
 153 ns, and the CI run of 2026-12-20 took 76.6 minutes in all. We first split the read into two
@@ -167,9 +169,9 @@ the longer at every corner (at ff 41.7 minutes for the write and 50.5 for the re
   its last 12 minutes. Every bench ran longer: the six lane decks ran side by side to the end,
   each 49 to 54 minutes, and the logic bench's characterisation took 689 CPU seconds in the
   sign-off rows against 399 in the faults' run of the CI at d61bf48, where the machine was
-  otherwise idle (578 in this run's faults, beside the two-core job). On this
-  machine a run's CPU time grows with the number of runs beside it, so more runs at once and
-  longer overlaps cost more than they save. Neither change was kept, and the decks are back at
+  otherwise idle (578 in this run's faults, beside the two-core job). On this machine a run's
+  CPU time grows with the number of runs beside it, so more runs at once and longer overlaps
+  cost more than they save. Neither change was kept, and the decks are back at
   208 written and 272 read, four characterisation decks at once.
 
 A read deck that starts from reset, with the turnaround moved into the write deck, was not tried:
