@@ -226,8 +226,8 @@ std::string build_deck(const LaneSettings& settings, const LaneInputs& inputs, c
     deck << ".include \"" << netlist << "\"\n"
          << ".include \"" << root << "/cells/top/slice.spice\"\n"
          << ".include \"" << fs::absolute(fs::path(settings.root) / settings.channel).string() << "\"\n"
-         << ".include \"" << root << "/benches/lane/dram.spice\"\n"
-         << ".include \"" << root << "/benches/lane/clock.spice\"\n\n";
+         << ".include \"" << settings.shared.copy(root + "/benches/lane/dram.spice") << "\"\n"
+         << ".include \"" << settings.shared.copy(root + "/benches/lane/clock.spice") << "\"\n\n";
 
     // supplies, one for each path so that energy can be split
     for (const char* name : {"vdd_txdq", "vdd_txdqs", "vdd_rxdq", "vdd_rxdqs", "vdd_dly", "vdd_bias"})

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "common/kit_transistors.hpp"
 #include "lane/codes.hpp"
 #include "measure/eye.hpp"
 #include "measure/link.hpp"
@@ -18,6 +19,7 @@ struct LaneSettings {
     std::string work;  // write/ and read1/ go under it
     std::string channel = "channel/channel.spice";
     std::string header, netlist;  // models of the corner, and the cells
+    SharedFiles shared;           // shared copies of the bench files with kit transistors
     bool standin = false;         // the stand-in cells take their delay and fd codes as parameters
     bool keep = false;            // keep the waveforms
     bool judge_only = false;      // judge the waveforms that a kept run left, without simulating

@@ -598,6 +598,7 @@ int main(int argc, char** argv) {
         setup.header = header;
         setup.netlist = netlist;
         setup.judge_only = settings.judge_only;
+        share_transistors(setup);
         // the DRAM side's legs from its own runs at this corner, as in the model bench
         DramLegs legs = characterise_dram_legs(setup);
         setup.dram_pd_legs = legs.down;

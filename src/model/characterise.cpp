@@ -89,10 +89,10 @@ public:
              << ".include \"" << setup_.header << "\"\n"
              << ".include \"" << setup_.netlist << "\"\n"
              << ".include \"" << root << "/channel/channel.spice\"\n"
-             << ".include \"" << root << "/benches/lane/dram.spice\"\n"
+             << ".include \"" << setup_.shared.copy(root + "/benches/lane/dram.spice") << "\"\n"
              << params << extra;
         write_text(folder + "/setup.spice", text.str());
-        std::string deck = read_text(root + "/benches/model/" + name + ".sp");
+        std::string deck = read_text(setup_.shared.copy(root + "/benches/model/" + name + ".sp"));
         Job& job = jobs_[name];
         job.extra = extra;
         bool judge_only = setup_.judge_only;
@@ -548,6 +548,20 @@ double Parameters::replica_volts(int pd, int pu) const {
     return root_on_grid(
         driver.volts, [&](std::size_t i) { return driver.down.at(pd)[i] - driver.up.at(pu)[i]; },
         "second ZQ replica at pd " + std::to_string(pd) + " and pu " + std::to_string(pu));
+}
+
+void share_transistors(Setup& setup) {
+    std::string root = fs::absolute(setup.root).string();
+    std::vector<std::string> sources = {root + "/benches/lane/dram.spice", root + "/benches/lane/clock.spice"};
+    for (const auto& entry : fs::directory_iterator(root + "/benches/model"))
+        if (entry.path().extension() == ".sp") sources.push_back(entry.path().string());
+    std::sort(sources.begin(), sources.end());
+    setup.shared = share_kit_transistors(setup.header, setup.netlist, sources, setup.work);
+    setup.header = setup.shared.header;
+    setup.netlist = setup.shared.netlist;
+    std::printf("kit transistors: %d instances of %d types share one copy of their model bins\n", setup.shared.instances,
+                setup.shared.types);
+    std::fflush(stdout);
 }
 
 DramLegs characterise_dram_legs(const Setup& setup) {

@@ -4,12 +4,14 @@
 #include <utility>
 #include <vector>
 
+#include "common/kit_transistors.hpp"
 #include "measure/waveform.hpp"
 #include "model/parameters.hpp"
 
 namespace orgalow::model {
 
 struct Setup {
+    SharedFiles shared;    // the kit transistors' shared copies (share_transistors)
     std::string corner = "tt";
     std::string root = ".";
     std::string work;      // one folder per deck goes under it
@@ -20,6 +22,11 @@ struct Setup {
     int dq_vs = 1, dqs_vs = 3;
     bool judge_only = false;  // read what a kept run left, without simulating
 };
+
+// Puts the kit transistors of the cells, the DRAM side, the bench clock and the model's decks
+// on one shared copy of the kit's model bins (common/kit_transistors.hpp), and points the
+// setup's header and netlist at the shared files.
+void share_transistors(Setup& setup);
 
 // Legs of the bench DRAM's output stages at the setup's corner (dram_legs.sp): pull-down legs
 // for 48 ohm at VDDQ/6 and pull-up legs for VOH = VDDQ/3 into 48 ohm, each rounded

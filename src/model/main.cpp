@@ -450,6 +450,7 @@ int main(int argc, char** argv) {
         setup.header = header;
         setup.netlist = netlist;
         setup.judge_only = settings.judge_only;
+        share_transistors(setup);
 
         // characterisation, with ZQ in the logic on the driver and Vref tables; the channel is
         // then run at its codes
@@ -609,8 +610,9 @@ int main(int argc, char** argv) {
         run.corner = settings.corner;
         run.root = settings.root;
         run.work = setup.work + "/lane";
-        run.header = header;
-        run.netlist = netlist;
+        run.header = setup.header;
+        run.netlist = setup.netlist;
+        run.shared = setup.shared;
         run.keep = settings.keep;
         run.judge_only = settings.judge_only;
         fs::create_directories(run.work);

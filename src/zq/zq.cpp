@@ -7,6 +7,7 @@
 #include <stdexcept>
 #include <string>
 
+#include "common/kit_transistors.hpp"
 #include "common/ngspice.hpp"
 #include "zq/judge.hpp"
 
@@ -75,8 +76,11 @@ int main(int argc, char** argv) {
         // models and cells
         std::string root = fs::absolute(settings.root).string();
         if (signoff_header && signoff_netlist) {
-            write_text(work + "/zq_models.spice", ".include \"" + std::string(signoff_header) + "\"\n");
-            write_text(work + "/zq_cells.spice", ".include \"" + std::string(signoff_netlist) + "\"\n");
+            SharedFiles shared = share_kit_transistors(signoff_header, signoff_netlist, {}, work);
+            std::printf("kit transistors: %d instances of %d types share one copy of their model bins\n", shared.instances,
+                        shared.types);
+            write_text(work + "/zq_models.spice", ".include \"" + shared.header + "\"\n");
+            write_text(work + "/zq_cells.spice", ".include \"" + shared.netlist + "\"\n");
         } else {
             if (settings.corner != "tt") throw std::runtime_error("runs by hand are at tt only");
             write_text(work + "/zq_models.spice", kit_models("tt") + "\n.temp 27\n.param vdd=1.8 vddq=1.2\n");
