@@ -97,8 +97,8 @@ set noaskquit
 let vdd_v = 0
 let vddq_v = 0
 let code = 0
-let rpd = vector(64)
-let rpu = vector(64)
+let rpd = 0*vector(64) - 1
+let rpu = 0*vector(64) - 1
 let r_pd_unit_ohm = 0
 let r_pu_unit_ohm = 0
 let pd_code_48 = 0
@@ -111,6 +111,11 @@ let r_odt_cal_ohm = 0
 let hiz_leak_na = 0
 let pad_cap_odt_ff = 0
 let pad_cap_hiz_ff = 0
+let pd_room_code0_pct = -100
+let pd_room_code63_pct = -100
+let pu_room_code0_pct = -100
+let pu_room_code63_pct = -100
+let trim_room_min_pct = -100
 
 op
 let vdd_v[0] = v(vdd)
@@ -164,6 +169,21 @@ while code < 64
   let rpd[code] = v(pad)/(-i(vpadsense))
   let code[0] = code + 1
 end
+
+* sweep check
+if vecmin(rpd) < 1 or vecmax(rpd) > 1e4 or vecmin(rpu) < 1 or vecmax(rpu) > 1e4
+  echo "error: a trim sweep point is missing or outside 1 ohm to 10 kohm, no figures"
+  quit 1
+end
+
+* room at both ends of the trim
+let pd_room_code0_pct[0] = 100*(rpd[0] - 48)/48
+let pd_room_code63_pct[0] = 100*(48 - rpd[63])/48
+let pu_room_code0_pct[0] = 100*(rpu[0] - 96)/96
+let pu_room_code63_pct[0] = 100*(96 - rpu[63])/96
+let pd_room = min(pd_room_code0_pct, pd_room_code63_pct)
+let pu_room = min(pu_room_code0_pct, pu_room_code63_pct)
+let trim_room_min_pct[0] = min(pd_room, pu_room)
 
 * codes nearest 48 ohm down and 96 ohm up
 let code[0] = 1
@@ -334,6 +354,13 @@ let pd_step_min_pct = vecmin(pd_step)
 let pu_step = 100*(rpu[0,62] - rpu[1,63])/rpu[1,63]
 let pu_step_max_pct = vecmax(pu_step)
 let pu_step_min_pct = vecmin(pu_step)
+
+* step from the found code to the next stronger one, the search's LSB
+let code[0] = min(pd_code_48, 62)
+let pd_step_cal_pct = 100*(rpd[code] - rpd[code + 1])/rpd[code + 1]
+let code[0] = min(pu_code_96, 62)
+let pu_step_cal_pct = 100*(rpu[code] - rpu[code + 1])/rpu[code + 1]
+
 echo "r_pd_unit_ohm = $&r_pd_unit_ohm"
 echo "r_pu_unit_ohm = $&r_pu_unit_ohm"
 echo "r_pd48_code0_ohm = $&r_pd48_code0_ohm"
@@ -346,6 +373,13 @@ echo "pd_step_max_pct = $&pd_step_max_pct"
 echo "pd_step_min_pct = $&pd_step_min_pct"
 echo "pu_step_max_pct = $&pu_step_max_pct"
 echo "pu_step_min_pct = $&pu_step_min_pct"
+echo "pd_step_cal_pct = $&pd_step_cal_pct"
+echo "pu_step_cal_pct = $&pu_step_cal_pct"
+echo "pd_room_code0_pct = $&pd_room_code0_pct"
+echo "pd_room_code63_pct = $&pd_room_code63_pct"
+echo "pu_room_code0_pct = $&pu_room_code0_pct"
+echo "pu_room_code63_pct = $&pu_room_code63_pct"
+echo "trim_room_min_pct = $&trim_room_min_pct"
 echo "pd_code_48 = $&pd_code_48"
 echo "pu_code_96 = $&pu_code_96"
 echo "r_pd48_cal_ohm = $&r_pd48_cal_ohm"
