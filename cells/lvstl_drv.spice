@@ -52,14 +52,14 @@ Xdowndrv VDD VSS down_buf down_n lvstl_drv_inv wp=8 wn=2
 * estimated wire load: down_n runs across the five pull-down units
 Cdown down_n VSS 20f
 
-* pull-down units, 240 ohm each near code 32
+* pull-down units, 240 ohm each near code 24
 Xpd0 VDD VSS pad down_n pden0 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
 Xpd1 VDD VSS pad down_n pden1 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
 Xpd2 VDD VSS pad down_n pden2 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
 Xpd3 VDD VSS pad down_n pden3 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
 Xpd4 VDD VSS pad down_n pden4 pd0 pd1 pd2 pd3 pd4 pd5 lvstl_drv_pdunit
 
-* pull-up units, 480 ohm each near code 32
+* pull-up units, 480 ohm each near code 24
 Xpu0 VDD VDDQ VSS pad up_n puen0 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
 Xpu1 VDD VDDQ VSS pad up_n puen1 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
 Xpu2 VDD VDDQ VSS pad up_n puen2 pu0 pu1 pu2 pu3 pu4 pu5 lvstl_drv_puunit
@@ -74,7 +74,7 @@ Cpad pad VSS 15f
 * The network is a base resistor in parallel with six binary trim legs,
 * each a resistor over a static switch on its trim bit. The switches are
 * groups of 1, 2, 4 ... 32 equal minimum devices, so every leg gives its
-* switch the same 9 % of its resistance and the binary ratios hold over
+* switch the same 11 % of its resistance and the binary ratios hold over
 * corners. The resistors widen with the bit, which keeps their area and
 * the pad capacitance small.
 * We use res_high_po rather than res_generic_po. Its 325 ohm/sq and
@@ -95,15 +95,19 @@ XNen enable_n enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * minimum size, static
 XPen enable_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* base resistor, 278 ohm, sets code 0
-XRb pad drain VSS sky130_fd_pr__res_high_po w=5.73 l=3.62
-* trim legs of 20.5 kohm / 2^k with their switches, 1.2 % of the unit at code 0
-XR5 pad leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.829
-XR4 pad leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.824
-XR3 pad leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=3.804
-XR2 pad leg2 VSS sky130_fd_pr__res_high_po w=0.69 l=8.72
-XR1 pad leg1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.35
-XR0 pad leg0 VSS sky130_fd_pr__res_high_po w=0.35 l=17.66
+* base resistor, 288 ohm, sets code 0
+* Code 0 must stay 8 % above 48 ohm at ff and -40 C, where the FET is at its
+* smallest, so the base is longer than the 278 ohm that gave 5 %.
+XRb pad drain VSS sky130_fd_pr__res_high_po w=5.73 l=3.79
+* trim legs of 16.9 kohm / 2^k with their switches, 1.5 % of the unit at code 0
+* Shortened from 20.5 kohm so that code 63 reaches 8 % below 48 ohm at ss and
+* 105 C. The largest step, at code 0, grows with the range to about 1.5 %.
+XR5 pad leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=2.84
+XR4 pad leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.85
+XR3 pad leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=2.85
+XR2 pad leg2 VSS sky130_fd_pr__res_high_po w=0.69 l=6.815
+XR1 pad leg1 VSS sky130_fd_pr__res_high_po w=0.35 l=6.54
+XR0 pad leg0 VSS sky130_fd_pr__res_high_po w=0.35 l=14.045
 * switches, minimum devices of 1.9 kohm
 XS5 leg5 t5 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
 XS4 leg4 t4 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
@@ -117,7 +121,7 @@ XS0 leg0 t0 drain VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * the VDDQ side so that the FET source is the pad and sees VGS = 1.4 V at
 * VOH. With less overdrive and body effect this FET moves +53 % and -35 %
 * over corners, so the range leans further to the slow side and code 32
-* is about 6 % strong at tt.
+* is about 7 % strong at tt.
 * The pad follows this gate down as well as up, because the line and the
 * far-end ODT pull the pad low once the pull-up lets go, so both gate edges
 * set the pad edges. The pad crosses its middle about a threshold below the
@@ -133,15 +137,19 @@ XNen enable_n enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * minimum size, static
 XPen enable_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* base resistor, 566 ohm, sets code 0
-XRb VDDQ drain VSS sky130_fd_pr__res_high_po w=5.73 l=8.70
-* trim legs of 42.3 kohm / 2^k with their switches, 1.2 % of the unit at code 0
-XR5 VDDQ leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=9.67
-XR4 VDDQ leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=9.60
-XR3 VDDQ leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.46
-XR2 VDDQ leg2 VSS sky130_fd_pr__res_high_po w=0.69 l=20.03
-XR1 VDDQ leg1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.05
-XR0 VDDQ leg0 VSS sky130_fd_pr__res_high_po w=0.35 l=39.07
+* base resistor, 592 ohm, sets code 0
+* Longer than the 566 ohm that left code 0 only 4 % above 96 ohm at ff and
+* -40 C, for 8 % there.
+XRb VDDQ drain VSS sky130_fd_pr__res_high_po w=5.73 l=9.155
+* trim legs of 36.5 kohm / 2^k with their switches, 1.5 % of the unit at code 0
+* Shortened from 42.3 kohm so that code 63 reaches 8 % below 96 ohm at ss and
+* 105 C.
+XR5 VDDQ leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=8.075
+XR4 VDDQ leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=8.025
+XR3 VDDQ leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.91
+XR2 VDDQ leg2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.935
+XR1 VDDQ leg1 VSS sky130_fd_pr__res_high_po w=0.35 l=16.125
+XR0 VDDQ leg0 VSS sky130_fd_pr__res_high_po w=0.35 l=33.215
 * switches at the FET end, near 0.5 V where VGS is still 1.3 V, devices
 * of 2.4 kohm
 XS5 drain t5 leg5 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=32 m=32
