@@ -21,3 +21,8 @@ not come back, so the switches were the cause. The largest step is 1.24 % at
 ff, at code 0 where the steps of a linear conductance code are largest, and
 the smallest is 0.62 % (signoff sim of the lvstl bench at ff). Ten mismatch
 samples at tt keep the smallest step between 0.57 and 0.58 %.
+
+With the wider range of the design note "Little trim room at the ends of the
+driver range" the largest step is 1.55 % and the smallest 0.58 %, over the
+three corners at their own temperatures and at -40 and 105 C (signoff sim of
+the lvstl bench, 2026-12-21).

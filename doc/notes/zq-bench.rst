@@ -66,6 +66,11 @@ still too weak, and the pull-down comes out up to one step high. The pull-up sea
 other way round. At ff the found codes are 3 and 1, so only a few codes of the trims' range
 are left at that corner.
 
+The trim range was widened later (design note "Little trim room at the ends of the driver
+range"). signoff sim zq on 2026-12-21 then found pd 24, 49 and 5 and pu 23, 48 and 4 at tt, ss
+and ff, with pull-downs of 48.18, 48.12 and 48.31 ohm, and the ten mismatch samples at tt gave
+47.74 to 48.65 ohm.
+
 Runs by hand
 ------------
 
