@@ -101,7 +101,7 @@ XPen enable_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 XRb pad drain VSS sky130_fd_pr__res_high_po w=5.73 l=3.79
 * trim legs of 16.9 kohm / 2^k with their switches, 1.5 % of the unit at code 0
 * Shortened from 20.5 kohm so that code 63 reaches 8 % below 48 ohm at ss and
-* 105 C. The largest step, at code 0, grows with the range to about 1.5 %.
+* 105 C. The steps near code 0, the largest, grow with the range to about 1.5 %.
 XR5 pad leg5 VSS sky130_fd_pr__res_high_po w=2.85 l=2.84
 XR4 pad leg4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.85
 XR3 pad leg3 VSS sky130_fd_pr__res_high_po w=0.69 l=2.85
