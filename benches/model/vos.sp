@@ -7,6 +7,10 @@ Model characterisation: AF-CTLE offset sign and size on y edges, DFE and hold
 * while the input holds at -250 mV. The strobe code 3 holds near 290 mV, so its ramps run
 * from -450 mV to +450 mV in 180 ns, at the same 5 mV/ns, which keeps the error from the
 * loop's own delay near 1 mV.
+*
+* DQ stays within +-250 mV of Vref through the code 3 ramps, so its VOS is measured at codes
+* 0 to 2 only (DQ never runs at code 3). The full ramp took the DQ pad to -0.26 V at ss, into
+* its ESD diode, where a run stopped with a time step too small.
 .param slope_window=210n
 
 Vvdd vdd 0 {vdd}
@@ -22,7 +26,7 @@ Vdiff diff 0 pwl(0 -0.25 2n -0.25 102n 0.25 107n 0.25 207n -0.25 212n -0.25 312n
 + 1010n -0.45)
 
 * DQ: pad at Vref plus the difference, behind 40 ohm, with the pad and a 48 ohm termination
-Bdq dqs 0 v = ({vddq/6} + v(diff))*88/48
+Bdq dqs 0 v = ({vddq/6} + max(-0.25, min(0.25, v(diff))))*88/48
 Rdq dqs dq 40
 Xpaddq vddq 0 dq pad_esd
 Rodtdq dq 0 48

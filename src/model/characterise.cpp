@@ -374,15 +374,21 @@ void offsets(Runner& runner, Parameters& p) {
         if (code == 3) up_from = 637 * ns, down_from = 822 * ns, span = 180 * ns;
         std::string where = "vos at vs code " + std::to_string(code);
         // the first y edge on each ramp; a ramp that leaves y untoggled fails the run
-        double dfe_up = dfe.at(first_crossing(dfe_y, half, Edge::rising, up_from, up_from + span, where + ", DFE up"));
-        double dfe_down = dfe.at(first_crossing(dfe_y, half, Edge::falling, down_from, down_from + span, where + ", DFE down"));
         double hold_up = hold.at(first_crossing(hold_y, half, Edge::rising, up_from, up_from + span, where + ", hold up"));
         double hold_down =
             hold.at(first_crossing(hold_y, half, Edge::falling, down_from, down_from + span, where + ", hold down"));
-        p.vos_dfe[code] = (dfe_up - dfe_down) / 2;
         p.vos_hold[code] = (hold_up - hold_down) / 2;
-        p.centre_dfe[code] = (dfe_up + dfe_down) / 2;
         p.centre_hold[code] = (hold_up + hold_down) / 2;
+
+        // DQ runs at codes 0 to 2 only, and its input is held within their ramps at code 3
+        if (code == 3) {
+            p.vos_dfe[code] = p.centre_dfe[code] = std::nan("");
+            continue;
+        }
+        double dfe_up = dfe.at(first_crossing(dfe_y, half, Edge::rising, up_from, up_from + span, where + ", DFE up"));
+        double dfe_down = dfe.at(first_crossing(dfe_y, half, Edge::falling, down_from, down_from + span, where + ", DFE down"));
+        p.vos_dfe[code] = (dfe_up - dfe_down) / 2;
+        p.centre_dfe[code] = (dfe_up + dfe_down) / 2;
     }
 }
 
@@ -683,9 +689,14 @@ void print_parameters(const Parameters& p) {
     std::printf("  sampler_offset %s: offset %.2f mV, hysteresis %.2f mV\n", c, p.sampler_offset * 1e3, p.sampler_hysteresis * 1e3);
     std::printf("  sampler_aperture %s: 10-90 %% aperture %.1f ps, centred %.1f ps after the clock crossing\n", c, p.aperture / ps,
                 p.aperture_middle / ps);
-    for (int k = 0; k < 4; ++k)
-        std::printf("  vos %s: vs %d, DFE %+.1f mV (centre %+.1f), hold %+.1f mV (centre %+.1f), input-referred\n", c, k,
-                    p.vos_dfe[k] * 1e3, p.centre_dfe[k] * 1e3, p.vos_hold[k] * 1e3, p.centre_hold[k] * 1e3);
+    for (int k = 0; k < 4; ++k) {
+        if (std::isnan(p.vos_dfe[k]))
+            std::printf("  vos %s: vs %d, DFE not measured, hold %+.1f mV (centre %+.1f), input-referred\n", c, k,
+                        p.vos_hold[k] * 1e3, p.centre_hold[k] * 1e3);
+        else
+            std::printf("  vos %s: vs %d, DFE %+.1f mV (centre %+.1f), hold %+.1f mV (centre %+.1f), input-referred\n", c,
+                        k, p.vos_dfe[k] * 1e3, p.centre_dfe[k] * 1e3, p.vos_hold[k] * 1e3, p.centre_hold[k] * 1e3);
+    }
     std::printf("  channel_steps %s: pad levels %.4f V and %.4f V; DQ rise tail %.2f ns, fall tail %.2f ns\n", c, p.low_level,
                 p.high_level, p.dq_rise.tail_tau / ns, p.dq_fall.tail_tau / ns);
     double peak_left = 0, peak_right = 0;

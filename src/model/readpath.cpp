@@ -88,6 +88,8 @@ ReadPath::ReadPath(const Parameters& parameters, double bit_rate)
 // Offset at the output: the step that fbdelay saw at its vs code, scaled to the code in use
 // by the slow ramps, with their sign (positive where the DFE sign holds).
 double ReadPath::dfe_size() const {
+    if (std::isnan(p_.vos_dfe[dq_vs_]))
+        throw std::runtime_error("the DQ receiver's VOS at vs code " + std::to_string(dq_vs_) + " was not characterised");
     return -p_.offset_step * p_.vos_dfe[dq_vs_] / std::abs(p_.vos_dfe[p_.dq_vs]);
 }
 
