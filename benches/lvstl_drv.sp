@@ -321,6 +321,22 @@ let threshold = rise_low + 0.8*(rise_high - rise_low)
 meas tran rise_80 when v(pad)=$&threshold rise=1 td=7n
 meas tran din_rise when v(din)=$&mid rise=1 td=7n
 
+* every edge in its window, since a crossing that a measure missed or took from the wrong
+* edge would pass into the figures unseen
+let missed = 0
+if din_fall < 2n or din_fall > 2.5n or fall_20 < din_fall or fall_80 < fall_50 or fall_50 < fall_20 or fall_80 > 3n
+  let missed = 1
+end
+if din_rise < 7n or din_rise > 7.5n or rise_20 < din_rise or rise_80 < rise_50 or rise_50 < rise_20 or rise_80 > 8n
+  let missed = 1
+end
+if oe_pad_t < oe_t or oe_pad_t > 2n
+  let missed = 1
+end
+if missed > 0
+  echo "error: a din or pad edge lies outside its window, no figures"
+  quit 1
+end
 let trise_ps = 1e12*(rise_80 - rise_20)
 let tfall_ps = 1e12*(fall_80 - fall_20)
 let tdelay_rise_ps = 1e12*(rise_50 - din_rise)
