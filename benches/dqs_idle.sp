@@ -21,9 +21,9 @@ Cib2 ib2 0 50f
 Cib3 ib3 0 50f
 
 * strobe at the DRAM with 80 ps edges
-* 1.1 V behind 40 ohm and the line below puts a static high leg at 0.4 V on
-* its pad.
-.param vlo=0 vhi=1.1
+* The DRAM's VOH is VDDQ/3 at the pad: 1.1 V behind 40 ohm, the line below
+* and the 48 ohm ODT give 0.4 V at VDDQ = 1.2 V, so the source follows VDDQ.
+.param vlo=0 vhi={1.1/1.2*vddq}
 Vt st 0 pwl(0 0 201.9600n 0 202.0400n {vlo} 202.5850n {vlo} 202.6650n {vhi} 203.2100n {vhi}
 + 203.2900n {vlo} 203.8350n {vlo} 203.9150n {vhi} 204.4600n {vhi} 204.5400n {vlo} 205.0850n {vlo}
 + 205.1650n {vhi} 205.7100n {vhi} 205.7900n {vlo} 206.3350n {vlo} 206.4150n {vhi} 206.9600n {vhi}

@@ -102,12 +102,22 @@ Xhp outp qb osh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xhn outn q osh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ hold, favours 1 while y is high
 
 * comparator
-Xkt kt nos VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 200 uA, which the falling decision needs at ss
-Xka kd outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for the loop delay at ss, 7.4 mV sigma, kept small because the outputs are the peaking node
-Xkb c outn kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to Xka
-Xkp kd kd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror, L 0.25 for matching
-Xkq c kd VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.25 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ 10 % over Xkp, so c sits at the 1 V trip of Xqb at zero input
-Xkr c rstbar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds c low in reset, against the mirror's 200 uA
+* The pair works into diode loads, and two mirrors make c. A mirror-loaded
+* pair would pull its own tail into triode whenever c is low, and its trip
+* would then follow the output common mode.
+Xpk kg pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ 10 uA from the reference
+Xkg kg kg VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ own tail diode, so the tail does not kick nos
+Xkt kt kg VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38  $ 200 uA at 1.25 uA/um, vdsat about 60 mV at ss -40 C, so it stays saturated with the strobe's common mode at 0.8 V
+Xka kp outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for the tail's headroom, 7.4 mV sigma, kept small because the outputs are the peaking node
+Xkb kn outn kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to Xka
+Xkp kp kp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode load, L 0.15 for a low VSG at ss -40 C
+Xkq kn kn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to Xkp
+Xko c kp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ pulls c up, twice Xkp
+Xkm km kn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copies Xkq
+Xkd km km VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ L 0.35 for output resistance, which holds c's balance within 0.07 V of the trip of Xqb
+Xkl c km VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pulls c down, twice Xkd
+Xkz kp rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns Xko off in reset
+Xkr c rstbar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds c low in reset
 Cc c VSS 1f  $ estimated wire load
 
 * decision
@@ -143,7 +153,7 @@ Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .ends afctle_inv
 
 .subckt afctle_inv2 y a VDD VSS
-Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light on qb, drives 10 fF
+Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ light on qb, and strong enough that y's fall keeps up with its rise
 Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balanced edges
 .ends afctle_inv2
 
@@ -161,12 +171,12 @@ Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 
 .subckt afctle_invh y a VDD VSS
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, loop delay at ss
-Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ trip near 1 V, midway in the comparator's swing
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ trip 0.75 to 0.95 V, near c's balance
 .ends afctle_invh
 
 .subckt afctle_invs y a VDD VSS
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ light on c
-Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ trip as afctle_invh
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trip as afctle_invh
 .ends afctle_invs
 
 .subckt afctle_nand2 y a b VDD VSS
