@@ -93,10 +93,12 @@ Four cuts followed, each run with ``signoff sim`` of fbdelay at ss with
    their full gate drive, and the unit is 6 fF for steps of about 0.06 UI at
    ss.
 
-A 10 % wider mirror output device puts c at the 1 V trip of the qb inverter at
-zero input, which balances the two edges of the decision at ss.
+The comparator has since moved to diode loads and two mirrors (see "AF-CTLE
+loop comparator"), which costs the loop about 0.08 UI at ss. On that cell
+fbdelay gives min_ui 0.723 at ss and 105 C and max_ui 1.400 at ff and -40 C
+(``signoff sim``, run final, 2026-12-21).
 
-Figures of the committed cell from the fbdelay runs of the CI run of 2026-12-20 on a clean
+Figures of the cell of 2026-12-20 from the fbdelay runs of the CI run of 2026-12-20 on a clean
 clone (``.ci/run``, rows fb_delay_min, fb_delay_max and their own rows at -40 and 105 C):
 
 .. list-table::

@@ -77,56 +77,60 @@ peaking, and every femtofarad there shows in ctle_ac at tt:
 3. A regular-Vt pair of W 6 L 0.18, 4.6 mV sigma, gave min_ui 0.822 at ss
    and 105 C in a hand run of the fbdelay deck.
 
-The pair stays lvt W 6 L 0.18 (7.4 mV sigma). Its systematic offset is now set
-by a mirror output device 10 % wider than the diode, which puts c at the trip
-of the qb inverter at zero input.
+The pair stays lvt W 6 L 0.18 (7.4 mV sigma). A first fix of its systematic
+offset made the mirror's output device 10 % wider than the diode, which put c
+at the trip of the qb inverter at zero input at one temperature only. The
+comparator now works into diode loads and makes c with two mirrors (see
+"AF-CTLE loop comparator"), and c's balance lies within 0.07 V of the trip of
+qb's inverter at every corner.
 
-With the cell as committed, ``signoff sim signoff/orgalow.toml ctle_offset
---corner tt --samples 20`` (2026-12-20) gives a sigma of 11.7 mV at the
-decision and 9.3 mV at the output zero, and 3 sigma about the mean spans -31.1
-to +39.2 mV. The systematic offset of the decision comes from the same bench
-without samples, ``signoff sim signoff/orgalow.toml ctle_offset --corner C
---samples 0``, at each corner's own temperature and with ``--at temp=-40`` and
-``--at temp=105`` (2026-12-20). The own temperature of ss is 105 C and that of
-ff is -40 C, so each of them has two rows. All figures are in mV.
+The systematic offset of the decision comes from the same bench without
+samples, ``signoff sim signoff/orgalow.toml ctle_offset --corner tt,ss,ff
+--at temp=-40,27,105 --samples 0`` on the committed cell (run final_off_nom,
+2026-12-21). All figures are in mV.
 
 =======  ===========  =========  ============  ==============  =============
 Corner   Temperature  offset_mv  offset_dq_mv  ctle_offset_mv  hysteresis_mv
 =======  ===========  =========  ============  ==============  =============
-tt       -40 C        8.08       7.99          -2.07           9.05
-tt       27 C         4.66       4.68          -2.21           8.89
-tt       105 C        0.11       0.08          -2.39           8.85
-ss       -40 C        8.96       9.09          -3.06           13.81
-ss       105 C        2.46       2.42          -3.48           11.01
-ff       -40 C        6.50       6.49          -1.17           6.57
-ff       105 C        -3.18      -3.21         -1.47           7.06
+tt       -40 C        -3.12      -3.28         -2.50           6.28
+tt       27 C         0.87       0.74          -2.61           5.57
+tt       105 C        5.75       5.74          -2.79           5.31
+ss       -40 C        -1.49      -1.56         -3.63           11.21
+ss       27 C         1.69       1.68          -3.73           8.31
+ss       105 C        5.44       5.45          -3.95           7.21
+ff       -40 C        -4.94      -4.78         -1.59           4.40
+ff       27 C         -0.02      -0.06         -1.65           4.30
+ff       105 C        5.75       5.74          -1.76           4.53
 =======  ===========  =========  ============  ==============  =============
 
 offset_mv and offset_dq_mv are the decision offsets at the two common modes,
-and they agree within 0.14 mV. The CTLE output zero (ctle_offset_mv) hardly
-moves with temperature, but the decision offset falls by about 8 to 10 mV from
--40 to 105 C at every corner, so it is the comparator's trip that drifts. The
-mismatch rows run at each corner's own temperature only, which leaves ss at
--40 C, the largest mean (8.96 mV, 6.5 mV above ss at 105 C), without a
-3 sigma figure.
+and they agree within 0.2 mV. The CTLE output zero (ctle_offset_mv) hardly
+moves with temperature. The decision offset rises by 7 to 11 mV from -40 to
+105 C, because the trip of qb's inverter rises by about 0.1 V over the range
+while c's balance rises by 0.02 V. The mirror-loaded comparator before it
+gave +6.5 to +9.0 mV at -40 C and fell by 6.5 to 9.7 mV to 105 C.
 
 The budget
 ----------
 
 On DQ, Vref training takes out the part of the offset that the loop shares
 with the samplers, but the loop applies its tap around its own threshold. We
-keep 3 sigma of the decision offset, mean included, under the DQ VOS at vs =
-1, so the tap always outweighs the loop's own offset. The smallest DQ VOS is
-44 mV at ss (ctle_tran), so the rows ctle_offset_3sigma and
-ctle_offset_dq_3sigma allow 44 mV, against 39.2 mV measured.
+keep 3 sigma of the decision offset, mean included and of either sign, under
+the DQ VOS at vs = 1, so the tap always outweighs the loop's own offset. The
+rows ctle_offset_3sigma and ctle_offset_dq_3sigma take 20 samples at ss and
+ff, at -40 and 105 C, and allow -38.6 to +38.6 mV, the smallest vos_dfe_mv of
+afctle_tran at those points (see "AF-CTLE offset over corners and
+temperature"). The committed cell gives -36.2 to +36.9 mV there.
 
 On DQS, the tightest moment is the return to idle after the postamble, where
 the output overshoots towards the threshold with the idle noise on top.
 dqs_idle prints that closest approach at the output as post_margin_mv, and it
-must cover the offset. At the output 3 sigma is about 42 mV (the DC gain is
+must cover the offset. At the output 3 sigma is about 41 mV (the DC gain is
 1.03 to 1.10), so the row dqs_post_margin_temps asks for at least 45 mV at
-both temperature ends of every corner. Without mismatch the bench gives 75.6
-mV at ss and 105 C, the smallest, so about 33 mV remain there. In the idle
-itself the margin is 206 mV or more at every corner and temperature, so about
-164 mV remain. The locked rows' 20 samples at ss give post margins of 50.1 to
-102.6 mV and idle margins of 182.7 to 234.1 mV.
+both temperature ends of every corner. Without mismatch the bench gives 104.2
+mV at ss and 105 C, the smallest, so about 63 mV remain there. In the idle
+itself the margin is 204 mV or more at every corner and temperature. The
+locked rows' 20 samples at ss give post margins of 75.8 to 130.9 mV and idle
+margins of 180.3 to 231.6 mV. These are ``signoff sim`` runs of dqs_idle on
+the committed cell (run final, 2026-12-21), with the strobe's swing following
+VDDQ.

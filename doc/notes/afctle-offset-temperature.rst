@@ -36,7 +36,8 @@ receiver only.
 
 Figures from the dqs_idle runs at -40 and 105 C of the CI run of 2026-12-20 on a clean clone
 (``.ci/run``, own rows dqs_idle_quiet_temps, dqs_burst_edges_temps and dqs_post_margin_temps),
-with the cell as committed:
+with the cell of that day. The loop comparator and the strobe's swing have since
+changed, and "AF-CTLE loop comparator" gives the figures of the later cell.
 
 .. list-table::
    :header-rows: 1

@@ -23,8 +23,10 @@ went from 5 ps to 10 ps (hand runs of the bench, 2026-12-20), so the bench now
 runs at 10 ps.
 
 Figures from ``signoff sim signoff/orgalow.toml ctle_tran --corner C
---samples 0``, 2026-12-20, with the cell as committed. Every ctle_vos row is
-met at all three corners.
+--samples 0``, 2026-12-20, with the cell of that day. Every ctle_vos row is
+met at all three corners. With the diode-loaded comparator every code reads 1
+to 17 % lower (vos0 at ff the most, 25.9 to 21.5 mV), and every row is still met (see "AF-CTLE offset over corners and
+temperature").
 
 .. list-table::
    :header-rows: 1
