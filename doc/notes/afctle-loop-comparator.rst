@@ -108,15 +108,19 @@ hand run of those decks from a signoff run folder with the cell swapped
    -40 C, and min_ui 0.84 and 0.94 at ss and -40 and 105 C.
 2. lvt PMOS loads (W 4, L 0.35) with a 100 uA tail. The strobe was fine
    (spread 7.8 ps, skew -8.1 ps at ss and -40 C), but min_ui was 0.829 at ss
-   and 105 C in a hand run. The same loads with 200 uA gave 0.680. The tail
-   then kept 37 mV of headroom at ss and -40 C, more than the DC estimate,
-   so the tail stayed at 200 uA.
-3. Regular PMOS loads of W 8, L 0.15 with the decision inverters as they were
-   gave a skew of -43 and -44 ps at ss and -40 and 105 C (run edges_d7). The
-   trip of Xqb at ss and -40 C is 0.74 V, below c's balance, so qb rose late
-   after a falling c. Xqb's PMOS went from W 6 to W 8, which raises its trip
-   to 0.75 to 0.95 V and speeds qb's rise, and afctle_inv2's NMOS from W 1 to
-   W 1.5, which brought the skew to -8.4 and -1.2 ps.
+   and 105 C in a hand run. With 200 uA and output devices twice the loads it
+   was 0.680, and the tail still kept 37 mV of headroom at ss and -40 C, more
+   than the DC estimate. The NMOS mirror at L 0.15 then left c's balance
+   0.2 V below the trip of Xqb at ff, about +20 mV of offset in a hand DC run.
+   At L 0.35 the mirror fixes that, but with the lvt loads min_ui rose to
+   0.749 at ss and 105 C even in a hand run that left out the drain areas, so
+   the loads became regular PMOS of W 8, L 0.15.
+3. With those loads and the decision inverters as they were, the skew was -43
+   and -44 ps at ss and -40 and 105 C (run edges_d7 and a hand run). The trip
+   of Xqb at ss and -40 C is 0.74 V, below c's balance, so qb rose late after
+   a falling c. Xqb's PMOS went from W 6 to W 8, which raises its trip to 0.75
+   to 0.95 V and speeds qb's rise, and afctle_inv2's NMOS from W 1 to W 1.5,
+   which brought the skew to -8.4 and -1.2 ps.
 4. The NMOS mirror at L 0.5 held the decision offset within 1.5 mV from -40
    to 105 C at each corner, but min_ui rose to 0.778 at ss and 105 C in a hand
    run, too close to the row. The mirror stays at L 0.35 (see "AF-CTLE offset
@@ -129,7 +133,9 @@ dqs_idle drove the strobe with a fixed 1.1 V source, which is VDDQ/3 at the
 pad only at VDDQ = 1.2 V. The source is now 1.1/1.2 of VDDQ, as in dqs_edges.
 On the cell before the change, the post margin at ss moved from 86.4 to
 93.9 mV at -40 C and from 75.8 to 82.0 mV at 105 C (run before_idle_temps
-against the CI run of 2026-12-20). With the new comparator the same runs give:
+against the CI run of 2026-12-20). With the new comparator the dqs_idle runs
+of run final give the figures below, and one run takes 20.3 CPU seconds at ss
+and -40 C.
 
 =======  =====  =====  ============  ==============  ==============  ==========
 Corner   Temp   edges  missed_edges  idle_margin_mv  post_margin_mv  y_delay_ps
