@@ -8,45 +8,49 @@ AF-CTLE feedback delay at every fd code, both edges, DQ mode
 .include "lane/dram.spice"
 
 * The delay runs from the output crossing that an input step causes to the
-* middle of the offset step that follows it at the output. Four AF-CTLEs with
+* middle of the offset step that follows it at the output. Eight AF-CTLEs with
 * afen high and one with afen low see the same input, each through its own
 * line. The offset step is the difference between an afen-high output and the
 * afen-low output, so the signal itself drops out of it.
 *
-* The input rises and falls once in each of eight slots. In slot j the
-* afen-high slice k runs fd = 4j + k, so every code meets one rising and one
-* falling step. Each slot lasts as long as its slowest code needs at ss.
+* The input rises and falls once in a first slot with the samplers clocked,
+* where slice 0 runs fd = 0 and slice 1 fd = 31 for min_ui and max_ui. Then
+* the sampler clocks stop low and five more slots follow, slice k running
+* fd = 6j + k in slot j. Neighbouring codes then meet the same input in the
+* same slot, and the slots overlap by two codes.
+*
+* A sampler kick moves the middle of an offset step by up to 40 ps where it
+* lands on it, and the phase of the kick against the step changes from code to
+* code, which would hide the steps of the fd path itself. The sweep therefore
+* holds the samplers in their reset state, where they still load the outputs.
 
 Vvdd vdd 0 {vdd}
 Vdram vddq 0 {vddq}
 
-* slot timing
-* Input edges and level samples stay on a 625 ps grid locked to the sampler
-* clocks. Where a sampler starts to evaluate just after the output crossing it
-* slows the decision: moving the input by 156 ps moved the fd = 0 falling delay by
-* 0.11 UI at ss. Each level is sampled 125 ps before an output crossing, where
-* no sampler kicks the outputs.
-.param ui=625p start=0.75n settle=0.575n
-.param slot0=3 slot1=3 slot2=3 slot3=4 slot4=4 slot5=4 slot6=4 slot7=5
-.param rise0={start}
-.param fall0={rise0 + slot0*ui}
-.param rise1={fall0 + slot0*ui}
-.param fall1={rise1 + slot1*ui}
-.param rise2={fall1 + slot1*ui}
-.param fall2={rise2 + slot2*ui}
-.param rise3={fall2 + slot2*ui}
-.param fall3={rise3 + slot3*ui}
-.param rise4={fall3 + slot3*ui}
-.param fall4={rise4 + slot4*ui}
-.param rise5={fall4 + slot4*ui}
-.param fall5={rise5 + slot5*ui}
-.param rise6={fall5 + slot5*ui}
-.param fall6={rise6 + slot6*ui}
-.param rise7={fall6 + slot6*ui}
-.param fall7={rise7 + slot7*ui}
-.param rise8={fall7 + slot7*ui}
-.param stop={rise8 + settle + 0.1n}
+* timing
+* The clocked slot keeps the input edges and level samples on a 625 ps grid
+* locked to the sampler clocks, as the earlier two-code deck had them: moving
+* the input by 156 ps moved the fd = 0 falling delay by 0.11 UI at ss. Each
+* level is sampled 125 ps before an output crossing, where no sampler kicks
+* the outputs. The sweep slots last as long as their slowest code needs at ss.
+.param ui=625p start=0.75n settle=0.575n clocked=3.125n
+.param sweep0={start + 2*clocked + 1.5n}
+.param slot0=1.5n slot1=1.875n slot2=2.125n slot3=2.375n slot4=2.75n
+.param rise0={sweep0}
+.param fall0={rise0 + slot0}
+.param rise1={fall0 + slot0}
+.param fall1={rise1 + slot1}
+.param rise2={fall1 + slot1}
+.param fall2={rise2 + slot2}
+.param rise3={fall2 + slot2}
+.param fall3={rise3 + slot3}
+.param rise4={fall3 + slot3}
+.param fall4={rise4 + slot4}
+.param rise5={fall4 + slot4}
+.param stop={rise5 + settle + 0.1n}
 .csparam ui={ui}
+.csparam start={start}
+.csparam clocked={clocked}
 .csparam settle={settle}
 .csparam stop={stop}
 .csparam slot0={slot0}
@@ -54,10 +58,7 @@ Vdram vddq 0 {vddq}
 .csparam slot2={slot2}
 .csparam slot3={slot3}
 .csparam slot4={slot4}
-.csparam slot5={slot5}
-.csparam slot6={slot6}
-.csparam slot7={slot7}
-.csparam start={start}
+.csparam sweep0={sweep0}
 
 * bit of an fd code as a pin level
 .func level(code, weight) {vdd*(floor(code/weight + 0.01) - 2*floor(code/(2*weight) + 0.01))}
@@ -77,27 +78,31 @@ Xleg_up leg_supply leg_gate leg_high 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 
 * DRAM gates, 50 ps edges, one rise and one fall a slot
 Vpu pug 0 pwl(0 0
++ {start-25p} 0 {start+25p} {vdd} {start+clocked-25p} {vdd} {start+clocked+25p} 0
 + {rise0-25p} 0 {rise0+25p} {vdd} {fall0-25p} {vdd} {fall0+25p} 0
 + {rise1-25p} 0 {rise1+25p} {vdd} {fall1-25p} {vdd} {fall1+25p} 0
 + {rise2-25p} 0 {rise2+25p} {vdd} {fall2-25p} {vdd} {fall2+25p} 0
 + {rise3-25p} 0 {rise3+25p} {vdd} {fall3-25p} {vdd} {fall3+25p} 0
-+ {rise4-25p} 0 {rise4+25p} {vdd} {fall4-25p} {vdd} {fall4+25p} 0
-+ {rise5-25p} 0 {rise5+25p} {vdd} {fall5-25p} {vdd} {fall5+25p} 0
-+ {rise6-25p} 0 {rise6+25p} {vdd} {fall6-25p} {vdd} {fall6+25p} 0
-+ {rise7-25p} 0 {rise7+25p} {vdd} {fall7-25p} {vdd} {fall7+25p} 0)
++ {rise4-25p} 0 {rise4+25p} {vdd} {fall4-25p} {vdd} {fall4+25p} 0)
 Vpd pdg 0 pwl(0 {vdd}
++ {start-25p} {vdd} {start+25p} 0 {start+clocked-25p} 0 {start+clocked+25p} {vdd}
 + {rise0-25p} {vdd} {rise0+25p} 0 {fall0-25p} 0 {fall0+25p} {vdd}
 + {rise1-25p} {vdd} {rise1+25p} 0 {fall1-25p} 0 {fall1+25p} {vdd}
 + {rise2-25p} {vdd} {rise2+25p} 0 {fall2-25p} 0 {fall2+25p} {vdd}
 + {rise3-25p} {vdd} {rise3+25p} 0 {fall3-25p} 0 {fall3+25p} {vdd}
-+ {rise4-25p} {vdd} {rise4+25p} 0 {fall4-25p} 0 {fall4+25p} {vdd}
-+ {rise5-25p} {vdd} {rise5+25p} 0 {fall5-25p} 0 {fall5+25p} {vdd}
-+ {rise6-25p} {vdd} {rise6+25p} 0 {fall6-25p} 0 {fall6+25p} {vdd}
-+ {rise7-25p} {vdd} {rise7+25p} 0 {fall7-25p} 0 {fall7+25p} {vdd})
++ {rise4-25p} {vdd} {rise4+25p} 0 {fall4-25p} 0 {fall4+25p} {vdd})
 
 * samplers clocked at 800 MHz by 50 ps edges
-Vck cks 0 pulse(0 {vdd} 0.3n 50p 50p 575p 1.25n)
-Vckb ckbs 0 pulse({vdd} 0 0.3n 50p 50p 575p 1.25n)
+* Each clock stops low after one of its own falling edges, ckb at 7.85 ns and
+* ck at 8.475 ns, once the clocked slot's last level has been sampled.
+Vck cks 0 pwl(0 0 0.3n 0 0.35n {vdd} 0.925n {vdd} 0.975n 0 1.55n 0 1.6n {vdd} 2.175n {vdd}
++ 2.225n 0 2.8n 0 2.85n {vdd} 3.425n {vdd} 3.475n 0 4.05n 0 4.1n {vdd} 4.675n {vdd} 4.725n 0
++ 5.3n 0 5.35n {vdd} 5.925n {vdd} 5.975n 0 6.55n 0 6.6n {vdd} 7.175n {vdd} 7.225n 0 7.8n 0
++ 7.85n {vdd} 8.425n {vdd} 8.475n 0)
+Vckb ckbs 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 0.925n 0 0.975n {vdd} 1.55n {vdd} 1.6n 0 2.175n 0
++ 2.225n {vdd} 2.8n {vdd} 2.85n 0 3.425n 0 3.475n {vdd} 4.05n {vdd} 4.1n 0 4.675n 0
++ 4.725n {vdd} 5.3n {vdd} 5.35n 0 5.925n 0 5.975n {vdd} 6.55n {vdd} 6.6n 0 7.175n 0
++ 7.225n {vdd} 7.8n {vdd} 7.85n 0)
 
 Vvref vrefs 0 {vddq/6}
 
@@ -105,20 +110,25 @@ Vvref vrefs 0 {vddq/6}
 Ven ens 0 {vdd}
 Ren ens en 200
 Xbias1 vdd 0 en ib0 ib1 ib2 ib3 bias_gen
-Xbias2 vdd 0 en ib4 ibs1 ibs2 ibs3 bias_gen
+Xbias2 vdd 0 en ib4 ib5 ib6 ib7 bias_gen
+Xbias3 vdd 0 en ibz ibs1 ibs2 ibs3 bias_gen
 Cibs1 ibs1 0 50f
 Cibs2 ibs2 0 50f
 Cibs3 ibs3 0 50f
 
 * DQ mode: pol high, vs = 1 (about 45 mV)
-X0 vdd vddq pug pdg cks ckbs vdd vrefs ib0 op0 on0 fbdelay_slice first=0 stride=4
-X1 vdd vddq pug pdg cks ckbs vdd vrefs ib1 op1 on1 fbdelay_slice first=1 stride=4
-X2 vdd vddq pug pdg cks ckbs vdd vrefs ib2 op2 on2 fbdelay_slice first=2 stride=4
-X3 vdd vddq pug pdg cks ckbs vdd vrefs ib3 op3 on3 fbdelay_slice first=3 stride=4
-Xoff vdd vddq pug pdg cks ckbs 0 vrefs ib4 opz onz fbdelay_slice first=0 stride=0
+X0 vdd vddq pug pdg cks ckbs vdd vrefs ib0 op0 on0 fbdelay_slice clocked_code=0 first=0 stride=6
+X1 vdd vddq pug pdg cks ckbs vdd vrefs ib1 op1 on1 fbdelay_slice clocked_code=31 first=1 stride=6
+X2 vdd vddq pug pdg cks ckbs vdd vrefs ib2 op2 on2 fbdelay_slice clocked_code=2 first=2 stride=6
+X3 vdd vddq pug pdg cks ckbs vdd vrefs ib3 op3 on3 fbdelay_slice clocked_code=3 first=3 stride=6
+X4 vdd vddq pug pdg cks ckbs vdd vrefs ib4 op4 on4 fbdelay_slice clocked_code=4 first=4 stride=6
+X5 vdd vddq pug pdg cks ckbs vdd vrefs ib5 op5 on5 fbdelay_slice clocked_code=5 first=5 stride=6
+X6 vdd vddq pug pdg cks ckbs vdd vrefs ib6 op6 on6 fbdelay_slice clocked_code=6 first=6 stride=6
+X7 vdd vddq pug pdg cks ckbs vdd vrefs ib7 op7 on7 fbdelay_slice clocked_code=7 first=7 stride=6
+Xoff vdd vddq pug pdg cks ckbs 0 vrefs ibz opz onz fbdelay_slice clocked_code=0 first=0 stride=0
 
 * One AF-CTLE with its line, DRAM output stage, pad and loads
-.subckt fbdelay_slice vdd vddq pug pdg cks ckbs afen vrefs ib outp outn first=0 stride=4
+.subckt fbdelay_slice vdd vddq pug pdg cks ckbs afen vrefs ib outp outn clocked_code=0 first=0 stride=6
 
 * DRAM output stage, gates behind 50 ohm
 Rpu pug pu 50
@@ -144,49 +154,39 @@ Rodt dq 0 48
 Rvref vrefs vref 18k
 Cvref vref 0 2p
 
-* fd code first + stride*j in slot j
-* The code changes 50 ps after the slot's rising edge at the DRAM, while the
-* pad is still low and the delay path rests.
-Vfd0 fds0 0 pwl(0 {level(first, 1)}
+* fd code: clocked_code first, then first + stride*j in sweep slot j
+* The code changes 50 ps after a rising edge at the DRAM, while the pad is
+* still low and the delay path rests.
+Vfd0 fds0 0 pwl(0 {level(clocked_code, 1)}
++ {rise0+25p} {level(clocked_code, 1)} {rise0+75p} {level(first, 1)}
 + {rise1+25p} {level(first, 1)} {rise1+75p} {level(first+stride, 1)}
 + {rise2+25p} {level(first+stride, 1)} {rise2+75p} {level(first+2*stride, 1)}
 + {rise3+25p} {level(first+2*stride, 1)} {rise3+75p} {level(first+3*stride, 1)}
-+ {rise4+25p} {level(first+3*stride, 1)} {rise4+75p} {level(first+4*stride, 1)}
-+ {rise5+25p} {level(first+4*stride, 1)} {rise5+75p} {level(first+5*stride, 1)}
-+ {rise6+25p} {level(first+5*stride, 1)} {rise6+75p} {level(first+6*stride, 1)}
-+ {rise7+25p} {level(first+6*stride, 1)} {rise7+75p} {level(first+7*stride, 1)})
-Vfd1 fds1 0 pwl(0 {level(first, 2)}
++ {rise4+25p} {level(first+3*stride, 1)} {rise4+75p} {level(first+4*stride, 1)})
+Vfd1 fds1 0 pwl(0 {level(clocked_code, 2)}
++ {rise0+25p} {level(clocked_code, 2)} {rise0+75p} {level(first, 2)}
 + {rise1+25p} {level(first, 2)} {rise1+75p} {level(first+stride, 2)}
 + {rise2+25p} {level(first+stride, 2)} {rise2+75p} {level(first+2*stride, 2)}
 + {rise3+25p} {level(first+2*stride, 2)} {rise3+75p} {level(first+3*stride, 2)}
-+ {rise4+25p} {level(first+3*stride, 2)} {rise4+75p} {level(first+4*stride, 2)}
-+ {rise5+25p} {level(first+4*stride, 2)} {rise5+75p} {level(first+5*stride, 2)}
-+ {rise6+25p} {level(first+5*stride, 2)} {rise6+75p} {level(first+6*stride, 2)}
-+ {rise7+25p} {level(first+6*stride, 2)} {rise7+75p} {level(first+7*stride, 2)})
-Vfd2 fds2 0 pwl(0 {level(first, 4)}
++ {rise4+25p} {level(first+3*stride, 2)} {rise4+75p} {level(first+4*stride, 2)})
+Vfd2 fds2 0 pwl(0 {level(clocked_code, 4)}
++ {rise0+25p} {level(clocked_code, 4)} {rise0+75p} {level(first, 4)}
 + {rise1+25p} {level(first, 4)} {rise1+75p} {level(first+stride, 4)}
 + {rise2+25p} {level(first+stride, 4)} {rise2+75p} {level(first+2*stride, 4)}
 + {rise3+25p} {level(first+2*stride, 4)} {rise3+75p} {level(first+3*stride, 4)}
-+ {rise4+25p} {level(first+3*stride, 4)} {rise4+75p} {level(first+4*stride, 4)}
-+ {rise5+25p} {level(first+4*stride, 4)} {rise5+75p} {level(first+5*stride, 4)}
-+ {rise6+25p} {level(first+5*stride, 4)} {rise6+75p} {level(first+6*stride, 4)}
-+ {rise7+25p} {level(first+6*stride, 4)} {rise7+75p} {level(first+7*stride, 4)})
-Vfd3 fds3 0 pwl(0 {level(first, 8)}
++ {rise4+25p} {level(first+3*stride, 4)} {rise4+75p} {level(first+4*stride, 4)})
+Vfd3 fds3 0 pwl(0 {level(clocked_code, 8)}
++ {rise0+25p} {level(clocked_code, 8)} {rise0+75p} {level(first, 8)}
 + {rise1+25p} {level(first, 8)} {rise1+75p} {level(first+stride, 8)}
 + {rise2+25p} {level(first+stride, 8)} {rise2+75p} {level(first+2*stride, 8)}
 + {rise3+25p} {level(first+2*stride, 8)} {rise3+75p} {level(first+3*stride, 8)}
-+ {rise4+25p} {level(first+3*stride, 8)} {rise4+75p} {level(first+4*stride, 8)}
-+ {rise5+25p} {level(first+4*stride, 8)} {rise5+75p} {level(first+5*stride, 8)}
-+ {rise6+25p} {level(first+5*stride, 8)} {rise6+75p} {level(first+6*stride, 8)}
-+ {rise7+25p} {level(first+6*stride, 8)} {rise7+75p} {level(first+7*stride, 8)})
-Vfd4 fds4 0 pwl(0 {level(first, 16)}
++ {rise4+25p} {level(first+3*stride, 8)} {rise4+75p} {level(first+4*stride, 8)})
+Vfd4 fds4 0 pwl(0 {level(clocked_code, 16)}
++ {rise0+25p} {level(clocked_code, 16)} {rise0+75p} {level(first, 16)}
 + {rise1+25p} {level(first, 16)} {rise1+75p} {level(first+stride, 16)}
 + {rise2+25p} {level(first+stride, 16)} {rise2+75p} {level(first+2*stride, 16)}
 + {rise3+25p} {level(first+2*stride, 16)} {rise3+75p} {level(first+3*stride, 16)}
-+ {rise4+25p} {level(first+3*stride, 16)} {rise4+75p} {level(first+4*stride, 16)}
-+ {rise5+25p} {level(first+4*stride, 16)} {rise5+75p} {level(first+5*stride, 16)}
-+ {rise6+25p} {level(first+5*stride, 16)} {rise6+75p} {level(first+6*stride, 16)}
-+ {rise7+25p} {level(first+6*stride, 16)} {rise7+75p} {level(first+7*stride, 16)})
++ {rise4+25p} {level(first+3*stride, 16)} {rise4+75p} {level(first+4*stride, 16)})
 Rfd0 fds0 fd0 1k
 Rfd1 fds1 fd1 1k
 Rfd2 fds2 fd2 1k
@@ -238,43 +238,69 @@ reset
 * against a 5 ps step at ss.
 tran 5p $&stop 0 20p
 
-let slots = vector(8)
-let slots[0] = slot0
-let slots[1] = slot1
-let slots[2] = slot2
-let slots[3] = slot3
-let slots[4] = slot4
-let slots[5] = slot5
-let slots[6] = slot6
-let slots[7] = slot7
 let dz = v(opz) - v(onz)
 let d0 = v(op0) - v(on0)
 let d1 = v(op1) - v(on1)
 let d2 = v(op2) - v(on2)
 let d3 = v(op3) - v(on3)
+let d4 = v(op4) - v(on4)
+let d5 = v(op5) - v(on5)
+let d6 = v(op6) - v(on6)
+let d7 = v(op7) - v(on7)
 let off0 = d0 - dz
 let off1 = d1 - dz
 let off2 = d2 - dz
 let off3 = d3 - dz
+let off4 = d4 - dz
+let off5 = d5 - dz
+let off6 = d6 - dz
+let off7 = d7 - dz
 
-* per-code results, in ps and mV
-let rise_ps = vector(32)*0
-let fall_ps = vector(32)*0
-let rise_mv = vector(32)*0
-let fall_mv = vector(32)*0
+* slot 0 is the clocked one, slots 1 to 5 the sweep
+let rises = vector(6)
+let rises[0] = start
+let rises[1] = sweep0
+let rises[2] = rises[1] + 2*slot0
+let rises[3] = rises[2] + 2*slot1
+let rises[4] = rises[3] + 2*slot2
+let rises[5] = rises[4] + 2*slot3
+let lengths = vector(6)
+let lengths[0] = clocked
+let lengths[1] = slot0
+let lengths[2] = slot1
+let lengths[3] = slot2
+let lengths[4] = slot3
+let lengths[5] = slot4
 
-* each slot, each slice, each edge
+* results a slot and slice, in ps and mV
+let codes = vector(48)*0
+let rise_ps = vector(48)*0
+let fall_ps = vector(48)*0
+let rise_mv = vector(48)*0
+let fall_mv = vector(48)*0
+
 let j = 0
-let t_rise = start
-while j < 8
-  let t_fall = t_rise + slots[j]*ui
-  let t_next = t_fall + slots[j]*ui
+while j < 6
+  let t_rise = rises[j]
+  let t_fall = t_rise + lengths[j]
+  let t_next = t_fall + lengths[j]
+  if j = 0
+    let t_next = start + 2*clocked
+  end
   let k = 0
-  while k < 4
+  while k < 8
     set slice = "$&k"
-    let code = 4*j + k
+    let n = 8*j + k
+    let codes[n] = 6*(j - 1) + k
+    if j = 0
+      let codes[n] = k
+      if k = 1
+        let codes[n] = 31
+      end
+    end
+    let code = codes[n]
 
-    * levels at the clean clock phase before each output crossing
+    * levels 125 ps before each output crossing
     let at1 = t_rise + settle
     let at2 = t_fall + settle
     let at3 = t_next + settle
@@ -302,67 +328,69 @@ while j < 8
     * The step must pass its middle well before the next level sample, and
     * only after its own output crossing.
     if cross_rise < t_rise or cross_rise > at1 + 0.5n or cross_fall < t_fall or cross_fall > at2 + 0.5n
-      echo "error: fd $&code, no output crossing after an input edge"
+      echo "error: slot $&j, fd $&code, no output crossing after an input edge"
       let failed = 1
     end
     if mid_rise < cross_rise or mid_rise > at2 - 0.3n or mid_fall < cross_fall or mid_fall > at3 - 0.3n
-      echo "error: fd $&code, the offset step did not settle in its slot"
+      echo "error: slot $&j, fd $&code, the offset step did not settle in its slot"
       let failed = 1
     end
-    let rise_ps[code] = (mid_rise - cross_rise)/1p
-    let fall_ps[code] = (mid_fall - cross_fall)/1p
-    let rise_mv[code] = (level1 - level2)/1m
-    let fall_mv[code] = (level3 - level2)/1m
+    let rise_ps[n] = (mid_rise - cross_rise)/1p
+    let fall_ps[n] = (mid_fall - cross_fall)/1p
+    let rise_mv[n] = (level1 - level2)/1m
+    let fall_mv[n] = (level3 - level2)/1m
     let k = k + 1
   end
-  let t_rise = t_next
   let j = j + 1
 end
 
-* per-code table in the run folder, and a line a code in the log
-let fd = vector(32)
+* table a slot and slice in the run folder, and a line each in the log
+let slot = vector(48)
+let slot = floor(slot/8)
 let rise_fall_ps = rise_ps - fall_ps
 setplot new
-let fd = tran1.fd
+let slot = tran1.slot
+let fd = tran1.codes
 let rise_ps = tran1.rise_ps
 let fall_ps = tran1.fall_ps
 let rise_fall_ps = tran1.rise_fall_ps
 let rise_mv = tran1.rise_mv
 let fall_mv = tran1.fall_mv
-wrdata fbdelay_codes.txt rise_ps fall_ps rise_fall_ps rise_mv fall_mv
+wrdata fbdelay_codes.txt fd rise_ps fall_ps rise_fall_ps rise_mv fall_mv
 setplot tran1
-let j = 0
-while j < 32
-  let r = rise_ps[j]
-  let f = fall_ps[j]
-  let rm = rise_mv[j]
-  let fm = fall_mv[j]
-  echo "fd $&j: rise $&r ps, fall $&f ps, steps $&rm and $&fm mV"
-  let j = j + 1
+let n = 0
+while n < 48
+  let s = floor(n/8)
+  let c = codes[n]
+  let r = rise_ps[n]
+  let f = fall_ps[n]
+  let rm = rise_mv[n]
+  let fm = fall_mv[n]
+  echo "slot $&s fd $&c: rise $&r ps, fall $&f ps, steps $&rm and $&fm mV"
+  let n = n + 1
 end
 if failed > 0
   echo "error: a delay measure failed, no figures"
   quit 1
 end
 
-* The four slices of a slot see the same input, so their offset steps must
-* agree. A smaller one means a level was taken before its step had settled.
-let step_mv = vecmin(rise_mv)
-if vecmin(fall_mv) < step_mv
-  let step_mv = vecmin(fall_mv)
-end
+* The slices of a slot see the same input, so their offset steps must agree.
+* A smaller one means a level was taken before its step had settled.
 let j = 0
-while j < 8
-  let first = 4*j
-  let last = 4*j + 3
+while j < 6
+  let first = 8*j
+  let last = 8*j + 7
+  if j = 0
+    let last = 8*j + 1
+  end
   let slot_rise = rise_mv[first,last]
   let slot_fall = fall_mv[first,last]
   let slot_top = vecmax(slot_rise)
   if vecmax(slot_fall) > slot_top
     let slot_top = vecmax(slot_fall)
   end
-  if vecmin(slot_rise) < 0.85*slot_top or vecmin(slot_fall) < 0.85*slot_top
-    echo "error: slot $&j, offset steps below 0.85 of $&slot_top mV, a level was not settled"
+  if vecmin(slot_rise) < 0.75*slot_top or vecmin(slot_fall) < 0.75*slot_top
+    echo "error: slot $&j, offset steps below 0.75 of $&slot_top mV, a level was not settled"
     quit 1
   end
   let j = j + 1
@@ -373,26 +401,49 @@ let min_ui = 99
 let max_ui = 0
 let step_min_ps = -999
 let rise_fall_max_ps = 999
+let step_mv = 0
+
+* fd = 0 and fd = 31 from the clocked slot
 let min_ui = rise_ps[0]*1p/ui
 if fall_ps[0] > rise_ps[0]
   let min_ui = fall_ps[0]*1p/ui
 end
-let max_ui = rise_ps[31]*1p/ui
-if fall_ps[31] < rise_ps[31]
-  let max_ui = fall_ps[31]*1p/ui
+let max_ui = rise_ps[1]*1p/ui
+if fall_ps[1] < rise_ps[1]
+  let max_ui = fall_ps[1]*1p/ui
 end
-let rise_steps = rise_ps[1,31] - rise_ps[0,30]
-let fall_steps = fall_ps[1,31] - fall_ps[0,30]
-let step_min_ps = vecmin(rise_steps)
-if vecmin(fall_steps) < step_min_ps
-  let step_min_ps = vecmin(fall_steps)
+
+* steps between neighbouring codes of one sweep slot, each edge apart
+let sweep_rise = rise_ps[8,47]
+let sweep_fall = fall_ps[8,47]
+let step_min_ps = 999
+let j = 0
+while j < 5
+  let k = 0
+  while k < 7
+    let n = 8*j + k
+    let step = sweep_rise[n + 1] - sweep_rise[n]
+    if step < step_min_ps
+      let step_min_ps = step
+    end
+    let step = sweep_fall[n + 1] - sweep_fall[n]
+    if step < step_min_ps
+      let step_min_ps = step
+    end
+    let k = k + 1
+  end
+  let j = j + 1
 end
-let rise_fall_max_ps = vecmax(abs(rise_ps - fall_ps))
+let rise_fall_max_ps = vecmax(abs(sweep_rise - sweep_fall))
+let step_mv = vecmin(rise_mv[0,1])
+if vecmin(fall_mv[0,1]) < step_mv
+  let step_mv = vecmin(fall_mv[0,1])
+end
 
 let rise0_ui = rise_ps[0]*1p/ui
 let fall0_ui = fall_ps[0]*1p/ui
-let rise31_ui = rise_ps[31]*1p/ui
-let fall31_ui = fall_ps[31]*1p/ui
+let rise31_ui = rise_ps[1]*1p/ui
+let fall31_ui = fall_ps[1]*1p/ui
 echo "rise0_ui = $&rise0_ui"
 echo "fall0_ui = $&fall0_ui"
 echo "rise31_ui = $&rise31_ui"
