@@ -121,16 +121,39 @@ Cq q VSS 3f  $ estimated wire load
 Cqb qb VSS 3f  $ estimated wire load
 
 * feedback delay
-* A weak NOR gate charges the fd capacitors, and two inverters sharpen its
-* edge again for the delayed DFE pair. With the
-* direct pair selected the NOR holds e low, so the delayed pair's gates stay
-* still, because its floating tail would otherwise pump charge into the
-* outputs as they toggle, just after the direct step.
-Xe1 e qb seleb VDD VSS afctle_nord
-Xce e fd0 fd1 fd2 fd3 fd4 VSS afctle_caps
-Xe2 qbd e VDD VSS afctle_inv
-Xe3 qd qbd VDD VSS afctle_inv
-Ce e VSS 3f  $ estimated wire load
+* Each decision edge has its own ramp: ramp_rise falls after a rising
+* decision, ramp_fall after a falling one. Both are the same NMOS discharge of
+* the same capacitor bank from VDD to the same sense threshold, so the two
+* edges take the same time at every code, corner and temperature. The sense
+* output sets or clears qd and qbd, which then reset the ramp to VDD.
+* rise_start is qb inverted, one gate later, which matches the later rising
+* edge of qb on a falling decision.
+Xfs rise_start qb VDD VSS afctle_inv
+Xrr ramp_rise rise_start reset_rise sele VDD VSS afctle_ramp
+Xrf ramp_fall qb reset_fall sele VDD VSS afctle_ramp
+Xbr ramp_rise fdb0 fdb1 fdb2 fdb3 fdb4 VDD afctle_bank
+Xbf ramp_fall fdb0 fdb1 fdb2 fdb3 fdb4 VDD afctle_bank
+Crr ramp_rise VSS 3f  $ estimated wire load
+Crf ramp_fall VSS 3f  $ estimated wire load
+Xtr trip_rise ramp_rise VDD VSS afctle_sense
+Xtf trip_fall ramp_fall VDD VSS afctle_sense
+Xnr trip_rise_b trip_rise VDD VSS afctle_inv
+Xnf trip_fall_b trip_fall VDD VSS afctle_inv
+
+* delayed decision
+* qd and qbd are driven only while a sense output is high, and the keepers
+* hold them between. Each trip first turns off one side of the delayed pair
+* and then turns on the other, after a falling decision as after a rising one.
+Xqu qd trip_rise_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets qd one gate after qbd falls
+Xqn qd trip_fall VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears qd
+Xbu qbd trip_fall_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as Xqu
+Xbn qbd trip_rise VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xqn
+Xlq qd qbd VDD VSS afctle_keep
+Xlb qbd qd VDD VSS afctle_keep
+Xqi qd seleb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the delayed pair still, qd low, while the direct pair is selected
+Xbi qbd sele VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ and qbd high, which agrees with a low decision when the code changes
+Xir reset_rise qd VDD VSS afctle_invl
+Xif reset_fall qbd VDD VSS afctle_invl
 
 * outputs
 Xy y qb VDD VSS afctle_inv2
@@ -146,13 +169,6 @@ Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light on qb, drives 10 fF
 Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balanced edges
 .ends afctle_inv2
-
-.subckt afctle_nord y a b VDD VSS
-Xna y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ sets the fd step with the capacitor unit
-Xnb y b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static
-Xpb m b VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ static, wide so the stack acts as one 1.4 um device
-Xpa y a m VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ equal rising and falling steps
-.ends afctle_nord
 
 .subckt afctle_invf y a VDD VSS
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, loop delay at ss
@@ -192,18 +208,76 @@ Xpa m a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xpb y b m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair
 .ends afctle_nor2
 
-.subckt afctle_caps n fd0 fd1 fd2 fd3 fd4 VSS
-* Each capacitor is switched at its bottom plate, where the NMOS sees its full
-* gate drive whatever n does. A transmission gate on n left a dead band near
-* mid-rail at ss, -40 C and 1.71 V, where neither device conducted.
-Xc0 n t0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ 6 fF unit, about 0.06 UI at ss
-Xs0 t0 fd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc1 n t1 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.05  $ 2 units
-Xs1 t1 fd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc2 n t2 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.15  $ 4 units
-Xs2 t2 fd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xc3 n t3 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.4  $ 8 units
-Xs3 t3 fd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ well under the NOR's resistance
-Xc4 n t4 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.8  $ 16 units
-Xs4 t4 fd4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ well under the NOR's resistance
-.ends afctle_caps
+.subckt afctle_invl y a VDD VSS
+Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ light, one gate load
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ balanced edges
+.ends afctle_invl
+
+.subckt afctle_ramp e start reset en VDD VSS
+* The timing device sits at VSS, where body effect leaves its current alone.
+Xd m1 start VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ sets the fd step with the capacitor unit, 40 ps at ss
+Xs m2 reset m1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stops the ramp once the delayed decision has switched
+Xe e en m2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static, delayed pair selected
+Xr e reset VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ resets the ramp after its trip, 0.45 ns time constant at fd = 31 at ss
+Xa e start VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the resting ramp, which a bit switched off lifts by about 20 mV
+Xi e en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds e at VDD while the direct pair is selected
+.ends afctle_ramp
+
+.subckt afctle_sense y a VDD VSS
+Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, so the trip sits near 1 V at every corner
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sharp rising output once the ramp passes it
+.ends afctle_sense
+
+.subckt afctle_keep y a VDD VSS
+Xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, the set and clear devices override it
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak
+.ends afctle_keep
+
+.subckt afctle_bank e fdb0 fdb1 fdb2 fdb3 fdb4 VDD
+* Every bit is built of the same unit capacitor, so the bits keep their
+* binary ratio whatever the corner's edge shrink. A set bit's bottom plate
+* goes to VDD, where the ramp rests, so a code change at rest moves no charge.
+* A clear bit's bottom plate floats, held near VDD by its switch's leakage, and
+* follows e down by less than the ramp's swing, so it never leaves the rails.
+
+Xc0 e p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ 7.1 fF unit, 8.7 fF at high cap
+Xs0 p0 fdb0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 0.84 um a unit, one time constant for every bit
+
+Xc1_0 e p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc1_1 e p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xs1 p1 fdb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 0.84 um a unit
+
+Xc2_0 e p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc2_1 e p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc2_2 e p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc2_3 e p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xs2 p2 fdb2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ 0.84 um a unit
+
+Xc3_0 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_1 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_2 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_3 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_4 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_5 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_6 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc3_7 e p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xs3 p3 fdb3 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.9744 as=1.9488 pd=7.3 ps=14.6  $ 0.84 um a unit
+
+Xc4_0 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_1 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_2 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_3 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_4 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_5 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_6 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_7 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_8 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_9 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_10 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_11 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_12 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_13 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_14 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xc4_15 e p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+Xs4 p4 fdb4 VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=4 ad=1.9488 as=2.9232 pd=14.6 ps=21.9  $ 0.84 um a unit
+.ends afctle_bank
