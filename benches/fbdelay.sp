@@ -38,7 +38,7 @@ Vdram vddq 0 {vddq}
 
 * sweep timing
 * Each slot lasts as long as its slowest code needs at ss. Levels are sampled
-* 575 ps after an input edge, before the pad has moved.
+* 575 ps after an input edge at the DRAM, before the output crosses.
 .param start=0.75n settle=0.575n
 .param slot0=1.5n slot1=1.875n slot2=2.125n slot3=2.375n slot4=2.75n
 .param rise0={start}

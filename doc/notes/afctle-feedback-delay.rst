@@ -96,8 +96,14 @@ Four cuts followed, each run with ``signoff sim`` of fbdelay at ss with
 A 10 % wider mirror output device puts c at the 1 V trip of the qb inverter at
 zero input, which balances the two edges of the decision at ss.
 
-Figures of the committed cell from the fbdelay runs of the CI run of 2026-12-20 on a clean
-clone (``.ci/run``, rows fb_delay_min, fb_delay_max and their own rows at -40 and 105 C):
+The weak NOR and its single capacitor node have since given way to a ramp for
+each decision edge (see "AF-CTLE feedback delay: a ramp for each decision
+edge"), because the delay fell from fd = 3 to fd = 4 at ss and the two edges
+were up to 0.93 UI apart. The fbdelay bench now measures every code on both
+edges (see "fbdelay: every fd code on both edges").
+
+Figures of the present cell from ``signoff sim signoff/orgalow.toml fbdelay``
+at each corner with ``--at temp=-40,105`` (and 27 at tt), 2026-12-21:
 
 .. list-table::
    :header-rows: 1
@@ -107,33 +113,34 @@ clone (``.ci/run``, rows fb_delay_min, fb_delay_max and their own rows at -40 an
      - max_ui (fd = 31)
      - step_mv
    * - tt, 27 C
-     - 0.548
-     - 1.910
-     - 112.6
+     - 0.545
+     - 2.020
+     - 112.7
    * - tt, -40 C
-     - 0.518
-     - 2.008
-     - 118.9
+     - 0.515
+     - 1.934
+     - 118.8
    * - tt, 105 C
-     - 0.628
-     - 1.853
+     - 0.621
+     - 2.078
      - 101.7
    * - ss, -40 C
-     - 0.596
-     - 3.161
-     - 112.8
+     - 0.609
+     - 2.957
+     - 113.0
    * - ss, 105 C
-     - 0.641
-     - 2.607
-     - 100.7
+     - 0.654
+     - 3.124
+     - 100.8
    * - ff, -40 C
-     - 0.471
-     - 1.382
+     - 0.465
+     - 1.313
      - 123.0
    * - ff, 105 C
-     - 0.474
-     - 1.388
-     - 96.5
+     - 0.472
+     - 1.422
+     - 96.0
 
-The delay of the middle codes is not tabled here. The model's own fbdelay deck measures
-every code at each corner, and the lane's fd code now comes from training on the model.
+The DRAM legs now come from the corner itself, so away from each corner's own
+temperature the input differs from the runs of 2026-12-20, which picked the
+legs from VDD.

@@ -25,3 +25,8 @@ does not reach the middle of that step.
 With the NOR, fbdelay gives min_ui 0.596 and 0.641 at ss and -40 and 105 C,
 and ctle_ac at ff gives 0.80 dB at DC and 4.95 dB of peaking (``signoff
 sim``, 2026-12-20).
+
+The weak NOR has since gone (see "AF-CTLE feedback delay: a ramp for each
+decision edge"). While the direct pair is selected, both ramps are held at VDD
+and Xqi and Xbi hold qd low and qbd high, so the delayed pair's gates again
+stay still.
