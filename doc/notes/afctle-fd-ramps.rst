@@ -211,7 +211,7 @@ the reset and hold devices, so narrower bank switches and a smaller Xr are
 where to look.
 
 The fd path loads qb with one unit inverter and the falling ramp's Xd and Xa,
-4.3 um of gate against 3.3 um for the weak NOR, and leaves q alone. The other
+5.9 um of gate against 3.3 um for the weak NOR, and leaves q alone. The other
 AF-CTLE benches move little (``signoff sim`` with ``--samples 0``, before on the
 earlier cell and after on this one, 2026-12-21):
 
