@@ -219,7 +219,7 @@ Xd m1 start VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd
 Xs m2 reset m1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stops the ramp once the delayed decision has switched
 Xe e en m2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static, delayed pair selected
 Xr e reset VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ resets the ramp after its trip, 0.45 ns time constant at fd = 31 at ss
-Xa e start VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the resting ramp, which a bit switched off lifts by about 20 mV
+Xa e start VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the resting ramp against the lift of a bit switched off
 Xi e en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds e at VDD while the direct pair is selected
 .ends afctle_ramp
 

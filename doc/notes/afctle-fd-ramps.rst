@@ -49,14 +49,15 @@ Each ramp runs only while the delayed decision disagrees with the decision, so
 a short pulse that returns before the trip leaves the delayed pair alone and Xa
 restores the ramp. The ramps rest at VDD and every bit's bottom plate sits at or
 near VDD, so a code change at rest moves almost no charge. A bit switched off
-still lifts a resting ramp by about 20 mV through its switch's gate overlap and
-channel charge. With Xa at 0.5 um that lift decayed with a 5 ns time constant at
-fd = 31 and ss, and it came out as a 2.1 ps step (against about 13 ps) at ff and
-105 C where the fbdelay bench changes codes (signoff sim of fbdelay at ff,
+still lifts a resting ramp through its switch's gate overlap and channel
+charge, by some 20 mV as we estimate it. With Xa at 0.5 um, whose time constant
+with the bank is about 5 ns at fd = 31 and ss, the lift came out as a 2.1 ps
+step (against about 13 ps) at ff and 105 C where the fbdelay bench changes
+codes (signoff sim of fbdelay at ff,
 2026-12-21). Xa at 2 um, with Xfs a unit inverter to drive it, gives a smallest
 step of 12.1 ps there (signoff sim of fbdelay at ff, 2026-12-21).
-With Xa at 2 um the time constant at fd = 31 and ss is about 1.3 ns, so after a
-code change in the lane the delay settles within a few nanoseconds.
+With Xa at 2 um that time constant is about 1.3 ns, so after a code change in
+the lane the delay settles within a few nanoseconds.
 
 The bench's first sweep of this structure also found the delayed pair in an
 arbitrary state after a code change from fd = 0, because the keepers had held
