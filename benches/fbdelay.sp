@@ -39,8 +39,16 @@ Vdram vddq 0 {vddq}
 * sweep timing
 * Each slot lasts as long as its slowest code needs at ss. Levels are sampled
 * 575 ps after an input edge at the DRAM, before the output crosses.
-.param start=0.75n settle=0.575n
+* The sweep's input rests high from the operating point and falls at 0.75 ns,
+* one slot before slot 0, so that every measured edge follows a slot of the
+* other level. A rise straight from the operating point's long low read 31 ps
+* later at ss and fd = 6 than the same code one slot on (980 against 949 ps):
+* 9 ps in the loop comparator and the rest in the level before the offset step,
+* which had settled further than after a slot (design note "fbdelay: every fd
+* code on both edges").
+.param pre=0.75n settle=0.575n
 .param slot0=1.5n slot1=1.875n slot2=2.125n slot3=2.375n slot4=2.75n
+.param start={pre + slot0}
 .param rise0={start}
 .param fall0={rise0 + slot0}
 .param rise1={fall0 + slot0}
@@ -85,13 +93,13 @@ Xleg_up leg_supply leg_gate leg_high 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 * DRAM gates, 50 ps edges
 Vpuc pugc 0 pwl(0 0 {clocked_rise-25p} 0 {clocked_rise+25p} {vdd} {clocked_fall-25p} {vdd} {clocked_fall+25p} 0)
 Vpdc pdgc 0 pwl(0 {vdd} {clocked_rise-25p} {vdd} {clocked_rise+25p} 0 {clocked_fall-25p} 0 {clocked_fall+25p} {vdd})
-Vpu pug 0 pwl(0 0
+Vpu pug 0 pwl(0 {vdd} {pre-25p} {vdd} {pre+25p} 0
 + {rise0-25p} 0 {rise0+25p} {vdd} {fall0-25p} {vdd} {fall0+25p} 0
 + {rise1-25p} 0 {rise1+25p} {vdd} {fall1-25p} {vdd} {fall1+25p} 0
 + {rise2-25p} 0 {rise2+25p} {vdd} {fall2-25p} {vdd} {fall2+25p} 0
 + {rise3-25p} 0 {rise3+25p} {vdd} {fall3-25p} {vdd} {fall3+25p} 0
 + {rise4-25p} 0 {rise4+25p} {vdd} {fall4-25p} {vdd} {fall4+25p} 0)
-Vpd pdg 0 pwl(0 {vdd}
+Vpd pdg 0 pwl(0 0 {pre-25p} 0 {pre+25p} {vdd}
 + {rise0-25p} {vdd} {rise0+25p} 0 {fall0-25p} 0 {fall0+25p} {vdd}
 + {rise1-25p} {vdd} {rise1+25p} 0 {fall1-25p} 0 {fall1+25p} {vdd}
 + {rise2-25p} {vdd} {rise2+25p} 0 {fall2-25p} 0 {fall2+25p} {vdd}
@@ -347,6 +355,40 @@ while j < 5
     let mid_rise_level = (level1 + level2)/2
     let mid_fall_level = (level2 + level3)/2
 
+    * Each level must be settled: over the 100 ps around its sample it moves by
+    * less than a tenth of the smaller step. A sample inside a step moves by
+    * most of it; the offset's slow drift after a step moves it by a few
+    * percent (at ss the step of fd = 0 read 88 mV and that of fd = 7, sampled
+    * 0.58 ns sooner after its own step, 119 mV).
+    let at_before = at1 - 50p
+    let at_after = at1 + 50p
+    meas tran before1 find off$slice at=$&at_before
+    meas tran after1 find off$slice at=$&at_after
+    let at_before = at2 - 50p
+    let at_after = at2 + 50p
+    meas tran before2 find off$slice at=$&at_before
+    meas tran after2 find off$slice at=$&at_after
+    let at_before = at3 - 50p
+    let at_after = at3 + 50p
+    meas tran before3 find off$slice at=$&at_before
+    meas tran after3 find off$slice at=$&at_after
+    let smaller_step = abs(level1 - level2)
+    if abs(level3 - level2) < smaller_step
+      let smaller_step = abs(level3 - level2)
+    end
+    let drift = abs(after1 - before1)
+    if abs(after2 - before2) > drift
+      let drift = abs(after2 - before2)
+    end
+    if abs(after3 - before3) > drift
+      let drift = abs(after3 - before3)
+    end
+    if drift > 0.1*smaller_step
+      let drift_mv = drift/1m
+      echo "error: slot $&j, fd $&code, a level moved $&drift_mv mV over the 100 ps around its sample, not settled"
+      let failed = 1
+    end
+
     * output crossings
     let cross_rise = 0
     let cross_fall = 0
@@ -416,25 +458,6 @@ echo "clocked fd 31: rise $&r ps, fall $&f ps"
 if failed > 0
   echo "error: a delay measure failed, no figures"
   quit 1
-end
-
-* The slices of a slot see the same input, so their offset steps must agree.
-* A much smaller one means a level was taken before its step had settled.
-let j = 0
-while j < 5
-  let first = 8*j
-  let last = 8*j + 7
-  let slot_rise = rise_mv[first,last]
-  let slot_fall = fall_mv[first,last]
-  let slot_top = vecmax(slot_rise)
-  if vecmax(slot_fall) > slot_top
-    let slot_top = vecmax(slot_fall)
-  end
-  if vecmin(slot_rise) < 0.75*slot_top or vecmin(slot_fall) < 0.75*slot_top
-    echo "error: slot $&j, offset steps below 0.75 of $&slot_top mV, a level was not settled"
-    quit 1
-  end
-  let j = j + 1
 end
 
 * figures, each starting at a failing value

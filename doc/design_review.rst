@@ -7,7 +7,8 @@ sequences, and the budgets. A second reading of the plan later added the cases D
 finding below was shown with a failing case. The table gives that case, how serious it is, what
 the design does about it, and which bench or run covers it now. Where the covering part is not
 built yet, the row names the part, and the case stands in signoff/pending until it is. The
-review of the first lane (L1 to L12) follows in a table of its own.
+reviews of the first lane (L1 to L12) and of the trained lane (T1 to T18) follow in tables of
+their own.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,9 @@ review of the first lane (L1 to L12) follows in a table of its own.
      - The ZQ error budget took the comparator offset at one sigma, and a pad voltage error as
        a resistance error. At 1.5 times in resistance the three-sigma sum was 10.9 %.
      - serious
-     - zq_cmp offset sigma at most 2 mV and a trim step of about 1 %, about 6 % in all.
+     - zq_cmp offset sigma at most 2 mV and a trim step of about 1 %, about 6 % in all. Since
+       the trim was widened (T17) the step at the codes that ZQ finds is up to 1.4 % at ff and
+       -40 C, about 6.4 % in all.
      - Rows zq_pulldown and zq_pulldown_mismatch (zq bench), zqcmp bench for the offset.
    * - R5
      - After power-up, or a write that stops with DQS_t high, the DQS receiver holds y high and
@@ -287,3 +290,146 @@ benches, lane code and tests then found the cases below. Each was shown failing 
      - Native NMOS switched loads reach 1.80 UI at ff (1.78 UI at ff and 105 C) with the step
        row kept at ss (15.3 ps), note "Loads whose delay tracks the corners less".
      - Rows dqs_delay_range, dqs_delay_step and dqs_delay_monotonic, row eye_1e12 at ff.
+
+Review of the trained lane
+--------------------------
+
+The lane that trains itself (logic, link model, ZQ on transistors, 400 bits with no error at tt,
+ss and ff on DQ0's trained codes) was reviewed in the same way, with runs of the blocks at both
+temperature ends, of the model at another supply and of the lane on other channels. The cases
+that are not mended yet stand in signoff/pending under review-t and their number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The DQS line spans 2.2 UI at tt, so a DQ sees two eyes of about equal width, and
+       training could take its fd on one and its delay on the other (DQ1 at tt).
+     - serious
+     - Not mended yet.
+     - Listed as review-t1.
+   * - T2
+     - A tied fd sweep took the middle code, so DQ3 and DQ7 trained fd 15 and 14 at ss.
+     - serious
+     - Not mended yet.
+     - Listed as review-t2.
+   * - T3
+     - At ss and -40 C without noise the DQS receiver's first edge after the idle came early,
+       its rising edges drifted over the first eight, and settled rises and falls differed by
+       33 ps. The loop comparator's tail sat in triode, so its trip followed the CTLE's common
+       mode, which dips after the idle. The lane also leaves out the first and last 16 read
+       bits.
+     - serious
+     - The comparator's pair works into diode loads and two mirrors make c, with a tail of its
+       own bias that stays saturated through idle and burst (note "AF-CTLE loop comparator").
+       Judging every read bit is not mended yet.
+     - Own rows dqs_edge_spread_temps and dqs_edge_skew_temps on the dqs_edges bench, at -40
+       and 105 C at every corner. The read compare is listed as review-t3.
+   * - T4
+     - The AF-CTLE offset at ss and -40 C reached 43.1 mV at 3 sigma about the mean against a
+       DQ-mode VOS of 40.65 mV there, and the offset rows sampled only tt.
+     - serious
+     - The balanced comparator output holds the systematic offset within -4.9 to +5.7 mV over
+       corners and temperature (note "AF-CTLE offset over corners and temperature").
+     - Own rows ctle_offset_3sigma and ctle_offset_dq_3sigma, 20 samples at ss and ff at -40
+       and 105 C, with their limit at the smallest DQ-mode VOS there, which the own row
+       ctle_vos_dfe_temps holds.
+   * - T5
+     - A write time-out that never fires passed the logic bench, and after a time-out the write
+       FIFO kept the aborted burst.
+     - serious
+     - Not mended yet.
+     - Listed as review-t5.
+   * - T6
+     - ZQ's code-end rule could be disabled without a failure of the logic bench.
+     - serious
+     - Not mended yet.
+     - Listed as review-t6.
+   * - T7
+     - The nominal case passed a trained delay a quarter of its run off centre and checked no
+       Vref, and a Vref trained to a code end raised no flag.
+     - serious
+     - Not mended yet.
+     - Listed as review-t7.
+   * - T8
+     - On another DRAM skew at ss the model's strobe lag was 36 ps off the lane's, and its eye
+       16.2 % wider.
+     - serious
+     - Not mended yet.
+     - Listed as review-t8.
+   * - T9
+     - eye_width_ui was reported with the bits placed a UI off.
+     - serious
+     - Not mended yet. The error rows catch that case today.
+     - Listed as review-t9.
+   * - T10
+     - The model used the offset step's timing with the wrong shape, dropped the fd = 0 step's
+       slow tail and the DFE centre offset, and checked agreement on DQ0 alone.
+     - serious
+     - Not mended yet.
+     - Listed as review-t10.
+   * - T11
+     - Margins were quoted from the clock crossing, not the sampler's decision instant.
+     - minor
+     - Not mended yet.
+     - Listed as review-t11.
+   * - T12
+     - dqs_idle's strobe swing was fixed whatever VDDQ, fbdelay picked the DRAM legs from VDD,
+       doc/model.rst's tables are from older runs, make model is silent until it ends and
+       fails on a missed row, the model runs four decks at once whatever JOBS says, and two
+       stray logs were committed.
+     - minor
+     - The strobe swing follows VDDQ, fbdelay finds the DRAM legs from an operating point at
+       the corner, and the stray logs are gone. The rest is not mended yet.
+     - Rows on dqs_idle and fbdelay. The rest is listed as review-t12.
+   * - T13
+     - On a 36 ohm channel the model bench stopped at ss in its tail fit, and only the nominal
+       channel could be run.
+     - serious
+     - Not mended yet.
+     - Listed as review-t13.
+   * - T14
+     - At ss the feedback delay fell from 561.5 ps at fd 3 to 524.9 ps at fd 4, and after a
+       falling decision it came 45 ps later than after a rising one at fd 0 and 582 ps (0.93
+       UI) at fd 31, while the rows judged only fd 0 and fd 31.
+     - serious
+     - Each decision edge has its own NMOS ramp on the same unit-capacitor bank, discharged
+       from VDD to the same sense threshold (note "AF-CTLE feedback delay: a ramp for each
+       decision edge"). The fbdelay bench sweeps every code on both edges (note "fbdelay: every
+       fd code on both edges"). At ss fd = 1 still lies at 1.13 to 1.19 UI against 0.6 UI for
+       fd = 0, so 0.8 to 1.13 UI can't be set there.
+     - Own rows fb_delay_monotonic, fb_delay_monotonic_temps, fb_delay_rise_fall and
+       fb_delay_rise_fall_temps on the fbdelay bench, at every corner and both temperature
+       ends. The gap at ss is listed as fd-range-ss.
+   * - T15
+     - The unmatched strobe path grew 185 ps with VDD 5 % low at tt, where the DQ path moved 2
+       ps, so a point trained at one supply loses about 0.3 UI at another.
+     - serious
+     - Not mended yet.
+     - Listed as review-t15.
+   * - T16
+     - ZQ ran once, at start-up, while the driver moves about 15 % over temperature.
+     - serious
+     - Not mended yet.
+     - Listed as review-t16.
+   * - T17
+     - At ff and -40 C code 0 of the driver's trim was only 5 % (pull-down) and 4 % (pull-up)
+       above its target, and at ss the top codes left 3.8 to 5.4 %.
+     - serious
+     - Longer base resistors and shorter trim legs leave at least 8.4 % at both ends at every
+       corner and temperature end. The largest step grows to 1.55 %, near code 0 at -40 C, and
+       1.4 % at the codes that ZQ finds at ff (note "Little trim room at the ends of the driver
+       range").
+     - Own rows driver_trim_room and driver_trim_room_temps on the lvstl bench, rows
+       zq_pulldown and zq_pulldown_mismatch.
+   * - T18
+     - The write was judged by a near-ideal far end, and write_bit0_edge came from a constant.
+     - serious
+     - Not mended yet.
+     - Listed as review-t18.

@@ -448,32 +448,71 @@ struct Bench {
     // delay line. The shift is chosen from the model's eye at the nominal codes, in sixteenths
     // of a UI: DQ1's eye cut as evenly as it goes, DQ6's as unevenly, in both cases with the
     // two end runs together wider than the run between them, so that joining the ends would
-    // choose wrongly.
+    // choose wrongly. A moved DQ may train to other Vref and fd codes than the nominal ones,
+    // where its eye no longer wraps (with the ramp feedback delay DQ6 trained to Vref 9 and
+    // fd 1, with 12 and 0 codes at the ends there), so the shifts that pass at the nominal
+    // codes are tried in the order of preference: each is trained, and a DQ keeps the first
+    // whose eye still lies across both ends at its trained codes. The checks below are made on
+    // a last run with the shifts kept; where no shift kept its split, they miss.
     void split_eye() {
         double begin = cpu_seconds();
         const double ui = base.ui();
         std::printf("\ncase 4, eye split by the ends of the delay line: the line spans %.2f UI from code 0 to 127, one read a "
                     "code point\n", (p.strobe_rise[127] - p.strobe_rise[0]) / ui);
-        constexpr int even = 1, uneven = 6, steps = 16;
-        std::array<double, dq_count> shift{};
-        int best_even = -1, best_uneven = -1;
+        constexpr int even = 1, uneven = 6, steps = 16, tries = 4;
+        const std::array<int, 2> moved{even, uneven};
+        struct Candidate {
+            double delta;
+            int score;
+        };
+        std::array<std::vector<Candidate>, 2> candidates;
         for (int k = 0; k < steps; ++k) {
             double delta = ui * (k < steps / 2 ? k : k - steps) / steps;
             ReadPath trial = base;
-            for (int dq : {even, uneven}) trial.set_skew(dq + 1, base.skew(dq + 1) + delta);
+            for (int dq : moved) trial.set_skew(dq + 1, base.skew(dq + 1) + delta);
             CodeScan scan = scan_delay_codes(trial, 0, nominal_codes, scan_reads);
             EndRuns a = end_runs(pass_runs(scan.pass[even])), b = end_runs(pass_runs(scan.pass[uneven]));
-            if (a.low + a.high > a.between && std::min(a.low, a.high) > best_even) {
-                best_even = std::min(a.low, a.high);
-                shift[even] = delta;
+            if (a.low + a.high > a.between && std::min(a.low, a.high) > 0)
+                candidates[0].push_back({delta, std::min(a.low, a.high)});
+            if (b.low + b.high > b.between && std::min(b.low, b.high) >= 8)
+                candidates[1].push_back({delta, std::abs(b.low - b.high)});
+        }
+        for (auto& list : candidates)
+            std::stable_sort(list.begin(), list.end(), [](const Candidate& x, const Candidate& y) { return x.score > y.score; });
+
+        std::array<double, dq_count> shift{};
+        std::array<bool, 2> kept{};
+        for (int t = 0; t < tries; ++t) {
+            ReadPath trial = base;
+            bool trying = false;
+            for (int m = 0; m < 2; ++m) {
+                int dq = moved[m];
+                if (!kept[m] && t < static_cast<int>(candidates[m].size())) {
+                    shift[dq] = candidates[m][t].delta;
+                    trying = true;
+                }
+                trial.set_skew(dq + 1, base.skew(dq + 1) + shift[dq]);
             }
-            if (b.low + b.high > b.between && std::min(b.low, b.high) >= 8 && std::abs(b.low - b.high) > best_uneven) {
-                best_uneven = std::abs(b.low - b.high);
-                shift[uneven] = delta;
+            if (!trying) break;
+            Slice s(trial);
+            Registers registers;
+            registers.reads_per_point = 1;
+            run_sequence(s, registers);
+            CodeScan scan = scan_delay_codes(s.base, 0, trained(s.logic), scan_reads);
+            for (int m = 0; m < 2; ++m) {
+                int dq = moved[m];
+                if (kept[m] || t >= static_cast<int>(candidates[m].size())) continue;
+                EndRuns ends = end_runs(pass_runs(scan.pass[dq]));
+                kept[m] = ends.low > 0 && ends.high > 0 && ends.low + ends.high > ends.between;
+                std::printf("  DQ%d, shift %+.1f ps: at its trained codes runs of %d and %d codes at the ends, %d between: %s\n",
+                            dq, shift[dq] / ps, ends.low, ends.high, ends.between, kept[m] ? "kept" : "not split, next shift");
             }
         }
+        for (int m = 0; m < 2; ++m)
+            if (!kept[m]) shift[moved[m]] = candidates[m].empty() ? 0.0 : candidates[m].front().delta;
+
         ReadPath split = base;
-        for (int dq : {even, uneven}) {
+        for (int dq : moved) {
             split.set_skew(dq + 1, base.skew(dq + 1) + shift[dq]);
             std::printf("  DQ%d: skew %+.1f ps, %+.1f ps from the model's\n", dq, split.skew(dq + 1) / ps, shift[dq] / ps);
         }
