@@ -16,12 +16,9 @@ build:
 	cmake --build $(BUILD) -j $(JOBS)
 
 # unit tests, then the whole sign-off
-# The deck cache is emptied first, so that a sign-off run simulates every characterisation
-# deck once and its other benches at that corner, and the faults' copies, copy the results.
 test: build
 	cd $(BUILD) && ctest -j $(JOBS) --output-on-failure
-	rm -rf build/deck-cache
-	ORGALOW_DECK_CACHE=$(CURDIR)/build/deck-cache signoff run signoff/orgalow.toml
+	signoff run signoff/orgalow.toml
 
 # the model bench, then the whole lane on transistors at DQ0's trained codes, at one corner
 lane: build

@@ -210,8 +210,8 @@ benches, lane code and tests then found the cases below. Each was shown failing 
      - serious
      - A delayed DFE pair, gated off at fd = 0, leaves the shortest loop fast. fbdelay drives
        its step from the DRAM-side output stage through the channel (note "AF-CTLE feedback delay").
-     - Rows fb_delay_min and fb_delay_max, and own rows fb_delay_min_temps and
-       fb_delay_max_temps at -40 and 105 C.
+     - Rows fb_delay_min and fb_delay_max, and own rows fb_delay_min_cold, fb_delay_min_hot,
+       fb_delay_max_cold and fb_delay_max_hot at -40 and 105 C.
    * - L3
      - The AF-CTLE's offset was about 57 mV at 3 sigma against a DQ VOS of about 45 mV.
      - serious
@@ -338,8 +338,8 @@ that are not mended yet stand in signoff/pending under review-t and their number
      - The balanced comparator output holds the systematic offset within -4.9 to +5.7 mV over
        corners and temperature (note "AF-CTLE offset over corners and temperature").
      - Own rows ctle_offset_3sigma and ctle_offset_dq_3sigma, 20 samples at ss and ff at -40
-       and 105 C, with their limit at the smallest DQ-mode VOS there, which the own row
-       ctle_vos_dfe_temps holds.
+       and 105 C, with their limit at the smallest DQ-mode VOS there, which the own rows
+       ctle_vos_dfe_ends, ctle_vos_dfe_cold and ctle_vos_dfe_hot hold.
    * - T5
      - A write time-out that never fires passed the logic bench, and after a time-out the write
        FIFO kept the aborted burst.
@@ -404,8 +404,8 @@ that are not mended yet stand in signoff/pending under review-t and their number
        decision edge"). The fbdelay bench sweeps every code on both edges (note "fbdelay: every
        fd code on both edges"). At ss fd = 1 still lies at 1.13 to 1.19 UI against 0.6 UI for
        fd = 0, so 0.8 to 1.13 UI can't be set there.
-     - Own rows fb_delay_monotonic, fb_delay_monotonic_temps, fb_delay_rise_fall and
-       fb_delay_rise_fall_temps on the fbdelay bench, at every corner and both temperature
+     - Own rows fb_delay_monotonic and fb_delay_rise_fall, with their _cold and _hot rows, on
+       the fbdelay bench, at every corner and both temperature
        ends. The gap at ss is listed as fd-range-ss.
    * - T15
      - The unmatched strobe path grew 185 ps with VDD 5 % low at tt, where the DQ path moved 2

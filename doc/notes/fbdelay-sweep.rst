@@ -91,8 +91,9 @@ ff, -40 C  219 / 225  405 / 396  812 / 794    11.5 (2-3)    18.0 (fd 31)
 ff, 105 C  252 / 253  470 / 433  891 / 851    11.4 (21-22)  41.2 (fd 24)
 =========  =========  =========  ===========  ============  ===============
 
-ss runs at 105 C and ff at -40 C, so the rows at those temperature ends repeat the corner's own
-run. fb_delay_min is 0.7231 UI at ss (limit at most 0.8) and fb_delay_max 1.3123 UI at ff (at
+ss runs at 105 C and ff at -40 C, so each row's cold partner runs tt and ss at -40 C and its hot
+partner tt and ff at 105 C, and the seven runs cover both ends at every corner. Before, a row at
+both temperature ends ran ss at 105 C and ff at -40 C a second time, nine runs in all. fb_delay_min is 0.7231 UI at ss (limit at most 0.8) and fb_delay_max 1.3123 UI at ff (at
 least 1.2). Those two rows judge only the ends of the range. Between fd = 0, the direct pair,
 and fd = 1 the ramp's own start adds a jump: at ss and 105 C fd = 0 gives 0.59 and 0.61 UI in the
 sweep and fd = 1 gives 1.19 and 1.13 UI, so nothing from 0.8 to 1.13 UI can be set there, where

@@ -15,7 +15,6 @@
 #include <stdexcept>
 #include <sys/resource.h>
 
-#include "common/deck_cache.hpp"
 #include "common/ngspice.hpp"
 #include "measure/eye.hpp"
 #include "measure/waveform.hpp"
@@ -97,14 +96,13 @@ public:
         Job& job = jobs_[name];
         job.extra = extra;
         bool judge_only = setup_.judge_only;
-        std::string cache = cache_folder(root);
-        job.done = std::async(std::launch::async, [this, folder, name, deck, judge_only, cache]() {
-            if (judge_only) return Outcome{true, 0, false};
+        job.done = std::async(std::launch::async, [this, folder, name, deck, judge_only]() {
+            if (judge_only) return Outcome{true, 0};
             Slot slot(*this);
             auto begin = std::chrono::steady_clock::now();
-            CachedRun run = run_cached(cache, folder, deck, [&] { return run_ngspice(folder, name, deck); });
-            return Outcome{run.ok, std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count(),
-                           run.kept};
+            std::string log;
+            bool ok = run_ngspice(folder, name, deck, &log);
+            return Outcome{ok, std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count()};
         });
     }
 
@@ -115,8 +113,7 @@ public:
         if (job.extra != extra) throw std::runtime_error(name + ".sp was started with other parameters");
         Outcome outcome = job.done.get();
         std::string folder = setup_.work + "/" + name;
-        std::printf("run %-16s at %s: %6.1f s on the clock%s\n", name.c_str(), setup_.corner.c_str(), outcome.wall,
-                    outcome.kept ? ", files kept from an earlier run of the same deck" : "");
+        std::printf("run %-16s at %s: %6.1f s on the clock\n", name.c_str(), setup_.corner.c_str(), outcome.wall);
         std::fflush(stdout);
         if (!outcome.ok)
             throw std::runtime_error(name + ".sp failed at " + setup_.corner + ", see " + folder + "/" + name + ".log");
@@ -130,15 +127,7 @@ private:
     struct Outcome {
         bool ok;
         double wall;
-        bool kept;  // the deck's files came from the deck cache
     };
-
-    // ORGALOW_DECK_CACHE names the cache's folder, and set empty it turns the cache off;
-    // otherwise build/deck-cache under the project's root
-    static std::string cache_folder(const std::string& root) {
-        if (const char* folder = std::getenv("ORGALOW_DECK_CACHE")) return folder;
-        return root + "/build/deck-cache";
-    }
     struct Job {
         std::string extra;
         std::future<Outcome> done;
