@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 export SPICE_USERINIT_DIR ?= $(CURDIR)/spice
 
-.PHONY: all build test lane lane-standin channel tables model train margin lint synth reset clean
+.PHONY: all build test lane lane-standin channel tables model train margin lint synth reset layout clean
 
 all: build
 
@@ -72,6 +72,10 @@ synth:
 
 reset: build
 	$(BIN)/orgalow_reset --work build/reset
+
+# drawn AF-CTLE, build/gds/afctle.gds (needs gdstk); judged by signoff/afctle.toml
+layout:
+	python3 layout/afctle.py build/gds/afctle.gds
 
 clean:
 	rm -rf build

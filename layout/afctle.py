@@ -1,0 +1,655 @@
+#!/usr/bin/env python3
+# AF-CTLE layout on SKY130, written to build/gds/afctle.gds (python3 layout/afctle.py [out.gds])
+#
+# Devices are drawn in rows of islands, one island being a set of fingers with one gate.
+# Every source, drain, gate, resistor head and capacitor plate is brought up on its own
+# met2 column into a channel above its row, where each net has one met3 track. Nets that
+# reach more than one row join on met4 spines to the right of the rows.
+
+import collections
+import dataclasses
+import pathlib
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "afctle.spice"
+OUTPUT = ROOT / "build" / "gds" / "afctle.gds"
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44),
+}
+TEXT = {"met3": (70, 5), "met4": (71, 5)}
+
+# spacing between shapes of different nets, for the check before writing
+SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+# transistor islands
+SD = 0.46          # source and drain strip, so the columns sit 0.61 um apart at L 0.15
+GAP = 0.6          # between islands
+RING = 1.2         # device area to the inner edge of the tap ring
+
+# channels
+COLUMN = 0.3
+TRACK = 0.4
+TRACK_PITCH = 0.7
+SPINE = 0.4
+SPINE_PITCH = 0.8
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# netlist
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    w: float = 0.0
+    l: float = 0.0
+    nf: int = 1
+
+    @property
+    def kind(self):
+        if "nfet" in self.model:
+            return "n"
+        if "pfet" in self.model:
+            return "p"
+        if "res_" in self.model:
+            return "res"
+        if "cap_mim" in self.model:
+            return "mim"
+        raise SystemExit(f"error: {self.name} is a {self.model}, which this layout does not draw")
+
+    @property
+    def lvt(self):
+        return self.model.endswith("_lvt")
+
+
+def read_schematic(path):
+    cells, current = {}, None
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells[words[1]] = {"ports": words[2:], "elements": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(words)
+    return cells
+
+
+def flatten(cells, top="afctle"):
+    devices = {}
+
+    def walk(cell, prefix, outer):
+        for words in cell["elements"]:
+            if words[0][0].upper() != "X":
+                raise SystemExit(f"error: {prefix}{words[0]} is an ideal element, which LVS refuses")
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            positional = [word for word in words[1:] if "=" not in word]
+            model, nodes = positional[-1], positional[:-1]
+            nets = [outer.get(node, prefix + node) for node in nodes]
+            name = prefix + words[0]
+            if model.startswith("sky130_fd_pr__"):
+                devices[name] = Device(name, model, nets, float(values.get("w", 0)), float(values.get("l", 0)),
+                                       int(values.get("nf", 1)))
+            else:
+                child = cells[model]
+                walk(child, name + ".", dict(zip(child["ports"], nets)))
+
+    walk(cells[top], "", {port: port for port in cells[top]["ports"]})
+    return devices, cells[top]["ports"]
+
+
+# drawing
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.shapes = []        # (layer, x0, y0, x1, y1, net)
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        self.shapes.append((layer, x0, y0, x1, y1, net))
+
+    def square(self, layer, x, y, size, net=None):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+    def label(self, layer, text, x, y):
+        number, datatype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+    def check(self):
+        """Shapes of two nets on one metal that touch or sit closer than the spacing."""
+        problems, bucket = [], 4.0
+        for layer, space in SPACING.items():
+            grid = collections.defaultdict(list)
+            shapes = [shape for shape in self.shapes if shape[0] == layer and shape[5] is not None]
+            for index, (_, x0, y0, x1, y1, _) in enumerate(shapes):
+                for i in range(int(x0 // bucket), int(x1 // bucket) + 1):
+                    for j in range(int(y0 // bucket), int(y1 // bucket) + 1):
+                        grid[i, j].append(index)
+            seen = set()
+            for members in grid.values():
+                for a in range(len(members)):
+                    for b in range(a + 1, len(members)):
+                        one, other = shapes[members[a]], shapes[members[b]]
+                        if one[5] == other[5] or (members[a], members[b]) in seen:
+                            continue
+                        seen.add((members[a], members[b]))
+                        dx = max(one[1] - other[3], other[1] - one[3], 0)
+                        dy = max(one[2] - other[4], other[2] - one[4], 0)
+                        if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+                            problems.append(f"{layer}: {one[5]} at ({one[1]:.3f}, {one[2]:.3f}) and {other[5]} "
+                                            f"at ({other[1]:.3f}, {other[2]:.3f}) are {max(dx, dy):.3f} apart")
+        return problems
+
+
+@dataclasses.dataclass
+class Column:
+    x: float
+    y: float          # bottom of its met2, which already covers the via below
+    net: str
+
+
+def contact_stack(layout, x, y, net, poly=False):
+    """licon, li, mcon, met1 and via1 on one spot; returns the bottom of the met2 above it."""
+    layout.square("licon", x, y, 0.17)
+    if poly:
+        layout.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    layout.square("li", x, y, 0.33, net)
+    layout.square("mcon", x, y, 0.17)
+    layout.square("met1", x, y, 0.32, net)
+    layout.square("via1", x, y, 0.15)
+    return y - 0.16
+
+
+# transistors
+
+@dataclasses.dataclass
+class Island:
+    kind: str           # n or p
+    lvt: bool
+    w: float            # of one finger
+    l: float
+    gate: str
+    strips: list        # nets of the source and drain strips, left to right
+    dummy: bool = False
+
+
+def island_width(island):
+    fingers = len(island.strips) - 1
+    return 0.75 + len(island.strips) * SD + fingers * island.l
+
+
+def draw_island(layout, island, left, y0, columns):
+    """Fingers with one gate bar below them; returns the right edge of the diffusion."""
+    w, l = island.w, island.l
+    gate_x = left + 0.2
+    diff_left = left + 0.75
+    fingers = len(island.strips) - 1
+    diff_right = diff_left + len(island.strips) * SD + fingers * l
+    layout.box("diff", diff_left, y0, diff_right, y0 + w)
+    if island.lvt:
+        layout.box("lvtn", diff_left - 0.2, y0 - 0.2, diff_right + 0.2, y0 + w + 0.2)
+
+    # gate fingers and bar
+    last = diff_left
+    for finger in range(fingers):
+        x = diff_left + SD + finger * (SD + l)
+        layout.box("poly", x, y0 - 0.55, x + l, y0 + w + 0.13, island.gate)
+        last = x + l
+    layout.box("poly", gate_x - 0.165, y0 - 0.55, last, y0 - 0.2, island.gate)
+    bottom = contact_stack(layout, gate_x, y0 - 0.375, island.gate, poly=True)
+    columns.append(Column(gate_x, bottom, island.gate))
+
+    # source and drain strips
+    count = int((w - 0.25 - 0.17) / 0.34 + 1e-6) + 1
+    licon_start = y0 + (w - 0.17 - (count - 1) * 0.34) / 2
+    mcons = int((w - 0.25 - 0.17) / 0.36 + 1e-6) + 1
+    mcon_start = y0 + (w - 0.17 - (mcons - 1) * 0.36) / 2
+    for index, net in enumerate(island.strips):
+        x = diff_left + index * (SD + l) + SD / 2
+        for k in range(count):
+            layout.box("licon", x - 0.085, licon_start + k * 0.34, x + 0.085, licon_start + k * 0.34 + 0.17)
+        layout.box("li", x - 0.165, y0 + 0.085, x + 0.165, y0 + w - 0.085, net)
+        for k in range(mcons):
+            layout.box("mcon", x - 0.085, mcon_start + k * 0.36, x + 0.085, mcon_start + k * 0.36 + 0.17)
+        layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
+        layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
+        columns.append(Column(x, y0 + w + 0.14, net))
+    return diff_right
+
+
+def tap_ring(layout, x0, y0, x1, y1, kind, net):
+    """Tap ring whose inner edge is the given box; returns its outer box."""
+    width = 0.41
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    implant = "nsdm" if kind == "n" else "psdm"
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+    for a, b, c, d in sides:
+        layout.box("tap", a, b, c, d)
+    layout.box(implant, outer[0] - 0.125, outer[1] - 0.125, outer[2] + 0.125, y0 + 0.125)
+    layout.box(implant, outer[0] - 0.125, y1 - 0.125, outer[2] + 0.125, outer[3] + 0.125)
+    layout.box(implant, outer[0] - 0.125, y0 + 0.125, x0 + 0.125, y1 - 0.125)
+    layout.box(implant, x1 - 0.125, y0 + 0.125, outer[2] + 0.125, y1 - 0.125)
+    middle = width / 2
+    lines = [("x", y0 - middle, outer[0] + 0.6, outer[2] - 0.6), ("x", y1 + middle, outer[0] + 0.6, outer[2] - 0.6),
+             ("y", x0 - middle, outer[1] + 0.6, outer[3] - 0.6), ("y", x1 + middle, outer[1] + 0.6, outer[3] - 0.6)]
+    for axis, at, start, end in lines:
+        count = int((end - start - 0.17) / 0.51) + 1
+        for k in range(count):
+            along = start + k * 0.51 + 0.085
+            x, y = (along, at) if axis == "x" else (at, along)
+            layout.square("licon", x, y, 0.17)
+            layout.square("mcon", x, y, 0.17)
+    # the side pieces run through the corners, so each metal is one ring
+    for layer, size in (("li", 0.33), ("met1", 0.32)):
+        shrink = (width - size) / 2
+        layout.box(layer, outer[0] + shrink, outer[1] + shrink, outer[2] - shrink, y0 - shrink, net)
+        layout.box(layer, outer[0] + shrink, y1 + shrink, outer[2] - shrink, outer[3] - shrink, net)
+        layout.box(layer, outer[0] + shrink, outer[1] + shrink, x0 - shrink, outer[3] - shrink, net)
+        layout.box(layer, x1 + shrink, outer[1] + shrink, outer[2] - shrink, outer[3] - shrink, net)
+    return outer
+
+
+# resistors
+
+def draw_resistor(layout, device, x, y, columns, column_at=(1.08, 1.08)):
+    """res_high_po lying along x from x with its lower edge at y; returns the right end."""
+    w, length = device.w, device.l
+    head = 2.16
+    right = x + 2 * head + length
+    layout.box("poly", x, y, right, y + w)
+    layout.box("polyres", x + head, y, x + head + length, y + w)
+    slots = int((w - 0.16 + 0.35) / 0.54 + 1e-6)
+    span = slots * 0.19 + (slots - 1) * 0.35
+    for end, net, offset in ((x, device.nets[0], column_at[0]), (right - head, device.nets[1], head - column_at[1])):
+        for k in range(slots):
+            bottom = y + (w - span) / 2 + k * 0.54
+            layout.box("licon", end + 0.08, bottom, end + 2.08, bottom + 0.19)
+        layout.box("li", end, y, end + head, y + w, net)
+        spot = end + offset
+        layout.square("mcon", spot, y + w / 2, 0.17)
+        layout.square("met1", spot, y + w / 2, 0.32, net)
+        layout.square("via1", spot, y + w / 2, 0.15)
+        columns.append(Column(spot, y + w / 2 - 0.16, net))
+    return right
+
+
+# capacitors
+
+def via3_array(layout, x0, y0, x1, y1):
+    """via3 at 0.4 um pitch, centred in the box."""
+    nx = int((x1 - x0 - 0.2) / 0.4 + 1e-6) + 1
+    ny = int((y1 - y0 - 0.2) / 0.4 + 1e-6) + 1
+    sx = x0 + (x1 - x0 - 0.2 - (nx - 1) * 0.4) / 2
+    sy = y0 + (y1 - y0 - 0.2 - (ny - 1) * 0.4) / 2
+    for i in range(nx):
+        for j in range(ny):
+            layout.box("via3", sx + i * 0.4, sy + j * 0.4, sx + i * 0.4 + 0.2, sy + j * 0.4 + 0.2)
+
+
+def landing(layout, x, y, net, columns):
+    """met4 down to a met2 column through a met3 pad."""
+    layout.square("met4", x, y, 0.5, net)
+    layout.square("via3", x, y, 0.2)
+    layout.square("met3", x, y, 0.5, net)
+    layout.square("via2", x, y, 0.2)
+    columns.append(Column(x, y - 0.185, net))
+
+
+def plate_via(layout, x, y, net, columns):
+    layout.square("via2", x, y, 0.2)
+    columns.append(Column(x, y - 0.185, net))
+
+
+def draw_mim(layout, device, x, y, columns):
+    """One capacitor, top plate first; returns the right edge of what it takes."""
+    w, l = device.w, device.l
+    top, bottom = device.nets
+    layout.box("capm", x, y, x + w, y + l)
+    layout.box("met3", x - 1.2, y - 0.2, x + w + 0.2, y + l + 0.2, bottom)
+    plate_via(layout, x - 0.8, y + l / 2, bottom, columns)
+    via3_array(layout, x + 0.35, y + 0.35, x + w - 0.35, y + l - 0.35)
+    pad = x + w + 2.2
+    layout.box("met4", x + 0.25, y + 0.25, pad + 0.25, y + l - 0.25, top)
+    landing(layout, pad, y + l / 2, top, columns)
+    return pad + 0.25
+
+
+def draw_bank(layout, units, x, y, columns):
+    """Binary bank on one top plate: bit k has 2**k units on its own bottom plate, stacked upwards."""
+    unit_w, unit_l = units[0][1].w, units[0][1].l
+    pitch = unit_w + 0.84
+    top = units[0][1].nets[0]
+    widest = max(len(group) for _, _, group in bits(units))
+    strap = x + widest * pitch - 0.84 + 0.2 + 2.0
+    row = y
+    rows = []
+    for bit, bottom, group in bits(units):
+        count = len(group)
+        left = x - 1.4 - 0.8 * bit
+        layout.box("met3", left, row - 0.2, x + count * pitch - 0.84 + 0.2, row + unit_l + 0.2, bottom)
+        plate_via(layout, left + 0.3, row + unit_l / 2, bottom, columns)
+        for k in range(count):
+            cx = x + k * pitch
+            layout.box("capm", cx, row, cx + unit_w, row + unit_l)
+            via3_array(layout, cx + 0.35, row + 0.35, cx + unit_w - 0.35, row + unit_l - 0.35)
+        layout.box("met4", x + 0.25, row + 0.25, strap + 0.25, row + unit_l - 0.25, top)
+        rows.append(row)
+        row += unit_l + 0.4 + 1.6
+    layout.box("met4", strap - 0.25, rows[0] + 0.25, strap + 0.25, rows[-1] + unit_l - 0.25, top)
+    landing(layout, strap, rows[-1] + unit_l + 0.6, top, columns)
+    return strap + 0.25, rows[-1] + unit_l + 0.85
+
+
+def bits(units):
+    groups = collections.defaultdict(list)
+    for bit, device in ((bit, device) for bit, device in units):
+        groups[bit].append(device)
+    return [(bit, groups[bit][0].nets[1], groups[bit]) for bit in sorted(groups)]
+
+
+# placement
+
+class Placer:
+    def __init__(self, devices):
+        self.devices = devices
+        self.used = set()
+
+    def take(self, name):
+        if name in self.used:
+            raise SystemExit(f"error: {name} is placed twice")
+        if name not in self.devices:
+            raise SystemExit(f"error: {name} is not in the schematic")
+        self.used.add(name)
+        return self.devices[name]
+
+    def units(self, name, parts=1, fingers=None):
+        """A device as parts islands of fingers each, drain strips inside."""
+        device = self.take(name)
+        fingers = fingers or max(device.nf // parts, 1)
+        d, g, s = device.nets[:3]
+        w = device.w / parts / fingers
+        strips = [s if k % 2 == 0 else d for k in range(fingers + 1)]
+        return [Island(device.kind, device.lvt, w, device.l, g, list(strips)) for _ in range(parts)]
+
+    def pair(self, a, b, pattern, fingers=1):
+        """Two matched devices as units in the given order (A, B, or D for a dummy)."""
+        one, other = self.units(a, pattern.count("A"), fingers), self.units(b, pattern.count("B"), fingers)
+        template = one[0]
+        supply = "VDD" if template.kind == "p" else "VSS"
+        out = []
+        for letter in pattern:
+            if letter == "A":
+                out.append(one.pop())
+            elif letter == "B":
+                out.append(other.pop())
+            else:
+                out.append(Island(template.kind, template.lvt, template.w, template.l, supply, [supply, supply], True))
+        return out
+
+    def shared(self, a, b, fingers):
+        """Two devices with the same gate and source in one island, drains alternating."""
+        one, other = self.take(a), self.take(b)
+        w = one.w / (fingers // 2)
+        strips = []
+        for k in range(fingers + 1):
+            strips.append(one.nets[2] if k % 2 == 0 else (one.nets[0] if k % 4 == 1 else other.nets[0]))
+        return [Island(one.kind, one.lvt, w, one.l, one.nets[1], strips)]
+
+    def dummy(self, kind, w, l, lvt=False):
+        supply = "VDD" if kind == "p" else "VSS"
+        return [Island(kind, lvt, w, l, supply, [supply, supply], True)]
+
+    def rest(self, kind):
+        names = [name for name, device in self.devices.items() if name not in self.used and device.kind == kind]
+        return [island for name in names for island in self.units(name)]
+
+
+def analog_pfets(placer):
+    p = placer
+    return (p.units("Xbias") + p.units("Xot") + p.units("Xpm") + p.units("Xpn") + p.units("Xpk")
+            + p.pair("Xcp", "Xcm", "AB")
+            + p.pair("Xoa", "Xob", "DABBAD", fingers=1)
+            + p.units("Xkz") + p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm")
+            + p.shared("Xt1a", "Xt1b", 12)
+            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=2)
+            + p.units("Xt2", fingers=24)
+            + p.pair("Xm2a", "Xm2b", "DABABABD", fingers=2))
+
+
+def analog_nfets(placer):
+    p = placer
+    return (p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1") + p.units("Xu3")
+            + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
+            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+            + p.units("Xct") + p.pair("Xca", "Xcb", "DABD") + p.units("Xcn") + p.pair("Xom", "Xon", "AB")
+            + p.units("Xkg") + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
+            + p.units("Xkt", fingers=20)
+            + p.dummy("n", 1, 0.15)
+            + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
+            + p.dummy("n", 1, 0.15)
+            + p.pair("Xsa", "Xsb", "ABBA")
+            + p.units("Xor")
+            + p.pair("Xka", "Xkb", "DABBAD", fingers=1))
+
+
+def wrap(islands, limit):
+    rows, current, width = [], [], 0.0
+    for island in islands:
+        size = island_width(island) + GAP
+        if current and width + size > limit:
+            rows.append(current)
+            current, width = [], 0.0
+        current.append(island)
+        width += size
+    return rows + [current] if current else rows
+
+
+class Floor:
+    def __init__(self, layout):
+        self.layout = layout
+        self.y = 0.0
+        self.rows = []          # (name, columns, channel bottom, right edge)
+        self.right = 0.0
+
+    def mos_row(self, name, islands):
+        layout = self.layout
+        kind = islands[0].kind
+        supply = "VDD" if kind == "p" else "VSS"
+        columns = []
+        y0 = self.y + 0.41 + RING + 0.6
+        x = 0.41 + RING
+        diffs = []
+        for island in islands:
+            start = x
+            x = draw_island(layout, island, x, y0, columns) + GAP
+            diffs.append((start + 0.75, x - GAP))
+        height = max(island.w for island in islands)
+        implant = "psdm" if kind == "p" else "nsdm"
+        layout.box(implant, diffs[0][0] - 0.125, y0 - 0.125, diffs[-1][1] + 0.125, y0 + height + 0.125)
+        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + 1.2)
+        outer = tap_ring(layout, *inner, "p" if kind == "n" else "n", supply)
+        if kind == "p":
+            layout.box("nwell", outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
+        # ring to its track
+        ring_x = inner[2] - 0.5
+        top_edge = inner[3] + 0.205
+        layout.square("via1", ring_x, top_edge, 0.15)
+        layout.square("met1", ring_x, top_edge, 0.32, supply)
+        columns.append(Column(ring_x, top_edge - 0.16, supply))
+        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3)
+
+    def finish(self, name, columns, channel, right):
+        nets = sorted({column.net for column in columns})
+        self.rows.append((name, columns, channel, nets))
+        self.right = max(self.right, right)
+        self.y = channel + len(nets) * TRACK_PITCH + 1.0
+
+    def resistor_row(self, name, lanes, placer):
+        layout = self.layout
+        columns = []
+        y = self.y + 0.41 + 1.5
+        x0 = 0.41 + 1.5
+        bodies = []
+        for lane, entries in enumerate(lanes):
+            tallest = 0.0
+            for entry in entries:
+                device_name, offset = entry[0], entry[1]
+                at = entry[2] if len(entry) > 2 else (1.08, 1.08)
+                device = placer.take(device_name)
+                left = x0 + offset
+                right = draw_resistor(layout, device, left, y, columns, at)
+                bodies.append((left, y, right, y + device.w))
+                tallest = max(tallest, device.w)
+            y += tallest + 1.2
+        x_min = min(b[0] for b in bodies)
+        x_max = max(b[2] for b in bodies)
+        y_min = min(b[1] for b in bodies)
+        y_max = max(b[3] for b in bodies)
+        for layer, margin in (("rpm", 0.3), ("psdm", 0.3), ("npc", 0.3)):
+            layout.box(layer, x_min - margin, y_min - margin, x_max + margin, y_max + margin)
+        inner = (0.41, self.y + 0.41, x_max + 1.5, y_max + 1.5)
+        outer = tap_ring(layout, *inner, "p", "VSS")
+        ring_x = inner[2] - 0.5
+        top_edge = inner[3] + 0.205
+        layout.square("via1", ring_x, top_edge, 0.15)
+        layout.square("met1", ring_x, top_edge, 0.32, "VSS")
+        columns.append(Column(ring_x, top_edge - 0.16, "VSS"))
+        self.finish(name, columns, outer[3] + 1.0, outer[2])
+
+    def mim_row(self, name, placer):
+        layout = self.layout
+        columns = []
+        y = self.y + 2.0
+        x = 6.0
+        tops = []
+        for bank in ("Xbr", "Xbf"):
+            units = []
+            for name_ in list(placer.devices):
+                if name_.startswith(bank + ".Xc"):
+                    bit = int(name_.split(".Xc")[1].split("_")[0])
+                    units.append((bit, placer.take(name_)))
+            right, top = draw_bank(layout, units, x, y, columns)
+            tops.append(top)
+            x = right + 8.0
+        for device_name in ("Xcs", "Xcog"):
+            device = placer.take(device_name)
+            right = draw_mim(layout, device, x, y, columns)
+            tops.append(y + device.l + 0.2)
+            x = right + 3.0
+        self.finish(name, columns, max(tops) + 2.0, x)
+
+    def channels(self, ports):
+        layout = self.layout
+        rows_of = collections.defaultdict(list)
+        for index, (_, _, _, nets) in enumerate(self.rows):
+            for net in nets:
+                rows_of[net].append(index)
+        shared = sorted(net for net, rows in rows_of.items() if len(rows) > 1)
+        spine_x = {net: self.right + 2.0 + k * SPINE_PITCH for k, net in enumerate(shared)}
+        spans = collections.defaultdict(list)
+        labelled = set()
+        for index, (name, columns, channel, nets) in enumerate(self.rows):
+            track_y = {net: channel + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(nets)}
+            reach = collections.defaultdict(list)
+            for column in columns:
+                ty = track_y[column.net]
+                layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, ty + 0.185, column.net)
+                layout.square("via2", column.x, ty, 0.2)
+                reach[column.net].append(column.x)
+            for net, xs in reach.items():
+                x0, x1 = min(xs) - 0.2, max(xs) + 0.2
+                if net in spine_x:
+                    x1 = spine_x[net] + 0.2
+                    layout.square("via3", spine_x[net], track_y[net], 0.2)
+                    spans[net].append(track_y[net])
+                layout.box("met3", x0, track_y[net] - TRACK / 2, x1, track_y[net] + TRACK / 2, net)
+                if net in ports and net not in labelled:
+                    layout.label("met3", net, x0 + 0.2, track_y[net])
+                    labelled.add(net)
+        for net in shared:
+            ys = spans[net]
+            layout.box("met4", spine_x[net] - SPINE / 2, min(ys) - 0.2, spine_x[net] + SPINE / 2, max(ys) + 0.2, net)
+        missing = [port for port in ports if port not in labelled]
+        if missing:
+            raise SystemExit(f"error: ports without a track: {' '.join(missing)}")
+
+    def check_columns(self):
+        """Columns of one row must keep their spacing where they overlap in height."""
+        problems = []
+        for name, columns, channel, nets in self.rows:
+            ordered = sorted(columns, key=lambda column: column.x)
+            for a, one in enumerate(ordered):
+                for other in ordered[a + 1:]:
+                    if other.x - one.x >= COLUMN + 0.3:
+                        break
+                    if one.net != other.net:
+                        problems.append(f"{name}: columns of {one.net} and {other.net} at x {one.x:.3f} and {other.x:.3f}")
+        return problems
+
+
+def build(output):
+    devices, ports = flatten(read_schematic(SCHEMATIC))
+    placer = Placer(devices)
+    layout = Layout("afctle")
+    floor = Floor(layout)
+
+    # analog
+    floor.mos_row("analog nfets", analog_nfets(placer))
+    floor.resistor_row("resistors", [
+        [("Xros", 0.0)],
+        [("Xrr1", 0.8)],
+        [("Xrr2", 1.6), ("Xrr3", 77.0)],
+        [("Xrfa", 2.4), ("Xr1a", 40.0), ("Xrla", 66.0), ("Xrs", 83.2)],
+        [("Xrfb", 3.2), ("Xr1b", 40.8), ("Xrlb", 66.8)],
+    ], placer)
+    floor.mos_row("analog pfets", analog_pfets(placer))
+
+    # logic, the fd banks and their switches
+    for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
+        floor.mos_row(f"logic pfets {index}", row)
+    for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
+        floor.mos_row(f"logic nfets {index}", row)
+    floor.mim_row("capacitors", placer)
+
+    left = sorted(set(devices) - placer.used)
+    if left:
+        raise SystemExit(f"error: not placed: {' '.join(left)}")
+    problems = floor.check_columns()
+    floor.channels(ports)
+    problems += layout.check()
+    if problems:
+        print("\n".join(problems[:40]), file=sys.stderr)
+        raise SystemExit(f"error: {len(problems)} spacing problems")
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("afctle", unit=1e-6, precision=1e-9)
+    library.add(layout.cell)
+    library.write_gds(str(output))
+    box = layout.cell.bounding_box()
+    print(f"{output}: {len(devices)} devices, {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
+
+
+if __name__ == "__main__":
+    build(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT)
