@@ -30,6 +30,10 @@ TEXT = {"met3": (70, 5), "met4": (71, 5)}
 # spacing between shapes of different nets, for the check before writing
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
+# nets whose wiring load the CTLE, the comparator and the fd ramps feel
+SENSITIVE = {"outp", "outn", "xa", "xb", "sa", "sb", "s2", "inp", "inn", "c", "q", "qb", "qd", "qbd", "kp", "kn",
+             "ramp_rise", "ramp_fall", "og", "ncm"}
+
 # transistor islands
 SD = 0.46          # source and drain strip, so the columns sit 0.61 um apart at L 0.15
 GAP = 0.6          # between islands
@@ -501,7 +505,9 @@ class Floor:
         self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3)
 
     def finish(self, name, columns, channel, right):
-        nets = sorted({column.net for column in columns})
+        # the loaded nets and the busiest get the lowest tracks, so their columns are short
+        count = collections.Counter(column.net for column in columns)
+        nets = sorted(count, key=lambda net: (net not in SENSITIVE, -count[net], net))
         self.rows.append((name, columns, channel, nets))
         self.right = max(self.right, right)
         self.y = channel + len(nets) * TRACK_PITCH + 1.0
@@ -562,38 +568,60 @@ class Floor:
 
     def channels(self, ports):
         layout = self.layout
-        rows_of = collections.defaultdict(list)
-        for index, (_, _, _, nets) in enumerate(self.rows):
-            for net in nets:
-                rows_of[net].append(index)
-        shared = sorted(net for net, rows in rows_of.items() if len(rows) > 1)
-        spine_x = {net: self.right + 2.0 + k * SPINE_PITCH for k, net in enumerate(shared)}
-        spans = collections.defaultdict(list)
+        track_ys = [{net: channel + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(nets)}
+                    for _, _, channel, nets in self.rows]
+        heights = collections.defaultdict(list)
+        xs = collections.defaultdict(list)
+        for (_, columns, _, _), track_y in zip(self.rows, track_ys):
+            for net, y in track_y.items():
+                heights[net].append(y)
+            for column in columns:
+                xs[column.net].append(column.x)
+        shared = [net for net, ys in heights.items() if len(ys) > 1]
+        spine_x = self.spines(shared, heights, xs)
+
         labelled = set()
-        for index, (name, columns, channel, nets) in enumerate(self.rows):
-            track_y = {net: channel + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(nets)}
+        for (name, columns, channel, nets), track_y in zip(self.rows, track_ys):
             reach = collections.defaultdict(list)
             for column in columns:
-                ty = track_y[column.net]
-                layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, ty + 0.185, column.net)
-                layout.square("via2", column.x, ty, 0.2)
+                y = track_y[column.net]
+                layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, y + 0.185, column.net)
+                layout.square("via2", column.x, y, 0.2)
                 reach[column.net].append(column.x)
-            for net, xs in reach.items():
-                x0, x1 = min(xs) - 0.2, max(xs) + 0.2
+            for net, places in reach.items():
+                y = track_y[net]
                 if net in spine_x:
-                    x1 = spine_x[net] + 0.2
-                    layout.square("via3", spine_x[net], track_y[net], 0.2)
-                    spans[net].append(track_y[net])
-                layout.box("met3", x0, track_y[net] - TRACK / 2, x1, track_y[net] + TRACK / 2, net)
+                    places = places + [spine_x[net]]
+                    layout.square("via3", spine_x[net], y, 0.2)
+                x0, x1 = min(places) - 0.2, max(places) + 0.2
+                layout.box("met3", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
                 if net in ports and net not in labelled:
-                    layout.label("met3", net, x0 + 0.2, track_y[net])
+                    layout.label("met3", net, x0 + 0.2, y)
                     labelled.add(net)
-        for net in shared:
-            ys = spans[net]
-            layout.box("met4", spine_x[net] - SPINE / 2, min(ys) - 0.2, spine_x[net] + SPINE / 2, max(ys) + 0.2, net)
+        for net, x in spine_x.items():
+            ys = heights[net]
+            layout.box("met4", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2, net)
         missing = [port for port in ports if port not in labelled]
         if missing:
             raise SystemExit(f"error: ports without a track: {' '.join(missing)}")
+
+    def spines(self, shared, heights, xs):
+        """Each spine as near the middle of its net's columns as the spines placed before it allow."""
+        placed, spine_x = [], {}
+        for net in sorted(shared, key=lambda net: (net not in SENSITIVE, min(heights[net]) - max(heights[net]))):
+            low, high = min(heights[net]) - 0.5, max(heights[net]) + 0.5
+            wanted = sorted(xs[net])[len(xs[net]) // 2]
+            for step in range(4000):
+                x = snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
+                if x < 1.0 or x > self.right:
+                    continue
+                if all(abs(x - other) >= SPINE_PITCH or high < bottom or low > top for other, bottom, top in placed):
+                    break
+            else:
+                raise SystemExit(f"error: no room for the spine of {net}")
+            placed.append((x, low, high))
+            spine_x[net] = x
+        return spine_x
 
     def check_columns(self):
         """Columns of one row must keep their spacing where they overlap in height."""
@@ -615,8 +643,16 @@ def build(output):
     layout = Layout("afctle")
     floor = Floor(layout)
 
-    # analog
-    floor.mos_row("analog nfets", analog_nfets(placer))
+    # Capacitors at the bottom, since no spine may cross their met4. The CTLE's rows
+    # sit next to each other at the top.
+    analog_n, analog_p = analog_nfets(placer), analog_pfets(placer)
+    floor.mim_row("capacitors", placer)
+    for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
+        floor.mos_row(f"logic nfets {index}", row)
+    for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
+        floor.mos_row(f"logic pfets {index}", row)
+    floor.mos_row("analog nfets", analog_n)
+    floor.mos_row("analog pfets", analog_p)
     floor.resistor_row("resistors", [
         [("Xros", 0.0)],
         [("Xrr1", 0.8)],
@@ -624,14 +660,6 @@ def build(output):
         [("Xrfa", 2.4), ("Xr1a", 40.0), ("Xrla", 66.0), ("Xrs", 83.2)],
         [("Xrfb", 3.2), ("Xr1b", 40.8), ("Xrlb", 66.8)],
     ], placer)
-    floor.mos_row("analog pfets", analog_pfets(placer))
-
-    # logic, the fd banks and their switches
-    for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
-        floor.mos_row(f"logic pfets {index}", row)
-    for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
-        floor.mos_row(f"logic nfets {index}", row)
-    floor.mim_row("capacitors", placer)
 
     left = sorted(set(devices) - placer.used)
     if left:
