@@ -166,6 +166,59 @@ class Layout:
         return problems
 
 
+    def pieces(self):
+        """Nets whose metal falls into more than one piece, joining through the vias."""
+        cuts = {"mcon": ("li", "met1"), "via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+        wires = {"li", "met1", "met2", "met3", "met4", "capm"}
+        metals = [index for index, shape in enumerate(self.shapes) if shape[5] is not None and shape[0] in wires]
+        parent = {index: index for index in metals}
+
+        def find(index):
+            while parent[index] != index:
+                parent[index] = parent[parent[index]]
+                index = parent[index]
+            return index
+
+        grid, bucket = collections.defaultdict(list), 4.0
+        for index in metals:
+            layer, x0, y0, x1, y1, _ = self.shapes[index]
+            for i in range(int(x0 // bucket), int(x1 // bucket) + 1):
+                for j in range(int(y0 // bucket), int(y1 // bucket) + 1):
+                    grid[layer, i, j].append(index)
+
+        def touching(layer, x0, y0, x1, y1):
+            found = set()
+            for i in range(int(x0 // bucket), int(x1 // bucket) + 1):
+                for j in range(int(y0 // bucket), int(y1 // bucket) + 1):
+                    for index in grid[layer, i, j]:
+                        _, a0, b0, a1, b1, _ = self.shapes[index]
+                        if a0 <= x1 and x0 <= a1 and b0 <= y1 and y0 <= b1:
+                            found.add(index)
+            return found
+
+        # shapes of one layer that touch, and shapes that a cut joins
+        for index in metals:
+            layer, x0, y0, x1, y1, _ = self.shapes[index]
+            for other in touching(layer, x0, y0, x1, y1):
+                parent[find(other)] = find(index)
+        for layer, x0, y0, x1, y1, _ in self.shapes:
+            if layer in cuts:
+                # a via3 on a capacitor lands on its top plate, not on the met3 below
+                metals_of = ("capm", "met4") if layer == "via3" and touching("capm", x0, y0, x1, y1) else cuts[layer]
+                joined = [found for metal in metals_of for found in touching(metal, x0, y0, x1, y1)]
+                nets = {self.shapes[index][5] for index in joined}
+                if len(nets) > 1:
+                    raise SystemExit(f"error: a {layer} at ({x0:.3f}, {y0:.3f}) joins {' '.join(sorted(nets))}")
+                if len({self.shapes[index][0] for index in joined}) < 2:
+                    raise SystemExit(f"error: a {layer} at ({x0:.3f}, {y0:.3f}) lands on one metal only")
+                for index in joined[1:]:
+                    parent[find(index)] = find(joined[0])
+        groups = collections.defaultdict(set)
+        for index in metals:
+            groups[self.shapes[index][5]].add(find(index))
+        return {net: len(roots) for net, roots in groups.items() if len(roots) > 1}
+
+
 @dataclasses.dataclass
 class Column:
     x: float
@@ -330,7 +383,7 @@ def draw_mim(layout, device, x, y, columns):
     """One capacitor, top plate first; returns the right edge of what it takes."""
     w, l = device.w, device.l
     top, bottom = device.nets
-    layout.box("capm", x, y, x + w, y + l)
+    layout.box("capm", x, y, x + w, y + l, top)
     layout.box("met3", x - 1.2, y - 0.2, x + w + 0.2, y + l + 0.2, bottom)
     plate_via(layout, x - 0.8, y + l / 2, bottom, columns)
     via3_array(layout, x + 0.35, y + 0.35, x + w - 0.35, y + l - 0.35)
@@ -356,12 +409,12 @@ def draw_bank(layout, units, x, y, columns):
         plate_via(layout, left + 0.3, row + unit_l / 2, bottom, columns)
         for k in range(count):
             cx = x + k * pitch
-            layout.box("capm", cx, row, cx + unit_w, row + unit_l)
+            layout.box("capm", cx, row, cx + unit_w, row + unit_l, top)
             via3_array(layout, cx + 0.35, row + 0.35, cx + unit_w - 0.35, row + unit_l - 0.35)
         layout.box("met4", x + 0.25, row + 0.25, strap + 0.25, row + unit_l - 0.25, top)
         rows.append(row)
         row += unit_l + 0.4 + 1.6
-    layout.box("met4", strap - 0.25, rows[0] + 0.25, strap + 0.25, rows[-1] + unit_l - 0.25, top)
+    layout.box("met4", strap - 0.25, rows[0] + 0.25, strap + 0.25, rows[-1] + unit_l + 0.6, top)
     landing(layout, strap, rows[-1] + unit_l + 0.6, top, columns)
     return strap + 0.25, rows[-1] + unit_l + 0.85
 
@@ -667,6 +720,9 @@ def build(output):
     problems = floor.check_columns()
     floor.channels(ports)
     problems += layout.check()
+    # Supply rings and the source strips of one row meet only through their tracks, so
+    # every net, the supplies too, must come out in one piece.
+    problems += [f"{net} is in {count} pieces" for net, count in sorted(layout.pieces().items())]
     if problems:
         print("\n".join(problems[:40]), file=sys.stderr)
         raise SystemExit(f"error: {len(problems)} spacing problems")
