@@ -3,12 +3,13 @@ AF-CTLE offset over corners and temperature
 
 On DQ the loop applies its tap around its own threshold, so the decision
 offset, of either sign and mean included, must stay under the DQ-mode VOS at
-vs = 1. The offset rows ctle_offset_3sigma and ctle_offset_dq_3sigma now take
-20 mismatch samples at ss and ff, each at -40 and 105 C, and judge 3 sigma
-about the mean against both limits. Their limit is the smallest vos_dfe_mv
-that afctle_tran reads at those four points on the committed cell, 38.65 mV
-at ss and -40 C, taken down to 38.6 mV. The own rows ctle_vos_dfe_ends, ctle_vos_dfe_cold and ctle_vos_dfe_hot hold
-that VOS at 38.6 mV or more at the same four points.
+vs = 1. The offset rows ctle_offset_3sigma and ctle_offset_dq_3sigma now
+take 20 mismatch samples at ss and ff, each at -40 and 105 C, and judge 3
+sigma about the mean against both limits. Their limit is the smallest
+vos_dfe_mv that afctle_tran reads at those four points on the committed
+cell, 38.65 mV at ss and -40 C, taken down to 38.6 mV. The own rows
+ctle_vos_dfe_ends, ctle_vos_dfe_cold and ctle_vos_dfe_hot hold that VOS at
+38.6 mV or more at the same four points.
 
 The rows used to run at tt only, with a limit of 44 mV taken from the
 hold-sign VOS at ss and 105 C. At the other temperature ends the old cell

@@ -100,6 +100,12 @@ sweep and fd = 1 gives 1.19 and 1.13 UI, so nothing from 0.8 to 1.13 UI can be s
 the specification asks for a delay programmable over 0.8 to 1.2 UI. At tt fd = 1 is 0.85 to 0.88
 UI and at ff 0.63 to 0.65 UI. This stands in signoff/pending as fd-range-ss.
 
+In the CI run at f405b92 (2026-12-21) signoff noted that the operating point of the run at ss
+and -40 C converged only by ngspice's transient fallback, after gmin and source stepping failed,
+which it had not done before the sweep's input rested high. The run's figures agree with the
+earlier ones there (min_ui 0.677 UI against 0.674 before the change). That operating point is
+not mended yet.
+
 What did not work
 -----------------
 

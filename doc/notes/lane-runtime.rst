@@ -194,3 +194,50 @@ without, from a test deck of 1 and of 200 kit transistors on 2026-12-21), so a l
 2.3 GB, and six of them at once may be running from main memory rather than from cache. We have
 not measured that. Transistors of one size that share one model would shrink it, which asks for
 the kit's subcircuits to be expanded by the bench rather than by ngspice.
+
+The CI run at f405b92
+---------------------
+
+Two changes came before this run. Each lane deck and each characterisation deck now puts its
+kit transistors on one shared copy of the kit's model bins (design note "Kit transistors on
+one shared copy of their model bins"), which took a lane deck from 2.3 GB to about 70 MB. The rows of the
+fbdelay and ctle_tran benches at both temperature ends no longer run ss at 105 C and ff at
+-40 C a second time, since those are the corners' own runs: the fbdelay bench runs seven times
+instead of nine and ctle_tran five times instead of seven. The fbdelay deck itself grew by a
+slot of 1.5 ns (design note "fbdelay: every fd code on both edges").
+
+The CI run at 883a633 (2026-12-21, on the machine that judges a landing) had taken 57.3 minutes
+on the clock and 402.5 CPU minutes on 8 cores. The run at f405b92 (2026-12-21, a clean clone
+beside ../shared with an empty HOME, the machine otherwise idle) took 49.5 minutes and 354.4
+CPU minutes, as ``.ci/run`` printed: about 3 minutes of build and unit tests, 42.5 of sign-off
+rows and 4.9 of faults. The lane's decks took 4.47, 4.20 and 5.09 CPU seconds a simulated bit
+at tt, ss and ff, against 7.77, 7.36 and 8.17 in the CI run at 8fd1023. The lane at ff ended
+last, 41.4 minutes after the sign-off rows started: 7.1 minutes of characterisation, 0.6 of
+training and 33.7 of its two decks.
+
+Each bench's share of the ngspice CPU time in that run, from a sampler that read every ngspice
+process's CPU time and working folder once a second (/work/runs/cpumon.py, outside the
+repository; the faults' copies are counted with the bench that they rerun):
+
+==============================  ============  =====  =======
+Bench                           CPU minutes   runs   share
+==============================  ============  =====  =======
+lane, transistor decks          113.7         6      34.3 %
+fbdelay                         35.5          7      10.7 %
+model, characterisation         28.9          35     8.7 %
+lane, characterisation          27.7          35     8.4 %
+dqs_idle                        26.7          66     8.1 %
+ctle_tran                       22.1          5      6.7 %
+zq                              20.3          13     6.1 %
+logic, characterisation         15.2          23     4.6 %
+ctle_offset                     14.8          80     4.5 %
+dqsdelay                        14.0          3      4.2 %
+lvstl                           6.1           9      1.8 %
+dqs_edges                       3.2           6      1.0 %
+vref                            3.0           16     0.9 %
+==============================  ============  =====  =======
+
+The ngspice runs came to 331 CPU minutes of the 354. The rest is the build, the unit tests,
+the model's and the logic bench's own code (about 7 minutes) and the faults' rebuild of the
+logic. The lane is now both the largest share and the longest path. At the same CPU time a
+machine with 2 cores would take about three hours for the run.

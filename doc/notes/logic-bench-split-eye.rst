@@ -29,14 +29,14 @@ codes and DQ6's 13 and 37, against 47 between, and both DQ trained on the run be
 
 **A moved DQ trained to other codes, where its eye no longer wrapped.** In the CI run at 883a633
 (2026-12-21), after the feedback delay became the two ramps of the design note "AF-CTLE feedback
-delay: a ramp for each decision edge", the check that DQ6's eye lies across both ends missed at tt: the
-skew chosen at the nominal codes (+156.2 ps from the model's) split the eye there, but DQ6 then
-trained to Vref 9 and fd 1, where the scan found runs of 12 and 0 codes at the ends and 47
-between (``signoff sim signoff/orgalow.toml logic``, run folder /work/runs/logic-tt, not kept).
-The logic did what it should there, and its own check, that DQ6 trained on the widest run, held.
-The case now takes the skews that split the eye at the nominal codes as candidates, in the order
-of the old choice, trains each (at most four), and keeps for each DQ the first whose eye still
-lies across both ends at the codes it trained to; the checks are made on a last run with those
-skews, and miss where no candidate kept its split. In the next run (same command, run folder
-/work/runs/logic-tt2) DQ6's first candidate gave 12 and 0 codes and was dropped, its second
-(+195.3 ps) gave 16 and 39 codes against 48, and the bench passed its 541 checks.
+delay: a ramp for each decision edge", the check that DQ6's eye lies across both ends missed at
+tt: the skew chosen at the nominal codes (+156.2 ps from the model's) split the eye there, but
+DQ6 then trained to Vref 9 and fd 1, where the scan found runs of 12 and 0 codes at the ends and
+47 between (``signoff sim signoff/orgalow.toml logic``, run folder /work/runs/logic-tt, not
+kept). The logic did what it should there, and its own check, that DQ6 trained on the widest
+run, held. The case now takes the skews that split the eye at the nominal codes as candidates,
+in the order of the old choice, trains each (at most four), and keeps for each DQ the first
+whose eye still lies across both ends at the codes it trained to; the checks are made on a last
+run with those skews, and miss where no candidate kept its split. In the next run (same command,
+run folder /work/runs/logic-tt2) DQ6's first candidate gave 12 and 0 codes and was dropped, its
+second (+195.3 ps) gave 16 and 39 codes against 48, and the bench passed its 541 checks.

@@ -21,9 +21,9 @@ are hand-written ngspice subcircuits on the kit's devices.
 ## Results
 
 From the CI run of 2026-12-21 on a clean clone beside ../shared with an empty HOME, at commit
-8fd1023 (`.ci/run`, 82.1 minutes on 8 cores, two of which another job shared for the whole run),
-which ended SIGNOFF OPEN. "On the schematic"
-means that no layout is extracted yet. Rows not met stand in signoff/pending with their reasons.
+f405b92 (`.ci/run`, 49.5 minutes on the clock and 354.4 CPU minutes on 8 cores), which ended
+SIGNOFF OPEN. "On the schematic" means that no layout is extracted yet. Rows not met stand in
+signoff/pending with their reasons. The table is signoff's spec/table.md of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,17 +31,17 @@ means that no layout is extracted yet. Rows not met stand in signoff/pending wit
 | Lane bits compared, write and read, typical corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
 | Lane bit errors, write and read, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Lane bits compared, write and read, every corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
-| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.636 | UI | ss | 0.636 | 0.636 | met on the schematic |
-| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.636 | UI | ss | 0.636 | 0.636 | met on the schematic (stretch) |
-| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 14.72 | % | ss | 0.2 | 14.72 | met on the schematic |
-| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.0519 | pJ/bit | ff | 3.1399 | 4.0519 | missed on the schematic (stretch) |
-| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3499 | pJ/bit | ff | 4.3259 | 5.3499 | missed on the schematic (stretch) |
+| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.7296 | UI | ss | 0.7296 | 0.7296 | met on the schematic |
+| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.7296 | UI | ss | 0.7296 | 0.7296 | met on the schematic (stretch) |
+| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 4.71 | % | ss | 0.28 | 4.71 | met on the schematic |
+| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.49 | pJ/bit | ff | 3.3162 | 4.49 | missed on the schematic (stretch) |
+| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3461 | pJ/bit | ff | 4.3171 | 5.3461 | missed on the schematic (stretch) |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, mismatch, no trim (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
-| Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 | 48.681 | ohm | ff | 48.095 | 48.681 | met on the schematic |
-| Pull-down impedance at VDDQ/3 after ZQ calibration, mismatch at the typical corner (transistors) | at least 43.2, at most 52.8 | 48.817 | ohm | tt sample 10 | 47.596 | 48.817 | met on the schematic |
-| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.64126 | UI | ss | 0.47057 | 0.64126 | met on the schematic |
-| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.382 | UI | ff | 1.382 | 2.6071 | met on the schematic |
+| Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 | 48.321 | ohm | ff | 48.116 | 48.321 | met on the schematic |
+| Pull-down impedance at VDDQ/3 after ZQ calibration, mismatch at the typical corner (transistors) | at least 43.2, at most 52.8 | 48.781 | ohm | tt sample 10 | 47.767 | 48.781 | met on the schematic |
+| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.72309 | UI | ss | 0.4591 | 0.72309 | met on the schematic |
+| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.3123 | UI | ff | 1.3123 | 3.1394 | met on the schematic |
 | DQS delay largest step, slow corner (transistors) | at most 25 | 15.325 | ps | ss | 15.325 | 15.325 | met on the schematic |
 | DQS delay range, fast corner (transistors) | at least 1 | 1.795 | UI | ff | 1.795 | 1.795 | met on the schematic |
 | DQS delay smallest step, every corner (transistors) | at least 0 | 8.065 | ps | ff | 8.065 | 12.245 | met on the schematic |
@@ -52,9 +52,9 @@ means that no layout is extracted yet. Rows not met stand in signoff/pending wit
 | Vref smallest step, which also makes the codes monotonic (transistors) | at least 4.7 | 6.5516 | mV | ss | 6.5516 | 7.2414 | met on the schematic |
 | Vref largest step, mismatch at the typical corner (transistors) | at most 8.7 | 7.3765 | mV | tt sample 3 | 7.1489 | 7.3765 | met on the schematic |
 | Vref smallest step, mismatch at the typical corner (transistors) | at least 4.7 | 6.4348 | mV | tt sample 10 | 6.4348 | 6.6396 | met on the schematic |
-| Read eye width at an estimated BER of 1e-12, 3 ps rms DQS jitter, 3 mV rms noise at the CTLE input (model) | at least 0.35 | 0.4864 | UI | ss | 0.4864 | 0.7248 | met on the schematic |
-| Widening of the 1e-12 read eye by AF feedback over feedback off (model) | at least 0.05 | -0.1072 | UI | tt | -0.1072 | -0.036 | missed on the schematic |
-| Read eye width at an estimated BER of 1e-12 at 1.866 Gb/s (model, stretch) | at least 0.35 | 0.4087 | UI | ss | 0.4087 | 0.6699 | met on the schematic (stretch) |
+| Read eye width at an estimated BER of 1e-12, 3 ps rms DQS jitter, 3 mV rms noise at the CTLE input (model) | at least 0.35 | 0.6352 | UI | ss | 0.6352 | 0.7712 | met on the schematic |
+| Widening of the 1e-12 read eye by AF feedback over feedback off (model) | at least 0.05 | -0.072 | UI | tt | -0.072 | -0.016 | missed on the schematic |
+| Read eye width at an estimated BER of 1e-12 at 1.866 Gb/s (model, stretch) | at least 0.35 | 0.4366 | UI | ss | 0.4366 | 0.7445 | met on the schematic (stretch) |
 | Self-checking logic bench failures, with a case where calibration can't succeed | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Checks that the logic bench ran | at least 1 | 541 | checks | tt | 541 | 541 | met on the schematic |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -64,20 +64,35 @@ means that no layout is extracted yet. Rows not met stand in signoff/pending wit
 | Worst hold slack of the logic, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| DQ feedback delay at its shortest code, step through the channel, -40 and 105 C (transistors) | at most 0.8 | 0.64126 | UI | ss temp=105 | 0.47057 | 0.64126 | met on the schematic |
-| DQ feedback delay at its longest code, step through the channel, -40 and 105 C (transistors) | at least 1.2 | 1.382 | UI | ff temp=-40 | 1.382 | 3.1606 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, -40 C (transistors) | at most 0.8 | 0.67723 | UI | ss temp=-40 | 0.55777 | 0.67723 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, 105 C (transistors) | at most 0.8 | 0.59652 | UI | tt temp=105 | 0.46069 | 0.59652 | met on the schematic |
+| DQ feedback delay at its longest code, step through the channel, -40 C (transistors) | at least 1.2 | 1.9696 | UI | tt temp=-40 | 1.9696 | 3.0265 | met on the schematic |
+| DQ feedback delay at its longest code, step through the channel, 105 C (transistors) | at least 1.2 | 1.3942 | UI | ff temp=105 | 1.3942 | 2.0714 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart (transistors) | at least 0 | 11.498 | ps | ff | 11.498 | 31.55 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, -40 C (transistors) | at least 0 | 5.71 | ps | ss temp=-40 | 5.71 | 19.76 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, 105 C (transistors) | at least 0 | 11.42 | ps | ff temp=105 | 11.42 | 19.09 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code (transistors) | at most 62.5 | 45.734 | ps | ss | 17.98 | 45.734 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, -40 C (transistors) | at most 62.5 | 54.831 | ps | ss temp=-40 | 26.384 | 54.831 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, 105 C (transistors) | at most 62.5 | 41.25 | ps | ff temp=105 | 38.38 | 41.25 | met on the schematic |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
-| DQS receiver output margin to its threshold as the legs return to idle after the postamble, against the 3-sigma offset, -40 and 105 C (transistors) | at least 45 | 75.791 | mV | ss temp=105 | 75.791 | 221.31 | met on the schematic |
-| AF-CTLE decision offset at 0 V common mode (DQS idle), 3 sigma over mismatch (transistors) | at most 44 | 39.31 | mV | tt, 3sigma of 20 samples | -31.115 | 39.31 | met on the schematic |
-| AF-CTLE decision offset at VDDQ/6 common mode (DQ), 3 sigma over mismatch (transistors) | at most 44 | 39.414 | mV | tt, 3sigma of 20 samples | -31.205 | 39.414 | met on the schematic |
-| AF-CTLE VOS at vs = 0, input-referred, hold sign (transistors) | at least 15, at most 45 | 24.1 | mV | ss | 24.1 | 25.892 | met on the schematic |
-| AF-CTLE VOS at vs = 1, the DQ code, input-referred, hold sign (transistors) | at least 30, at most 60 | 47.541 | mV | ff | 44.053 | 47.541 | met on the schematic |
-| AF-CTLE VOS at vs = 2, input-referred, hold sign (transistors) | at least 50, at most 100 | 71.8 | mV | ss | 71.8 | 75.085 | met on the schematic |
-| AF-CTLE VOS at vs = 3, the DQS code, input-referred, hold sign (transistors) | at least 230, at most 400 | 256.65 | mV | ss | 256.65 | 284.17 | met on the schematic |
-| AF-CTLE VOS at vs = 1 in DQ mode, positive for the DFE sign (transistors) | at least 30 | 43.402 | mV | ss | 43.402 | 50.458 | met on the schematic |
+| DQS receiver output, largest error of a data edge against the settled delay of its direction, burst after 20 ns of idle, -40 and 105 C (transistors) | at most 35 | 9.8725 | ps | ss temp=-40 | 0.5525 | 9.8725 | met on the schematic |
+| DQS receiver output, settled rise delay less settled fall delay, -40 and 105 C (transistors) | at least -30, at most 30 | 15.883 | ps | ff temp=105 | -7.365 | 15.883 | met on the schematic |
+| DQS receiver output margin to its threshold as the legs return to idle after the postamble, against the 3-sigma offset, -40 and 105 C (transistors) | at least 45 | 104.07 | mV | ss temp=105 | 104.07 | 233.1 | met on the schematic |
+| AF-CTLE decision offset at 0 V common mode (DQS idle), 3 sigma about the mean over mismatch, -40 and 105 C (transistors) | at least -38.6, at most 38.6 | 37.209 | mV | ff temp=105, 3sigma of 20 samples | -36.358 | 37.209 | met on the schematic |
+| AF-CTLE decision offset at VDDQ/6 common mode (DQ), 3 sigma about the mean over mismatch, -40 and 105 C (transistors) | at least -38.6, at most 38.6 | 37.123 | mV | ff temp=105, 3sigma of 20 samples | -36.903 | 37.123 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, at the corner's own temperature (transistors) | at least 38.6 | 41.306 | mV | ss | 41.306 | 46.611 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, -40 C (transistors) | at least 38.6 | 39.05 | mV | ss temp=-40 | 39.05 | 39.05 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, 105 C (transistors) | at least 38.6 | 50.175 | mV | ff temp=105 | 50.175 | 50.175 | met on the schematic |
+| AF-CTLE VOS at vs = 0, input-referred, hold sign (transistors) | at least 15, at most 45 | 21.41 | mV | ff | 21.41 | 23.436 | met on the schematic |
+| AF-CTLE VOS at vs = 1, the DQ code, input-referred, hold sign (transistors) | at least 30, at most 60 | 42.652 | mV | ff | 42.652 | 44.127 | met on the schematic |
+| AF-CTLE VOS at vs = 2, input-referred, hold sign (transistors) | at least 50, at most 100 | 68.721 | mV | ff | 68.721 | 70.673 | met on the schematic |
+| AF-CTLE VOS at vs = 3, the DQS code, input-referred, hold sign (transistors) | at least 230, at most 400 | 248.96 | mV | ss | 248.96 | 266.39 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, positive for the DFE sign (transistors) | at least 30 | 41.306 | mV | ss | 41.306 | 46.611 | met on the schematic |
 | Edges of y that the VOS ramps of the AF-CTLE read transient did not produce (transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| lvstl_drv rise delay less fall delay from din to the pad, at -40 and 105 C at each corner, within 0.05 UI (transistors) | at least -31.25, at most 31.25 | -27.57 | ps | ff temp=105 | -27.57 | 19.905 | met on the schematic |
+| lvstl_drv rise delay less fall delay from din to the pad, at -40 and 105 C at each corner, within 0.05 UI (transistors) | at least -31.25, at most 31.25 | -27.156 | ps | ff temp=105 | -27.156 | 20.082 | met on the schematic |
+| lvstl_drv trim room, the least of code 0 above and code 63 below 48 ohm (five pull-down units) and 96 ohm (five pull-up units), each corner at its own temperature (transistors) | at least 8 | 8.404 | % | ff | 8.404 | 26.383 | met on the schematic |
+| lvstl_drv trim room, the least of code 0 above and code 63 below 48 ohm (five pull-down units) and 96 ohm (five pull-up units), -40 and 105 C (transistors) | at least 8 | 8.404 | % | ff temp=-40 | 8.404 | 28.247 | met on the schematic |
 
 The lane's own figures in the same CI run, at each corner (bits compared, errors, write and
 read eye in UI, margins of the sampling point in UI, the model's eye of the same bits and its
@@ -90,16 +105,16 @@ simulated bit):
 | errors | 0 | 0 | 0 |
 | write_errors | 0 | 0 | 0 |
 | read_errors | 0 | 0 | 0 |
-| write_eye_ui | 0.6904 | 0.6824 | 0.6864 |
+| write_eye_ui | 0.6912 | 0.6808 | 0.6896 |
 | write_bit0_edge | 4 | 4 | 4 |
-| eye_width_ui | 0.7344 | 0.636 | 0.7904 |
-| left_margin_ui | 0.12 | 0.0632 | 0.1608 |
-| right_margin_ui | 0.6144 | 0.5728 | 0.6296 |
-| model_eye_width_ui | 0.7688 | 0.7296 | 0.792 |
-| model_eye_error_pct | 4.68 | 14.72 | 0.2 |
-| write_pj_per_bit | 4.8506 | 4.3259 | 5.3499 |
-| read_pj_per_bit | 3.4296 | 3.1399 | 4.0519 |
-| cpu_s_per_bit | 7.77 | 7.36 | 8.17 |
+| eye_width_ui | 0.8088 | 0.7296 | 0.8656 |
+| left_margin_ui | 0.1680 | 0.1328 | 0.2168 |
+| right_margin_ui | 0.6408 | 0.5968 | 0.6488 |
+| model_eye_width_ui | 0.8232 | 0.7640 | 0.8680 |
+| model_eye_error_pct | 1.78 | 4.71 | 0.28 |
+| write_pj_per_bit | 4.8529 | 4.3171 | 5.3461 |
+| read_pj_per_bit | 3.6532 | 3.3162 | 4.4900 |
+| cpu_s_per_bit | 4.47 | 4.20 | 5.09 |
 
 ## The lane
 
