@@ -39,15 +39,17 @@ Vdram vddq 0 {vddq}
 * sweep timing
 * Each slot lasts as long as its slowest code needs at ss. Levels are sampled
 * 575 ps after an input edge at the DRAM, before the output crosses.
-* The sweep's input rests high from the operating point and falls at 0.75 ns,
-* one slot before slot 0, so that every measured edge follows a slot of the
-* other level. A rise straight from the operating point's long low read 31 ps
+* The sweep's input rises at 0.1 ns and falls one slot later, a slot before
+* slot 0, so that every measured edge follows a slot of the other level. With
+* the input resting high the operating point at ss and -40 C converged only
+* by ngspice's transient fallback. A rise straight from the operating point's long low read 31 ps
 * later at ss and fd = 6 than the same code one slot on (980 against 949 ps):
 * 9 ps in the loop comparator and the rest in the level before the offset step,
 * which had settled further than after a slot (design note "fbdelay: every fd
 * code on both edges").
-.param pre=0.75n settle=0.575n
+.param settle=0.575n
 .param slot0=1.5n slot1=1.875n slot2=2.125n slot3=2.375n slot4=2.75n
+.param pre_rise=0.1n pre={pre_rise + slot0}
 .param start={pre + slot0}
 .param rise0={start}
 .param fall0={rise0 + slot0}
@@ -93,13 +95,13 @@ Xleg_up leg_supply leg_gate leg_high 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 * DRAM gates, 50 ps edges
 Vpuc pugc 0 pwl(0 0 {clocked_rise-25p} 0 {clocked_rise+25p} {vdd} {clocked_fall-25p} {vdd} {clocked_fall+25p} 0)
 Vpdc pdgc 0 pwl(0 {vdd} {clocked_rise-25p} {vdd} {clocked_rise+25p} 0 {clocked_fall-25p} 0 {clocked_fall+25p} {vdd})
-Vpu pug 0 pwl(0 {vdd} {pre-25p} {vdd} {pre+25p} 0
+Vpu pug 0 pwl(0 0 {pre_rise-25p} 0 {pre_rise+25p} {vdd} {pre-25p} {vdd} {pre+25p} 0
 + {rise0-25p} 0 {rise0+25p} {vdd} {fall0-25p} {vdd} {fall0+25p} 0
 + {rise1-25p} 0 {rise1+25p} {vdd} {fall1-25p} {vdd} {fall1+25p} 0
 + {rise2-25p} 0 {rise2+25p} {vdd} {fall2-25p} {vdd} {fall2+25p} 0
 + {rise3-25p} 0 {rise3+25p} {vdd} {fall3-25p} {vdd} {fall3+25p} 0
 + {rise4-25p} 0 {rise4+25p} {vdd} {fall4-25p} {vdd} {fall4+25p} 0)
-Vpd pdg 0 pwl(0 0 {pre-25p} 0 {pre+25p} {vdd}
+Vpd pdg 0 pwl(0 {vdd} {pre_rise-25p} {vdd} {pre_rise+25p} 0 {pre-25p} 0 {pre+25p} {vdd}
 + {rise0-25p} {vdd} {rise0+25p} 0 {fall0-25p} 0 {fall0+25p} {vdd}
 + {rise1-25p} {vdd} {rise1+25p} 0 {fall1-25p} 0 {fall1+25p} {vdd}
 + {rise2-25p} {vdd} {rise2+25p} 0 {fall2-25p} 0 {fall2+25p} {vdd}

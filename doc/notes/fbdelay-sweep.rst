@@ -68,43 +68,48 @@ the operating point's long low. A deck of that slice alone (hand run at ss, 2026
 /work/runs/fd-hist) put 9 ps of it in the loop comparator (the output crossing to the ramp's
 start, 288 against 279 ps) and none in the ramp (trip 310 against 311 ps, qd 512 against 515
 ps); the rest lies in the level before the offset step, which had settled further than after a
-slot, so the middle of the step came later. The sweep's input now rests high from the operating
-point and falls at 0.75 ns, one slot before slot 0, so that every measured edge follows a slot
-of the other level, as in a burst. The first rising decision of a read after a long idle is
+slot, so the middle of the step came later. The sweep's input now rises at 0.1 ns and falls one slot
+later, a slot before slot 0, so that every measured edge follows a slot of the other level, as
+in a burst. The first rising decision of a read after a long idle is
 that much later on this cell; the model's offset step tail (design review T10) is where it
 belongs.
 
 With both changes (``signoff sim signoff/orgalow.toml fbdelay --corner tt,ss,ff``, 2026-12-21,
-run folder /work/runs/fb-all, not kept) every fd row is met at every corner and both
+run folder /work/runs/fbop-all, not kept) every fd row is met at every corner and both
 temperature ends:
 
 =========  =========  =========  ===========  ============  ===============
 corner     fd 0, ps   fd 1, ps   fd 31, ps    least step    largest
            rise/fall  rise/fall  rise/fall    ps (codes)    rise - fall, ps
 =========  =========  =========  ===========  ============  ===============
-tt, 27 C   286 / 304  547 / 533  1255 / 1237  19.8 (21-22)  18.5 (fd 19)
-tt, -40 C  273 / 299  519 / 516  1203 / 1197  19.8 (21-22)  -26.4 (fd 0)
-tt, 105 C  305 / 315  586 / 553  1300 / 1264  19.1 (21-22)  38.4 (fd 21)
-ss, 105 C  369 / 382  742 / 706  1951 / 1918  31.5 (21-22)  45.7 (fd 19)
-ss, -40 C  330 / 385  670 / 683  1840 / 1857  5.7 (18-19)   -54.8 (fd 0)
-ff, -40 C  219 / 225  405 / 396  812 / 794    11.5 (2-3)    18.0 (fd 31)
-ff, 105 C  252 / 253  470 / 433  891 / 851    11.4 (21-22)  41.2 (fd 24)
+tt, 27 C   289 / 303  551 / 527  1255 / 1237  19.8 (21-22)  24.3 (fd 2)
+tt, -40 C  275 / 298  520 / 510  1203 / 1198  19.7 (21-22)  -23.7 (fd 0)
+tt, 105 C  309 / 309  589 / 546  1300 / 1264  19.2 (21-22)  43.1 (fd 2)
+ss, 105 C  375 / 379  747 / 700  1952 / 1918  31.6 (21-22)  50.2 (fd 4)
+ss, -40 C  337 / 381  668 / 666  1840 / 1854  34.1 (21-22)  -43.5 (fd 0)
+ff, -40 C  222 / 222  406 / 391  813 / 794    11.5 (21-22)  18.7 (fd 29)
+ff, 105 C  256 / 248  474 / 429  891 / 850    11.5 (21-22)  45.9 (fd 12)
 =========  =========  =========  ===========  ============  ===============
 
 ss runs at 105 C and ff at -40 C, so each row's cold partner runs tt and ss at -40 C and its hot
 partner tt and ff at 105 C, and the seven runs cover both ends at every corner. Before, a row at
-both temperature ends ran ss at 105 C and ff at -40 C a second time, nine runs in all. fb_delay_min is 0.7231 UI at ss (limit at most 0.8) and fb_delay_max 1.3123 UI at ff (at
+both temperature ends ran ss at 105 C and ff at -40 C a second time, nine runs in all. fb_delay_min is 0.7228 UI at ss (limit at most 0.8) and fb_delay_max 1.3123 UI at ff (at
 least 1.2). Those two rows judge only the ends of the range. Between fd = 0, the direct pair,
-and fd = 1 the ramp's own start adds a jump: at ss and 105 C fd = 0 gives 0.59 and 0.61 UI in the
-sweep and fd = 1 gives 1.19 and 1.13 UI, so nothing from 0.8 to 1.13 UI can be set there, where
+and fd = 1 the ramp's own start adds a jump: at ss and 105 C fd = 0 gives 0.60 and 0.61 UI in the
+sweep and fd = 1 gives 1.20 and 1.12 UI, so nothing from 0.8 to 1.12 UI can be set there, where
 the specification asks for a delay programmable over 0.8 to 1.2 UI. At tt fd = 1 is 0.85 to 0.88
 UI and at ff 0.63 to 0.65 UI. This stands in signoff/pending as fd-range-ss.
 
 In the CI run at f405b92 (2026-12-21) signoff noted that the operating point of the run at ss
-and -40 C converged only by ngspice's transient fallback, after gmin and source stepping failed,
-which it had not done before the sweep's input rested high. The run's figures agree with the
-earlier ones there (min_ui 0.677 UI against 0.674 before the change). That operating point is
-not mended yet.
+and -40 C converged only by ngspice's transient fallback, after gmin and source stepping failed.
+The sweep's input then rested high from the operating point and fell at 0.75 ns. That run gave
+a least step of 5.7 ps (fd 18 to 19) and a largest rise-fall difference of -54.8 ps there. With
+the input low at the operating point, rising at 0.1 ns and falling a slot later, the operating
+point converges at every corner, and at ss and -40 C the least step is 34.1 ps and the largest
+difference -43.5 ps (run folder /work/runs/fbop-all above). The slot 0 of the sweep still reads
+the rising delay about 11 ps later than the slot after it at fd 6 and ss (961 against 949 ps),
+so the rising delays of fd 1 to 5 at ss, which only slot 0 measures, carry a little of the
+history of the start.
 
 What did not work
 -----------------
