@@ -647,6 +647,7 @@ class Floor:
                     places = places + [spine_x[net]]
                     layout.square("via3", spine_x[net], y, 0.2)
                 x0, x1 = min(places) - 0.2, max(places) + 0.2
+                x1 = max(x1, x0 + 0.7)  # met3 area
                 layout.box("met3", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
                 if net in ports and net not in labelled:
                     layout.label("met3", net, x0 + 0.2, y)
