@@ -282,16 +282,37 @@ def draw_island(layout, island, left, y0, columns):
     licon_start = y0 + (w - 0.17 - (count - 1) * 0.34) / 2
     mcons = int((w - 0.25 - 0.17) / 0.36 + 1e-6) + 1
     mcon_start = y0 + (w - 0.17 - (mcons - 1) * 0.36) / 2
+    # An island of one source and one drain net gets a met1 strap for each, so that it
+    # needs two columns rather than one a strip. The sources join below the fingers.
+    nets = list(dict.fromkeys(island.strips))
+    strapped = len(island.strips) > 2 and len(nets) == 2 and all(
+        net == nets[index % 2] for index, net in enumerate(island.strips))
+    mcon_end = mcon_start + (mcons - 1) * 0.36 + 0.17
+    places = collections.defaultdict(list)
     for index, net in enumerate(island.strips):
         x = diff_left + index * (SD + l) + SD / 2
+        places[net].append(x)
         for k in range(count):
             layout.box("licon", x - 0.085, licon_start + k * 0.34, x + 0.085, licon_start + k * 0.34 + 0.17)
         layout.box("li", x - 0.165, y0 + 0.085, x + 0.165, y0 + w - 0.085, net)
         for k in range(mcons):
             layout.box("mcon", x - 0.085, mcon_start + k * 0.36, x + 0.085, mcon_start + k * 0.36 + 0.17)
-        layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
-        layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
-        columns.append(Column(x, y0 + w + 0.14, net))
+        if not strapped:
+            layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
+            layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
+            columns.append(Column(x, y0 + w + 0.14, net))
+        elif net == nets[0]:
+            layout.box("met1", x - 0.145, y0 - 0.62, x + 0.145, mcon_end + 0.06, net)
+        else:
+            layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.52, net)
+    if strapped:
+        source, drain = places[nets[0]], places[nets[1]]
+        layout.box("met1", source[0] - 0.145, y0 - 0.62, source[-1] + 0.145, y0 - 0.3, nets[0])
+        layout.square("via1", source[0], y0 - 0.46, 0.15)
+        columns.append(Column(source[0], y0 - 0.62, nets[0]))
+        layout.box("met1", drain[0] - 0.145, y0 + w + 0.2, drain[-1] + 0.145, y0 + w + 0.52, nets[1])
+        layout.square("via1", drain[0], y0 + w + 0.36, 0.15)
+        columns.append(Column(drain[0], y0 + w + 0.2, nets[1]))
     return diff_right
 
 
@@ -561,9 +582,14 @@ class Floor:
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         count = collections.Counter(column.net for column in columns)
         nets = sorted(count, key=lambda net: (net not in SENSITIVE, -count[net], net))
-        self.rows.append((name, columns, channel, nets))
+        # a loaded net keeps the track above its own empty, against coupling
+        offsets, height = {}, 0.0
+        for net in nets:
+            offsets[net] = height
+            height += TRACK_PITCH * (2 if net in SENSITIVE else 1)
+        self.rows.append((name, columns, channel, offsets))
         self.right = max(self.right, right)
-        self.y = channel + len(nets) * TRACK_PITCH + 1.0
+        self.y = channel + height + 1.0
 
     def resistor_row(self, name, lanes, placer):
         layout = self.layout
@@ -621,8 +647,8 @@ class Floor:
 
     def channels(self, ports):
         layout = self.layout
-        track_ys = [{net: channel + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(nets)}
-                    for _, _, channel, nets in self.rows]
+        track_ys = [{net: channel + TRACK / 2 + offset for net, offset in offsets.items()}
+                    for _, _, channel, offsets in self.rows]
         heights = collections.defaultdict(list)
         xs = collections.defaultdict(list)
         for (_, columns, _, _), track_y in zip(self.rows, track_ys):
