@@ -695,11 +695,12 @@ class Floor:
                 x = snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
                 if x < 1.0 or x > self.right:
                     continue
-                if all(abs(x - other) >= SPINE_PITCH or high < bottom or low > top for other, bottom, top in placed):
+                if all(abs(x - other) >= SPINE_PITCH * (2 if net in SENSITIVE or loaded else 1) or high < bottom or low > top
+                       for other, bottom, top, loaded in placed):
                     break
             else:
                 raise SystemExit(f"error: no room for the spine of {net}")
-            placed.append((x, low, high))
+            placed.append((x, low, high, net in SENSITIVE))
             spine_x[net] = x
         return spine_x
 
