@@ -504,32 +504,43 @@ class Placer:
         return [island for name in names for island in self.units(name)]
 
 
+def comparator_pfets(placer):
+    p = placer
+    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm") + p.units("Xkz")
+            + p.units("Xqb.Xp") + p.units("Xcbf.Xp") + p.units("Xq.Xp") + p.units("Xrsi.Xp") + p.units("Xpk")
+            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xyb.Xp"))
+
+
+def comparator_nfets(placer):
+    p = placer
+    return (p.pair("Xka", "Xkb", "DABBAD", fingers=1) + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
+            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn") + p.units("Xrsi.Xn")
+            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xyb.Xn")
+            + p.dummy("n", 1, 0.15)
+            + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
+            + p.dummy("n", 1, 0.15)
+            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+            + p.units("Xkt", fingers=20) + p.units("Xkg"))
+
+
 def analog_pfets(placer):
     p = placer
-    return (p.units("Xbias") + p.units("Xot") + p.units("Xpm") + p.units("Xpn") + p.units("Xpk")
-            + p.pair("Xcp", "Xcm", "AB")
-            + p.pair("Xoa", "Xob", "DABBAD", fingers=1)
-            + p.units("Xkz") + p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm")
-            + p.shared("Xt1a", "Xt1b", 12)
-            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=2)
+    return (p.pair("Xm2a", "Xm2b", "DABABABD", fingers=2)
             + p.units("Xt2", fingers=24)
-            + p.pair("Xm2a", "Xm2b", "DABABABD", fingers=2))
+            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=2)
+            + p.shared("Xt1a", "Xt1b", 12)
+            + p.units("Xbias") + p.units("Xot") + p.units("Xpm") + p.units("Xpn")
+            + p.pair("Xcp", "Xcm", "AB")
+            + p.pair("Xoa", "Xob", "DABBAD", fingers=1))
 
 
 def analog_nfets(placer):
     p = placer
-    return (p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1") + p.units("Xu3")
+    return (p.pair("Xsa", "Xsb", "ABBA")
+            + p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1") + p.units("Xu3")
             + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
-            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
             + p.units("Xct") + p.pair("Xca", "Xcb", "DABD") + p.units("Xcn") + p.pair("Xom", "Xon", "AB")
-            + p.units("Xkg") + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
-            + p.units("Xkt", fingers=20)
-            + p.dummy("n", 1, 0.15)
-            + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
-            + p.dummy("n", 1, 0.15)
-            + p.pair("Xsa", "Xsb", "ABBA")
-            + p.units("Xor")
-            + p.pair("Xka", "Xkb", "DABBAD", fingers=1))
+            + p.units("Xor"))
 
 
 def wrap(islands, limit):
@@ -726,12 +737,17 @@ def build(output):
 
     # Capacitors at the bottom, since no spine may cross their met4. The CTLE's rows
     # sit next to each other at the top.
+    # The comparator, the decision inverters and the offset pairs get two short rows of
+    # their own, so that the loop's nodes (c, kp, kn, q, qb) have short columns.
+    compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
     analog_n, analog_p = analog_nfets(placer), analog_pfets(placer)
     floor.mim_row("capacitors", placer)
     for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
         floor.mos_row(f"logic nfets {index}", row)
     for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
         floor.mos_row(f"logic pfets {index}", row)
+    floor.mos_row("comparator nfets", compare_n)
+    floor.mos_row("comparator pfets", compare_p)
     floor.mos_row("analog nfets", analog_n)
     floor.mos_row("analog pfets", analog_p)
     floor.resistor_row("resistors", [

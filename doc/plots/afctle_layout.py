@@ -34,5 +34,7 @@ for (number, datatype), colour, pattern in STYLE:
     layer.width = 0
     view.insert_layer(view.end_layers(), layer)
 view.zoom_fit()
-view.save_image(str(target), 900, 1000)
+box = view.active_cellview().cell.dbbox()
+height = 1000
+view.save_image(str(target), round(height * box.width() / box.height()) + 20, height)
 print(f"{target}: {target.stat().st_size // 1024} kB")
