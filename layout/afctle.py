@@ -754,8 +754,8 @@ def build(output):
         [("Xros", 0.0)],
         [("Xrr1", 0.8)],
         [("Xrr2", 1.6), ("Xrr3", 77.0)],
-        [("Xrfa", 2.4), ("Xr1a", 40.0), ("Xrla", 66.0), ("Xrs", 83.2)],
-        [("Xrfb", 3.2), ("Xr1b", 40.8), ("Xrlb", 66.8)],
+        [("Xrla", 2.4), ("Xrfa", 20.0), ("Xr1a", 58.8), ("Xrs", 83.2)],
+        [("Xrlb", 3.2), ("Xrfb", 20.8), ("Xr1b", 59.6)],
     ], placer)
 
     left = sorted(set(devices) - placer.used)
