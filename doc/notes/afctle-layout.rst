@@ -1,0 +1,241 @@
+AF-CTLE layout
+==============
+
+The DQ AF-CTLE is drawn by layout/afctle.py (``make layout``), which writes
+build/gds/afctle.gds with gdstk. The script reads cells/afctle.spice, flattens
+it through the private subcircuits (246 devices) and draws every device at the
+schematic's own w and l. A device with several fingers may be split into
+islands of fewer fingers, since LVS merges parallel devices. The layout is
+judged by signoff/afctle.toml, a configuration of kind analog for this one
+cell.
+
+.. figure:: ../plots/afctle_layout.png
+
+   The drawn AF-CTLE, capacitors at the bottom and resistors at the top
+   (doc/plots/afctle_layout.py draws it from the GDS).
+
+Floorplan
+---------
+
+The devices sit in eight rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - capacitors
+     - the two fd banks (ramp_rise, ramp_fall), Xcs and Xcog
+   * - logic nfets
+     - the fd and select gates, the ramps, the sense inverters and keepers
+   * - logic pfets
+     - the same gates' pfets and the bank switches
+   * - comparator nfets
+     - Xka, Xkb, Xkd, Xkl, Xkr, Xkt, Xkg, the decision inverters (Xqb, Xcbf,
+       Xq, Xrsi), Xfs, Xy, Xyb, the offset pairs and their tail switches
+   * - comparator pfets
+     - Xkp, Xkq, Xko, Xkm, Xkz, Xpk and the same inverters' pfets
+   * - analog nfets
+     - output sinks, offset reference and size, common-mode loop
+   * - analog pfets
+     - both CTLE stages and their tails, bias, offset OTA
+   * - resistors
+     - every res_high_po, lying along x
+
+Each transistor is an island of fingers with its gates joined by a poly bar
+below the diffusion. In an island of one source and one drain net, the
+sources join on a met1 strap below the fingers and the drains on one above.
+Each gate bar, strap (or strip, in the other islands), resistor head and
+capacitor plate goes up on its own met2 column into a channel above its row,
+where each net of the row has one met3 track. A net that reaches more than
+one row joins on a met4 spine, placed as near the middle of that net's
+columns as the spines before it allow. The capacitor row is at the bottom
+because the MIM top plates use met4, so no spine may cross it.
+
+The loaded nets (the CTLE's inner and output nodes, the comparator's, the
+decisions and the ramps) get the lowest tracks of each channel with an empty
+track above each, and their spines keep an extra pitch from every other
+spine. The comparator and the decision path have short rows of their own, so
+that c, kp, kn, q and qb do not climb past the 22.5 um fingers of the CTLE's
+tails.
+
+Every transistor row is closed by a tap ring (ptap around nfets, ntap inside
+the nwell around pfets), and the resistors have a ptap ring of their own.
+Magic's latch-up rule (a tap within 15 um of every diffusion) holds with the
+rings alone.
+
+The fd banks keep the schematic's unit capacitor (2 x 1.5 um). Bit k has 2^k
+units on one met3 bottom plate, the five plates are stacked, and one met4
+strap joins the top plates of the bank.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - Xm1a, Xm1b (input pair)
+     - two-finger units, D A B B A D (common centroid, dummies at both ends)
+   * - Xt1a, Xt1b (split tails)
+     - one island of 12 fingers, drains alternating sa and sb (interdigitated)
+   * - Xm2a, Xm2b (second stage)
+     - two-finger units, D A B A B A B D
+   * - Xoa, Xob (offset OTA)
+     - D A B B A D
+   * - Xkp, Xkq (comparator loads)
+     - D A B B A D
+   * - Xka, Xkb (comparator pair, lvt)
+     - D A B B A D, lvt dummies
+   * - Xsa, Xsb (output sinks)
+     - A B B A
+   * - Xca, Xcb (common-mode error pair)
+     - D A B D
+   * - Xdp to Xhn (offset pairs)
+     - side by side in pairs, one dummy at each end of the group
+   * - Xrfa/Xrfb, Xr1a/Xr1b, Xrla/Xrlb
+     - on neighbouring lanes, 0.8 um apart in x
+
+A dummy has its gate, source and drain on its own supply, so LVS drops it.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck (sky130A_mr.drc)
+     - 0 errors
+   * - DRC, Magic's full rules
+     - 0 errors
+   * - LVS (Magic extraction, compared after merging parallel devices)
+     - 246 devices and 19 ports match
+   * - area (afctle.area_um2)
+     - 47,393 um2 (144.3 x 328.4 um)
+   * - wiring capacitance (afctle.wiring_fF)
+     - 3,305 fF
+   * - planted fault (tests/faults/afctle-lvs-break.patch)
+     - caught by LVS
+
+These come from ``signoff run signoff/afctle.toml --only drc,lvs,pex`` and
+``--only faults`` on 2026-12-21, on the layout as committed with this note.
+
+Before it writes the GDS, the script checks its own drawing. Shapes of two
+nets on one metal must keep that metal's spacing, and the metal of every net
+must come out in one piece through its vias. That check does not model the
+licons, which is why the planted fault leaves out a licon. The patch drops
+the licon under the gate contact on cm, so the gate of Xca floats.
+
+Parasitics
+----------
+
+The extraction is capacitance only (``signoff extract signoff/afctle.toml
+afctle``, 2026-12-21). The schematic's estimated wire loads (3 fF on xa, xb, q,
+qb and the two ramps, 1 fF on c) were taken out of cells/afctle.spice, since
+the extracted netlist carries the real wiring. Magic finds far more than
+those estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance (fF)
+     - Largest parts
+   * - outp, outn
+     - 74, 68
+     - 18 to VSS, 15.5 between them, 9 to s2
+   * - xa, xb
+     - 46, 46
+     - 8.5 between them
+   * - sa, sb
+     - 78, 81
+     - 9.6 between them
+   * - s2
+     - 108
+     - 41 to VDD, 30 to ib
+   * - c
+     - 23
+     - 9 to VSS, 7 to VDD
+   * - kp, kn
+     - 28, 24
+     -
+   * - q, qb
+     - 23, 62
+     - 21 to VSS, 12 to VDD (qb)
+   * - ramp_rise, ramp_fall
+     - 56, 53
+     - 17 to VSS, 7 to the bit-4 plate
+
+Most of it lies in the met2 columns and in the tracks and spines of nets that
+reach several rows. Rows hold one kind of device, so the CTLE's output nodes
+reach four of them (analog pfets, analog nfets, comparator nfets and
+resistors). The met4 strap that joins a bank's top plates also crosses its
+bottom plates between the units, which is where the 7 fF to the bit-4 plate
+comes from.
+
+Feedback delay on the extracted netlist
+---------------------------------------
+
+The whole configuration (``signoff run signoff/afctle.toml``, 2026-12-21, tt,
+ss and ff) ran once, on an earlier layout of this note's floorplan but
+without the comparator rows. Its loop nodes carried c 54 fF, kp 58 fF, kn 50 fF,
+q 38 fF, qb 68 fF, outp 81 fF and outn 77 fF. The fbdelay bench gave no figure
+at any corner, so fb_delay_min and fb_delay_max both fail. At every corner
+the bench stopped on its own checks (59 error lines at tt, 76 at ss and 47 at
+ff), and those read at tt are the sweep group's settle checks. At tt the clocked group measured 836 ps rising and 821 ps falling
+at fd 0, 1.34 and 1.31 UI against the 0.8 UI limit, and 2.82 and 2.72 ns at
+fd 31. The decision node c is charged by the comparator's output mirrors, so
+its 54 fF of wiring against the 1 fF estimate is the likeliest main cause.
+
+The comparator rows, moving Xfs, Xy and Xyb beside them, and the resistor
+moves below brought c to 23 fF, kp to 28 fF, kn to 24 fF, q to 23 fF, qb to
+62 fF and outp to 74 fF. The committed layout has not been simulated. The
+configuration was to run only once, so fbdelay on this layout is still to
+be run.
+
+Signoff judges a row of an analog configuration on the extracted netlist only
+when every cell of its bench is drawn. The fbdelay bench also holds sa_latch
+and bias_gen, which have no layout, so fb_delay_min and fb_delay_max fail with
+"has no layout yet" whatever their values. The values are then judged in the
+items fb_delay_min/schematic and fb_delay_max/schematic, which simulate the
+extracted AF-CTLE with the schematics of the other two cells.
+
+Design failures on the way
+--------------------------
+
+Open top plate in the fd banks
+  The met4 strap that joins the top plates of a bank stopped 0.6 um short of
+  the pad that takes it down to its column, so ramp_rise and ramp_fall each
+  came out in two pieces in the script's own check. The strap now runs up to
+  the pad. No tool run saw the open layout.
+
+met3 minimum area
+  The first DRC run (``signoff run signoff/afctle.toml --only drc,lvs``,
+  2026-12-21) gave 35 KLayout errors (m3.6) and 105 Magic errors (met3.6).
+  A net with one column in a row had a track only 0.4 x 0.4 um, which is
+  0.16 um2 against 0.24 um2. Every track is now at least 0.7 um long, and the
+  next run gave no errors. LVS matched at the first run.
+
+Coupling between the loaded nets
+  The first extraction (2026-12-21) gave outp 92 fF, 24 fF of it to outn, xa
+  and xb 17 fF to each other and c 14 fF to rstbar. At that point every source
+  and drain strip had its own column, neighbouring tracks sat 0.3 um apart and
+  spines 0.4 um apart. The straps, the empty track above each loaded net and
+  the extra pitch between spines brought those figures to 81 fF, 15 fF, 10 fF
+  and 9 fF.
+
+Feedback loop too slow on the extracted netlist
+  Described in the section above. The fix so far is the comparator rows, and
+  Xrla now lies beside Xrfa so that outp's track in the resistor row is 18 um
+  rather than 64 um. A layout that groups the CTLE's output devices, the
+  comparator and the decision path in one block would take outp, c and qb
+  further down. Each of those nets now reaches three or four rows.
+
+Planted fault that the build refused
+  The first patch for the LVS fault left out the via2 under the bottom plate of
+  Xcs. The script's own check found sb in two pieces and refused to write the
+  GDS, so the fault's build would fail and signoff would not count the fault
+  as caught. The patch now leaves out a licon, which the script does not model.
