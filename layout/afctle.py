@@ -505,22 +505,24 @@ class Placer:
 
 
 def comparator_pfets(placer):
+    # Fingers of about 4 um keep these rows low, and the mirrors' fingers equal to Xkp's units.
     p = placer
-    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm") + p.units("Xkz")
-            + p.units("Xqb.Xp") + p.units("Xcbf.Xp") + p.units("Xq.Xp") + p.units("Xrsi.Xp") + p.units("Xpk")
+    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko", fingers=4) + p.units("Xkm", fingers=2) + p.units("Xkz")
+            + p.units("Xqb.Xp", fingers=2) + p.units("Xcbf.Xp") + p.units("Xq.Xp") + p.units("Xrsi.Xp")
+            + p.units("Xpk", fingers=2)
             + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xyb.Xp"))
 
 
 def comparator_nfets(placer):
     p = placer
-    return (p.pair("Xka", "Xkb", "DABBAD", fingers=1) + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
+    return (p.pair("Xka", "Xkb", "DABBAD", fingers=1) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
             + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn") + p.units("Xrsi.Xn")
             + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xyb.Xn")
             + p.dummy("n", 1, 0.15)
             + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
             + p.dummy("n", 1, 0.15)
             + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-            + p.units("Xkt", fingers=20) + p.units("Xkg"))
+            + p.units("Xkt", fingers=40) + p.units("Xkg", fingers=2))
 
 
 def analog_pfets(placer):
