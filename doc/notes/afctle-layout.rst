@@ -114,9 +114,9 @@ Checks
    * - LVS (Magic extraction, compared after merging parallel devices)
      - 246 devices and 19 ports match
    * - area (afctle.area_um2)
-     - 47,393 um2 (144.3 x 328.4 um)
+     - 46,167 um2 (144.3 x 319.9 um)
    * - wiring capacitance (afctle.wiring_fF)
-     - 3,305 fF
+     - 3,250 fF
    * - planted fault (tests/faults/afctle-lvs-break.patch)
      - caught by LVS
 
@@ -145,26 +145,26 @@ those estimates:
      - Wiring capacitance (fF)
      - Largest parts
    * - outp, outn
-     - 74, 68
-     - 18 to VSS, 15.5 between them, 9 to s2
+     - 71, 65
+     - 17.5 to VSS, 15 between them, 9 to s2
    * - xa, xb
      - 46, 46
      - 8.5 between them
    * - sa, sb
-     - 78, 81
-     - 9.6 between them
+     - 77, 80
+     - 10 between them
    * - s2
      - 108
      - 41 to VDD, 30 to ib
    * - c
-     - 23
-     - 9 to VSS, 7 to VDD
+     - 21
+     - 8 to VSS, 7 to VDD
    * - kp, kn
-     - 28, 24
+     - 23, 20
      -
    * - q, qb
-     - 23, 62
-     - 21 to VSS, 12 to VDD (qb)
+     - 20, 58
+     - 24 to VSS, 10 to VDD (qb)
    * - ramp_rise, ramp_fall
      - 56, 53
      - 17 to VSS, 7 to the bit-4 plate
@@ -190,9 +190,9 @@ at fd 0, 1.34 and 1.31 UI against the 0.8 UI limit, and 2.82 and 2.72 ns at
 fd 31. The decision node c is charged by the comparator's output mirrors, so
 its 54 fF of wiring against the 1 fF estimate is the likeliest main cause.
 
-The comparator rows, moving Xfs, Xy and Xyb beside them, and the resistor
-moves below brought c to 23 fF, kp to 28 fF, kn to 24 fF, q to 23 fF, qb to
-62 fF and outp to 74 fF. The committed layout has not been simulated. The
+The comparator rows (with fingers of about 4 um, so that they stay low),
+moving Xfs, Xy and Xyb beside them, and the resistor moves below brought c to
+21 fF, kp to 23 fF, kn to 20 fF, q to 20 fF, qb to 58 fF and outp to 71 fF. The committed layout has not been simulated. The
 configuration was to run only once, so fbdelay on this layout is still to
 be run.
 
