@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-# AF-CTLE layout on SKY130, written to build/gds/afctle.gds (python3 layout/afctle.py [out.gds])
-#
-# Devices are drawn in rows of islands, one island being a set of fingers with one gate.
-# Every source, drain, gate, resistor head and capacitor plate is brought up on its own
-# met2 column into a channel above its row, where each net has one met3 track. Nets that
-# reach more than one row join on met4 spines to the right of the rows.
+# AF-CTLE layout, written to build/gds/afctle.gds (the design note "AF-CTLE layout" has its floorplan)
 
 import collections
 import dataclasses
@@ -25,7 +20,7 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44),
 }
-TEXT = {"met3": (70, 5), "met4": (71, 5)}
+TEXT = {"met3": (70, 5)}
 
 # spacing between shapes of different nets, for the check before writing
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
@@ -248,7 +243,6 @@ class Island:
     l: float
     gate: str
     strips: list        # nets of the source and drain strips, left to right
-    dummy: bool = False
 
 
 def island_width(island):
@@ -442,7 +436,7 @@ def draw_bank(layout, units, x, y, columns):
 
 def bits(units):
     groups = collections.defaultdict(list)
-    for bit, device in ((bit, device) for bit, device in units):
+    for bit, device in units:
         groups[bit].append(device)
     return [(bit, groups[bit][0].nets[1], groups[bit]) for bit in sorted(groups)]
 
@@ -483,7 +477,7 @@ class Placer:
             elif letter == "B":
                 out.append(other.pop())
             else:
-                out.append(Island(template.kind, template.lvt, template.w, template.l, supply, [supply, supply], True))
+                out.append(Island(template.kind, template.lvt, template.w, template.l, supply, [supply, supply]))
         return out
 
     def shared(self, a, b, fingers):
@@ -497,7 +491,7 @@ class Placer:
 
     def dummy(self, kind, w, l, lvt=False):
         supply = "VDD" if kind == "p" else "VSS"
-        return [Island(kind, lvt, w, l, supply, [supply, supply], True)]
+        return [Island(kind, lvt, w, l, supply, [supply, supply])]
 
     def rest(self, kind):
         names = [name for name, device in self.devices.items() if name not in self.used and device.kind == kind]
@@ -737,10 +731,9 @@ def build(output):
     layout = Layout("afctle")
     floor = Floor(layout)
 
-    # Capacitors at the bottom, since no spine may cross their met4. The CTLE's rows
-    # sit next to each other at the top.
-    # The comparator, the decision inverters and the offset pairs get two short rows of
-    # their own, so that the loop's nodes (c, kp, kn, q, qb) have short columns.
+    # Capacitors at the bottom, since no spine may cross their met4. The comparator, the
+    # decision inverters and the offset pairs get two short rows of their own, so that the
+    # loop's nodes (c, kp, kn, q, qb) have short columns, and the CTLE's rows lie above them.
     compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
     analog_n, analog_p = analog_nfets(placer), analog_pfets(placer)
     floor.mim_row("capacitors", placer)
@@ -771,7 +764,7 @@ def build(output):
     problems += [f"{net} is in {count} pieces" for net, count in sorted(layout.pieces().items())]
     if problems:
         print("\n".join(problems[:40]), file=sys.stderr)
-        raise SystemExit(f"error: {len(problems)} spacing problems")
+        raise SystemExit(f"error: {len(problems)} problems in the drawing")
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("afctle", unit=1e-6, precision=1e-9)
