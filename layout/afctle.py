@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-# AF-CTLE layout on SKY130, written to build/gds/afctle.gds (python3 layout/afctle.py [out.gds])
-#
-# Devices are drawn in rows of islands, one island being a set of fingers with one gate.
-# Every source, drain, gate, resistor head and capacitor plate is brought up on its own
-# met2 column into a channel above its row, where each net has one met3 track. Nets that
-# reach more than one row join on met4 spines to the right of the rows.
+# AF-CTLE layout, written to build/gds/afctle.gds (the design note "AF-CTLE layout" has its floorplan)
 
 import collections
 import dataclasses
@@ -25,7 +20,7 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44),
 }
-TEXT = {"met3": (70, 5), "met4": (71, 5)}
+TEXT = {"met3": (70, 5)}
 
 # spacing between shapes of different nets, for the check before writing
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
@@ -248,7 +243,6 @@ class Island:
     l: float
     gate: str
     strips: list        # nets of the source and drain strips, left to right
-    dummy: bool = False
 
 
 def island_width(island):
@@ -282,16 +276,37 @@ def draw_island(layout, island, left, y0, columns):
     licon_start = y0 + (w - 0.17 - (count - 1) * 0.34) / 2
     mcons = int((w - 0.25 - 0.17) / 0.36 + 1e-6) + 1
     mcon_start = y0 + (w - 0.17 - (mcons - 1) * 0.36) / 2
+    # An island of one source and one drain net gets a met1 strap for each, so that it
+    # needs two columns rather than one a strip. The sources join below the fingers.
+    nets = list(dict.fromkeys(island.strips))
+    strapped = len(island.strips) > 2 and len(nets) == 2 and all(
+        net == nets[index % 2] for index, net in enumerate(island.strips))
+    mcon_end = mcon_start + (mcons - 1) * 0.36 + 0.17
+    places = collections.defaultdict(list)
     for index, net in enumerate(island.strips):
         x = diff_left + index * (SD + l) + SD / 2
+        places[net].append(x)
         for k in range(count):
             layout.box("licon", x - 0.085, licon_start + k * 0.34, x + 0.085, licon_start + k * 0.34 + 0.17)
         layout.box("li", x - 0.165, y0 + 0.085, x + 0.165, y0 + w - 0.085, net)
         for k in range(mcons):
             layout.box("mcon", x - 0.085, mcon_start + k * 0.36, x + 0.085, mcon_start + k * 0.36 + 0.17)
-        layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
-        layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
-        columns.append(Column(x, y0 + w + 0.14, net))
+        if not strapped:
+            layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
+            layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
+            columns.append(Column(x, y0 + w + 0.14, net))
+        elif net == nets[0]:
+            layout.box("met1", x - 0.145, y0 - 0.62, x + 0.145, mcon_end + 0.06, net)
+        else:
+            layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.52, net)
+    if strapped:
+        source, drain = places[nets[0]], places[nets[1]]
+        layout.box("met1", source[0] - 0.145, y0 - 0.62, source[-1] + 0.145, y0 - 0.3, nets[0])
+        layout.square("via1", source[0], y0 - 0.46, 0.15)
+        columns.append(Column(source[0], y0 - 0.62, nets[0]))
+        layout.box("met1", drain[0] - 0.145, y0 + w + 0.2, drain[-1] + 0.145, y0 + w + 0.52, nets[1])
+        layout.square("via1", drain[0], y0 + w + 0.36, 0.15)
+        columns.append(Column(drain[0], y0 + w + 0.2, nets[1]))
     return diff_right
 
 
@@ -421,7 +436,7 @@ def draw_bank(layout, units, x, y, columns):
 
 def bits(units):
     groups = collections.defaultdict(list)
-    for bit, device in ((bit, device) for bit, device in units):
+    for bit, device in units:
         groups[bit].append(device)
     return [(bit, groups[bit][0].nets[1], groups[bit]) for bit in sorted(groups)]
 
@@ -462,7 +477,7 @@ class Placer:
             elif letter == "B":
                 out.append(other.pop())
             else:
-                out.append(Island(template.kind, template.lvt, template.w, template.l, supply, [supply, supply], True))
+                out.append(Island(template.kind, template.lvt, template.w, template.l, supply, [supply, supply]))
         return out
 
     def shared(self, a, b, fingers):
@@ -476,39 +491,52 @@ class Placer:
 
     def dummy(self, kind, w, l, lvt=False):
         supply = "VDD" if kind == "p" else "VSS"
-        return [Island(kind, lvt, w, l, supply, [supply, supply], True)]
+        return [Island(kind, lvt, w, l, supply, [supply, supply])]
 
     def rest(self, kind):
         names = [name for name, device in self.devices.items() if name not in self.used and device.kind == kind]
         return [island for name in names for island in self.units(name)]
 
 
+def comparator_pfets(placer):
+    # Fingers of about 4 um keep these rows low, and the mirrors' fingers equal to Xkp's units.
+    p = placer
+    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko", fingers=4) + p.units("Xkm", fingers=2) + p.units("Xkz")
+            + p.units("Xqb.Xp", fingers=2) + p.units("Xcbf.Xp") + p.units("Xq.Xp") + p.units("Xrsi.Xp")
+            + p.units("Xpk", fingers=2)
+            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xyb.Xp"))
+
+
+def comparator_nfets(placer):
+    p = placer
+    return (p.pair("Xka", "Xkb", "DABBAD", fingers=1) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
+            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn") + p.units("Xrsi.Xn")
+            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xyb.Xn")
+            + p.dummy("n", 1, 0.15)
+            + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
+            + p.dummy("n", 1, 0.15)
+            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+            + p.units("Xkt", fingers=40) + p.units("Xkg", fingers=2))
+
+
 def analog_pfets(placer):
     p = placer
-    return (p.units("Xbias") + p.units("Xot") + p.units("Xpm") + p.units("Xpn") + p.units("Xpk")
-            + p.pair("Xcp", "Xcm", "AB")
-            + p.pair("Xoa", "Xob", "DABBAD", fingers=1)
-            + p.units("Xkz") + p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm")
-            + p.shared("Xt1a", "Xt1b", 12)
-            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=2)
+    return (p.pair("Xm2a", "Xm2b", "DABABABD", fingers=2)
             + p.units("Xt2", fingers=24)
-            + p.pair("Xm2a", "Xm2b", "DABABABD", fingers=2))
+            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=2)
+            + p.shared("Xt1a", "Xt1b", 12)
+            + p.units("Xbias") + p.units("Xot") + p.units("Xpm") + p.units("Xpn")
+            + p.pair("Xcp", "Xcm", "AB")
+            + p.pair("Xoa", "Xob", "DABBAD", fingers=1))
 
 
 def analog_nfets(placer):
     p = placer
-    return (p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1") + p.units("Xu3")
+    return (p.pair("Xsa", "Xsb", "ABBA")
+            + p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1") + p.units("Xu3")
             + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
-            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
             + p.units("Xct") + p.pair("Xca", "Xcb", "DABD") + p.units("Xcn") + p.pair("Xom", "Xon", "AB")
-            + p.units("Xkg") + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
-            + p.units("Xkt", fingers=20)
-            + p.dummy("n", 1, 0.15)
-            + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
-            + p.dummy("n", 1, 0.15)
-            + p.pair("Xsa", "Xsb", "ABBA")
-            + p.units("Xor")
-            + p.pair("Xka", "Xkb", "DABBAD", fingers=1))
+            + p.units("Xor"))
 
 
 def wrap(islands, limit):
@@ -561,9 +589,14 @@ class Floor:
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         count = collections.Counter(column.net for column in columns)
         nets = sorted(count, key=lambda net: (net not in SENSITIVE, -count[net], net))
-        self.rows.append((name, columns, channel, nets))
+        # a loaded net keeps the track above its own empty, against coupling
+        offsets, height = {}, 0.0
+        for net in nets:
+            offsets[net] = height
+            height += TRACK_PITCH * (2 if net in SENSITIVE else 1)
+        self.rows.append((name, columns, channel, offsets))
         self.right = max(self.right, right)
-        self.y = channel + len(nets) * TRACK_PITCH + 1.0
+        self.y = channel + height + 1.0
 
     def resistor_row(self, name, lanes, placer):
         layout = self.layout
@@ -621,8 +654,8 @@ class Floor:
 
     def channels(self, ports):
         layout = self.layout
-        track_ys = [{net: channel + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(nets)}
-                    for _, _, channel, nets in self.rows]
+        track_ys = [{net: channel + TRACK / 2 + offset for net, offset in offsets.items()}
+                    for _, _, channel, offsets in self.rows]
         heights = collections.defaultdict(list)
         xs = collections.defaultdict(list)
         for (_, columns, _, _), track_y in zip(self.rows, track_ys):
@@ -647,6 +680,7 @@ class Floor:
                     places = places + [spine_x[net]]
                     layout.square("via3", spine_x[net], y, 0.2)
                 x0, x1 = min(places) - 0.2, max(places) + 0.2
+                x1 = max(x1, x0 + 0.7)  # met3 area
                 layout.box("met3", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
                 if net in ports and net not in labelled:
                     layout.label("met3", net, x0 + 0.2, y)
@@ -668,11 +702,12 @@ class Floor:
                 x = snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
                 if x < 1.0 or x > self.right:
                     continue
-                if all(abs(x - other) >= SPINE_PITCH or high < bottom or low > top for other, bottom, top in placed):
+                if all(abs(x - other) >= SPINE_PITCH * (2 if net in SENSITIVE or loaded else 1) or high < bottom or low > top
+                       for other, bottom, top, loaded in placed):
                     break
             else:
                 raise SystemExit(f"error: no room for the spine of {net}")
-            placed.append((x, low, high))
+            placed.append((x, low, high, net in SENSITIVE))
             spine_x[net] = x
         return spine_x
 
@@ -696,22 +731,26 @@ def build(output):
     layout = Layout("afctle")
     floor = Floor(layout)
 
-    # Capacitors at the bottom, since no spine may cross their met4. The CTLE's rows
-    # sit next to each other at the top.
+    # Capacitors at the bottom, since no spine may cross their met4. The comparator, the
+    # decision inverters and the offset pairs get two short rows of their own, so that the
+    # loop's nodes (c, kp, kn, q, qb) have short columns, and the CTLE's rows lie above them.
+    compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
     analog_n, analog_p = analog_nfets(placer), analog_pfets(placer)
     floor.mim_row("capacitors", placer)
     for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
         floor.mos_row(f"logic nfets {index}", row)
     for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
         floor.mos_row(f"logic pfets {index}", row)
+    floor.mos_row("comparator nfets", compare_n)
+    floor.mos_row("comparator pfets", compare_p)
     floor.mos_row("analog nfets", analog_n)
     floor.mos_row("analog pfets", analog_p)
     floor.resistor_row("resistors", [
         [("Xros", 0.0)],
         [("Xrr1", 0.8)],
         [("Xrr2", 1.6), ("Xrr3", 77.0)],
-        [("Xrfa", 2.4), ("Xr1a", 40.0), ("Xrla", 66.0), ("Xrs", 83.2)],
-        [("Xrfb", 3.2), ("Xr1b", 40.8), ("Xrlb", 66.8)],
+        [("Xrla", 2.4), ("Xrfa", 20.0), ("Xr1a", 58.8), ("Xrs", 83.2)],
+        [("Xrlb", 3.2), ("Xrfb", 20.8), ("Xr1b", 59.6)],
     ], placer)
 
     left = sorted(set(devices) - placer.used)
@@ -725,7 +764,7 @@ def build(output):
     problems += [f"{net} is in {count} pieces" for net, count in sorted(layout.pieces().items())]
     if problems:
         print("\n".join(problems[:40]), file=sys.stderr)
-        raise SystemExit(f"error: {len(problems)} spacing problems")
+        raise SystemExit(f"error: {len(problems)} problems in the drawing")
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("afctle", unit=1e-6, precision=1e-9)
