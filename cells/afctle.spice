@@ -14,6 +14,8 @@ Xrs sa sb VSS sky130_fd_pr__res_high_po w=1 l=20  $ 6.9 k for 0 dB at DC, zero a
 Xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, zero near 300 MHz
 Xr1a xa VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ 1.5 k puts the stage-2 gates near 0.3 V, 68 um2 for matching
 Xr1b xb VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ matched to Xr1a
+Cxa xa VSS 3f  $ estimated wire load
+Cxb xb VSS 3f  $ estimated wire load
 
 * second stage with shunt feedback
 Xt2 s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=540 l=1 nf=12 ad=78.3 as=91.35 pd=543.48 ps=634.06  $ 600 uA at the diode density, 560 uA at its own VSD
@@ -116,6 +118,7 @@ Xkd km km VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=
 Xkl c km VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pulls c down, twice Xkd
 Xkz kp rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns Xko off in reset
 Xkr c rstbar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds c low in reset
+Cc c VSS 1f  $ estimated wire load
 
 * decision
 * q and qb each come one drive stage after c, so the offset pairs steer
@@ -124,6 +127,8 @@ Xrsi rstbar rstb VDD VSS afctle_inv
 Xqb qb c VDD VSS afctle_invh
 Xcbf cbf c VDD VSS afctle_invs
 Xq q cbf VDD VSS afctle_invf
+Cq q VSS 3f  $ estimated wire load
+Cqb qb VSS 3f  $ estimated wire load
 
 * feedback delay
 * Each decision edge has its own ramp: ramp_rise falls after a rising
@@ -138,6 +143,8 @@ Xrr ramp_rise rise_start reset_rise sele VDD VSS afctle_ramp
 Xrf ramp_fall qb reset_fall sele VDD VSS afctle_ramp
 Xbr ramp_rise fdb0 fdb1 fdb2 fdb3 fdb4 VDD afctle_bank
 Xbf ramp_fall fdb0 fdb1 fdb2 fdb3 fdb4 VDD afctle_bank
+Crr ramp_rise VSS 3f  $ estimated wire load
+Crf ramp_fall VSS 3f  $ estimated wire load
 Xtr trip_rise ramp_rise VDD VSS afctle_sense
 Xtf trip_fall ramp_fall VDD VSS afctle_sense
 Xnr trip_rise_b trip_rise VDD VSS afctle_inv

@@ -433,3 +433,29 @@ that are not mended yet stand in signoff/pending under review-t and their number
      - serious
      - Not mended yet.
      - Listed as review-t18.
+
+Review of the drawn AF-CTLE
+---------------------------
+
+The first layout of the DQ AF-CTLE was extracted and simulated in the fbdelay bench at tt, ss and
+ff (``signoff run signoff/afctle.toml``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The schematic's estimated wire loads on the loop (1 fF on c, 3 fF on q, qb and the
+       ramps) stand for 20 to 71 fF of drawn wiring (c 21, q 20, qb 58, outp 71 fF). On the
+       extracted netlist fd 0 reads 0.83 to 1.40 UI against at most 0.8, and the fbdelay
+       bench's settle checks stop it at every corner.
+     - serious
+     - Not mended yet. The loop must be drawn on local wiring, or the comparator must drive
+       the real load. The main configuration keeps simulating the schematic until then (design
+       note "AF-CTLE layout").
+     - Rows fb_delay_min and fb_delay_max of signoff/afctle.toml, listed in signoff/pending.

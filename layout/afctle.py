@@ -77,8 +77,10 @@ class Device:
 def read_schematic(path):
     cells, current = {}, None
     for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
+        line, _, comment = raw.partition("$")
+        line = line.strip()
+        # the drawn wiring takes the place of the schematic's estimated wire loads
+        if not line or line.startswith("*") or "estimated wire load" in comment:
             continue
         words = line.split()
         keyword = words[0].lower()

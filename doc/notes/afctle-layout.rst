@@ -133,10 +133,12 @@ Parasitics
 ----------
 
 The extraction is capacitance only (``signoff extract signoff/afctle.toml
-afctle``, 2026-12-21). The schematic's estimated wire loads (3 fF on xa, xb, q,
-qb and the two ramps, 1 fF on c) were taken out of cells/afctle.spice, since
-the extracted netlist carries the real wiring. Magic finds far more than
-those estimates:
+afctle``, 2026-12-21). The schematic keeps its estimated wire loads (3 fF on xa, xb, q,
+qb and the two ramps, 1 fF on c), since the lane and every bench of the main
+configuration still simulate it. LVS compares the layout with the schematic
+less those loads (build/lvs/afctle.spice, which ``make layout`` writes), and
+the layout script does not draw them. Magic finds far more than those
+estimates:
 
 .. list-table::
    :header-rows: 1
@@ -180,21 +182,39 @@ Feedback delay on the extracted netlist
 ---------------------------------------
 
 The whole configuration (``signoff run signoff/afctle.toml``, 2026-12-21, tt,
-ss and ff) ran once, on an earlier layout of this note's floorplan but
+ss and ff) first ran on an earlier layout of this note's floorplan but
 without the comparator rows. Its loop nodes carried c 54 fF, kp 58 fF, kn 50 fF,
 q 38 fF, qb 68 fF, outp 81 fF and outn 77 fF. The fbdelay bench gave no figure
 at any corner, so fb_delay_min and fb_delay_max both fail. At every corner
 the bench stopped on its own checks (59 error lines at tt, 76 at ss and 47 at
-ff), and those read at tt are the sweep group's settle checks. At tt the clocked group measured 836 ps rising and 821 ps falling
-at fd 0, 1.34 and 1.31 UI against the 0.8 UI limit, and 2.82 and 2.72 ns at
+ff), and those read at tt are the sweep group's settle checks. At tt the
+clocked group measured 836 ps rising and 821 ps falling at fd 0, 1.34 and 1.31 UI against the 0.8 UI limit, and 2.82 and 2.72 ns at
 fd 31. The decision node c is charged by the comparator's output mirrors, so
 its 54 fF of wiring against the 1 fF estimate is the likeliest main cause.
 
 The comparator rows (with fingers of about 4 um, so that they stay low),
 moving Xfs, Xy and Xyb beside them, and the resistor moves below brought c to
-21 fF, kp to 23 fF, kn to 20 fF, q to 20 fF, qb to 58 fF and outp to 71 fF. The committed layout has not been simulated. The
-configuration was to run only once, so fbdelay on this layout is still to
-be run.
+21 fF, kp to 23 fF, kn to 20 fF, q to 20 fF, qb to 58 fF and outp to 71 fF.
+On the committed layout (``signoff run signoff/afctle.toml``, 2026-12-21,
+with the fbdelay bench of the design note "fbdelay: every fd code on both
+edges") the bench still stops on its settle checks at every corner, and its
+clocked group reads:
+
+===========  ==================  ==================
+corner       fd 0, rise / fall   fd 31, rise / fall
+===========  ==================  ==================
+tt, 27 C     647 / 735 ps        2702 / 2155 ps
+ss, 105 C    856 / 874 ps        3842 / 3605 ps
+ff, -40 C    519 / 588 ps        1915 / 1593 ps
+===========  ==================  ==================
+
+fd 0 is 0.83 to 1.40 UI against at most 0.8, where the schematic with its
+estimated loads gives 0.46 to 0.72 UI, and the falling decision is now slower
+than the rising one at fd 0 and faster at fd 31. The loop has to be drawn
+far tighter, with the CTLE's output devices, the comparator and the decision
+inverters together on local wiring, or the comparator's mirrors have to drive
+the real load. Until then the main configuration keeps simulating the
+schematic, and the rows stand in signoff/pending.
 
 Signoff judges a row of an analog configuration on the extracted netlist only
 when every cell of its bench is drawn. The fbdelay bench also holds sa_latch

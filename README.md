@@ -146,11 +146,25 @@ doc/model.rst. The crossed corners (slow and cold, fast and hot at low supply,
 passives against transistors) were run once outside CI; their figures are in the design notes
 "Crossed corners of the leaf blocks" and those of afctle and dqs_dly.
 
+## Layout
+
+The DQ AF-CTLE is drawn by layout/afctle.py (`make layout`) and judged by signoff/afctle.toml, a
+configuration of kind analog: no DRC error in the kit's KLayout deck or in Magic's full rules,
+an LVS match of its 246 devices and 19 ports, and a planted fault (a contact left out) that LVS
+catches. It covers 46,167 um2 (144.3 x 319.9 um), and Magic extracts 3,250 fF of wiring
+(afctle.area_um2 and afctle.wiring_fF, `signoff run signoff/afctle.toml` on 2026-12-21). On
+the extracted netlist the feedback delay at fd 0 is 0.83 to 1.40 UI against at most 0.8, so the
+extracted view is not yet in the lane, which still simulates the schematic with its estimated
+wire loads (design note "AF-CTLE layout").
+
+![The drawn AF-CTLE](doc/plots/afctle_layout.png)
+
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make test` | What CI runs: the unit tests, then `signoff run signoff/orgalow.toml`, whole. |
+| `make test` | What CI runs: the layout, the unit tests, then `signoff run signoff/orgalow.toml` and `signoff run signoff/afctle.toml`, whole, side by side. |
+| `make layout` | Draws the DQ AF-CTLE with gdstk into build/gds/afctle.gds, and writes the netlist that LVS compares it with. |
 | `make lane CORNER=tt` | The model bench, then the whole lane on transistors at DQ0's trained codes, at one corner (tt, ss or ff), through `signoff sim`. Prints the bits compared, the errors, the read eye beside the model's, the energy per bit and the CPU seconds per bit. |
 | `make model CORNER=tt` | The model bench at one corner: block characterisation, ZQ and training in the logic, eye_width_ui, eye_1e12_ui, af_gain_ui and eye_1e12_1866_ui. |
 | `make train CORNER=ff` | The model bench, then the ZQ codes and each DQ's fd, DQS delay and Vref codes. |
