@@ -241,3 +241,10 @@ The ngspice runs came to 331 CPU minutes of the 354. The rest is the build, the 
 the model's and the logic bench's own code (about 7 minutes) and the faults' rebuild of the
 logic. The lane is now both the largest share and the longest path. At the same CPU time a
 machine with 2 cores would take about three hours for the run.
+
+The CI run at bbfc236 (2026-12-21, a clean clone, the machine otherwise idle), which adds the
+drawn AF-CTLE's configuration beside the main one (its fbdelay bench on the extracted netlist,
+about 13 minutes of its own on the clock), took 40.9 minutes on the clock and 295.2 CPU minutes.
+The lane's decks took 3.70, 3.44 and 3.96 CPU seconds a simulated bit at tt, ss and ff, on the
+same decks and bits as the run at f405b92, whose 4.47, 4.20 and 5.09 show how much a run's
+time moves from one run to the next on this machine.

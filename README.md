@@ -21,9 +21,11 @@ are hand-written ngspice subcircuits on the kit's devices.
 ## Results
 
 From the CI run of 2026-12-21 on a clean clone beside ../shared with an empty HOME, at commit
-f405b92 (`.ci/run`, 49.5 minutes on the clock and 354.4 CPU minutes on 8 cores), which ended
-SIGNOFF OPEN. "On the schematic" means that no layout is extracted yet. Rows not met stand in
-signoff/pending with their reasons. The table is signoff's spec/table.md of that run.
+bbfc236 (`.ci/run`, 40.9 minutes on the clock and 295.2 CPU minutes on 8 cores), in which both
+configurations ended SIGNOFF OPEN. "On the schematic" means that the main configuration
+simulates the schematic; the extracted AF-CTLE is judged only in signoff/afctle.toml so far.
+Rows not met stand in signoff/pending with their reasons. The tables are signoff's
+spec/table.md of that run, first the main configuration, then the drawn AF-CTLE.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,8 +42,8 @@ signoff/pending with their reasons. The table is signoff's spec/table.md of that
 | DQS edges of the burst after idle that the receiver output misses or adds (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 | 48.321 | ohm | ff | 48.116 | 48.321 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration, mismatch at the typical corner (transistors) | at least 43.2, at most 52.8 | 48.781 | ohm | tt sample 10 | 47.767 | 48.781 | met on the schematic |
-| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.72309 | UI | ss | 0.4591 | 0.72309 | met on the schematic |
-| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.3123 | UI | ff | 1.3123 | 3.1394 | met on the schematic |
+| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.72283 | UI | ss | 0.45918 | 0.72283 | met on the schematic |
+| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.3123 | UI | ff | 1.3123 | 3.1388 | met on the schematic |
 | DQS delay largest step, slow corner (transistors) | at most 25 | 15.325 | ps | ss | 15.325 | 15.325 | met on the schematic |
 | DQS delay range, fast corner (transistors) | at least 1 | 1.795 | UI | ff | 1.795 | 1.795 | met on the schematic |
 | DQS delay smallest step, every corner (transistors) | at least 0 | 8.065 | ps | ff | 8.065 | 12.245 | met on the schematic |
@@ -64,16 +66,16 @@ signoff/pending with their reasons. The table is signoff's spec/table.md of that
 | Worst hold slack of the logic, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| DQ feedback delay at its shortest code, step through the channel, -40 C (transistors) | at most 0.8 | 0.67723 | UI | ss temp=-40 | 0.55777 | 0.67723 | met on the schematic |
-| DQ feedback delay at its shortest code, step through the channel, 105 C (transistors) | at most 0.8 | 0.59652 | UI | tt temp=105 | 0.46069 | 0.59652 | met on the schematic |
-| DQ feedback delay at its longest code, step through the channel, -40 C (transistors) | at least 1.2 | 1.9696 | UI | tt temp=-40 | 1.9696 | 3.0265 | met on the schematic |
-| DQ feedback delay at its longest code, step through the channel, 105 C (transistors) | at least 1.2 | 1.3942 | UI | ff temp=105 | 1.3942 | 2.0714 | met on the schematic |
-| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart (transistors) | at least 0 | 11.498 | ps | ff | 11.498 | 31.55 | met on the schematic |
-| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, -40 C (transistors) | at least 0 | 5.71 | ps | ss temp=-40 | 5.71 | 19.76 | met on the schematic |
-| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, 105 C (transistors) | at least 0 | 11.42 | ps | ff temp=105 | 11.42 | 19.09 | met on the schematic |
-| DQ feedback delay, largest difference between the rising and the falling decision at any fd code (transistors) | at most 62.5 | 45.734 | ps | ss | 17.98 | 45.734 | met on the schematic |
-| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, -40 C (transistors) | at most 62.5 | 54.831 | ps | ss temp=-40 | 26.384 | 54.831 | met on the schematic |
-| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, 105 C (transistors) | at most 62.5 | 41.25 | ps | ff temp=105 | 38.38 | 41.25 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, -40 C (transistors) | at most 0.8 | 0.67584 | UI | ss temp=-40 | 0.55761 | 0.67584 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, 105 C (transistors) | at most 0.8 | 0.60117 | UI | tt temp=105 | 0.45917 | 0.60117 | met on the schematic |
+| DQ feedback delay at its longest code, step through the channel, -40 C (transistors) | at least 1.2 | 1.9691 | UI | tt temp=-40 | 1.9691 | 3.0258 | met on the schematic |
+| DQ feedback delay at its longest code, step through the channel, 105 C (transistors) | at least 1.2 | 1.3923 | UI | ff temp=105 | 1.3923 | 2.0721 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart (transistors) | at least 0 | 11.55 | ps | ff | 11.55 | 31.58 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, -40 C (transistors) | at least 0 | 19.74 | ps | tt temp=-40 | 19.74 | 34.07 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, 105 C (transistors) | at least 0 | 11.5 | ps | ff temp=105 | 11.5 | 19.15 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code (transistors) | at most 62.5 | 50.226 | ps | ss | 18.67 | 50.226 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, -40 C (transistors) | at most 62.5 | 43.465 | ps | ss temp=-40 | 23.73 | 43.465 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, 105 C (transistors) | at most 62.5 | 45.931 | ps | ff temp=105 | 43.053 | 45.931 | met on the schematic |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
 | DQS receiver output, largest error of a data edge against the settled delay of its direction, burst after 20 ns of idle, -40 and 105 C (transistors) | at most 35 | 9.8725 | ps | ss temp=-40 | 0.5525 | 9.8725 | met on the schematic |
@@ -93,6 +95,11 @@ signoff/pending with their reasons. The table is signoff's spec/table.md of that
 | lvstl_drv rise delay less fall delay from din to the pad, at -40 and 105 C at each corner, within 0.05 UI (transistors) | at least -31.25, at most 31.25 | -27.156 | ps | ff temp=105 | -27.156 | 20.082 | met on the schematic |
 | lvstl_drv trim room, the least of code 0 above and code 63 below 48 ohm (five pull-down units) and 96 ohm (five pull-up units), each corner at its own temperature (transistors) | at least 8 | 8.404 | % | ff | 8.404 | 26.383 | met on the schematic |
 | lvstl_drv trim room, the least of code 0 above and code 63 below 48 ohm (five pull-down units) and 96 ohm (five pull-up units), -40 and 105 C (transistors) | at least 8 | 8.404 | % | ff temp=-40 | 8.404 | 28.247 | met on the schematic |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DQ feedback delay at its shortest code, drawn AF-CTLE (transistors, extracted) | at most 0.8 |  | UI |  |  |  | not measured |
+| DQ feedback delay at its longest code, drawn AF-CTLE (transistors, extracted) | at least 1.2 |  | UI |  |  |  | not measured |
 
 The lane's own figures in the same CI run, at each corner (bits compared, errors, write and
 read eye in UI, margins of the sampling point in UI, the model's eye of the same bits and its
@@ -114,7 +121,7 @@ simulated bit):
 | model_eye_error_pct | 1.78 | 4.71 | 0.28 |
 | write_pj_per_bit | 4.8529 | 4.3171 | 5.3461 |
 | read_pj_per_bit | 3.6532 | 3.3162 | 4.4900 |
-| cpu_s_per_bit | 4.47 | 4.20 | 5.09 |
+| cpu_s_per_bit | 3.70 | 3.44 | 3.96 |
 
 ## The lane
 
