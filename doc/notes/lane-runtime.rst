@@ -245,6 +245,6 @@ machine with 2 cores would take about three hours for the run.
 The CI run at bbfc236 (2026-12-21, a clean clone, the machine otherwise idle), which adds the
 drawn AF-CTLE's configuration beside the main one (its fbdelay bench on the extracted netlist,
 about 13 minutes of its own on the clock), took 40.9 minutes on the clock and 295.2 CPU minutes.
-The lane's decks took 3.70, 3.44 and 3.96 CPU seconds a simulated bit at tt, ss and ff, on the
-same decks and bits as the run at f405b92, whose 4.47, 4.20 and 5.09 show how much a run's
-time moves from one run to the next on this machine.
+The lane's decks took 3.70, 3.44 and 3.96 CPU seconds a simulated bit at tt, ss and ff, against
+4.47, 4.20 and 5.09 on the same decks and bits in the run at f405b92. The cause of that
+difference was not looked into.
