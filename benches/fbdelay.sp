@@ -40,13 +40,12 @@ Vdram vddq 0 {vddq}
 * Each slot lasts as long as its slowest code needs at ss. Levels are sampled
 * 575 ps after an input edge at the DRAM, before the output crosses.
 * The sweep's input rises at 0.1 ns and falls one slot later, a slot before
-* slot 0, so that every measured edge follows a slot of the other level. With
-* the input resting high the operating point at ss and -40 C converged only
-* by ngspice's transient fallback. A rise straight from the operating point's long low read 31 ps
-* later at ss and fd = 6 than the same code one slot on (980 against 949 ps):
-* 9 ps in the loop comparator and the rest in the level before the offset step,
-* which had settled further than after a slot (design note "fbdelay: every fd
-* code on both edges").
+* slot 0, so that every measured edge follows a slot of the other level. A
+* rise straight from the operating point's long low read 31 ps later at ss and
+* fd = 6 than the same code one slot on (980 against 949 ps), and with the
+* input resting high instead the operating point at ss and -40 C converged
+* only by ngspice's transient fallback (design note "fbdelay: every fd code on
+* both edges").
 .param settle=0.575n
 .param slot0=1.5n slot1=1.875n slot2=2.125n slot3=2.375n slot4=2.75n
 .param pre_rise=0.1n pre={pre_rise + slot0}

@@ -33,6 +33,11 @@ struct EndRuns {
 };
 EndRuns end_runs(const std::vector<Run>& runs, int codes = 128);
 
+// An eye across both ends of the line, whose ends joined would be wider than the run between
+inline bool split_across_ends(const EndRuns& ends) {
+    return ends.low > 0 && ends.high > 0 && ends.low + ends.high > ends.between;
+}
+
 // Where a code sits in the runs of a scan: inside `run`, `margin` codes from its nearer end
 struct Placement {
     Run run;

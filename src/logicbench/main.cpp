@@ -472,9 +472,9 @@ struct Bench {
             for (int dq : moved) trial.set_skew(dq + 1, base.skew(dq + 1) + delta);
             CodeScan scan = scan_delay_codes(trial, 0, nominal_codes, scan_reads);
             EndRuns a = end_runs(pass_runs(scan.pass[even])), b = end_runs(pass_runs(scan.pass[uneven]));
-            if (a.low + a.high > a.between && std::min(a.low, a.high) > 0)
+            if (split_across_ends(a))
                 candidates[0].push_back({delta, std::min(a.low, a.high)});
-            if (b.low + b.high > b.between && std::min(b.low, b.high) >= 8)
+            if (split_across_ends(b) && std::min(b.low, b.high) >= 8)
                 candidates[1].push_back({delta, std::abs(b.low - b.high)});
         }
         for (auto& list : candidates)
@@ -503,7 +503,7 @@ struct Bench {
                 int dq = moved[m];
                 if (kept[m] || t >= static_cast<int>(candidates[m].size())) continue;
                 EndRuns ends = end_runs(pass_runs(scan.pass[dq]));
-                kept[m] = ends.low > 0 && ends.high > 0 && ends.low + ends.high > ends.between;
+                kept[m] = split_across_ends(ends);
                 std::printf("  DQ%d, shift %+.1f ps: at its trained codes runs of %d and %d codes at the ends, %d between: %s\n",
                             dq, shift[dq] / ps, ends.low, ends.high, ends.between, kept[m] ? "kept" : "not split, next shift");
             }
@@ -531,7 +531,7 @@ struct Bench {
             std::string name = "DQ" + std::to_string(dq);
             std::printf("  %s at the trained Vref and fd: runs of %d and %d codes at the ends, %d between\n", name.c_str(),
                         ends.low, ends.high, ends.between);
-            report.expect(4, ends.low > 0 && ends.high > 0 && ends.low + ends.high > ends.between,
+            report.expect(4, split_across_ends(ends),
                           name + ": the eye lies across both ends, and joined they would be wider than the run between (" +
                               std::to_string(ends.low) + " + " + std::to_string(ends.high) + " against " +
                               std::to_string(ends.between) + " codes)");
