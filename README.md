@@ -160,7 +160,8 @@ configuration of kind analog: no DRC error in the kit's KLayout deck or in Magic
 an LVS match of its 246 devices and 19 ports, and a planted fault (a contact left out) that LVS
 catches. It covers 46,167 um2 (144.3 x 319.9 um), and Magic extracts 3,250 fF of wiring
 (afctle.area_um2 and afctle.wiring_fF, `signoff run signoff/afctle.toml` on 2026-12-21). On
-the extracted netlist the feedback delay at fd 0 is 0.83 to 1.40 UI against at most 0.8, so the
+the extracted netlist the feedback delay at fd 0 is 0.83 to 1.40 UI against at most 0.8 (the
+fbdelay bench's clocked group in the same run, whose sweep group stops on its settle checks), so the
 extracted view is not yet in the lane, which still simulates the schematic with its estimated
 wire loads (design note "AF-CTLE layout").
 
