@@ -1,5 +1,5 @@
 AF-CTLE feedback delay at every fd code, both edges, DQ mode
-.param vdd=1.8 vddq=1.2
+* vdd and vddq are the corner's, from the header that signoff puts before this deck.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../cells/afctle.spice"
 .include "../cells/sa_latch.spice"

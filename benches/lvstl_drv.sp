@@ -1,5 +1,5 @@
 LVSTL driver: impedance over the trim codes, levels, pad edges and delay
-.param vdd=1.8 vddq=1.2
+* vdd and vddq are the corner's, from the header that signoff puts before this deck.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../cells/lvstl_drv.spice"
 .include "../cells/pad_esd.spice"

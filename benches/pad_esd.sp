@@ -1,5 +1,5 @@
 Pad with ESD diodes: capacitance at 800 MHz and leakage
-.param vdd=1.8 vddq=1.2
+* vdd and vddq are the corner's, from the header that signoff puts before this deck.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../cells/pad_esd.spice"
 

@@ -1,5 +1,5 @@
 txser: 8:1 serialiser, reset release, PRBS7 and 1010 words
-.param vdd=1.8 vddq=1.2
+* vdd and vddq are the corner's, from the header that signoff puts before this deck.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../cells/txser.spice"
 .include "../cells/lvstl_drv.spice"

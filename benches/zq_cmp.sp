@@ -1,5 +1,5 @@
 zq_cmp offset, 1 mV resolution and delay
-.param vdd=1.8 vddq=1.2
+* vdd and vddq are the corner's, from the header that signoff puts before this deck.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../cells/zq_cmp.spice"
 
