@@ -26,13 +26,17 @@ TEXT = {"met3": (70, 5)}
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
 # nets whose wiring load the CTLE, the comparator and the fd ramps feel
-SENSITIVE = {"outp", "outn", "xa", "xb", "sa", "sb", "s2", "inp", "inn", "c", "q", "qb", "qd", "qbd", "kp", "kn",
+SENSITIVE = {"outp", "outn", "xa", "xb", "sa", "sb", "s2", "inp", "inn", "c", "q", "qb", "qd", "qbd", "kp", "kn", "km", "cbf",
              "ramp_rise", "ramp_fall", "og", "ncm"}
+
+# the feedback loop at fd 0, which takes the lowest track of every channel it is in
+LOOP = {"c", "kp", "kn", "km", "cbf", "q", "qb", "outp", "outn"}
 
 # transistor islands
 SD = 0.46          # source and drain strip, so the columns sit 0.61 um apart at L 0.15
 GAP = 0.6          # between islands
 RING = 1.2         # device area to the inner edge of the tap ring
+COMPARATOR_PFET_START = 0.0
 
 # channels
 COLUMN = 0.3
@@ -501,44 +505,50 @@ class Placer:
 
 
 def comparator_pfets(placer):
-    # Fingers of about 4 um keep these rows low, and the mirrors' fingers equal to Xkp's units.
+    # Fingers of about 2 um keep these rows low, so the loop's columns are short. The
+    # ramps' start devices sit here too, because their gates are qb and rise_start.
     p = placer
-    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko", fingers=4) + p.units("Xkm", fingers=2) + p.units("Xkz")
-            + p.units("Xqb.Xp", fingers=2) + p.units("Xcbf.Xp") + p.units("Xq.Xp") + p.units("Xrsi.Xp")
-            + p.units("Xpk", fingers=2)
-            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xyb.Xp"))
+    return (p.pair("Xkp", "Xkq", "DABBAD", fingers=2) + p.units("Xko", fingers=8) + p.units("Xkm", fingers=4)
+            + p.units("Xkz") + p.units("Xqb.Xp", fingers=4) + p.units("Xcbf.Xp") + p.units("Xq.Xp", fingers=2)
+            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xrf.Xa") + p.units("Xrr.Xa")
+            + p.units("Xyb.Xp") + p.units("Xrsi.Xp") + p.units("Xpk", fingers=4))
 
 
 def comparator_nfets(placer):
     p = placer
-    return (p.pair("Xka", "Xkb", "DABBAD", fingers=1) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
-            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn") + p.units("Xrsi.Xn")
-            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xyb.Xn")
+    return (p.dummy("n", 1, 0.15)
+            + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
             + p.dummy("n", 1, 0.15)
-            + p.units("Xdp") + p.units("Xdn") + p.units("Xep") + p.units("Xen") + p.units("Xhp") + p.units("Xhn")
-            + p.dummy("n", 1, 0.15)
+            + p.pair("Xka", "Xkb", "DABBAD", fingers=2) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
+            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn") + p.units("Xfs.Xn") + p.units("Xy.Xn")
+            + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn") + p.units("Xrsi.Xn")
             + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-            + p.units("Xkt", fingers=40) + p.units("Xkg", fingers=2))
+            + p.units("Xkg", fingers=2) + p.units("Xkt", fingers=40))
 
 
-def analog_pfets(placer):
+def output_pfets(placer):
     p = placer
-    return (p.pair("Xm2a", "Xm2b", "DABABABD", fingers=2)
-            + p.units("Xt2", fingers=24)
-            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=2)
-            + p.shared("Xt1a", "Xt1b", 12)
-            + p.units("Xbias") + p.units("Xot") + p.units("Xpm") + p.units("Xpn")
+    return (p.pair("Xm2a", "Xm2b", "DABABABD", fingers=4)
+            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=4)
+            + p.units("Xbias", fingers=4) + p.units("Xot", fingers=2) + p.units("Xpm", fingers=2)
+            + p.units("Xpn", fingers=2)
             + p.pair("Xcp", "Xcm", "AB")
-            + p.pair("Xoa", "Xob", "DABBAD", fingers=1))
+            + p.pair("Xoa", "Xob", "DABBAD", fingers=4))
+
+
+def tail_pfets(placer):
+    p = placer
+    return p.units("Xt2", fingers=24) + p.shared("Xt1a", "Xt1b", 12)
 
 
 def analog_nfets(placer):
     p = placer
-    return (p.pair("Xsa", "Xsb", "ABBA")
-            + p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1") + p.units("Xu3")
+    return (p.pair("Xsa", "Xsb", "ABBA", fingers=2)
+            + p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1", fingers=2)
+            + p.units("Xu3", fingers=4)
             + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
-            + p.units("Xct") + p.pair("Xca", "Xcb", "DABD") + p.units("Xcn") + p.pair("Xom", "Xon", "AB")
-            + p.units("Xor"))
+            + p.units("Xct", fingers=2) + p.pair("Xca", "Xcb", "DABD") + p.units("Xcn") + p.pair("Xom", "Xon", "AB")
+            + p.units("Xor", fingers=4))
 
 
 def wrap(islands, limit):
@@ -560,13 +570,13 @@ class Floor:
         self.rows = []          # (name, columns, channel bottom, right edge)
         self.right = 0.0
 
-    def mos_row(self, name, islands):
+    def mos_row(self, name, islands, start=0.0):
         layout = self.layout
         kind = islands[0].kind
         supply = "VDD" if kind == "p" else "VSS"
         columns = []
         y0 = self.y + 0.41 + RING + 0.6
-        x = 0.41 + RING
+        x = 0.41 + RING + start
         diffs = []
         for island in islands:
             start = x
@@ -590,7 +600,7 @@ class Floor:
     def finish(self, name, columns, channel, right):
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         count = collections.Counter(column.net for column in columns)
-        nets = sorted(count, key=lambda net: (net not in SENSITIVE, -count[net], net))
+        nets = sorted(count, key=lambda net: (net not in LOOP, net not in SENSITIVE, -count[net], net))
         # a loaded net keeps the track above its own empty, against coupling
         offsets, height = {}, 0.0
         for net in nets:
@@ -737,16 +747,16 @@ def build(output):
     # decision inverters and the offset pairs get two short rows of their own, so that the
     # loop's nodes (c, kp, kn, q, qb) have short columns, and the CTLE's rows lie above them.
     compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
-    analog_n, analog_p = analog_nfets(placer), analog_pfets(placer)
+    analog_n, outputs, tails = analog_nfets(placer), output_pfets(placer), tail_pfets(placer)
     floor.mim_row("capacitors", placer)
     for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
         floor.mos_row(f"logic nfets {index}", row)
     for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
         floor.mos_row(f"logic pfets {index}", row)
+    floor.mos_row("comparator pfets", compare_p, start=COMPARATOR_PFET_START)
     floor.mos_row("comparator nfets", compare_n)
-    floor.mos_row("comparator pfets", compare_p)
     floor.mos_row("analog nfets", analog_n)
-    floor.mos_row("analog pfets", analog_p)
+    floor.mos_row("output pfets", outputs)
     floor.resistor_row("resistors", [
         [("Xros", 0.0)],
         [("Xrr1", 0.8)],
@@ -754,6 +764,7 @@ def build(output):
         [("Xrla", 2.4), ("Xrfa", 20.0), ("Xr1a", 58.8), ("Xrs", 83.2)],
         [("Xrlb", 3.2), ("Xrfb", 20.8), ("Xr1b", 59.6)],
     ], placer)
+    floor.mos_row("tail pfets", tails)
 
     left = sorted(set(devices) - placer.used)
     if left:
