@@ -515,39 +515,44 @@ def comparator_pfets(placer):
 
 
 def comparator_nfets(placer):
+    # The offset pairs sit between the decision inverters and the rest, so that q and qb
+    # stay short, and outp and outn reach them past the inverters only.
     p = placer
-    return (p.dummy("n", 1, 0.15)
+    return (p.pair("Xka", "Xkb", "DABBAD", fingers=2) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
+            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn")
+            + p.dummy("n", 1, 0.15)
             + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
             + p.dummy("n", 1, 0.15)
-            + p.pair("Xka", "Xkb", "DABBAD", fingers=2) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
-            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn") + p.units("Xfs.Xn") + p.units("Xy.Xn")
-            + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn") + p.units("Xrsi.Xn")
-            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn")
+            + p.units("Xrsi.Xn") + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
             + p.units("Xkg", fingers=2) + p.units("Xkt", fingers=40))
+
+
+def output_nfets(placer):
+    p = placer
+    return p.pair("Xsa", "Xsb", "ABBA", fingers=2) + p.units("Xcn")
 
 
 def output_pfets(placer):
     p = placer
-    return (p.pair("Xm2a", "Xm2b", "DABABABD", fingers=4)
-            + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=4)
+    return p.pair("Xm2a", "Xm2b", "DABABABD", fingers=4) + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=4)
+
+
+def tail_pfets(placer):
+    p = placer
+    return (p.units("Xt2", fingers=24) + p.shared("Xt1a", "Xt1b", 12)
             + p.units("Xbias", fingers=4) + p.units("Xot", fingers=2) + p.units("Xpm", fingers=2)
             + p.units("Xpn", fingers=2)
             + p.pair("Xcp", "Xcm", "AB")
             + p.pair("Xoa", "Xob", "DABBAD", fingers=4))
 
 
-def tail_pfets(placer):
+def bias_nfets(placer):
     p = placer
-    return p.units("Xt2", fingers=24) + p.shared("Xt1a", "Xt1b", 12)
-
-
-def analog_nfets(placer):
-    p = placer
-    return (p.pair("Xsa", "Xsb", "ABBA", fingers=2)
-            + p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1", fingers=2)
+    return (p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1")
             + p.units("Xu3", fingers=4)
             + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
-            + p.units("Xct", fingers=2) + p.pair("Xca", "Xcb", "DABD") + p.units("Xcn") + p.pair("Xom", "Xon", "AB")
+            + p.units("Xct", fingers=2) + p.pair("Xca", "Xcb", "DABD") + p.pair("Xom", "Xon", "AB")
             + p.units("Xor", fingers=4))
 
 
@@ -747,7 +752,8 @@ def build(output):
     # decision inverters and the offset pairs get two short rows of their own, so that the
     # loop's nodes (c, kp, kn, q, qb) have short columns, and the CTLE's rows lie above them.
     compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
-    analog_n, outputs, tails = analog_nfets(placer), output_pfets(placer), tail_pfets(placer)
+    output_n, output_p = output_nfets(placer), output_pfets(placer)
+    tails, bias_n = tail_pfets(placer), bias_nfets(placer)
     floor.mim_row("capacitors", placer)
     for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
         floor.mos_row(f"logic nfets {index}", row)
@@ -755,8 +761,8 @@ def build(output):
         floor.mos_row(f"logic pfets {index}", row)
     floor.mos_row("comparator pfets", compare_p, start=COMPARATOR_PFET_START)
     floor.mos_row("comparator nfets", compare_n)
-    floor.mos_row("analog nfets", analog_n)
-    floor.mos_row("output pfets", outputs)
+    floor.mos_row("output nfets", output_n)
+    floor.mos_row("output pfets", output_p)
     floor.resistor_row("resistors", [
         [("Xros", 0.0)],
         [("Xrr1", 0.8)],
@@ -765,6 +771,7 @@ def build(output):
         [("Xrlb", 3.2), ("Xrfb", 20.8), ("Xr1b", 59.6)],
     ], placer)
     floor.mos_row("tail pfets", tails)
+    floor.mos_row("bias nfets", bias_n)
 
     left = sorted(set(devices) - placer.used)
     if left:
