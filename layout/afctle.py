@@ -514,13 +514,15 @@ def comparator_pfets(placer):
 
 def comparator_nfets(placer):
     # The offset pairs sit between the decision inverters and the rest, so that q and qb
-    # stay short, and outp and outn reach them past the inverters only.
+    # stay short, and outp and outn reach them past the inverters only. Their tail
+    # switches follow them, because the fd 0 delay grows with the load on osf.
     p = placer
     return (p.pair("Xka", "Xkb", "DABBAD", fingers=2) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
             + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn")
             + p.dummy("n", 1, 0.15)
             + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
             + p.dummy("n", 1, 0.15)
+            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
             + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd")
             + p.units("Xyb.Xn") + p.units("Xkt", fingers=40))
 

@@ -17,7 +17,7 @@ cell.
 Floorplan
 ---------
 
-The devices sit in eight rows, from the bottom:
+The devices sit in ten rows, from the bottom:
 
 .. list-table::
    :header-rows: 1
@@ -27,20 +27,27 @@ The devices sit in eight rows, from the bottom:
    * - capacitors
      - the two fd banks (ramp_rise, ramp_fall), Xcs and Xcog
    * - logic nfets
-     - the fd and select gates, the ramps, the sense inverters and keepers
+     - the fd and select gates, the ramps' other devices, the sense inverters
+       and keepers, Xrsi, the offset tail switches (Xpf, Xpe, Xph, Xpz) and Xkg
    * - logic pfets
-     - the same gates' pfets and the bank switches
-   * - comparator nfets
-     - Xka, Xkb, Xkd, Xkl, Xkr, Xkt, Xkg, the decision inverters (Xqb, Xcbf,
-       Xq, Xrsi), Xfs, Xy, Xyb, the offset pairs and their tail switches
+     - the same gates' pfets, the bank switches and Xpk
    * - comparator pfets
-     - Xkp, Xkq, Xko, Xkm, Xkz, Xpk and the same inverters' pfets
-   * - analog nfets
-     - output sinks, offset reference and size, common-mode loop
-   * - analog pfets
-     - both CTLE stages and their tails, bias, offset OTA
+     - Xkp, Xkq, Xko, Xkm, Xkz, the decision inverters' pfets (Xqb, Xcbf, Xq),
+       Xfs, Xy, Xyb and the ramps' start devices Xrf.Xa and Xrr.Xa
+   * - comparator nfets
+     - Xka, Xkb, Xkd, Xkl, Xkr, the same inverters' nfets, the offset pairs,
+       Xfs, Xy, Xyb, Xrf.Xd, Xrr.Xd and the tail Xkt
+   * - output nfets
+     - the output sinks Xsa, Xsb and Xcn
+   * - output pfets
+     - the second stage pair Xm2a, Xm2b and the input pair Xm1a, Xm1b
    * - resistors
      - every res_high_po, lying along x
+   * - tail pfets
+     - both CTLE tails, the bias diode, the offset OTA, the common-mode mirror
+       and the reference pfets
+   * - bias nfets
+     - offset reference and size, common-mode error pair
 
 Each transistor is an island of fingers with its gates joined by a poly bar
 below the diffusion. In an island of one source and one drain net, the
@@ -52,12 +59,24 @@ one row joins on a met4 spine, placed as near the middle of that net's
 columns as the spines before it allow. The capacitor row is at the bottom
 because the MIM top plates use met4, so no spine may cross it.
 
-The loaded nets (the CTLE's inner and output nodes, the comparator's, the
-decisions and the ramps) get the lowest tracks of each channel with an empty
-track above each, and their spines keep an extra pitch from every other
-spine. The comparator and the decision path have short rows of their own, so
-that c, kp, kn, q and qb do not climb past the 22.5 um fingers of the CTLE's
-tails.
+The rows are arranged around the feedback loop at fd 0 (outp and outn, kp,
+kn, km, c, cbf, q and qb). The comparator pfets lie directly below the
+comparator nfets, so that c, kp, kn and km cross one row and one channel
+only. The offset pairs sit between the decision inverters and the rest of
+the row, so q and qb stay within about 25 um. The ramps' start devices take
+their gates from qb and rise_start, and they are placed beside Xfs rather
+than in the logic rows, so qb no longer climbs past the logic rows. The
+CTLE's output devices have short rows of their own (fingers of 2.5 to 5 um)
+directly above the comparator, and the tall tails (22.5 um fingers) and the
+bias devices lie above the resistors. The outputs then reach four rows
+spanning about 90 um rather than 160 um.
+
+In every channel the loop's nets get the lowest tracks, then the other loaded
+nets, and a loaded net keeps the track above its own empty, against coupling.
+The comparator's fingers are about 2 um (pfets) and 1.5 to 4 um (nfets), so
+that these rows stay low. The tap rings sit 0.5 um below the gate contacts
+and 0.75 um above the drain straps, and a channel starts 0.5 um above its
+row's ring.
 
 Every transistor row is closed by a tap ring (ptap around nfets, ntap inside
 the nwell around pfets), and the resistors have a ptap ring of their own.
@@ -77,23 +96,24 @@ Matching
    * - Devices
      - Arrangement
    * - Xm1a, Xm1b (input pair)
-     - two-finger units, D A B B A D (common centroid, dummies at both ends)
+     - four-finger units, D A B B A D (common centroid, dummies at both ends)
    * - Xt1a, Xt1b (split tails)
      - one island of 12 fingers, drains alternating sa and sb (interdigitated)
    * - Xm2a, Xm2b (second stage)
-     - two-finger units, D A B A B A B D
+     - four-finger units, D A B A B A B D
    * - Xoa, Xob (offset OTA)
-     - D A B B A D
+     - four-finger units, D A B B A D
    * - Xkp, Xkq (comparator loads)
-     - D A B B A D
+     - two-finger units, D A B B A D
    * - Xka, Xkb (comparator pair, lvt)
-     - D A B B A D, lvt dummies
+     - two-finger units, D A B B A D, lvt dummies
    * - Xsa, Xsb (output sinks)
-     - A B B A
+     - two-finger units, A B B A
    * - Xca, Xcb (common-mode error pair)
      - D A B D
    * - Xdp to Xhn (offset pairs)
-     - side by side in pairs, one dummy at each end of the group
+     - side by side (Xdp, Xhn, Xdn, Xhp, Xep, Xen), one dummy at each end of
+       the group
    * - Xrfa/Xrfb, Xr1a/Xr1b, Xrla/Xrlb
      - on neighbouring lanes, 0.8 um apart in x
 
@@ -114,9 +134,9 @@ Checks
    * - LVS (Magic extraction, compared after merging parallel devices)
      - 246 devices and 19 ports match
    * - area (afctle.area_um2)
-     - 46,167 um2 (144.3 x 319.9 um)
+     - 47,499 um2 (144.5 x 328.8 um)
    * - wiring capacitance (afctle.wiring_fF)
-     - 3,250 fF
+     - 3,294 fF
    * - planted fault (tests/faults/afctle-lvs-break.patch)
      - caught by LVS
 
