@@ -35,7 +35,7 @@ LOOP = {"c", "kp", "kn", "km", "cbf", "q", "qb", "outp", "outn"}
 # transistor islands
 SD = 0.46          # source and drain strip, so the columns sit 0.61 um apart at L 0.15
 GAP = 0.6          # between islands
-RING = 0.5         # device area to the inner edge of the tap ring
+RING = 1.2         # device area to the inner edge of the tap ring
 
 # channels
 COLUMN = 0.3
@@ -509,22 +509,22 @@ def comparator_pfets(placer):
     p = placer
     return (p.pair("Xkp", "Xkq", "DABBAD", fingers=2) + p.units("Xko", fingers=8) + p.units("Xkm", fingers=4)
             + p.units("Xkz") + p.units("Xqb.Xp", fingers=4) + p.units("Xcbf.Xp") + p.units("Xq.Xp", fingers=2)
-            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xrf.Xa") + p.units("Xrr.Xa") + p.units("Xyb.Xp"))
+            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xrf.Xa") + p.units("Xrr.Xa")
+            + p.units("Xyb.Xp") + p.units("Xrsi.Xp") + p.units("Xpk", fingers=4))
 
 
 def comparator_nfets(placer):
     # The offset pairs sit between the decision inverters and the rest, so that q and qb
-    # stay short, and outp and outn reach them past the inverters only. Their tail
-    # switches follow them, because the fd 0 delay grows with the load on osf.
+    # stay short, and outp and outn reach them past the inverters only.
     p = placer
     return (p.pair("Xka", "Xkb", "DABBAD", fingers=2) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
             + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn")
             + p.dummy("n", 1, 0.15)
             + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
             + p.dummy("n", 1, 0.15)
-            + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd")
-            + p.units("Xyb.Xn") + p.units("Xkt", fingers=40))
+            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn")
+            + p.units("Xrsi.Xn") + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+            + p.units("Xkg", fingers=2) + p.units("Xkt", fingers=40))
 
 
 def output_nfets(placer):
@@ -589,7 +589,7 @@ class Floor:
         height = max(island.w for island in islands)
         implant = "psdm" if kind == "p" else "nsdm"
         layout.box(implant, diffs[0][0] - 0.125, y0 - 0.125, diffs[-1][1] + 0.125, y0 + height + 0.125)
-        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + 0.75)
+        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + 1.2)
         outer = tap_ring(layout, *inner, "p" if kind == "n" else "n", supply)
         if kind == "p":
             layout.box("nwell", outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
@@ -599,7 +599,7 @@ class Floor:
         layout.square("via1", ring_x, top_edge, 0.15)
         layout.square("met1", ring_x, top_edge, 0.32, supply)
         columns.append(Column(ring_x, top_edge - 0.16, supply))
-        self.finish(name, columns, outer[3] + 0.5, outer[2] + 0.3)
+        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3)
 
     def finish(self, name, columns, channel, right):
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
