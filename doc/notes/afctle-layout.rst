@@ -11,7 +11,8 @@ cell.
 
 .. figure:: ../plots/afctle_layout.png
 
-   The drawn AF-CTLE, capacitors at the bottom and resistors at the top
+   The drawn AF-CTLE, capacitors at the bottom, the comparator rows in the
+   middle and the CTLE's tails and bias devices at the top
    (doc/plots/afctle_layout.py draws it from the GDS).
 
 Floorplan
@@ -28,15 +29,16 @@ The devices sit in ten rows, from the bottom:
      - the two fd banks (ramp_rise, ramp_fall), Xcs and Xcog
    * - logic nfets
      - the fd and select gates, the ramps' other devices, the sense inverters
-       and keepers, Xrsi, the offset tail switches (Xpf, Xpe, Xph, Xpz) and Xkg
+       and keepers
    * - logic pfets
-     - the same gates' pfets, the bank switches and Xpk
+     - the same gates' pfets and the bank switches
    * - comparator pfets
      - Xkp, Xkq, Xko, Xkm, Xkz, the decision inverters' pfets (Xqb, Xcbf, Xq),
-       Xfs, Xy, Xyb and the ramps' start devices Xrf.Xa and Xrr.Xa
+       Xfs, Xy, Xyb, Xrsi, Xpk and the ramps' start devices Xrf.Xa and Xrr.Xa
    * - comparator nfets
      - Xka, Xkb, Xkd, Xkl, Xkr, the same inverters' nfets, the offset pairs,
-       Xfs, Xy, Xyb, Xrf.Xd, Xrr.Xd and the tail Xkt
+       Xfs, Xy, Xyb, Xrsi, Xrf.Xd, Xrr.Xd, the offset tail switches (Xpf to
+       Xpz), Xkg and the tail Xkt
    * - output nfets
      - the output sinks Xsa, Xsb and Xcn
    * - output pfets
@@ -63,10 +65,10 @@ The rows are arranged around the feedback loop at fd 0 (outp and outn, kp,
 kn, km, c, cbf, q and qb). The comparator pfets lie directly below the
 comparator nfets, so that c, kp, kn and km cross one row and one channel
 only. The offset pairs sit between the decision inverters and the rest of
-the row, so q and qb stay within about 25 um. The ramps' start devices take
+the row, so q and qb stay within about 30 um. The ramps' start devices take
 their gates from qb and rise_start, and they are placed beside Xfs rather
 than in the logic rows, so qb no longer climbs past the logic rows. The
-CTLE's output devices have short rows of their own (fingers of 2.5 to 5 um)
+CTLE's output devices have short rows of their own (fingers of 2 to 5 um)
 directly above the comparator, and the tall tails (22.5 um fingers) and the
 bias devices lie above the resistors. The outputs then reach four rows
 spanning about 90 um rather than 160 um.
@@ -74,9 +76,7 @@ spanning about 90 um rather than 160 um.
 In every channel the loop's nets get the lowest tracks, then the other loaded
 nets, and a loaded net keeps the track above its own empty, against coupling.
 The comparator's fingers are about 2 um (pfets) and 1.5 to 4 um (nfets), so
-that these rows stay low. The tap rings sit 0.5 um below the gate contacts
-and 0.75 um above the drain straps, and a channel starts 0.5 um above its
-row's ring.
+that these rows stay low.
 
 Every transistor row is closed by a tap ring (ptap around nfets, ntap inside
 the nwell around pfets), and the resistors have a ptap ring of their own.
@@ -134,9 +134,9 @@ Checks
    * - LVS (Magic extraction, compared after merging parallel devices)
      - 246 devices and 19 ports match
    * - area (afctle.area_um2)
-     - 47,499 um2 (144.5 x 328.8 um)
+     - 46,758 um2 (139.5 x 335.2 um)
    * - wiring capacitance (afctle.wiring_fF)
-     - 3,294 fF
+     - 3,180 fF
    * - planted fault (tests/faults/afctle-lvs-break.patch)
      - caught by LVS
 
@@ -158,83 +158,162 @@ qb and the two ramps, 1 fF on c), since the lane and every bench of the main
 configuration still simulate it. LVS compares the layout with the schematic
 less those loads (build/lvs/afctle.spice, which ``make layout`` writes), and
 the layout script does not draw them. Magic finds far more than those
-estimates:
+estimates. The table gives the wiring of the layout before the loop was
+drawn tighter and of the layout as committed with this note, both from that
+command on 2026-12-21:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Wiring capacitance (fF)
-     - Largest parts
+     - Before (fF)
+     - Now (fF)
+     - Largest parts now (fF)
    * - outp, outn
      - 71, 65
-     - 17.5 to VSS, 15 between them, 9 to s2
-   * - xa, xb
-     - 46, 46
-     - 8.5 between them
-   * - sa, sb
-     - 77, 80
-     - 10 between them
-   * - s2
-     - 108
-     - 41 to VDD, 30 to ib
+     - 52, 47
+     - 15 to VSS, 8 between them, 8 to s2
    * - c
      - 21
-     - 8 to VSS, 7 to VDD
+     - 21
+     - 9 to VSS, 7 to VDD
    * - kp, kn
      - 23, 20
-     -
+     - 25, 21
+     - 10 to VDD, 4 to kt (kp)
+   * - km, cbf
+     - 17, 13
+     - 13, 12
+     - 7 to VSS (km)
    * - q, qb
      - 20, 58
-     - 24 to VSS, 10 to VDD (qb)
+     - 14, 25
+     - 11 to VSS, 6 to VDD (qb)
+   * - rise_start
+     - 44
+     - 28
+     -
+   * - osf, ose, osh
+     - 14, 14, 13
+     - 19, 18, 19
+     -
    * - ramp_rise, ramp_fall
      - 56, 53
-     - 17 to VSS, 7 to the bit-4 plate
+     - 67, 63
+     - 19 to VSS, 7 to the bit-4 plate
+   * - xa, xb
+     - 47, 46
+     - 36, 35
+     - 9 to VSS, 6 between them
+   * - sa, sb
+     - 77, 80
+     - 85, 87
+     - 20 between them
+   * - s2
+     - 108
+     - 103
+     - 39 to VDD, 30 to ib
 
-Most of it lies in the met2 columns and in the tracks and spines of nets that
-reach several rows. Rows hold one kind of device, so the CTLE's output nodes
-reach four of them (analog pfets, analog nfets, comparator nfets and
-resistors). The met4 strap that joins a bank's top plates also crosses its
+Most of it lies in the met2 columns (5 to 15 um each), in the tracks of the
+channels and in the spines of nets that reach several rows. In the
+comparator's two rows the loop's nets still have 4 to 10 columns each, and
+the rows' channels are 18 and 29 um tall (17 and 30 tracks). The coupling between outp and s2
+lies in the source and drain strips of Xm2a, whose li and met1 run side by
+side over the fingers. The ramps gained 10 fF because their start devices
+now sit in the comparator rows, so each ramp reaches those rows from the
+banks. This lengthens the fd delays above 0 only, where fb_delay_max sets a
+floor. The sa-sb coupling doubled, because Xm1a and Xm1b and the split tails
+now lie near x = 50 um while Xrs and Xcs stay near x = 90 to 120 um, so
+their tracks in the resistor and capacitor rows run side by side for 40 to
+70 um. It adds 20 fF in parallel with the 75 fF of Xcs and moves the CTLE's
+zero down. The met4 strap that joins a bank's top plates also crosses its
 bottom plates between the units, which is where the 7 fF to the bit-4 plate
 comes from.
 
 Feedback delay on the extracted netlist
 ---------------------------------------
 
-The whole configuration (``signoff run signoff/afctle.toml``, 2026-12-21, tt,
-ss and ff) first ran on an earlier layout of this note's floorplan but
-without the comparator rows. Its loop nodes carried c 54 fF, kp 58 fF, kn 50 fF,
-q 38 fF, qb 68 fF, outp 81 fF and outn 77 fF. The fbdelay bench gave no figure
-at any corner, so fb_delay_min and fb_delay_max both fail. At every corner
-the bench stopped on its own checks (59 error lines at tt, 76 at ss and 47 at
-ff), and those read at tt are the sweep group's settle checks. At tt the
-clocked group measured 836 ps rising and 821 ps falling at fd 0, 1.34 and 1.31 UI against the 0.8 UI limit, and 2.82 and 2.72 ns at
-fd 31. The decision node c is charged by the comparator's output mirrors, so
-its 54 fF of wiring against the 1 fF estimate is the likeliest main cause.
+The fbdelay bench stops on the settle checks of its sweep group at every
+corner on the extracted AF-CTLE, so it gives no figure and fb_delay_min and
+fb_delay_max both fail. Its clocked group still prints fd 0 and fd 31, and
+those are the figures below. The first run
+(``signoff run signoff/afctle.toml``, 2026-12-21, tt, ss and ff) was on a
+layout without the comparator rows, whose loop nodes carried c 54 fF, kp
+58 fF, q 38 fF, qb 68 fF and outp 81 fF. At tt it read 836 ps rising and
+821 ps falling at fd 0. The comparator rows brought that to 647 and 735 ps at
+tt, 856 and 874 ps at ss and 519 and 588 ps at ff.
 
-The comparator rows (with fingers of about 4 um, so that they stay low),
-moving Xfs, Xy and Xyb beside them, and the resistor moves below brought c to
-21 fF, kp to 23 fF, kn to 20 fF, q to 20 fF, qb to 58 fF and outp to 71 fF.
-On the committed layout (``signoff run signoff/afctle.toml``, 2026-12-21,
-with the fbdelay bench of the design note "fbdelay: every fd code on both
-edges") the bench still stops on its settle checks at every corner, and its
-clocked group reads:
+Each step below was run with ``signoff sim signoff/afctle.toml fbdelay
+--corner CORNER -j 1`` on 2026-12-21 at ss, and the committed layout at tt
+and ff too. The committed layout is the third row's, and its extracted
+netlist is the same as that run's:
 
-===========  ==================  ==================
-corner       fd 0, rise / fall   fd 31, rise / fall
-===========  ==================  ==================
-tt, 27 C     647 / 735 ps        2702 / 2155 ps
-ss, 105 C    856 / 874 ps        3842 / 3605 ps
-ff, -40 C    519 / 588 ps        1915 / 1593 ps
-===========  ==================  ==================
+.. list-table::
+   :header-rows: 1
 
-fd 0 is 0.83 to 1.40 UI against at most 0.8, where the schematic with its
-estimated loads gives 0.46 to 0.72 UI, and the falling decision is now slower
-than the rising one at fd 0 and faster at fd 31. The loop has to be drawn
-far tighter, with the CTLE's output devices, the comparator and the decision
-inverters together on local wiring, or the comparator's mirrors have to drive
-the real load. Until then the main configuration keeps simulating the
-schematic, and the rows stand in signoff/pending.
+   * - Layout
+     - Corner
+     - fd 0, rise / fall
+     - fd 31, rise / fall
+   * - previous layout, with the comparator rows
+     - ss, 105 C
+     - 856 / 874 ps
+     - 3842 / 3605 ps
+   * - comparator pfets below the nfets, ramp start devices beside the decision
+       inverters, tails in a row of their own
+     - ss, 105 C
+     - 775 / 750 ps
+     - 3918 / 3679 ps
+   * - output devices in short rows of their own, offset pairs beside the
+       decision inverters
+     - ss, 105 C
+     - 744 / 747 ps
+     - 3884 / 3634 ps
+   * - narrower ring margins, offset tail switches, Xrsi, Xkg and Xpk moved to
+       the logic rows
+     - ss, 105 C
+     - 796 / 790 ps
+     - 3929 / 3778 ps
+   * - as the row above, tail switches back beside the offset pairs
+     - ss, 105 C
+     - 739 / 786 ps
+     - 3898 / 3713 ps
+   * - the third row's layout, committed
+     - tt, 27 C
+     - 602 / 629 ps
+     - 2735 / 2458 ps
+   * - the third row's layout, committed
+     - ff, -40 C
+     - 489 / 502 ps
+     - 1920 / 1732 ps
+
+The limit is 500 ps (0.8 UI), and the schematic with its estimated loads
+gives about 452 and 411 ps at ss. The layout still misses it at every corner,
+by 2 ps at ff (the falling edge) and by about 250 ps at ss. fd 31 stays far
+above the 750 ps (1.2 UI) floor of fb_delay_max.
+The last two steps lowered the wiring of every loop net by 1 to 2 fF but read
+slower at ss, so the committed layout goes back to the third row's. Part of
+that difference may be the samplers' kicks, which move the middle of an
+offset step by up to 40 ps where they land on it (as the fbdelay bench
+records), and no run separated that from the layout's own effect.
+
+Where the delay goes was read at ss from the netlist of the second row of
+that table. Deleting the 114 wiring capacitors that touch c, kp, kn, km,
+cbf, q or qb from the extracted netlist (133 fF in all) and running the same
+bench deck in ngspice gave 530 and 575 ps against 775 and 750 ps. The
+comparator's own nodes cost 175 to 245 ps, about 1.5 ps a femtofarad, and
+even with none of their wiring the loop stays above 500 ps because of the
+outputs and the rest.
+
+The channel scheme sets a floor here. Every connection of a loop net climbs
+on met2 into a channel shared with 16 to 29 other nets and crosses to the
+other row on met4, so each loop net keeps 12 to 25 fF. Meeting the limit
+needs either the comparator and the decision inverters drawn as one cell on
+local li and met1 (n and p devices facing each other, gates and drains joined
+directly, as in a standard cell), which should bring c, kp, kn, km, cbf, q
+and qb to a few femtofarads each, or a comparator whose mirrors drive the
+real load. Until then the main configuration keeps simulating the schematic,
+and the rows stand in signoff/pending.
 
 Signoff judges a row of an analog configuration on the extracted netlist only
 when every cell of its bench is drawn. The fbdelay bench also holds sa_latch
@@ -268,11 +347,26 @@ Coupling between the loaded nets
   and 9 fF.
 
 Feedback loop too slow on the extracted netlist
-  Described in the section above. The fix so far is the comparator rows, and
-  Xrla now lies beside Xrfa so that outp's track in the resistor row is 18 um
-  rather than 64 um. A layout that groups the CTLE's output devices, the
-  comparator and the decision path in one block would take outp, c and qb
-  further down. Each of those nets now reaches three or four rows.
+  Described in the sections above. Each step that followed is in the table
+  there, with its figures at ss. The fourth step missed: it moved the offset
+  tail switches (Xpf to Xpz), Xrsi, Xkg and Xpk to the logic rows and
+  narrowed the tap-ring margins. Every loop net lost 1 to 2 fF, but osf, ose
+  and osh went from 18 to 19 fF to 37 to 40 fF, and fd 0 at ss went from 744
+  and 747 ps to 796 and 790 ps. With the tail switches back beside the offset
+  pairs it read 739 and 786 ps, still slower on the falling edge, so the
+  committed layout is the third step's. A trial with the comparator pfets drawn upside down above one
+  channel shared with the nfets (no met4 between them) was extracted but not
+  simulated or committed. The columns of the two rows crossed in x, so the
+  track order that kept them apart put c and qb in the middle of a 31 um
+  channel, and they came out at 25 and 36 fF rather than 21 and 25 fF.
+
+Split fingers off the grid
+  Drawing Xu1 (w 4.95 um) as two fingers of 2.475 um put its licons and
+  mcons 2.5 nm off the grid, and the two halves of each contact row snapped
+  apart. ``signoff run signoff/afctle.toml --only drc,lvs,pex`` (2026-12-21)
+  gave 9 KLayout licon.2, 12 ct.1_b and 3 ct.2 errors and 15 Magic errors,
+  all in Xu1. Xu1 is one finger again, and the next run gave no errors. A
+  finger width must be a multiple of 10 nm.
 
 Planted fault that the build refused
   The first patch for the LVS fault left out the via2 under the bottom plate of
