@@ -747,9 +747,9 @@ def build(output):
     layout = Layout("afctle")
     floor = Floor(layout)
 
-    # Capacitors at the bottom, since no spine may cross their met4. The comparator, the
-    # decision inverters and the offset pairs get two short rows of their own, so that the
-    # loop's nodes (c, kp, kn, q, qb) have short columns, and the CTLE's rows lie above them.
+    # Capacitors at the bottom, since no spine may cross their met4. The comparator pfets
+    # lie right below the comparator nfets, and the CTLE's output devices right above them,
+    # so that the loop's nets cross as few rows as they can. The tall tails go to the top.
     compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
     output_n, output_p = output_nfets(placer), output_pfets(placer)
     tails, bias_n = tail_pfets(placer), bias_nfets(placer)
