@@ -2,37 +2,38 @@
 
 .subckt afctle VDD VSS inp inn outp outn y yb afen pol vs0 vs1 fd0 fd1 fd2 fd3 fd4 rstb ib
 
+* Every device carries the fingers that the layout draws (nf), since the kit bins its
+* models by finger width. The copies of ib, pm and kg have their reference's finger width.
+
 * bias
-Xbias ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 20 uA at 1.1 uA/um, gm/ID 10 at tt (L 1), so the tails saturate at 0.2 V
+Xbias ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74  $ 4.5 um fingers, the unit of every device on ib; 20 uA at 1.1 uA/um, gm/ID 10 at tt (L 1), so the tails saturate at 0.2 V
 
 * input stage with split tails
-Xt1a sa ib VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=1 nf=6 ad=19.575 as=26.1 pd=136.74 ps=182.32  $ 150 uA at the diode density, L 1 for matching
-Xt1b sb ib VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=1 nf=6 ad=19.575 as=26.1 pd=136.74 ps=182.32  $ matched to Xt1a
-Xm1a xa inp sa VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74  $ gm/ID 9 at tt: 150 uA at 5 uA/um, L 0.25 keeps the input capacitance low
-Xm1b xb inn sb VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74  $ matched to Xm1a
+Xt1a sa ib VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=1 nf=30 ad=19.575 as=20.88 pd=143.7 ps=153.28  $ 150 uA at the diode density, L 1 for matching
+Xt1b sb ib VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=1 nf=30 ad=19.575 as=20.88 pd=143.7 ps=153.28  $ matched to Xt1a
+Xm1a xa inp sa VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4  $ gm/ID 9 at tt: 150 uA at 5 uA/um, L 0.25 keeps the input capacitance low
+Xm1b xb inn sb VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4  $ matched to Xm1a
 Xrs sa sb VSS sky130_fd_pr__res_high_po w=1 l=20  $ 6.9 k for 0 dB at DC, zero and pole 15 dB apart
 Xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, zero near 300 MHz
 Xr1a xa VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ 1.5 k puts the stage-2 gates near 0.3 V, 68 um2 for matching
 Xr1b xb VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ matched to Xr1a
-Cxa xa VSS 3f  $ estimated wire load
-Cxb xb VSS 3f  $ estimated wire load
 
 * second stage with shunt feedback
-Xt2 s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=540 l=1 nf=12 ad=78.3 as=91.35 pd=543.48 ps=634.06  $ 600 uA at the diode density, 560 uA at its own VSD
-Xm2a outp xa s2 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32  $ gm/ID 7 at tt: 300 uA, L 0.35 for a threshold that keeps it saturated
-Xm2b outn xb s2 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32  $ matched to Xm2a
+Xt2 s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=540 l=1 nf=120 ad=78.3 as=79.605 pd=574.8 ps=584.38  $ 600 uA at the diode density, 560 uA at its own VSD
+Xm2a outp xa s2 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ gm/ID 7 at tt: 300 uA, L 0.35 for a threshold that keeps it saturated
+Xm2b outn xb s2 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ matched to Xm2a
 Xrfa outp xa VSS sky130_fd_pr__res_high_po w=1 l=30  $ 10.1 k sets the transimpedance
 Xrfb outn xb VSS sky130_fd_pr__res_high_po w=1 l=30  $ matched to Xrfa
 
 * output common mode
-Xsa outp ncm VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 200 uA, L 2 for gm/ID near 6 and 40 um2, so it matches
-Xsb outn ncm VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matched to Xsa
+Xsa outp ncm VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ about 200 uA, L 2 for gm/ID near 6 and 40 um2, so it matches
+Xsb outn ncm VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ matched to Xsa
 Xrla outp cm VSS sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 k, a light differential load
 Xrlb outn cm VSS sky130_fd_pr__res_high_po w=0.35 l=10  $ matched to Xrla
 Xrr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.35 l=86  $ 81 k over 100 k, 0.554 VDD at 10 uA
 Xrr2 vref vlow VSS sky130_fd_pr__res_high_po w=0.35 l=69  $ lower leg
 Xrr3 vlow VSS VSS sky130_fd_pr__res_high_po w=0.35 l=38  $ taps 0.2 VDD for the offset reference
-Xct ct nos VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA, enough for 400 uA of sink
+Xct ct nos VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 40 uA, enough for 400 uA of sink
 Xca cmd cm ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ error pair, gm/ID 12 at tt
 Xcb VDD vref ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xca
 Xcp cmd cmd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror, L 1
@@ -44,16 +45,16 @@ Xcn ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * voltage that it makes across the CTLE's resistive output holds over
 * temperature and the resistor corners. A constant-gm current falls at -40 C
 * while the CTLE's overshoot does not.
-Xot ot ib VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ 10 uA at the diode density
-Xoa og vx ot VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ near weak inversion for the tail's headroom at ss -40 C, 2.1 mV sigma
-Xob od vlow ot VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to Xoa
+Xot ot ib VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16  $ 10 uA at the diode density
+Xoa og vx ot VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ near weak inversion for the tail's headroom at ss -40 C, 2.1 mV sigma
+Xob od vlow ot VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ matched to Xoa
 Xom od od VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror, L 2 for output resistance
 Xon og od VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xom
-Xor pm og vx VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt in weak inversion keeps og below the OTA's ceiling at ss -40 C
+Xor pm og vx VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt in weak inversion keeps og below the OTA's ceiling at ss -40 C
 Xros vx VSS VSS sky130_fd_pr__res_high_po w=1 l=104  $ 36 k, 10 uA at 0.2 VDD
 Xcog og VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, the loop's dominant pole
-Xpm pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ 10 uA at the diode density
-Xpn nos pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ copies it
+Xpm pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16  $ 10 uA at the diode density
+Xpn nos pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16  $ copies it
 Xnos nos nos VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA/um
 
 * offset size
@@ -62,7 +63,7 @@ Xu0 ov0 nos VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 
 Xu1 ov1 nos VSS VSS sky130_fd_pr__nfet_01v8 w=4.95 l=1 ad=1.4355 as=1.4355 pd=10.48 ps=10.48  $ 24.75 uA with vs1
 Xs0 os vs0 ov0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, static
 Xs1 os vs1 ov1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, static
-Xu3 ov3 nos VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 85 uA more at vs = 3 only, the DQS hold
+Xu3 ov3 nos VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24  $ 85 uA more at vs = 3 only, the DQS hold
 Xs3 os vsboth ov3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, static
 Xvsn vsnand vs0 vs1 VDD VSS afctle_nand2
 Xvsa vsboth vsnand VDD VSS afctle_inv
@@ -105,20 +106,19 @@ Xhn outn q osh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * The pair works into diode loads, and two mirrors make c. A mirror-loaded
 * pair would pull its own tail into triode whenever c is low, and its trip
 * would then follow the output common mode.
-Xpk kg pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ 10 uA from the reference
-Xkg kg kg VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ own tail diode, so the tail does not kick nos
-Xkt kt kg VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38  $ 200 uA at 1.25 uA/um, vdsat about 60 mV at ss -40 C, so it stays saturated with the strobe's common mode at 0.8 V
-Xka kp outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt for the tail's headroom, 7.4 mV sigma, kept small because the outputs are the peaking node
-Xkb kn outn kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to Xka
-Xkp kp kp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode load, L 0.15 for a low VSG at ss -40 C
-Xkq kn kn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to Xkp
-Xko c kp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ pulls c up, twice Xkp
-Xkm km kn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copies Xkq
+Xpk kg pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16  $ 10 uA from the reference
+Xkg kg kg VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ own tail diode, so the tail does not kick nos
+Xkt kt kg VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18  $ 200 uA at 1.25 uA/um, vdsat about 60 mV at ss -40 C, so it stays saturated with the strobe's common mode at 0.8 V
+Xka kp outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74  $ lvt for the tail's headroom, 7.4 mV sigma, kept small because the outputs are the peaking node
+Xkb kn outn kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74  $ matched to Xka
+Xkp kp kp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ diode load, L 0.15 for a low VSG at ss -40 C
+Xkq kn kn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ matched to Xkp
+Xko c kp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ pulls c up, twice Xkp
+Xkm km kn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ copies Xkq
 Xkd km km VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ L 0.35 for output resistance, which holds c's balance within 0.07 V of the trip of Xqb
-Xkl c km VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pulls c down, twice Xkd
+Xkl c km VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ pulls c down, twice Xkd
 Xkz kp rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turns Xko off in reset
 Xkr c rstbar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds c low in reset
-Cc c VSS 1f  $ estimated wire load
 
 * decision
 * q and qb each come one drive stage after c, so the offset pairs steer
@@ -127,8 +127,6 @@ Xrsi rstbar rstb VDD VSS afctle_inv
 Xqb qb c VDD VSS afctle_invh
 Xcbf cbf c VDD VSS afctle_invs
 Xq q cbf VDD VSS afctle_invf
-Cq q VSS 3f  $ estimated wire load
-Cqb qb VSS 3f  $ estimated wire load
 
 * feedback delay
 * Each decision edge has its own ramp: ramp_rise falls after a rising
@@ -143,8 +141,6 @@ Xrr ramp_rise rise_start reset_rise sele VDD VSS afctle_ramp
 Xrf ramp_fall qb reset_fall sele VDD VSS afctle_ramp
 Xbr ramp_rise fdb0 fdb1 fdb2 fdb3 fdb4 VDD afctle_bank
 Xbf ramp_fall fdb0 fdb1 fdb2 fdb3 fdb4 VDD afctle_bank
-Crr ramp_rise VSS 3f  $ estimated wire load
-Crf ramp_fall VSS 3f  $ estimated wire load
 Xtr trip_rise ramp_rise VDD VSS afctle_sense
 Xtf trip_fall ramp_fall VDD VSS afctle_sense
 Xnr trip_rise_b trip_rise VDD VSS afctle_inv
@@ -182,12 +178,12 @@ Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 .subckt afctle_invf y a VDD VSS
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, loop delay at ss
-Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ balanced edges
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ balanced edges
 .ends afctle_invf
 
 .subckt afctle_invh y a VDD VSS
 Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, loop delay at ss
-Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ trip 0.75 to 0.95 V, near c's balance
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ trip 0.75 to 0.95 V, near c's balance
 .ends afctle_invh
 
 .subckt afctle_invs y a VDD VSS

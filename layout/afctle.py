@@ -11,10 +11,7 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "afctle.spice"
 OUTPUT = ROOT / "build" / "gds" / "afctle.gds"
-LVS_NETLIST = ROOT / "build" / "lvs" / "afctle.spice"
 
-# the drawn wiring takes the place of the schematic's estimated wire loads
-ESTIMATED_LOAD = "estimated wire load"
 GRID = 0.005
 
 LAYERS = {
@@ -85,7 +82,7 @@ def read_schematic(path):
     cells, current = {}, None
     for raw in path.read_text().splitlines():
         line = raw.partition("$")[0].strip()
-        if not line or line.startswith("*") or ESTIMATED_LOAD in raw:
+        if not line or line.startswith("*"):
             continue
         words = line.split()
         keyword = words[0].lower()
@@ -463,18 +460,20 @@ class Placer:
         self.used.add(name)
         return self.devices[name]
 
-    def units(self, name, parts=1, fingers=None):
-        """A device as parts islands of fingers each, drain strips inside."""
+    def units(self, name, parts=1):
+        """A device as parts islands, each with its share of the schematic's fingers, drain strips inside."""
         device = self.take(name)
-        fingers = fingers or max(device.nf // parts, 1)
+        if device.nf % parts:
+            raise SystemExit(f"error: {name} has {device.nf} fingers, which {parts} islands can't share")
+        fingers = device.nf // parts
         d, g, s = device.nets[:3]
         w = device.w / parts / fingers
         strips = [s if k % 2 == 0 else d for k in range(fingers + 1)]
         return [Island(device.kind, device.lvt, w, device.l, g, list(strips)) for _ in range(parts)]
 
-    def pair(self, a, b, pattern, fingers=1):
+    def pair(self, a, b, pattern):
         """Two matched devices as units in the given order (A, B, or D for a dummy)."""
-        one, other = self.units(a, pattern.count("A"), fingers), self.units(b, pattern.count("B"), fingers)
+        one, other = self.units(a, pattern.count("A")), self.units(b, pattern.count("B"))
         template = one[0]
         supply = "VDD" if template.kind == "p" else "VSS"
         out = []
@@ -487,10 +486,13 @@ class Placer:
                 out.append(Island(template.kind, template.lvt, template.w, template.l, supply, [supply, supply]))
         return out
 
-    def shared(self, a, b, fingers):
+    def shared(self, a, b):
         """Two devices with the same gate and source in one island, drains alternating."""
         one, other = self.take(a), self.take(b)
-        w = one.w / (fingers // 2)
+        if one.nf != other.nf or one.nf % 2:
+            raise SystemExit(f"error: {a} and {b} need the same even number of fingers to share an island")
+        fingers = 2 * one.nf
+        w = one.w / one.nf
         strips = []
         for k in range(fingers + 1):
             strips.append(one.nets[2] if k % 2 == 0 else (one.nets[0] if k % 4 == 1 else other.nets[0]))
@@ -509,52 +511,52 @@ def comparator_pfets(placer):
     # Fingers of about 2 um keep these rows low, so the loop's columns are short. The
     # ramps' start devices sit here too, because their gates are qb and rise_start.
     p = placer
-    return (p.pair("Xkp", "Xkq", "DABBAD", fingers=2) + p.units("Xko", fingers=8) + p.units("Xkm", fingers=4)
-            + p.units("Xkz") + p.units("Xqb.Xp", fingers=4) + p.units("Xcbf.Xp") + p.units("Xq.Xp", fingers=2)
+    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm")
+            + p.units("Xkz") + p.units("Xqb.Xp") + p.units("Xcbf.Xp") + p.units("Xq.Xp")
             + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xrf.Xa") + p.units("Xrr.Xa")
-            + p.units("Xyb.Xp") + p.units("Xrsi.Xp") + p.units("Xpk", fingers=4))
+            + p.units("Xyb.Xp") + p.units("Xrsi.Xp") + p.units("Xpk"))
 
 
 def comparator_nfets(placer):
     # The offset pairs sit between the decision inverters and the rest, so that q and qb
     # stay short, and outp and outn reach them past the inverters only.
     p = placer
-    return (p.pair("Xka", "Xkb", "DABBAD", fingers=2) + p.units("Xkd") + p.units("Xkl", fingers=2) + p.units("Xkr")
+    return (p.pair("Xka", "Xkb", "DABBAD") + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
             + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn")
             + p.dummy("n", 1, 0.15)
             + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
             + p.dummy("n", 1, 0.15)
             + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn")
             + p.units("Xrsi.Xn") + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-            + p.units("Xkg", fingers=2) + p.units("Xkt", fingers=40))
+            + p.units("Xkg") + p.units("Xkt"))
 
 
 def output_nfets(placer):
     p = placer
-    return p.pair("Xsa", "Xsb", "ABBA", fingers=2) + p.units("Xcn")
+    return p.pair("Xsa", "Xsb", "ABBA") + p.units("Xcn")
 
 
 def output_pfets(placer):
     p = placer
-    return p.pair("Xm2a", "Xm2b", "DABABABD", fingers=4) + p.pair("Xm1a", "Xm1b", "DABBAD", fingers=4)
+    return p.pair("Xm2a", "Xm2b", "DABABABD") + p.pair("Xm1a", "Xm1b", "DABBAD")
 
 
 def tail_pfets(placer):
     p = placer
-    return (p.units("Xt2", fingers=24) + p.shared("Xt1a", "Xt1b", 12)
-            + p.units("Xbias", fingers=4) + p.units("Xot", fingers=2) + p.units("Xpm", fingers=2)
-            + p.units("Xpn", fingers=2)
+    return (p.units("Xt2", parts=4) + p.shared("Xt1a", "Xt1b")
+            + p.units("Xbias") + p.units("Xot") + p.units("Xpm")
+            + p.units("Xpn")
             + p.pair("Xcp", "Xcm", "AB")
-            + p.pair("Xoa", "Xob", "DABBAD", fingers=4))
+            + p.pair("Xoa", "Xob", "DABBAD"))
 
 
 def bias_nfets(placer):
     p = placer
     return (p.units("Xnos") + p.units("Xub") + p.units("Xu0") + p.units("Xu1")
-            + p.units("Xu3", fingers=4)
+            + p.units("Xu3")
             + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
-            + p.units("Xct", fingers=2) + p.pair("Xca", "Xcb", "DABD") + p.pair("Xom", "Xon", "AB")
-            + p.units("Xor", fingers=4))
+            + p.units("Xct") + p.pair("Xca", "Xcb", "DABD") + p.pair("Xom", "Xon", "AB")
+            + p.units("Xor"))
 
 
 def wrap(islands, limit):
@@ -771,7 +773,8 @@ def build(output):
         [("Xrla", 2.4), ("Xrfa", 20.0), ("Xr1a", 58.8), ("Xrs", 83.2)],
         [("Xrlb", 3.2), ("Xrfb", 20.8), ("Xr1b", 59.6)],
     ], placer)
-    floor.mos_row("tail pfets", tails)
+    for index, row in enumerate(wrap(tails, 140.0)):
+        floor.mos_row(f"tail pfets {index}", row)
     floor.mos_row("bias nfets", bias_n)
 
     left = sorted(set(devices) - placer.used)
@@ -792,11 +795,6 @@ def build(output):
     library.add(layout.cell)
     library.write_gds(str(output))
 
-    # the netlist that LVS compares the layout with
-    LVS_NETLIST.parent.mkdir(parents=True, exist_ok=True)
-    kept = [line for line in SCHEMATIC.read_text().splitlines() if ESTIMATED_LOAD not in line]
-    LVS_NETLIST.write_text("* generated by make layout from cells/afctle.spice, without the estimated wire loads\n" +
-                           "".join(line + "\n" for line in kept))
     box = layout.cell.bounding_box()
     print(f"{output}: {len(devices)} devices, {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
 
