@@ -108,7 +108,7 @@ Xhn outn q osh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * would then follow the output common mode.
 Xpk kg pm VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16  $ 10 uA from the reference
 Xkg kg kg VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ own tail diode, so the tail does not kick nos
-Xkt kt kg VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18  $ 200 uA at 1.25 uA/um, vdsat about 60 mV at ss -40 C, so it stays saturated with the strobe's common mode at 0.8 V
+Xkt kt kg VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.78  $ 400 uA at 1.25 uA/um, which the extracted loop needs to turn within 0.8 UI, vdsat about 60 mV at ss -40 C, so it stays saturated with the strobe's common mode at 0.8 V
 Xka kp outp kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74  $ lvt for the tail's headroom, 7.4 mV sigma, kept small because the outputs are the peaking node
 Xkb kn outn kt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.18 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74  $ matched to Xka
 Xkp kp kp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ diode load, L 0.15 for a low VSG at ss -40 C
@@ -187,8 +187,8 @@ Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 p
 .ends afctle_invh
 
 .subckt afctle_invs y a VDD VSS
-Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ light on c
-Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trip as afctle_invh
+Xn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light on c, yet fast enough into the drawn cbf and q
+Xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ trip as afctle_invh
 .ends afctle_invs
 
 .subckt afctle_nand2 y a b VDD VSS
