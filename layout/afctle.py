@@ -223,6 +223,7 @@ class Column:
     x: float
     y: float          # bottom of its met2, which already covers the via below
     net: str
+    down: bool = False  # goes down into the channel below its row, from y + 0.37
 
 
 def contact_stack(layout, x, y, net, poly=False):
@@ -285,6 +286,11 @@ def draw_island(layout, island, left, y0, columns):
     nets = list(dict.fromkeys(island.strips))
     strapped = len(island.strips) > 2 and len(nets) == 2 and all(
         net == nets[index % 2] for index, net in enumerate(island.strips))
+    # The split tails (source, drain a, source, drain b, ...) get three: the sources join above
+    # on met1, one drain below on met1 and the other on a met2 strap across the bottom of the
+    # fingers, so each drain needs one column and the two never run side by side.
+    split = len(nets) == 3 and len(island.strips) > 4 and all(
+        net == (nets[0] if index % 2 == 0 else nets[1 + (index // 2) % 2]) for index, net in enumerate(island.strips))
     mcon_end = mcon_start + (mcons - 1) * 0.36 + 0.17
     places = collections.defaultdict(list)
     for index, net in enumerate(island.strips):
@@ -295,7 +301,13 @@ def draw_island(layout, island, left, y0, columns):
         layout.box("li", x - 0.165, y0 + 0.085, x + 0.165, y0 + w - 0.085, net)
         for k in range(mcons):
             layout.box("mcon", x - 0.085, mcon_start + k * 0.36, x + 0.085, mcon_start + k * 0.36 + 0.17)
-        if not strapped:
+        if split:
+            bottom = y0 - 1.0 if net == nets[1] else mcon_start - 0.06
+            top = y0 + w + 0.52 if net == nets[0] else mcon_end + 0.06
+            layout.box("met1", x - 0.145, bottom, x + 0.145, top, net)
+            if net == nets[2]:
+                layout.square("via1", x, mcon_start + 0.15, 0.15)
+        elif not strapped:
             layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
             layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
             columns.append(Column(x, y0 + w + 0.14, net))
@@ -303,6 +315,18 @@ def draw_island(layout, island, left, y0, columns):
             layout.box("met1", x - 0.145, y0 - 0.62, x + 0.145, mcon_end + 0.06, net)
         else:
             layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.52, net)
+    if split:
+        source, lower, upper = places[nets[0]], places[nets[1]], places[nets[2]]
+        layout.box("met1", source[0] - 0.145, y0 + w + 0.2, source[-1] + 0.145, y0 + w + 0.52, nets[0])
+        layout.square("via1", source[0], y0 + w + 0.36, 0.15)
+        columns.append(Column(source[0], y0 + w + 0.2, nets[0]))
+        layout.box("met1", lower[0] - 0.145, y0 - 1.0, lower[-1] + 0.145, y0 - 0.68, nets[1])
+        middle = lower[len(lower) // 2]
+        layout.square("via1", middle, y0 - 0.84, 0.15)
+        columns.append(Column(middle, y0 - 1.0, nets[1]))
+        strap = mcon_start + 0.15
+        layout.box("met2", upper[0] - 0.2, strap - 0.15, upper[-1] + 0.2, strap + 0.15, nets[2])
+        columns.append(Column(upper[len(upper) // 2], strap - 0.22, nets[2]))
     if strapped:
         source, drain = places[nets[0]], places[nets[1]]
         layout.box("met1", source[0] - 0.145, y0 - 0.62, source[-1] + 0.145, y0 - 0.3, nets[0])
@@ -543,7 +567,7 @@ def output_pfets(placer):
 
 def tail_pfets(placer):
     p = placer
-    return (p.units("Xt2", parts=4) + p.shared("Xt1a", "Xt1b")
+    return (p.shared("Xt1a", "Xt1b") + p.units("Xt2", parts=4)
             + p.units("Xbias") + p.units("Xot") + p.units("Xpm")
             + p.units("Xpn")
             + p.pair("Xcp", "Xcm", "AB")
@@ -557,6 +581,10 @@ def bias_nfets(placer):
             + p.units("Xs0") + p.units("Xs1") + p.units("Xs3")
             + p.units("Xct") + p.pair("Xca", "Xcb", "DABD") + p.pair("Xom", "Xon", "AB")
             + p.units("Xor"))
+
+
+def island_nets(islands):
+    return {net for island in islands for net in island.strips + [island.gate]}
 
 
 def wrap(islands, limit):
@@ -575,10 +603,11 @@ class Floor:
     def __init__(self, layout):
         self.layout = layout
         self.y = 0.0
-        self.rows = []          # (name, columns, channel bottom, right edge)
+        self.rows = []          # (name, columns, channel bottom, track offsets)
         self.right = 0.0
+        self.blocked = []       # no spine crosses these boxes
 
-    def mos_row(self, name, islands):
+    def mos_row(self, name, islands, down=(), below=()):
         layout = self.layout
         kind = islands[0].kind
         supply = "VDD" if kind == "p" else "VSS"
@@ -603,12 +632,19 @@ class Floor:
         layout.square("via1", ring_x, top_edge, 0.15)
         layout.square("met1", ring_x, top_edge, 0.32, supply)
         columns.append(Column(ring_x, top_edge - 0.16, supply))
-        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3)
+        for column in columns:
+            column.down = column.net in down
+        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3, below)
 
-    def finish(self, name, columns, channel, right):
+    def finish(self, name, columns, channel, right, below=()):
+        """Tracks for the row's upward columns and for the nets that the next row brings down."""
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
-        count = collections.Counter(column.net for column in columns)
-        nets = sorted(count, key=lambda net: (net not in LOOP, net not in SENSITIVE, -count[net], net))
+        # Nets that come only from the row above take the highest tracks and those that come
+        # only from below the lowest, so that a column going down never crosses one going up.
+        count = collections.Counter(column.net for column in columns if not column.down)
+        group = {net: 0 if net not in below else 1 for net in count}
+        group.update({net: 2 for net in below if net not in count})
+        nets = sorted(group, key=lambda net: (group[net], net not in LOOP, net not in SENSITIVE, -count[net], net))
         # a loaded net keeps the track above its own empty, against coupling
         offsets, height = {}, 0.0
         for net in nets:
@@ -618,12 +654,13 @@ class Floor:
         self.right = max(self.right, right)
         self.y = channel + height + 1.0
 
-    def resistor_row(self, name, lanes, placer):
+    def resistor_row(self, name, lanes, placer, down_lanes=0, below=()):
+        """Resistors in lanes along x; the lowest down_lanes take their heads down into the channel below."""
         layout = self.layout
         columns = []
         y = self.y + 0.41 + 1.5
         x0 = 0.41 + 1.5
-        bodies = []
+        bodies, extents = [], []
         for lane, entries in enumerate(lanes):
             tallest = 0.0
             for entry in entries:
@@ -631,9 +668,19 @@ class Floor:
                 at = entry[2] if len(entry) > 2 else (1.08, 1.08)
                 device = placer.take(device_name)
                 left = x0 + offset
-                right = draw_resistor(layout, device, left, y, columns, at)
-                bodies.append((left, y, right, y + device.w))
-                tallest = max(tallest, device.w)
+                first = len(columns)
+                if device.kind == "mim":
+                    # A capacitor lies here beside the resistor it serves, so no spine may cross it.
+                    right = draw_mim(layout, device, left + 1.2, y, columns)
+                    self.blocked.append((left - 0.5, y - 0.7, right + 0.5, y + device.l + 0.7))
+                    extents.append((left, y, right, y + device.l + 0.2))
+                    tallest = max(tallest, device.l)
+                else:
+                    right = draw_resistor(layout, device, left, y, columns, at)
+                    bodies.append((left, y, right, y + device.w))
+                    tallest = max(tallest, device.w)
+                for column in columns[first:]:
+                    column.down = lane < down_lanes
             y += tallest + 1.2
         x_min = min(b[0] for b in bodies)
         x_max = max(b[2] for b in bodies)
@@ -641,6 +688,8 @@ class Floor:
         y_max = max(b[3] for b in bodies)
         for layer, margin in (("rpm", 0.3), ("psdm", 0.3), ("npc", 0.3)):
             layout.box(layer, x_min - margin, y_min - margin, x_max + margin, y_max + margin)
+        x_max = max([x_max] + [e[2] for e in extents])
+        y_max = max([y_max] + [e[3] for e in extents])
         inner = (0.41, self.y + 0.41, x_max + 1.5, y_max + 1.5)
         outer = tap_ring(layout, *inner, "p", "VSS")
         ring_x = inner[2] - 0.5
@@ -648,7 +697,7 @@ class Floor:
         layout.square("via1", ring_x, top_edge, 0.15)
         layout.square("met1", ring_x, top_edge, 0.32, "VSS")
         columns.append(Column(ring_x, top_edge - 0.16, "VSS"))
-        self.finish(name, columns, outer[3] + 1.0, outer[2])
+        self.finish(name, columns, outer[3] + 1.0, outer[2], below)
 
     def mim_row(self, name, placer):
         layout = self.layout
@@ -665,7 +714,7 @@ class Floor:
             right, top = draw_bank(layout, units, x, y, columns)
             tops.append(top)
             x = right + 8.0
-        for device_name in ("Xcs", "Xcog"):
+        for device_name in ("Xcog",):
             device = placer.take(device_name)
             right = draw_mim(layout, device, x, y, columns)
             tops.append(y + device.l + 0.2)
@@ -676,9 +725,20 @@ class Floor:
         layout = self.layout
         track_ys = [{net: channel + TRACK / 2 + offset for net, offset in offsets.items()}
                     for _, _, channel, offsets in self.rows]
+        # a channel takes its own row's upward columns and the next row's downward ones
+        served = [[column for column in columns if not column.down] for _, columns, _, _ in self.rows]
+        for index, (name, columns, _, _) in enumerate(self.rows):
+            for column in columns:
+                if column.down:
+                    if index == 0 or column.net not in track_ys[index - 1]:
+                        raise SystemExit(f"error: {name} brings {column.net} down to a channel without its track")
+                    served[index - 1].append(column)
         heights = collections.defaultdict(list)
         xs = collections.defaultdict(list)
-        for (_, columns, _, _), track_y in zip(self.rows, track_ys):
+        for (name, _, _, _), track_y, columns in zip(self.rows, track_ys, served):
+            unused = set(track_y) - {column.net for column in columns}
+            if unused:
+                raise SystemExit(f"error: tracks without columns above {name}: {' '.join(sorted(unused))}")
             for net, y in track_y.items():
                 heights[net].append(y)
             for column in columns:
@@ -687,11 +747,14 @@ class Floor:
         spine_x = self.spines(shared, heights, xs)
 
         labelled = set()
-        for (name, columns, channel, nets), track_y in zip(self.rows, track_ys):
+        for track_y, columns in zip(track_ys, served):
             reach = collections.defaultdict(list)
             for column in columns:
                 y = track_y[column.net]
-                layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, y + 0.185, column.net)
+                if column.down:
+                    layout.box("met2", column.x - COLUMN / 2, y - 0.185, column.x + COLUMN / 2, column.y + 0.37, column.net)
+                else:
+                    layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, y + 0.185, column.net)
                 layout.square("via2", column.x, y, 0.2)
                 reach[column.net].append(column.x)
             for net, places in reach.items():
@@ -714,6 +777,10 @@ class Floor:
 
     def spines(self, shared, heights, xs):
         """Each spine as near the middle of its net's columns as the spines placed before it allow."""
+        # The loop's spines keep the others further off than a loaded net's do.
+        def weight(net):
+            return 3 if net in LOOP else 2 if net in SENSITIVE else 1
+
         placed, spine_x = [], {}
         for net in sorted(shared, key=lambda net: (net not in SENSITIVE, min(heights[net]) - max(heights[net]))):
             low, high = min(heights[net]) - 0.5, max(heights[net]) + 0.5
@@ -722,12 +789,14 @@ class Floor:
                 x = snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
                 if x < 1.0 or x > self.right:
                     continue
-                if all(abs(x - other) >= SPINE_PITCH * (2 if net in SENSITIVE or loaded else 1) or high < bottom or low > top
+                if any(x0 - 0.2 < x < x1 + 0.2 and low < y1 and high > y0 for x0, y0, x1, y1 in self.blocked):
+                    continue
+                if all(abs(x - other) >= SPINE_PITCH * max(weight(net), loaded) or high < bottom or low > top
                        for other, bottom, top, loaded in placed):
                     break
             else:
                 raise SystemExit(f"error: no room for the spine of {net}")
-            placed.append((x, low, high, net in SENSITIVE))
+            placed.append((x, low, high, weight(net)))
             spine_x[net] = x
         return spine_x
 
@@ -735,7 +804,7 @@ class Floor:
         """Columns of one row must keep their spacing where they overlap in height."""
         problems = []
         for name, columns, channel, nets in self.rows:
-            ordered = sorted(columns, key=lambda column: column.x)
+            ordered = sorted((column for column in columns if not column.down), key=lambda column: column.x)
             for a, one in enumerate(ordered):
                 for other in ordered[a + 1:]:
                     if other.x - one.x >= COLUMN + 0.3:
@@ -765,16 +834,25 @@ def build(output):
     floor.mos_row("comparator pfets", compare_p)
     floor.mos_row("comparator nfets", compare_n)
     floor.mos_row("output nfets", output_n)
-    floor.mos_row("output pfets", output_p)
-    floor.resistor_row("resistors", [
+    # The CTLE's resistors and Xcs take the lowest lanes and bring their heads down into the
+    # output pfets' channel, so that outp, xa and sa meet their devices in one channel.
+    resistors = [
+        [("Xrla", 0.0), ("Xrfa", 14.59, (1.08, 1.92)), ("Xr1a", 52.32)],
+        [("Xrlb", 0.8), ("Xrfb", 15.39, (1.08, 0.96)), ("Xr1b", 53.12)],
+        [("Xcs", 27.0), ("Xrs", 39.09)],
         [("Xros", 0.0)],
         [("Xrr1", 0.8)],
         [("Xrr2", 1.6), ("Xrr3", 77.0)],
-        [("Xrla", 2.4), ("Xrfa", 20.0), ("Xr1a", 58.8), ("Xrs", 83.2)],
-        [("Xrlb", 3.2), ("Xrfb", 20.8), ("Xr1b", 59.6)],
-    ], placer)
-    for index, row in enumerate(wrap(tails, 140.0)):
-        floor.mos_row(f"tail pfets {index}", row)
+    ]
+    down = {net for lane in resistors[:3] for entry in lane for net in devices[entry[0]].nets[:2]}
+    floor.mos_row("output pfets", output_p, below=down)
+    # The tails bring their drains down too, so sa, sb and s2 cross the resistors only.
+    tail_rows = wrap(tails, 140.0)
+    drains = {"sa", "sb", "s2"}
+    floor.resistor_row("resistors", resistors, placer, down_lanes=3, below=drains & island_nets(tail_rows[0]))
+    for index, row in enumerate(tail_rows):
+        below = drains & island_nets(tail_rows[index + 1]) if index + 1 < len(tail_rows) else set()
+        floor.mos_row(f"tail pfets {index}", row, down=drains, below=below)
     floor.mos_row("bias nfets", bias_n)
 
     left = sorted(set(devices) - placer.used)
