@@ -26,7 +26,7 @@ The devices sit in ten rows, from the bottom:
    * - Row
      - Contents
    * - capacitors
-     - the two fd banks (ramp_rise, ramp_fall), Xcs and Xcog
+     - the two fd banks (ramp_rise, ramp_fall) and Xcog
    * - logic nfets
      - the fd and select gates, the ramps' other devices, the sense inverters
        and keepers
@@ -44,7 +44,7 @@ The devices sit in ten rows, from the bottom:
    * - output pfets
      - the second stage pair Xm2a, Xm2b and the input pair Xm1a, Xm1b
    * - resistors
-     - every res_high_po, lying along x
+     - every res_high_po, lying along x, and Xcs beside Xrs
    * - tail pfets
      - both CTLE tails, the bias diode, the offset OTA, the common-mode mirror
        and the reference pfets
@@ -53,13 +53,19 @@ The devices sit in ten rows, from the bottom:
 
 Each transistor is an island of fingers with its gates joined by a poly bar
 below the diffusion. In an island of one source and one drain net, the
-sources join on a met1 strap below the fingers and the drains on one above.
+sources join on a met1 strap below the fingers and the drains on one above. The split tails (sources alternating with
+sa and sb drains) join their sources on a met1 strap above the fingers, the sa
+drains on one below the gate bar and the sb drains on a met2 strap across the
+bottom of the fingers, so each drain net has one column.
 Each gate bar, strap (or strip, in the other islands), resistor head and
 capacitor plate goes up on its own met2 column into a channel above its row,
-where each net of the row has one met3 track. A net that reaches more than
+where each net of the row has one met3 track. A row may instead take chosen
+nets down into the channel below it, which then serves the row above and the
+row below. A net that reaches more than
 one row joins on a met4 spine, placed as near the middle of that net's
 columns as the spines before it allow. The capacitor row is at the bottom
-because the MIM top plates use met4, so no spine may cross it.
+because the MIM top plates use met4, so no spine may cross it. Xcs is the one
+capacitor outside it, and the spines keep clear of it.
 
 The rows are arranged around the feedback loop at fd 0 (outp and outn, kp,
 kn, km, c, cbf, q and qb). The comparator pfets lie directly below the
@@ -70,11 +76,23 @@ their gates from qb and rise_start, and they are placed beside Xfs rather
 than in the logic rows, so qb no longer climbs past the logic rows. The
 CTLE's output devices have short rows of their own (fingers of 2 to 5 um)
 directly above the comparator, and the tall tails (22.5 um fingers) and the
-bias devices lie above the resistors. The outputs then reach four rows
-spanning about 90 um rather than 160 um.
+bias devices lie above the resistors. The outputs then reach three channels
+spanning about 60 um.
 
-In every channel the loop's nets get the lowest tracks, then the other loaded
-nets, and a loaded net keeps the track above its own empty, against coupling.
+The CTLE's resistors (Xrla, Xrfa, Xr1a and their partners) and Xrs with Xcs
+take the three lowest lanes of the resistor row, and their heads go down into
+the output pfets' channel. xa and xb then meet Xm1a, Xm2a, Xrfa and Xr1a in
+one channel with no spine. The bias resistors lie in the lanes above and go up
+as before. The first tail row holds the split tails and one island of Xt2, and
+brings sa, sb and s2 down into the resistor row's channel, so these nets cross
+the resistor row only. In a channel that serves two rows, the nets that come
+only from below take the lowest tracks and those that come only from above the
+highest, so a column going down never crosses one going up.
+
+In every channel the loop's nets get the lowest tracks (within their group, in a
+shared channel), then the other loaded nets, and a loaded net keeps the track
+above its own empty, against coupling. A spine keeps 2.4 um from a loop net's
+spine, 1.6 um from another loaded net's and 0.8 um otherwise.
 The comparator's fingers are about 2 um (pfets) and 1.5 to 4 um (nfets), so
 that these rows stay low.
 
@@ -98,7 +116,7 @@ Matching
    * - Xm1a, Xm1b (input pair)
      - four-finger units, D A B B A D (common centroid, dummies at both ends)
    * - Xt1a, Xt1b (split tails)
-     - one island of 12 fingers, drains alternating sa and sb (interdigitated)
+     - one island of 60 fingers, drains alternating sa and sb (interdigitated)
    * - Xm2a, Xm2b (second stage)
      - four-finger units, D A B A B A B D
    * - Xoa, Xob (offset OTA)
@@ -134,9 +152,9 @@ Checks
    * - LVS (Magic extraction, compared after merging parallel devices)
      - 246 devices and 19 ports match
    * - area (afctle.area_um2)
-     - 46,758 um2 (139.5 x 335.2 um)
-   * - wiring capacitance (afctle.wiring_fF)
-     - 3,180 fF
+     - 47,844 um2 (140.1 x 341.6 um)
+   * - wiring capacitance, every Cw of the extracted netlist
+     - 3,190 fF
    * - planted fault (tests/faults/afctle-lvs-break.patch)
      - caught by LVS
 
@@ -158,9 +176,10 @@ qb and the two ramps, 1 fF on c), since the lane and every bench of the main
 configuration still simulate it. LVS compares the layout with the schematic
 less those loads (build/lvs/afctle.spice, which ``make layout`` writes), and
 the layout script does not draw them. Magic finds far more than those
-estimates. The table gives the wiring of the layout before the loop was
-drawn tighter and of the layout as committed with this note, both from that
-command on 2026-12-21:
+estimates. The table gives the wiring of the layout before the CTLE's
+resistors came down beside the output pfets and of the layout as committed
+with this note, both from that command on 2026-12-21 (each figure is the sum
+of the net's Cw capacitors in build/extracted/afctle.spice):
 
 .. list-table::
    :header-rows: 1
@@ -170,65 +189,109 @@ command on 2026-12-21:
      - Now (fF)
      - Largest parts now (fF)
    * - outp, outn
-     - 71, 65
-     - 52, 47
-     - 15 to VSS, 8 between them, 8 to s2
+     - 52.4, 47.7
+     - 48.3, 47.9
+     - 12.5 to VSS, 8.5 between them, 6.2 to s2
+   * - xa, xb
+     - 35.9, 34.8
+     - 32.3, 32.6
+     - 6 to VSS, 6 to sa or sb, 4.5 between them
+   * - sa, sb
+     - 90.4, 94.2
+     - 53.4, 55.5
+     - 13 to 17 to VDD, 10 to ib, 7.9 between them
+   * - s2
+     - 135.7
+     - 142.7
+     - 57 to VDD, 45 to ib
    * - c
-     - 21
-     - 21
-     - 9 to VSS, 7 to VDD
+     - 21.6
+     - 21.5
+     - 9 to VSS, 7.6 to VDD
    * - kp, kn
-     - 23, 20
-     - 25, 21
-     - 10 to VDD, 4 to kt (kp)
+     - 26.6, 21.9
+     - 26.1, 21.6
+     - 11 to VDD, 4 to kt (kp)
    * - km, cbf
-     - 17, 13
-     - 13, 12
-     - 7 to VSS (km)
+     - 13.1, 12.4
+     - 12.8, 12.2
+     - 7.3 to VSS (km)
    * - q, qb
-     - 20, 58
-     - 14, 25
-     - 11 to VSS, 6 to VDD (qb)
-   * - rise_start
-     - 44
-     - 28
-     -
+     - 14.4, 26.1
+     - 14.3, 26.0
+     - 10 to VSS, 6.4 to VDD (qb)
    * - osf, ose, osh
-     - 14, 14, 13
-     - 19, 18, 19
+     - 19.1, 17.3, 19.1
+     - 19.1, 17.4, 19.2
      -
    * - ramp_rise, ramp_fall
-     - 56, 53
-     - 67, 63
-     - 19 to VSS, 7 to the bit-4 plate
-   * - xa, xb
-     - 47, 46
-     - 36, 35
-     - 9 to VSS, 6 between them
-   * - sa, sb
-     - 77, 80
-     - 85, 87
-     - 20 between them
-   * - s2
-     - 108
-     - 103
-     - 39 to VDD, 30 to ib
+     - 67.3, 63.5
+     - 67.5, 63.2
+     - 18 to VSS, 6.8 to the bit-4 plate
 
 Most of it lies in the met2 columns (5 to 15 um each), in the tracks of the
-channels and in the spines of nets that reach several rows. In the
-comparator's two rows the loop's nets still have 4 to 10 columns each, and
-the rows' channels are 18 and 29 um tall (17 and 30 tracks). The coupling between outp and s2
-lies in the source and drain strips of Xm2a, whose li and met1 run side by
-side over the fingers. The ramps gained 10 fF because their start devices
-now sit in the comparator rows, so each ramp reaches those rows from the
-banks. This lengthens the fd delays above 0 only, where fb_delay_max sets a
-floor. The sa-sb coupling doubled, because Xm1a and Xm1b and the split tails
-now lie near x = 50 um while Xrs and Xcs stay near x = 90 to 120 um, so
-their tracks in the resistor and capacitor rows run side by side for 40 to
-70 um. It adds 20 fF in parallel with the 75 fF of Xcs and moves the CTLE's
-zero down. The met4 strap that joins a bank's top plates also crosses its
-bottom plates between the units, which is where the 7 fF to the bit-4 plate
-comes from.
+channels and in the spines of nets that reach several rows. The sa-sb
+coupling fell from 15.3 to 7.9 fF and sa and sb lost about 37 fF each. Most of
+that was in the split tails, whose 15 columns a net ran down into two tracks
+82 um long side by side, and in the spines that took both nets down to Xcs in
+the capacitor row. xa and xb lost their spine and the track above the
+resistors, but their track in the output pfets' channel still runs 51 um,
+from the gates of Xm2a (spread over the D A B A B A B D pattern) to the drains
+of Xm1a. outp and outn still climb on a 59 um spine from the comparator
+nfets' channel, whose 30 tracks they cross, past the output nfets, to the
+output pfets' channel, and each has a 44 um track in the comparator's channel
+between Xka and the offset pairs. The coupling between outp and s2 lies in
+the source and drain strips of Xm2a, whose li and met1 run side by side over
+the fingers. The ramps reach the comparator rows from the banks, which
+lengthens the fd delays above 0 only, where fb_delay_max sets a floor.
+
+CTLE gain on the extracted netlist
+----------------------------------
+
+``signoff sim signoff/orgalow.toml ctle_ac --corner CORNER -j 1``
+(2026-12-21) gives, on the extracted AF-CTLE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Corner
+     - gain_800_db
+     - peak_gain_db
+     - f_peak_ghz
+   * - before
+     - tt, 27 C
+     - 5.86
+     - 8.39
+     - 0.458
+   * - before
+     - ss, 105 C
+     - 4.24
+     - 8.82
+     - 0.364
+   * - now
+     - tt, 27 C
+     - 5.16
+     - 7.35
+     - 0.479
+   * - now
+     - ss, 105 C
+     - 3.79
+     - 7.86
+     - 0.381
+
+The schematic gives 7.23 dB at tt and 7.39 dB at ss. The gain fell although
+every CTLE net lost wiring, because sa and sb lost far more than the outputs.
+In the differential mode a capacitance from sa to ground adds half its value
+across Xcs, so the old wiring (about 75 fF from each node to the rails and
+15 fF between them) worked as roughly 50 fF more of Xcs and put the zero
+about 40 % lower. With the outputs still loaded by about 48 fF, that
+extra zero capacitance made up for part of the lost bandwidth. A kit MIM of
+3.5 x 3.5 um added between sa and sb in a copy of the extracted netlist (the
+same ngspice deck, run by hand on 2026-12-21) gave 6.06 dB at tt and 4.57 dB
+at ss, above the old layout at both corners. A larger Xcs in the schematic
+should therefore recover the gain, and the outputs remain the part of the
+wiring that the layout still has to cut.
 
 Feedback delay on the extracted netlist
 ---------------------------------------
@@ -278,6 +341,11 @@ netlist is the same as that run's:
      - ss, 105 C
      - 739 / 786 ps
      - 3898 / 3713 ps
+   * - CTLE resistors and Xcs beside the output pfets, split tails strapped
+       (``signoff sim signoff/afctle.toml fbdelay --corner ss -j 2``)
+     - ss, 105 C
+     - 779 / 766 ps
+     - 3903 / 3616 ps
    * - the third row's layout, committed
      - tt, 27 C
      - 602 / 629 ps
@@ -287,7 +355,11 @@ netlist is the same as that run's:
      - 489 / 502 ps
      - 1920 / 1732 ps
 
-The limit is 500 ps (0.8 UI), and the schematic with its estimated loads
+The sixth row is the layout committed with this note, which was run at ss
+only. It reads 35 and 19 ps slower than the third row although every loop
+net lost 0.1 to 0.5 fF, most likely because the CTLE's lower peaking (see
+the CTLE gain) slows the offset step at the outputs. The tt and ff rows
+belong to the third row's layout. The limit is 500 ps (0.8 UI), and the schematic with its estimated loads
 gives about 452 and 411 ps at ss. The layout still misses it at every corner,
 by 2 ps at ff (the falling edge) and by about 250 ps at ss. fd 31 stays far
 above the 750 ps (1.2 UI) floor of fb_delay_max.
@@ -373,3 +445,14 @@ Planted fault that the build refused
   Xcs. The script's own check found sb in two pieces and refused to write the
   GDS, so the fault's build would fail and signoff would not count the fault
   as caught. The patch now leaves out a licon, which the script does not model.
+
+CTLE gain lower after the sa and sb wiring was cut
+  Moving Xcs beside Xrs and strapping the split tails took sa and sb from
+  90 and 94 fF to 53 and 56 fF and the sa-sb coupling from 15.3 to 7.9 fF,
+  while outp, outn, xa and xb lost 0 to 4 fF each. gain_800_db fell from 5.86
+  to 5.16 dB at tt and from 4.24 to 3.79 dB at ss (``signoff sim
+  signoff/orgalow.toml ctle_ac``, 2026-12-21). The old sa and sb wiring had
+  worked as part of Xcs. The layout keeps the shorter wiring, because the zero
+  should be set by Xcs rather than by the routing, and the fix belongs in the
+  schematic (a larger Xcs), as the section on the CTLE gain shows.
+
