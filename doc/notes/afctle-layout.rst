@@ -307,9 +307,8 @@ layout without the comparator rows, whose loop nodes carried c 54 fF, kp
 tt, 856 and 874 ps at ss and 519 and 588 ps at ff.
 
 Each step below was run with ``signoff sim signoff/afctle.toml fbdelay
---corner CORNER -j 1`` on 2026-12-21 at ss, and the committed layout at tt
-and ff too. The committed layout is the third row's, and its extracted
-netlist is the same as that run's:
+--corner CORNER -j 1`` on 2026-12-21 at ss, and the third row's layout at tt
+and ff too. The sixth row's layout builds on the third row's:
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +362,8 @@ belong to the third row's layout. The limit is 500 ps (0.8 UI), and the schemati
 gives about 452 and 411 ps at ss. The layout still misses it at every corner,
 by 2 ps at ff (the falling edge) and by about 250 ps at ss. fd 31 stays far
 above the 750 ps (1.2 UI) floor of fb_delay_max.
-The last two steps lowered the wiring of every loop net by 1 to 2 fF but read
-slower at ss, so the committed layout goes back to the third row's. Part of
+The fourth and fifth steps lowered the wiring of every loop net by 1 to 2 fF
+but read slower at ss, so the layout went back to the third row's. Part of
 that difference may be the samplers' kicks, which move the middle of an
 offset step by up to 40 ps where they land on it (as the fbdelay bench
 records), and no run separated that from the layout's own effect.
