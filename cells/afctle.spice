@@ -14,7 +14,7 @@ Xt1b sb ib VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=1 nf=30 ad=19.575 as=20.88 pd
 Xm1a xa inp sa VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4  $ gm/ID 9 at tt: 150 uA at 5 uA/um, L 0.25 keeps the input capacitance low
 Xm1b xb inn sb VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4  $ matched to Xm1a
 Xrs sa sb VSS sky130_fd_pr__res_high_po w=1 l=20  $ 6.9 k for 0 dB at DC, zero and pole 15 dB apart
-Xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, zero near 300 MHz
+Xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 103 fF, which gives back the peaking that the drawn outputs take
 Xr1a xa VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ 1.5 k puts the stage-2 gates near 0.3 V, 68 um2 for matching
 Xr1b xb VSS VSS sky130_fd_pr__res_high_po w=4 l=17  $ matched to Xr1a
 
