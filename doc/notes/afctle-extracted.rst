@@ -1,0 +1,65 @@
+The drawn AF-CTLE in the lane
+=============================
+
+signoff/orgalow.toml gives the AF-CTLE its layout key, so every bench and the
+lane simulate Magic's extraction of build/gds/afctle.gds (capacitance only),
+and the schematic no longer carries estimated wire loads. Three faults showed
+up on the way, each found by simulating the extracted netlist at tt and ss on
+2026-12-21 and 2026-12-22. The figures below come from ``signoff sim
+signoff/orgalow.toml ctle_ac --corner CORNER -j 1`` unless another run is
+named.
+
+Fingers that the schematic did not have
+---------------------------------------
+
+The first layout drew most devices with narrower fingers than the schematic
+gave (the bias diode Xbias as four fingers of 4.5 um against one of 18 um, the
+input pair as eight of 3.75 um against four of 7.5 um, and so on), because LVS
+merges parallel devices and the rows had to stay low. The kit bins its models
+by finger width, so the extracted CTLE was a different circuit. Most of it came
+from the ib mirror: the reference had 4.5 um fingers and the tails 22.5 um, so
+the tails carried 8 % less current. With every wiring capacitor deleted from
+the extracted netlist, ctle_ac at tt read 6.23 dB at 800 MHz against 7.22 dB on
+the schematic, and the schematic given the drawn fingers read the same 6.22 dB.
+
+The schematic now gives every device the fingers that the layout draws (nf),
+the layout takes its fingers from nf, and the copies of ib use the
+reference's 4.5 um fingers (Xt1a and Xt1b 30 each, Xt2 120). On the schematic
+that gives 7.23 dB at tt and 7.39 dB at ss.
+
+High-frequency gain on the drawn cell
+-------------------------------------
+
+The outputs carry about 48 fF of wiring each and xa and xb about 32 fF, where
+the schematic had none. The extracted CTLE then read 5.86 dB at 800 MHz at tt
+and 4.24 dB at ss, against 7.23 and 7.39 dB on the schematic. Deleting groups
+of wiring capacitors from the extracted netlist and rerunning the deck by hand
+put most of the loss on the outputs (7.39 dB at tt without their wiring),
+then on xa and xb (5.75 dB without theirs). The routing of sa and sb had added
+about 50 fF across Xcs, which raised the gain, and it went when the layout
+brought those nets down short.
+
+Xcs grows from 6 x 6 to 7 x 7 um (75 to 103 fF). With the tail current of the
+next section, the drawn cell then reads 6.10 dB at tt and 4.93 dB at ss.
+
+Strobe receiver on the drawn cell
+---------------------------------
+
+The lane's model bench stopped at its strobe characterisation on the first
+extracted view: "the line gave 5 and 5 clock edges, not 6 each" at tt, and 0
+and 0 at ss (``signoff sim signoff/orgalow.toml lane`` at tt and ss). In hold
+mode the offset pairs keep the last decision, and the loop flips them only
+after the output crossing has gone through the comparator and the decision
+inverters. On the drawn cell that took about 500 ps at tt, so the hold still
+held the old state when the strobe turned again, and y came out with half
+periods of 209 to 1049 ps where 625 are expected.
+
+The model's strobe deck was then run by hand on copies of the extracted
+netlist with the wiring capacitors of chosen nets scaled. With the wiring of
+c, q, qb and cbf at 30 % the half periods at ss stayed within 555 to 698 ps.
+At 65 % on all the loop's nets an edge was lost. A stronger comparator alone
+(its tail at 400 uA) left 334 to 900 ps at tt.
+
+The comparator's tail now runs at 400 uA (Xkt 80 fingers of 4 um), the cbf
+inverter doubles, and the layout draws the decision inverters and the
+comparator's mirror outputs as one local cell (design note "AF-CTLE layout").
