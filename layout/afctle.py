@@ -250,7 +250,14 @@ class Island:
     strips: list        # nets of the source and drain strips, left to right
 
 
+@dataclasses.dataclass
+class Space:
+    width: float        # empty x in a row, so that two facing rows line up
+
+
 def island_width(island):
+    if isinstance(island, Space):
+        return island.width - GAP
     fingers = len(island.strips) - 1
     return 0.75 + len(island.strips) * SD + fingers * island.l
 
@@ -531,28 +538,35 @@ class Placer:
         return [island for name in names for island in self.units(name)]
 
 
-def comparator_pfets(placer):
-    # Fingers of about 2 um keep these rows low, so the loop's columns are short. The
-    # ramps' start devices sit here too, because their gates are qb and rise_start.
-    p = placer
-    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm")
-            + p.units("Xkz") + p.units("Xqb.Xp") + p.units("Xcbf.Xp") + p.units("Xq.Xp")
-            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xrf.Xa") + p.units("Xrr.Xa")
-            + p.units("Xyb.Xp") + p.units("Xrsi.Xp") + p.units("Xpk"))
+def aligned(groups):
+    """Two facing rows from (pfets, nfets) groups, each group starting at the same x in both."""
+    upper, lower = [], []
+    for pfets, nfets in groups:
+        widths = [sum(island_width(island) + GAP for island in side) for side in (pfets, nfets)]
+        for side, width, row in ((pfets, widths[0], upper), (nfets, widths[1], lower)):
+            row.extend(side)
+            if width < max(widths):
+                row.append(Space(max(widths) - width))
+    return upper, lower
 
 
-def comparator_nfets(placer):
-    # The offset pairs sit between the decision inverters and the rest, so that q and qb
-    # stay short, and outp and outn reach them past the inverters only.
+def loop_rows(placer):
+    # The loop's pfets face their nfets across one short channel, each over its partner,
+    # so that a net of the loop joins its two rows on one met3 track and no spine. The
+    # offset pairs follow the decision inverters, so that q and qb stay short.
     p = placer
-    return (p.pair("Xka", "Xkb", "DABBAD") + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
-            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn")
-            + p.dummy("n", 1, 0.15)
-            + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
-            + p.dummy("n", 1, 0.15)
-            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn")
-            + p.units("Xrsi.Xn") + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-            + p.units("Xkg") + p.units("Xkt"))
+    groups = [(p.units("Xkz"), [])]
+    groups += [([upper], [lower]) for upper, lower in zip(p.pair("Xkp", "Xkq", "DABBAD"), p.pair("Xka", "Xkb", "DABBAD"))]
+    groups += [(p.units("Xkm"), p.units("Xkd")), (p.units("Xko"), p.units("Xkl") + p.units("Xkr"))]
+    for name in ("Xqb", "Xcbf", "Xq", "Xy", "Xfs"):
+        groups.append((p.units(name + ".Xp"), p.units(name + ".Xn")))
+    groups.append((p.units("Xrf.Xa"), p.units("Xrf.Xd")))
+    groups.append(([], p.dummy("n", 1, 0.15)
+                   + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
+                   + p.dummy("n", 1, 0.15)
+                   + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+                   + p.units("Xyb.Xn") + p.units("Xrsi.Xn") + p.units("Xrr.Xd") + p.units("Xkg") + p.units("Xkt")))
+    return aligned(groups)
 
 
 def output_nfets(placer):
@@ -584,7 +598,7 @@ def bias_nfets(placer):
 
 
 def island_nets(islands):
-    return {net for island in islands for net in island.strips + [island.gate]}
+    return {net for island in islands if not isinstance(island, Space) for net in island.strips + [island.gate]}
 
 
 def wrap(islands, limit):
@@ -607,19 +621,23 @@ class Floor:
         self.right = 0.0
         self.blocked = []       # no spine crosses these boxes
 
-    def mos_row(self, name, islands, down=(), below=()):
+    def mos_row(self, name, islands, down=(), below=(), order=()):
         layout = self.layout
-        kind = islands[0].kind
+        devices = [island for island in islands if not isinstance(island, Space)]
+        kind = devices[0].kind
         supply = "VDD" if kind == "p" else "VSS"
         columns = []
         y0 = self.y + 0.41 + RING + 0.6
         x = 0.41 + RING
         diffs = []
         for island in islands:
+            if isinstance(island, Space):
+                x += island.width
+                continue
             start = x
             x = draw_island(layout, island, x, y0, columns) + GAP
             diffs.append((start + 0.75, x - GAP))
-        height = max(island.w for island in islands)
+        height = max(island.w for island in devices)
         implant = "psdm" if kind == "p" else "nsdm"
         layout.box(implant, diffs[0][0] - 0.125, y0 - 0.125, diffs[-1][1] + 0.125, y0 + height + 0.125)
         inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + 1.2)
@@ -634,9 +652,9 @@ class Floor:
         columns.append(Column(ring_x, top_edge - 0.16, supply))
         for column in columns:
             column.down = column.net in down
-        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3, below)
+        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3, below, order)
 
-    def finish(self, name, columns, channel, right, below=()):
+    def finish(self, name, columns, channel, right, below=(), order=()):
         """Tracks for the row's upward columns and for the nets that the next row brings down."""
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         # Nets that come only from the row above take the highest tracks and those that come
@@ -645,11 +663,13 @@ class Floor:
         group = {net: 0 if net not in below else 1 for net in count}
         group.update({net: 2 for net in below if net not in count})
         nets = sorted(group, key=lambda net: (group[net], net not in LOOP, net not in SENSITIVE, -count[net], net))
+        if order:
+            nets = sorted(nets, key=lambda net: (group[net] == 2, order.index(net) if net in order else -1))
         # a loaded net keeps the track above its own empty, against coupling
         offsets, height = {}, 0.0
         for net in nets:
             offsets[net] = height
-            height += TRACK_PITCH * (2 if net in SENSITIVE else 1)
+            height += TRACK_PITCH * (2 if net in SENSITIVE and not order else 1)
         self.rows.append((name, columns, channel, offsets))
         self.right = max(self.right, right)
         self.y = channel + height + 1.0
@@ -755,7 +775,13 @@ class Floor:
                     layout.box("met2", column.x - COLUMN / 2, y - 0.185, column.x + COLUMN / 2, column.y + 0.37, column.net)
                 else:
                     layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, y + 0.185, column.net)
-                layout.square("via2", column.x, y, 0.2)
+                # Columns of one net from facing rows may nearly line up. Their met2 then
+                # overlaps, and one via2 serves both, since two would make an oversized cut.
+                near = [x for x in reach[column.net] if abs(x - column.x) < 0.4]
+                if any(abs(x - column.x) >= 0.3 for x in near):
+                    raise SystemExit(f"error: columns of {column.net} at x {column.x:.3f} and {near[0]:.3f} are too close for two via2")
+                if not near:
+                    layout.square("via2", column.x, y, 0.2)
                 reach[column.net].append(column.x)
             for net, places in reach.items():
                 y = track_y[net]
@@ -823,7 +849,7 @@ def build(output):
     # Capacitors at the bottom, since no spine may cross their met4. The comparator pfets
     # lie right below the comparator nfets, and the CTLE's output devices right above them,
     # so that the loop's nets cross as few rows as they can. The tall tails go to the top.
-    compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
+    loop_p, loop_n = loop_rows(placer)
     output_n, output_p = output_nfets(placer), output_pfets(placer)
     tails, bias_n = tail_pfets(placer), bias_nfets(placer)
     floor.mim_row("capacitors", placer)
@@ -831,8 +857,10 @@ def build(output):
         floor.mos_row(f"logic nfets {index}", row)
     for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
         floor.mos_row(f"logic pfets {index}", row)
-    floor.mos_row("comparator pfets", compare_p)
-    floor.mos_row("comparator nfets", compare_n)
+    # The loop's nfets bring its nets down into the pfets' channel.
+    local = ["ramp_fall", "VDD", "rstb", "kp", "kn", "km", "c", "cbf", "qb", "q", "y", "rise_start"]
+    floor.mos_row("loop pfets", loop_p, below=set(local) & island_nets(loop_n), order=local)
+    floor.mos_row("loop nfets", loop_n, down=local)
     floor.mos_row("output nfets", output_n)
     # The CTLE's resistors and Xcs take the lowest lanes and bring their heads down into the
     # output pfets' channel, so that outp, xa and sa meet their devices in one channel.
