@@ -262,8 +262,14 @@ def island_width(island):
     return 0.75 + len(island.strips) * SD + fingers * island.l
 
 
-def draw_island(layout, island, left, y0, columns):
-    """Fingers with one gate bar below them; returns the right edge of the diffusion."""
+def draw_island(layout, island, left, y0, columns, tie=None):
+    """Fingers with one gate bar below them; returns the right edge of the diffusion.
+
+    With tie (a supply and the height of its ring's met1), every strip, strap and gate on
+    that supply drops a met1 tab straight onto the ring below instead of a column."""
+
+    def tab(x, top):
+        layout.box("met1", x - 0.145, tie[1] - 0.2, x + 0.145, top, tie[0])
     w, l = island.w, island.l
     gate_x = left + 0.2
     diff_left = left + 0.75
@@ -280,8 +286,15 @@ def draw_island(layout, island, left, y0, columns):
         layout.box("poly", x, y0 - 0.55, x + l, y0 + w + 0.13, island.gate)
         last = x + l
     layout.box("poly", gate_x - 0.165, y0 - 0.55, last, y0 - 0.2, island.gate)
-    bottom = contact_stack(layout, gate_x, y0 - 0.375, island.gate, poly=True)
-    columns.append(Column(gate_x, bottom, island.gate))
+    if tie and island.gate == tie[0]:
+        layout.square("licon", gate_x, y0 - 0.375, 0.17)
+        layout.square("npc", gate_x, y0 - 0.375, 0.37)
+        layout.square("li", gate_x, y0 - 0.375, 0.33, island.gate)
+        layout.square("mcon", gate_x, y0 - 0.375, 0.17)
+        tab(gate_x, y0 - 0.215)
+    else:
+        bottom = contact_stack(layout, gate_x, y0 - 0.375, island.gate, poly=True)
+        columns.append(Column(gate_x, bottom, island.gate))
 
     # source and drain strips
     count = int((w - 0.25 - 0.17) / 0.34 + 1e-6) + 1
@@ -314,6 +327,9 @@ def draw_island(layout, island, left, y0, columns):
             layout.box("met1", x - 0.145, bottom, x + 0.145, top, net)
             if net == nets[2]:
                 layout.square("via1", x, mcon_start + 0.15, 0.15)
+        elif not strapped and tie and net == tie[0]:
+            layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, mcon_end + 0.06, net)
+            tab(x, mcon_start)
         elif not strapped:
             layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
             layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
@@ -337,8 +353,11 @@ def draw_island(layout, island, left, y0, columns):
     if strapped:
         source, drain = places[nets[0]], places[nets[1]]
         layout.box("met1", source[0] - 0.145, y0 - 0.62, source[-1] + 0.145, y0 - 0.3, nets[0])
-        layout.square("via1", source[0], y0 - 0.46, 0.15)
-        columns.append(Column(source[0], y0 - 0.62, nets[0]))
+        if tie and nets[0] == tie[0]:
+            tab(source[0], y0 - 0.3)
+        else:
+            layout.square("via1", source[0], y0 - 0.46, 0.15)
+            columns.append(Column(source[0], y0 - 0.62, nets[0]))
         layout.box("met1", drain[0] - 0.145, y0 + w + 0.2, drain[-1] + 0.145, y0 + w + 0.52, nets[1])
         layout.square("via1", drain[0], y0 + w + 0.36, 0.15)
         columns.append(Column(drain[0], y0 + w + 0.2, nets[1]))
@@ -560,7 +579,7 @@ def loop_rows(placer):
     groups += [(p.units("Xkm"), p.units("Xkd")), (p.units("Xko"), p.units("Xkl") + p.units("Xkr"))]
     for name in ("Xqb", "Xcbf", "Xq", "Xy", "Xfs"):
         groups.append((p.units(name + ".Xp"), p.units(name + ".Xn")))
-    groups.append((p.units("Xrf.Xa"), p.units("Xrf.Xd")))
+    groups.append(([Space(0.3)] + p.units("Xrf.Xa"), [Space(0.3)] + p.units("Xrf.Xd")))
     groups.append(([], p.dummy("n", 1, 0.15)
                    + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
                    + p.dummy("n", 1, 0.15)
@@ -621,13 +640,13 @@ class Floor:
         self.right = 0.0
         self.blocked = []       # no spine crosses these boxes
 
-    def mos_row(self, name, islands, down=(), below=(), order=()):
+    def mos_row(self, name, islands, down=(), below=(), order=(), margins=(RING + 0.6, RING), gap=1.0, tie=False):
         layout = self.layout
         devices = [island for island in islands if not isinstance(island, Space)]
         kind = devices[0].kind
         supply = "VDD" if kind == "p" else "VSS"
         columns = []
-        y0 = self.y + 0.41 + RING + 0.6
+        y0 = self.y + 0.41 + margins[0]
         x = 0.41 + RING
         diffs = []
         for island in islands:
@@ -635,12 +654,12 @@ class Floor:
                 x += island.width
                 continue
             start = x
-            x = draw_island(layout, island, x, y0, columns) + GAP
+            x = draw_island(layout, island, x, y0, columns, (supply, self.y + 0.41 - 0.045) if tie else None) + GAP
             diffs.append((start + 0.75, x - GAP))
         height = max(island.w for island in devices)
         implant = "psdm" if kind == "p" else "nsdm"
         layout.box(implant, diffs[0][0] - 0.125, y0 - 0.125, diffs[-1][1] + 0.125, y0 + height + 0.125)
-        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + 1.2)
+        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + margins[1])
         outer = tap_ring(layout, *inner, "p" if kind == "n" else "n", supply)
         if kind == "p":
             layout.box("nwell", outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
@@ -652,9 +671,9 @@ class Floor:
         columns.append(Column(ring_x, top_edge - 0.16, supply))
         for column in columns:
             column.down = column.net in down
-        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3, below, order)
+        self.finish(name, columns, outer[3] + 0.3 + gap, outer[2] + 0.3, below, order, gap)
 
-    def finish(self, name, columns, channel, right, below=(), order=()):
+    def finish(self, name, columns, channel, right, below=(), order=(), gap=1.0):
         """Tracks for the row's upward columns and for the nets that the next row brings down."""
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         # Nets that come only from the row above take the highest tracks and those that come
@@ -672,7 +691,7 @@ class Floor:
             height += TRACK_PITCH * (2 if net in SENSITIVE and not order else 1)
         self.rows.append((name, columns, channel, offsets))
         self.right = max(self.right, right)
-        self.y = channel + height + 1.0
+        self.y = channel + height + gap
 
     def resistor_row(self, name, lanes, placer, down_lanes=0, below=()):
         """Resistors in lanes along x; the lowest down_lanes take their heads down into the channel below."""
@@ -775,16 +794,21 @@ class Floor:
                     layout.box("met2", column.x - COLUMN / 2, y - 0.185, column.x + COLUMN / 2, column.y + 0.37, column.net)
                 else:
                     layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, y + 0.185, column.net)
-                # Columns of one net from facing rows may nearly line up. Their met2 then
-                # overlaps, and one via2 serves both, since two would make an oversized cut.
-                near = [x for x in reach[column.net] if abs(x - column.x) < 0.4]
-                if any(abs(x - column.x) >= 0.3 for x in near):
-                    raise SystemExit(f"error: columns of {column.net} at x {column.x:.3f} and {near[0]:.3f} are too close for two via2")
-                if not near:
+                # A column coming down and one going up may nearly line up on their track.
+                # Their met2 is then bridged there and one via2 serves both, since two would
+                # make an oversized cut or a notch below the met2 spacing.
+                near = [x for x, going in reach[column.net] if abs(x - column.x) < 0.44]
+                if any(going == column.down for x, going in reach[column.net] if abs(x - column.x) < 0.44):
+                    raise SystemExit(f"error: columns of {column.net} at x {column.x:.3f} are too close")
+                if near:
+                    layout.box("met2", min(near + [column.x]) - COLUMN / 2, y - 0.185,
+                               max(near + [column.x]) + COLUMN / 2, y + 0.185, column.net)
+                else:
                     layout.square("via2", column.x, y, 0.2)
-                reach[column.net].append(column.x)
+                reach[column.net].append((column.x, column.down))
             for net, places in reach.items():
                 y = track_y[net]
+                places = [x for x, _ in places]
                 if net in spine_x:
                     places = places + [spine_x[net]]
                     layout.square("via3", spine_x[net], y, 0.2)
@@ -855,12 +879,17 @@ def build(output):
     floor.mim_row("capacitors", placer)
     for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
         floor.mos_row(f"logic nfets {index}", row)
-    for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
-        floor.mos_row(f"logic pfets {index}", row)
-    # The loop's nfets bring its nets down into the pfets' channel.
-    local = ["ramp_fall", "VDD", "rstb", "kp", "kn", "km", "c", "cbf", "qb", "q", "y", "rise_start"]
-    floor.mos_row("loop pfets", loop_p, below=set(local) & island_nets(loop_n), order=local)
-    floor.mos_row("loop nfets", loop_n, down=local)
+    # The loop's pfets take every net but the loop's down to the logic pfets' channel, and
+    # its nfets bring the loop's nets down, so the channel between them holds the loop only.
+    # Its km lies above kp and kn, because Xkm and Xko have gate columns under the gate of Xkd.
+    loop = ["kp", "kn", "km", "c", "cbf", "qb", "q"]
+    away = {"VDD", "rstb", "ramp_fall", "y", "rise_start"}
+    logic_p = wrap(placer.rest("p"), 170.0)
+    for index, row in enumerate(logic_p):
+        floor.mos_row(f"logic pfets {index}", row, below=away if index == len(logic_p) - 1 else ())
+    tight = {"margins": (0.8, 0.7), "gap": 0.4, "tie": True}
+    floor.mos_row("loop pfets", loop_p, down=away, below=set(loop), order=loop, **tight)
+    floor.mos_row("loop nfets", loop_n, down=set(loop), **tight)
     floor.mos_row("output nfets", output_n)
     # The CTLE's resistors and Xcs take the lowest lanes and bring their heads down into the
     # output pfets' channel, so that outp, xa and sa meet their devices in one channel.
