@@ -640,7 +640,7 @@ class Floor:
         self.right = 0.0
         self.blocked = []       # no spine crosses these boxes
 
-    def mos_row(self, name, islands, down=(), below=(), order=(), margins=(RING + 0.6, RING), gap=1.0, tie=False):
+    def mos_row(self, name, islands, down=(), below=(), lanes=None, margins=(RING + 0.6, RING), gap=1.0, tie=False):
         layout = self.layout
         devices = [island for island in islands if not isinstance(island, Space)]
         kind = devices[0].kind
@@ -671,9 +671,9 @@ class Floor:
         columns.append(Column(ring_x, top_edge - 0.16, supply))
         for column in columns:
             column.down = column.net in down
-        self.finish(name, columns, outer[3] + 0.3 + gap, outer[2] + 0.3, below, order, gap)
+        self.finish(name, columns, outer[3] + 0.3 + gap, outer[2] + 0.3, below, lanes, gap)
 
-    def finish(self, name, columns, channel, right, below=(), order=(), gap=1.0):
+    def finish(self, name, columns, channel, right, below=(), lanes=None, gap=1.0):
         """Tracks for the row's upward columns and for the nets that the next row brings down."""
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         # Nets that come only from the row above take the highest tracks and those that come
@@ -682,13 +682,17 @@ class Floor:
         group = {net: 0 if net not in below else 1 for net in count}
         group.update({net: 2 for net in below if net not in count})
         nets = sorted(group, key=lambda net: (group[net], net not in LOOP, net not in SENSITIVE, -count[net], net))
-        if order:
-            nets = sorted(nets, key=lambda net: (group[net] == 2, order.index(net) if net in order else -1))
         # a loaded net keeps the track above its own empty, against coupling
         offsets, height = {}, 0.0
         for net in nets:
             offsets[net] = height
-            height += TRACK_PITCH * (2 if net in SENSITIVE and not order else 1)
+            height += TRACK_PITCH * (2 if net in SENSITIVE else 1)
+        # Given lanes, nets whose columns do not overlap in x share one track height.
+        if lanes:
+            if set(group) - set(lanes):
+                raise SystemExit(f"error: no lane above {name} for {' '.join(sorted(set(group) - set(lanes)))}")
+            offsets = {net: lanes[net] * TRACK_PITCH for net in group}
+            height = (max(offsets.values()) + TRACK_PITCH)
         self.rows.append((name, columns, channel, offsets))
         self.right = max(self.right, right)
         self.y = channel + height + gap
@@ -881,14 +885,15 @@ def build(output):
         floor.mos_row(f"logic nfets {index}", row)
     # The loop's pfets take every net but the loop's down to the logic pfets' channel, and
     # its nfets bring the loop's nets down, so the channel between them holds the loop only.
-    # Its km lies above kp and kn, because Xkm and Xko have gate columns under the gate of Xkd.
-    loop = ["kp", "kn", "km", "c", "cbf", "qb", "q"]
+    # Nets that follow one another along x share a lane. km lies above kp and kn, because
+    # Xkm and Xko have gate columns under the gates of Xkd and Xkl.
+    loop = {"kp": 0, "c": 0, "cbf": 0, "q": 0, "kn": 1, "km": 2, "qb": 2}
     away = {"VDD", "rstb", "ramp_fall", "y", "rise_start"}
     logic_p = wrap(placer.rest("p"), 170.0)
     for index, row in enumerate(logic_p):
         floor.mos_row(f"logic pfets {index}", row, below=away if index == len(logic_p) - 1 else ())
     tight = {"margins": (0.8, 0.7), "gap": 0.4, "tie": True}
-    floor.mos_row("loop pfets", loop_p, down=away, below=set(loop), order=loop, **tight)
+    floor.mos_row("loop pfets", loop_p, down=away, below=set(loop), lanes=loop, **tight)
     floor.mos_row("loop nfets", loop_n, down=set(loop), **tight)
     floor.mos_row("output nfets", output_n)
     # The CTLE's resistors and Xcs take the lowest lanes and bring their heads down into the
