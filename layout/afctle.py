@@ -892,7 +892,7 @@ def build(output):
     logic_p = wrap(placer.rest("p"), 170.0)
     for index, row in enumerate(logic_p):
         floor.mos_row(f"logic pfets {index}", row, below=away if index == len(logic_p) - 1 else ())
-    tight = {"margins": (0.8, 0.7), "gap": 0.4, "tie": True}
+    tight = {"margins": (0.8, 0.7), "gap": -0.8, "tie": True}
     floor.mos_row("loop pfets", loop_p, down=away, below=set(loop), lanes=loop, **tight)
     floor.mos_row("loop nfets", loop_n, down=set(loop), **tight)
     floor.mos_row("output nfets", output_n)
