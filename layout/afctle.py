@@ -577,14 +577,14 @@ def loop_rows(placer):
     groups = [(p.units("Xkz"), [])]
     groups += [([upper], [lower]) for upper, lower in zip(p.pair("Xkp", "Xkq", "DABBAD"), p.pair("Xka", "Xkb", "DABBAD"))]
     groups += [(p.units("Xkm"), p.units("Xkd")), (p.units("Xko"), p.units("Xkl") + p.units("Xkr"))]
-    for name in ("Xqb", "Xcbf", "Xq", "Xy", "Xfs"):
+    for name in ("Xqb", "Xcbf", "Xq", "Xy", "Xyb", "Xfs"):
         groups.append((p.units(name + ".Xp"), p.units(name + ".Xn")))
     groups.append(([Space(0.3)] + p.units("Xrf.Xa"), [Space(0.3)] + p.units("Xrf.Xd")))
     groups.append(([], p.dummy("n", 1, 0.15)
                    + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
                    + p.dummy("n", 1, 0.15)
                    + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-                   + p.units("Xyb.Xn") + p.units("Xrsi.Xn") + p.units("Xrr.Xd") + p.units("Xkg") + p.units("Xkt")))
+                   + p.units("Xrsi.Xn") + p.units("Xrr.Xd") + p.units("Xkg") + p.units("Xkt")))
     return aligned(groups)
 
 
@@ -887,8 +887,8 @@ def build(output):
     # its nfets bring the loop's nets down, so the channel between them holds the loop only.
     # Nets that follow one another along x share a lane. km lies above kp and kn, because
     # Xkm and Xko have gate columns under the gates of Xkd and Xkl.
-    loop = {"kp": 0, "c": 0, "cbf": 0, "q": 0, "kn": 1, "km": 2, "qb": 2}
-    away = {"VDD", "rstb", "ramp_fall", "y", "rise_start"}
+    loop = {"kp": 0, "c": 0, "cbf": 0, "q": 0, "kn": 1, "y": 1, "yb": 1, "km": 2, "qb": 2}
+    away = {"VDD", "rstb", "ramp_fall", "rise_start"}
     logic_p = wrap(placer.rest("p"), 170.0)
     for index, row in enumerate(logic_p):
         floor.mos_row(f"logic pfets {index}", row, below=away if index == len(logic_p) - 1 else ())
