@@ -559,26 +559,29 @@ class Placer:
 
 def aligned(groups):
     """Two facing rows from (pfets, nfets) groups, each group starting at the same x in both."""
-    upper, lower = [], []
+    pfet_row, nfet_row = [], []
     for pfets, nfets in groups:
         widths = [sum(island_width(island) + GAP for island in side) for side in (pfets, nfets)]
-        for side, width, row in ((pfets, widths[0], upper), (nfets, widths[1], lower)):
+        for side, width, row in ((pfets, widths[0], pfet_row), (nfets, widths[1], nfet_row)):
             row.extend(side)
             if width < max(widths):
                 row.append(Space(max(widths) - width))
-    return upper, lower
+    return pfet_row, nfet_row
 
 
 def loop_rows(placer):
-    # The loop's pfets face their nfets across one short channel, each over its partner,
+    # The loop's pfets face their nfets across one short channel, each below its partner,
     # so that a net of the loop joins its two rows on one met3 track and no spine. The
     # offset pairs follow the decision inverters, so that q and qb stay short.
     p = placer
     groups = [(p.units("Xkz"), [])]
-    groups += [([upper], [lower]) for upper, lower in zip(p.pair("Xkp", "Xkq", "DABBAD"), p.pair("Xka", "Xkb", "DABBAD"))]
+    loads, pair = p.pair("Xkp", "Xkq", "DABBAD"), p.pair("Xka", "Xkb", "DABBAD")
+    groups += [([load], [unit]) for load, unit in zip(loads, pair)]
     groups += [(p.units("Xkm"), p.units("Xkd")), (p.units("Xko"), p.units("Xkl") + p.units("Xkr"))]
     for name in ("Xqb", "Xcbf", "Xq", "Xy", "Xyb", "Xfs"):
         groups.append((p.units(name + ".Xp"), p.units(name + ".Xn")))
+    # Xrf sits 0.3 um further right, so that its ramp_fall column clears the VDD
+    # columns of the logic pfets in the channel below.
     groups.append(([Space(0.3)] + p.units("Xrf.Xa"), [Space(0.3)] + p.units("Xrf.Xd")))
     groups.append(([], p.dummy("n", 1, 0.15)
                    + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
@@ -874,9 +877,9 @@ def build(output):
     layout = Layout("afctle")
     floor = Floor(layout)
 
-    # Capacitors at the bottom, since no spine may cross their met4. The comparator pfets
-    # lie right below the comparator nfets, and the CTLE's output devices right above them,
-    # so that the loop's nets cross as few rows as they can. The tall tails go to the top.
+    # Capacitors at the bottom, since no spine may cross their met4. The CTLE's output devices
+    # lie right above the loop rows, so that outp and outn cross as few rows as they can. The
+    # tall tails go to the top.
     loop_p, loop_n = loop_rows(placer)
     output_n, output_p = output_nfets(placer), output_pfets(placer)
     tails, bias_n = tail_pfets(placer), bias_nfets(placer)
@@ -886,7 +889,8 @@ def build(output):
     # The loop's pfets take every net but the loop's down to the logic pfets' channel, and
     # its nfets bring the loop's nets down, so the channel between them holds the loop only.
     # Nets that follow one another along x share a lane. km lies above kp and kn, because
-    # Xkm and Xko have gate columns under the gates of Xkd and Xkl.
+    # Xkm and Xko have gate columns under the gates of Xkd and Xkl. The channels of the loop
+    # rows reach over their tap rings, so the columns between the rows stay short.
     loop = {"kp": 0, "c": 0, "cbf": 0, "q": 0, "kn": 1, "y": 1, "yb": 1, "km": 2, "qb": 2}
     away = {"VDD", "rstb", "ramp_fall", "rise_start"}
     logic_p = wrap(placer.rest("p"), 170.0)

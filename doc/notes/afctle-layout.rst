@@ -11,7 +11,7 @@ cell.
 
 .. figure:: ../plots/afctle_layout.png
 
-   The drawn AF-CTLE, capacitors at the bottom, the comparator rows in the
+   The drawn AF-CTLE, capacitors at the bottom, the loop rows in the
    middle and the CTLE's tails and bias devices at the top
    (doc/plots/afctle_layout.py draws it from the GDS).
 
@@ -31,14 +31,15 @@ The devices sit in ten rows, from the bottom:
      - the fd and select gates, the ramps' other devices, the sense inverters
        and keepers
    * - logic pfets
-     - the same gates' pfets and the bank switches
-   * - comparator pfets
-     - Xkp, Xkq, Xko, Xkm, Xkz, the decision inverters' pfets (Xqb, Xcbf, Xq),
-       Xfs, Xy, Xyb, Xrsi, Xpk and the ramps' start devices Xrf.Xa and Xrr.Xa
-   * - comparator nfets
-     - Xka, Xkb, Xkd, Xkl, Xkr, the same inverters' nfets, the offset pairs,
-       Xfs, Xy, Xyb, Xrsi, Xrf.Xd, Xrr.Xd, the offset tail switches (Xpf to
-       Xpz), Xkg and the tail Xkt
+     - the same gates' pfets, the bank switches, Xpk, the pfet of Xrsi and
+       Xrr.Xa
+   * - loop pfets
+     - Xkz, Xkp, Xkq, Xkm, Xko and the pfets of Xqb, Xcbf, Xq, Xy, Xyb, Xfs
+       and Xrf.Xa
+   * - loop nfets
+     - Xka, Xkb, Xkd, Xkl, Xkr, the nfets of the same inverters, Xrf.Xd, the
+       offset pairs, the offset tail switches (Xpf to Xpz), the nfet of Xrsi,
+       Xrr.Xd, Xkg and the tail Xkt
    * - output nfets
      - the output sinks Xsa, Xsb and Xcn
    * - output pfets
@@ -67,17 +68,46 @@ columns as the spines before it allow. The capacitor row is at the bottom
 because the MIM top plates use met4, so no spine may cross it. Xcs is the one
 capacitor outside it, and the spines keep clear of it.
 
-The rows are arranged around the feedback loop at fd 0 (outp and outn, kp,
-kn, km, c, cbf, q and qb). The comparator pfets lie directly below the
-comparator nfets, so that c, kp, kn and km cross one row and one channel
-only. The offset pairs sit between the decision inverters and the rest of
-the row, so q and qb stay within about 30 um. The ramps' start devices take
-their gates from qb and rise_start, and they are placed beside Xfs rather
-than in the logic rows, so qb no longer climbs past the logic rows. The
-CTLE's output devices have short rows of their own (fingers of 2 to 5 um)
-directly above the comparator, and the tall tails (22.5 um fingers) and the
-bias devices lie above the resistors. The outputs then reach three channels
-spanning about 60 um.
+The feedback loop at fd 0 (kp, kn, km, c, cbf, q and qb) lies in the two
+loop rows, which face each other across one channel of their own. Every pfet
+sits directly below the nfet it works with: the units of Xkp and Xkq below
+those of Xka and Xkb, Xkm below Xkd, Xko below Xkl and Xkr, and each
+inverter's pfet below its nfet. The columns of the loop's nets go up from the
+pfets and down from the nfets into that channel, so a loop net never climbs a
+spine or crosses another row's channel. The channel has three lanes, and nets
+that follow one another along x share a lane:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane
+     - Nets, left to right
+   * - lowest
+     - kp, c, cbf, q
+   * - middle
+     - kn, y, yb
+   * - highest
+     - km, qb
+
+km must lie above kp and kn, because the gate columns of Xkm and Xko lie
+under those of Xkd and Xkl. The channel reaches over both tap rings, so the
+50 columns between the rows are 0.6 to 5.9 um long, the longest crossing an
+nfet from its drain strap. Where a column from each row of one
+net meets its partner nearly in line, their met2 is bridged on the track and
+one via2 serves both, since two would make an oversized cut. The supply
+strips, straps and dummy gates of the loop rows drop onto their tap rings on
+met1 and need no column. Every other net of the loop pfets (VDD, rstb,
+rise_start and ramp_fall) goes down to the logic pfets' channel and every
+other net of the loop nfets up to its own channel, so the loop's channel
+holds the loop, y and yb only. Xyb sits beside Xy, so y and yb never leave
+that channel.
+
+Along x the loop rows run from Xkz and the comparator pair through the
+mirrors (Xkm below Xkd, Xko below Xkl) to the decision inverters (Xqb, Xcbf,
+Xq), then Xy, Xyb, Xfs and Xrf.Xa with their nfets, and the offset pairs. The
+tail switches, Xkg and the tail Xkt fill the rest of the loop nfets, whose
+channel takes outp, outn, kt and the offset tails directly below the output
+nfets. The outputs then reach three channels spanning about 42 um.
 
 The CTLE's resistors (Xrla, Xrfa, Xr1a and their partners) and Xrs with Xcs
 take the three lowest lanes of the resistor row, and their heads go down into
@@ -89,8 +119,8 @@ the resistor row only. In a channel that serves two rows, the nets that come
 only from below take the lowest tracks and those that come only from above the
 highest, so a column going down never crosses one going up.
 
-In every channel the loop's nets get the lowest tracks (within their group, in a
-shared channel), then the other loaded nets, and a loaded net keeps the track
+In every other channel the loop's nets get the lowest tracks (within their
+group, in a shared channel), then the other loaded nets, and a loaded net keeps the track
 above its own empty, against coupling. A spine keeps 2.4 um from a loop net's
 spine, 1.6 um from another loaded net's and 0.8 um otherwise.
 The comparator's fingers are about 2 um (pfets) and 1.5 to 4 um (nfets), so
@@ -122,7 +152,7 @@ Matching
    * - Xoa, Xob (offset OTA)
      - four-finger units, D A B B A D
    * - Xkp, Xkq (comparator loads)
-     - two-finger units, D A B B A D
+     - two-finger units, D A B B A D, each below its unit of the pair
    * - Xka, Xkb (comparator pair, lvt)
      - two-finger units, D A B B A D, lvt dummies
    * - Xsa, Xsb (output sinks)
@@ -152,9 +182,9 @@ Checks
    * - LVS (Magic extraction, compared after merging parallel devices)
      - 246 devices and 19 ports match
    * - area (afctle.area_um2)
-     - 47,844 um2 (140.1 x 341.6 um)
+     - 52,148 um2 (170.4 x 306.1 um)
    * - wiring capacitance, every Cw of the extracted netlist
-     - 3,190 fF
+     - 3,223 fF
    * - planted fault (tests/faults/afctle-lvs-break.patch)
      - caught by LVS
 
@@ -176,74 +206,86 @@ qb and the two ramps, 1 fF on c), since the lane and every bench of the main
 configuration still simulate it. LVS compares the layout with the schematic
 less those loads (build/lvs/afctle.spice, which ``make layout`` writes), and
 the layout script does not draw them. Magic finds far more than those
-estimates. The table gives the wiring of the layout before the CTLE's
-resistors came down beside the output pfets and of the layout as committed
-with this note, both from that command on 2026-12-21 (each figure is the sum
-of the net's Cw capacitors in build/extracted/afctle.spice):
+estimates. The table gives the wiring of the layout with the comparator rows
+(the two rows that held the loop before, with every loop net climbing into a
+shared channel) and of the layout with the loop rows, as committed with this
+note, both from that command on 2026-12-21 (each figure is the sum of the
+net's Cw capacitors in build/extracted/afctle.spice):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Before (fF)
-     - Now (fF)
+     - Comparator rows (fF)
+     - Loop rows (fF)
      - Largest parts now (fF)
    * - outp, outn
-     - 52.4, 47.7
      - 48.3, 47.9
-     - 12.5 to VSS, 8.5 between them, 6.2 to s2
+     - 44.5, 43.8
+     - 11.4 to VSS, 8.9 between them, 6.2 to s2
    * - xa, xb
-     - 35.9, 34.8
      - 32.3, 32.6
+     - 32.4, 32.5
      - 6 to VSS, 6 to sa or sb, 4.5 between them
    * - sa, sb
-     - 90.4, 94.2
-     - 53.4, 55.5
-     - 13 to 17 to VDD, 10 to ib, 7.9 between them
+     - 54.5, 57.1
+     - 55.6, 56.4
+     - 13 to 17 to VDD, 10 to ib, 8.5 between them
+   * - coupling of sa to sb
+     - 9.1
+     - 8.5
+     -
    * - s2
-     - 135.7
-     - 142.7
+     - 142.8
+     - 143.8
      - 57 to VDD, 45 to ib
    * - c
-     - 21.6
-     - 21.5
-     - 9 to VSS, 7.6 to VDD
+     - 21.8
+     - 10.7
+     - 5.5 to VDD, 2.9 to VSS, 0.7 to qb
    * - kp, kn
-     - 26.6, 21.9
      - 26.1, 21.6
-     - 11 to VDD, 4 to kt (kp)
+     - 13.0, 10.2
+     - 6.5 to VDD, 2.1 between them
    * - km, cbf
-     - 13.1, 12.4
-     - 12.8, 12.2
-     - 7.3 to VSS (km)
+     - 12.8, 12.7
+     - 5.6, 3.7
+     - 2.7 to VSS (km)
    * - q, qb
      - 14.4, 26.1
-     - 14.3, 26.0
-     - 10 to VSS, 6.4 to VDD (qb)
-   * - osf, ose, osh
-     - 19.1, 17.3, 19.1
-     - 19.1, 17.4, 19.2
+     - 6.2, 13.2
+     - 4.7 to VSS, 3.9 to VDD, 1.4 between them
+   * - y, yb
+     - 26.9, 17.5
+     - 3.7, 2.0
      -
+   * - osf, ose, osh
+     - 19.1, 17.4, 19.2
+     - 9.9, 8.5, 11.4
+     - 2.3 between osf and osh
+   * - rise_start
+     - 27.5
+     - 30.5
+     - 9.6 to VDD, 4.5 to rstbar
    * - ramp_rise, ramp_fall
-     - 67.3, 63.5
-     - 67.5, 63.2
-     - 18 to VSS, 6.8 to the bit-4 plate
+     - 67.4, 63.2
+     - 53.5, 73.0
+     - 20 to VSS, 22 to VDD (ramp_fall)
 
-Most of it lies in the met2 columns (5 to 15 um each), in the tracks of the
-channels and in the spines of nets that reach several rows. The sa-sb
-coupling fell from 15.3 to 7.9 fF and sa and sb lost about 37 fF each. Most of
-that was in the split tails, whose 15 columns a net ran down into two tracks
-82 um long side by side, and in the spines that took both nets down to Xcs in
-the capacitor row. xa and xb lost their spine and the track above the
-resistors, but their track in the output pfets' channel still runs 51 um,
-from the gates of Xm2a (spread over the D A B A B A B D pattern) to the drains
-of Xm1a. outp and outn still climb on a 59 um spine from the comparator
-nfets' channel, whose 30 tracks they cross, past the output nfets, to the
-output pfets' channel, and each has a 44 um track in the comparator's channel
-between Xka and the offset pairs. The coupling between outp and s2 lies in
-the source and drain strips of Xm2a, whose li and met1 run side by side over
-the fingers. The ramps reach the comparator rows from the banks, which
-lengthens the fd delays above 0 only, where fb_delay_max sets a floor.
+Every net of the loop lost half its wiring or more, and y and yb, which now
+stay in the loop's channel, lost nearly all of it. What remains of c is spread
+about evenly over the devices' own poly gate bars, their li and met1 strips,
+straps and contact pads, and the columns and lanes between the loop rows.
+Magic's area and perimeter coefficients for the kit, applied by hand to the
+drawn shapes (2026-12-21), put about 1.8 fF of c in poly, 3.2 fF in li and
+met1 and 2.7 fF in met2 and met3, and 2.3, 2.3 and 4.6 fF of qb, with the
+rest in coupling. The gate bars and strips come with the
+fingers that the schematic gives Xko (8), Xqb (4) and Xkl (2), so a layout
+of this kind leaves c near 10 fF. ramp_fall gained 10 fF because Xrf.Xa now
+takes it down from the loop rows into the logic pfets' channel, which
+lengthens the fd delays above 0 only. outp and outn lost 4 fF each, mostly
+on their spine, which now runs 42 um rather than 59 um. The coupling between
+outp and s2 still lies in the source and drain strips of Xm2a.
 
 CTLE gain on the extracted netlist
 ----------------------------------
@@ -259,39 +301,64 @@ CTLE gain on the extracted netlist
      - gain_800_db
      - peak_gain_db
      - f_peak_ghz
-   * - before
+   * - sa and sb over several rows
      - tt, 27 C
      - 5.86
      - 8.39
      - 0.458
-   * - before
+   * - sa and sb over several rows
      - ss, 105 C
      - 4.24
      - 8.82
      - 0.364
-   * - now
+   * - comparator rows
      - tt, 27 C
      - 5.16
      - 7.35
      - 0.479
-   * - now
+   * - comparator rows
      - ss, 105 C
      - 3.79
      - 7.86
      - 0.381
+   * - comparator rows, Xcs at 7 x 7 um
+     - tt, 27 C
+     - 6.10
+     - 7.74
+     - 0.502
+   * - comparator rows, Xcs at 7 x 7 um
+     - ss, 105 C
+     - 4.93
+     - 8.13
+     - 0.417
+   * - loop rows, Xcs at 7 x 7 um
+     - tt, 27 C
+     - 6.03
+     - 7.44
+     - 0.502
+   * - loop rows, Xcs at 7 x 7 um
+     - ss, 105 C
+     - 5.02
+     - 7.84
+     - 0.417
 
-The schematic gives 7.23 dB at tt and 7.39 dB at ss. The gain fell although
-every CTLE net lost wiring, because sa and sb lost far more than the outputs.
-In the differential mode a capacitance from sa to ground adds half its value
-across Xcs, so the old wiring (about 75 fF from each node to the rails and
-15 fF between them) worked as roughly 50 fF more of Xcs and put the zero
-about 40 % lower. With the outputs still loaded by about 48 fF, that
-extra zero capacitance made up for part of the lost bandwidth. A kit MIM of
-3.5 x 3.5 um added between sa and sb in a copy of the extracted netlist (the
-same ngspice deck, run by hand on 2026-12-21) gave 6.06 dB at tt and 4.57 dB
-at ss, above the old layout at both corners. A larger Xcs in the schematic
-should therefore recover the gain, and the outputs remain the part of the
-wiring that the layout still has to cut.
+The schematic gives 7.23 dB at tt and 7.39 dB at ss. The first fall came when
+sa and sb lost far more wiring than the outputs. In the differential mode a
+capacitance from sa to ground adds half its value across Xcs, so the old
+wiring (about 75 fF from each node to the rails and 15 fF between them) worked
+as roughly 50 fF more of Xcs and put the zero about 40 % lower. The larger Xcs
+in the schematic gave that back.
+
+The loop rows read 0.09 dB higher at ss but 0.07 dB lower at tt, although
+outp and outn lost 4 fF each. In the AC analysis the comparator and the
+decision inverters sit at their operating point as linear amplifiers, so any
+coupling from c, q or qb back onto outp and outn acts as feedback. The
+comparator rows coupled 2.0 fF from qb to outn, 0.9 fF from q to outp and
+0.7 fF from c to outp. The loop rows couple 0.4 fF or less. With those three
+capacitors added back to the loop rows' netlist (the same ngspice deck at tt,
+run by hand on 2026-12-21) the gain read 6.51 dB. The layout keeps the lower
+coupling, since in operation a decision swings those nodes rail to rail and
+would kick the CTLE's outputs.
 
 Feedback delay on the extracted netlist
 ---------------------------------------
@@ -308,7 +375,8 @@ tt, 856 and 874 ps at ss and 519 and 588 ps at ff.
 
 Each step below was run with ``signoff sim signoff/afctle.toml fbdelay
 --corner CORNER -j 1`` on 2026-12-21 at ss, and the third row's layout at tt
-and ff too. The sixth row's layout builds on the third row's:
+and ff too. The sixth row's layout builds on the third row's, and the seventh
+is the layout committed with this note:
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +413,11 @@ and ff too. The sixth row's layout builds on the third row's:
      - ss, 105 C
      - 779 / 766 ps
      - 3903 / 3616 ps
+   * - loop rows around one channel of their own, Xcs at 7 x 7 um
+       (``signoff sim signoff/afctle.toml fbdelay --corner ss -j 2``)
+     - ss, 105 C
+     - 518 / 603 ps
+     - 3649 / 3458 ps
    * - the third row's layout, committed
      - tt, 27 C
      - 602 / 629 ps
@@ -354,14 +427,16 @@ and ff too. The sixth row's layout builds on the third row's:
      - 489 / 502 ps
      - 1920 / 1732 ps
 
-The sixth row is the layout committed with this note, which was run at ss
-only. It reads 35 and 19 ps slower than the third row although every loop
-net lost 0.1 to 0.5 fF, most likely because the CTLE's lower peaking (see
-the CTLE gain) slows the offset step at the outputs. The tt and ff rows
-belong to the third row's layout. The limit is 500 ps (0.8 UI), and the schematic with its estimated loads
-gives about 452 and 411 ps at ss. The layout still misses it at every corner,
-by 2 ps at ff (the falling edge) and by about 250 ps at ss. fd 31 stays far
-above the 750 ps (1.2 UI) floor of fb_delay_max.
+The sixth row was run at ss only. It reads 35 and 19 ps slower than the
+third row although every loop net lost 0.1 to 0.5 fF, most likely because the
+CTLE's lower peaking (see the CTLE gain) slows the offset step at the outputs.
+The loop rows, also run at ss only, take 261 ps off the rising step and
+163 ps off the falling one. The tt and ff rows belong to the third row's
+layout, and the loop rows were not run at tt or ff. The limit is 500 ps
+(0.8 UI), and the schematic with its estimated loads gives about 452 and
+411 ps at ss. The loop rows still miss it at ss, by 18 ps on the rising step
+and 103 ps on the falling one. fd 31 stays far above the 750 ps (1.2 UI)
+floor of fb_delay_max.
 The fourth and fifth steps lowered the wiring of every loop net by 1 to 2 fF
 but read slower at ss, so the layout went back to the third row's. Part of
 that difference may be the samplers' kicks, which move the middle of an
@@ -376,15 +451,17 @@ comparator's own nodes cost 175 to 245 ps, about 1.5 ps a femtofarad, and
 even with none of their wiring the loop stays above 500 ps because of the
 outputs and the rest.
 
-The channel scheme sets a floor here. Every connection of a loop net climbs
-on met2 into a channel shared with 16 to 29 other nets and crosses to the
-other row on met4, so each loop net keeps 12 to 25 fF. Meeting the limit
-needs either the comparator and the decision inverters drawn as one cell on
-local li and met1 (n and p devices facing each other, gates and drains joined
-directly, as in a standard cell), which should bring c, kp, kn, km, cbf, q
-and qb to a few femtofarads each, or a comparator whose mirrors drive the
-real load. Until then the main configuration keeps simulating the schematic,
-and the rows stand in signoff/pending.
+With the comparator rows every connection of a loop net climbed on met2 into
+a channel shared with 16 to 29 other nets and crossed to the other row on
+met4, so each loop net kept 12 to 26 fF. The loop rows halve that, and what
+is left lies as much in the devices' own gate bars and strips as in the
+wiring between them (see the parasitics). Gates and drains joined on poly and
+li across a narrow gap, as in a standard cell, should save most of the
+columns and lanes, about 3 fF on c and 5 fF on qb by the estimate there. The
+falling step is the slower one by 85 ps, and no run separated its cause. A
+comparator whose mirrors drive the real load remains the other way to the
+limit. Until then the main configuration keeps simulating the schematic, and
+the rows stand in signoff/pending.
 
 Signoff judges a row of an analog configuration on the extracted netlist only
 when every cell of its bench is drawn. The fbdelay bench also holds sa_latch
@@ -392,6 +469,46 @@ and bias_gen, which have no layout, so fb_delay_min and fb_delay_max fail with
 "has no layout yet" whatever their values. The values are then judged in the
 items fb_delay_min/schematic and fb_delay_max/schematic, which simulate the
 extracted AF-CTLE with the schematics of the other two cells.
+
+Strobe receiver on the extracted netlist
+----------------------------------------
+
+The strobe receiver is the same cell with pol low, where the hold pairs
+(Xhp, Xhn) keep the last decision, so its duty cycle shows the loop's speed
+directly. The dqs_front deck of the lane's model bench was run by hand
+(ngspice, 2026-12-21) with the extracted AF-CTLE in place of the schematic, at
+ss (105 C) and tt (27 C), and the half periods of y were read from its
+output. The strobe toggles every 625 ps and the deck expects 12 clock edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Corner
+     - Clock edges
+     - Half periods of y (ps)
+   * - comparator rows
+     - ss, 105 C
+     - 7
+     - 94 to 1109, collapsing from the fourth
+   * - comparator rows
+     - tt, 27 C
+     - 12
+     - 474 to 773
+   * - loop rows
+     - ss, 105 C
+     - 12
+     - 583 to 702
+   * - loop rows
+     - tt, 27 C
+     - 12
+     - 590 to 706
+
+With the loop rows every half period after the first lies within 625 +- 50 ps
+at both corners. The first reads 702 ps at ss and 706 ps at tt. It does not
+come from this wiring: with every loop net, outp and outn scaled to half their
+extracted wiring in the same deck at ss, the first half period read 720 ps
+and the others 593 to 686 ps.
 
 Design failures on the way
 --------------------------
@@ -419,7 +536,8 @@ Coupling between the loaded nets
 
 Feedback loop too slow on the extracted netlist
   Described in the sections above. Each step that followed is in the table
-  there, with its figures at ss. The fourth step missed: it moved the offset
+  there, with its figures at ss. The loop rows brought fd 0 at ss to 518 ps
+  rising and 603 ps falling, which still misses the 500 ps limit. The fourth step missed: it moved the offset
   tail switches (Xpf to Xpz), Xrsi, Xkg and Xpk to the logic rows and
   narrowed the tap-ring margins. Every loop net lost 1 to 2 fF, but osf, ose
   and osh went from 18 to 19 fF to 37 to 40 fF, and fd 0 at ss went from 744
@@ -454,4 +572,29 @@ CTLE gain lower after the sa and sb wiring was cut
   worked as part of Xcs. The layout keeps the shorter wiring, because the zero
   should be set by Xcs rather than by the routing, and the fix belongs in the
   schematic (a larger Xcs), as the section on the CTLE gain shows.
+
+Oversized via2 where the loop rows meet
+  The first run on the facing loop rows (``signoff run signoff/afctle.toml
+  --only drc,lvs,pex``, 2026-12-21) gave 12 KLayout via2.1a_b errors. The
+  drain columns of a comparator unit and its load stood 0.03 um apart, each
+  with its own via2, and the two cuts merged into one 0.23 um long. One via2
+  now serves both, with their met2 bridged on the track, and the next run
+  gave no errors.
+
+Crossing columns in the logic pfets' channel
+  Taking the loop pfets' other nets down to the logic pfets' channel first set
+  their VDD columns nearly in line with the logic pfets' own, and the bridge
+  between two of them came 0.1 um from the ramp_fall column of Xrf.Xa, which
+  the script's own check refused. The loop rows' supply strips now drop onto
+  their rings, so VDD leaves those rows by the ring alone. The ramp_fall
+  column still came down 0.1 um from a VDD column of the logic pfets, so Xrf
+  moved 0.3 um right. No tool run saw the failing layouts.
+
+CTLE gain at tt below the comparator rows
+  gain_800_db read 6.03 dB at tt against 6.10 dB with the comparator rows
+  (``signoff sim signoff/orgalow.toml ctle_ac --corner tt -j 1``,
+  2026-12-21), while ss rose from 4.93 to 5.02 dB. The cause is the coupling
+  from qb, q and c onto the outputs that the loop rows no longer have (see
+  the CTLE gain), which the AC analysis counts as gain through the
+  linearised comparator. The layout keeps the lower coupling.
 
