@@ -250,13 +250,26 @@ class Island:
     strips: list        # nets of the source and drain strips, left to right
 
 
+@dataclasses.dataclass
+class Space:
+    width: float        # empty x in a row, so that two facing rows line up
+
+
 def island_width(island):
+    if isinstance(island, Space):
+        return island.width - GAP
     fingers = len(island.strips) - 1
     return 0.75 + len(island.strips) * SD + fingers * island.l
 
 
-def draw_island(layout, island, left, y0, columns):
-    """Fingers with one gate bar below them; returns the right edge of the diffusion."""
+def draw_island(layout, island, left, y0, columns, tie=None):
+    """Fingers with one gate bar below them; returns the right edge of the diffusion.
+
+    With tie (a supply and the height of its ring's met1), every strip, strap and gate on
+    that supply drops a met1 tab straight onto the ring below instead of a column."""
+
+    def tab(x, top):
+        layout.box("met1", x - 0.145, tie[1] - 0.2, x + 0.145, top, tie[0])
     w, l = island.w, island.l
     gate_x = left + 0.2
     diff_left = left + 0.75
@@ -273,8 +286,15 @@ def draw_island(layout, island, left, y0, columns):
         layout.box("poly", x, y0 - 0.55, x + l, y0 + w + 0.13, island.gate)
         last = x + l
     layout.box("poly", gate_x - 0.165, y0 - 0.55, last, y0 - 0.2, island.gate)
-    bottom = contact_stack(layout, gate_x, y0 - 0.375, island.gate, poly=True)
-    columns.append(Column(gate_x, bottom, island.gate))
+    if tie and island.gate == tie[0]:
+        layout.square("licon", gate_x, y0 - 0.375, 0.17)
+        layout.square("npc", gate_x, y0 - 0.375, 0.37)
+        layout.square("li", gate_x, y0 - 0.375, 0.33, island.gate)
+        layout.square("mcon", gate_x, y0 - 0.375, 0.17)
+        tab(gate_x, y0 - 0.215)
+    else:
+        bottom = contact_stack(layout, gate_x, y0 - 0.375, island.gate, poly=True)
+        columns.append(Column(gate_x, bottom, island.gate))
 
     # source and drain strips
     count = int((w - 0.25 - 0.17) / 0.34 + 1e-6) + 1
@@ -307,6 +327,9 @@ def draw_island(layout, island, left, y0, columns):
             layout.box("met1", x - 0.145, bottom, x + 0.145, top, net)
             if net == nets[2]:
                 layout.square("via1", x, mcon_start + 0.15, 0.15)
+        elif not strapped and tie and net == tie[0]:
+            layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, mcon_end + 0.06, net)
+            tab(x, mcon_start)
         elif not strapped:
             layout.box("met1", x - 0.145, mcon_start - 0.06, x + 0.145, y0 + w + 0.46, net)
             layout.box("via1", x - 0.075, y0 + w + 0.225, x + 0.075, y0 + w + 0.375)
@@ -330,8 +353,11 @@ def draw_island(layout, island, left, y0, columns):
     if strapped:
         source, drain = places[nets[0]], places[nets[1]]
         layout.box("met1", source[0] - 0.145, y0 - 0.62, source[-1] + 0.145, y0 - 0.3, nets[0])
-        layout.square("via1", source[0], y0 - 0.46, 0.15)
-        columns.append(Column(source[0], y0 - 0.62, nets[0]))
+        if tie and nets[0] == tie[0]:
+            tab(source[0], y0 - 0.3)
+        else:
+            layout.square("via1", source[0], y0 - 0.46, 0.15)
+            columns.append(Column(source[0], y0 - 0.62, nets[0]))
         layout.box("met1", drain[0] - 0.145, y0 + w + 0.2, drain[-1] + 0.145, y0 + w + 0.52, nets[1])
         layout.square("via1", drain[0], y0 + w + 0.36, 0.15)
         columns.append(Column(drain[0], y0 + w + 0.2, nets[1]))
@@ -531,28 +557,38 @@ class Placer:
         return [island for name in names for island in self.units(name)]
 
 
-def comparator_pfets(placer):
-    # Fingers of about 2 um keep these rows low, so the loop's columns are short. The
-    # ramps' start devices sit here too, because their gates are qb and rise_start.
-    p = placer
-    return (p.pair("Xkp", "Xkq", "DABBAD") + p.units("Xko") + p.units("Xkm")
-            + p.units("Xkz") + p.units("Xqb.Xp") + p.units("Xcbf.Xp") + p.units("Xq.Xp")
-            + p.units("Xfs.Xp") + p.units("Xy.Xp") + p.units("Xrf.Xa") + p.units("Xrr.Xa")
-            + p.units("Xyb.Xp") + p.units("Xrsi.Xp") + p.units("Xpk"))
+def aligned(groups):
+    """Two facing rows from (pfets, nfets) groups, each group starting at the same x in both."""
+    pfet_row, nfet_row = [], []
+    for pfets, nfets in groups:
+        widths = [sum(island_width(island) + GAP for island in side) for side in (pfets, nfets)]
+        for side, width, row in ((pfets, widths[0], pfet_row), (nfets, widths[1], nfet_row)):
+            row.extend(side)
+            if width < max(widths):
+                row.append(Space(max(widths) - width))
+    return pfet_row, nfet_row
 
 
-def comparator_nfets(placer):
-    # The offset pairs sit between the decision inverters and the rest, so that q and qb
-    # stay short, and outp and outn reach them past the inverters only.
+def loop_rows(placer):
+    # The loop's pfets face their nfets across one short channel, each below its partner,
+    # so that a net of the loop joins its two rows on one met3 track and no spine. The
+    # offset pairs follow the decision inverters, so that q and qb stay short.
     p = placer
-    return (p.pair("Xka", "Xkb", "DABBAD") + p.units("Xkd") + p.units("Xkl") + p.units("Xkr")
-            + p.units("Xqb.Xn") + p.units("Xcbf.Xn") + p.units("Xq.Xn")
-            + p.dummy("n", 1, 0.15)
-            + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
-            + p.dummy("n", 1, 0.15)
-            + p.units("Xfs.Xn") + p.units("Xy.Xn") + p.units("Xrf.Xd") + p.units("Xrr.Xd") + p.units("Xyb.Xn")
-            + p.units("Xrsi.Xn") + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
-            + p.units("Xkg") + p.units("Xkt"))
+    groups = [(p.units("Xkz"), [])]
+    loads, pair = p.pair("Xkp", "Xkq", "DABBAD"), p.pair("Xka", "Xkb", "DABBAD")
+    groups += [([load], [unit]) for load, unit in zip(loads, pair)]
+    groups += [(p.units("Xkm"), p.units("Xkd")), (p.units("Xko"), p.units("Xkl") + p.units("Xkr"))]
+    for name in ("Xqb", "Xcbf", "Xq", "Xy", "Xyb", "Xfs"):
+        groups.append((p.units(name + ".Xp"), p.units(name + ".Xn")))
+    # Xrf sits 0.3 um further right, so that its ramp_fall column clears the VDD
+    # columns of the logic pfets in the channel below.
+    groups.append(([Space(0.3)] + p.units("Xrf.Xa"), [Space(0.3)] + p.units("Xrf.Xd")))
+    groups.append(([], p.dummy("n", 1, 0.15)
+                   + p.units("Xdp") + p.units("Xhn") + p.units("Xdn") + p.units("Xhp") + p.units("Xep") + p.units("Xen")
+                   + p.dummy("n", 1, 0.15)
+                   + p.units("Xpf") + p.units("Xpe") + p.units("Xph") + p.units("Xpz")
+                   + p.units("Xrsi.Xn") + p.units("Xrr.Xd") + p.units("Xkg") + p.units("Xkt")))
+    return aligned(groups)
 
 
 def output_nfets(placer):
@@ -584,7 +620,7 @@ def bias_nfets(placer):
 
 
 def island_nets(islands):
-    return {net for island in islands for net in island.strips + [island.gate]}
+    return {net for island in islands if not isinstance(island, Space) for net in island.strips + [island.gate]}
 
 
 def wrap(islands, limit):
@@ -607,22 +643,26 @@ class Floor:
         self.right = 0.0
         self.blocked = []       # no spine crosses these boxes
 
-    def mos_row(self, name, islands, down=(), below=()):
+    def mos_row(self, name, islands, down=(), below=(), lanes=None, margins=(RING + 0.6, RING), gap=1.0, tie=False):
         layout = self.layout
-        kind = islands[0].kind
+        devices = [island for island in islands if not isinstance(island, Space)]
+        kind = devices[0].kind
         supply = "VDD" if kind == "p" else "VSS"
         columns = []
-        y0 = self.y + 0.41 + RING + 0.6
+        y0 = self.y + 0.41 + margins[0]
         x = 0.41 + RING
         diffs = []
         for island in islands:
+            if isinstance(island, Space):
+                x += island.width
+                continue
             start = x
-            x = draw_island(layout, island, x, y0, columns) + GAP
+            x = draw_island(layout, island, x, y0, columns, (supply, self.y + 0.41 - 0.045) if tie else None) + GAP
             diffs.append((start + 0.75, x - GAP))
-        height = max(island.w for island in islands)
+        height = max(island.w for island in devices)
         implant = "psdm" if kind == "p" else "nsdm"
         layout.box(implant, diffs[0][0] - 0.125, y0 - 0.125, diffs[-1][1] + 0.125, y0 + height + 0.125)
-        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + 1.2)
+        inner = (0.41, self.y + 0.41, x + 0.6, y0 + height + margins[1])
         outer = tap_ring(layout, *inner, "p" if kind == "n" else "n", supply)
         if kind == "p":
             layout.box("nwell", outer[0] - 0.3, outer[1] - 0.3, outer[2] + 0.3, outer[3] + 0.3)
@@ -634,9 +674,9 @@ class Floor:
         columns.append(Column(ring_x, top_edge - 0.16, supply))
         for column in columns:
             column.down = column.net in down
-        self.finish(name, columns, outer[3] + 0.3 + 1.0, outer[2] + 0.3, below)
+        self.finish(name, columns, outer[3] + 0.3 + gap, outer[2] + 0.3, below, lanes, gap)
 
-    def finish(self, name, columns, channel, right, below=()):
+    def finish(self, name, columns, channel, right, below=(), lanes=None, gap=1.0):
         """Tracks for the row's upward columns and for the nets that the next row brings down."""
         # the loaded nets and the busiest get the lowest tracks, so their columns are short
         # Nets that come only from the row above take the highest tracks and those that come
@@ -650,9 +690,15 @@ class Floor:
         for net in nets:
             offsets[net] = height
             height += TRACK_PITCH * (2 if net in SENSITIVE else 1)
+        # Given lanes, nets whose columns do not overlap in x share one track height.
+        if lanes:
+            if set(group) - set(lanes):
+                raise SystemExit(f"error: no lane above {name} for {' '.join(sorted(set(group) - set(lanes)))}")
+            offsets = {net: lanes[net] * TRACK_PITCH for net in group}
+            height = (max(offsets.values()) + TRACK_PITCH)
         self.rows.append((name, columns, channel, offsets))
         self.right = max(self.right, right)
-        self.y = channel + height + 1.0
+        self.y = channel + height + gap
 
     def resistor_row(self, name, lanes, placer, down_lanes=0, below=()):
         """Resistors in lanes along x; the lowest down_lanes take their heads down into the channel below."""
@@ -755,10 +801,21 @@ class Floor:
                     layout.box("met2", column.x - COLUMN / 2, y - 0.185, column.x + COLUMN / 2, column.y + 0.37, column.net)
                 else:
                     layout.box("met2", column.x - COLUMN / 2, column.y, column.x + COLUMN / 2, y + 0.185, column.net)
-                layout.square("via2", column.x, y, 0.2)
-                reach[column.net].append(column.x)
+                # A column coming down and one going up may nearly line up on their track.
+                # Their met2 is then bridged there and one via2 serves both, since two would
+                # make an oversized cut or a notch below the met2 spacing.
+                near = [x for x, going in reach[column.net] if abs(x - column.x) < 0.44]
+                if any(going == column.down for x, going in reach[column.net] if abs(x - column.x) < 0.44):
+                    raise SystemExit(f"error: columns of {column.net} at x {column.x:.3f} are too close")
+                if near:
+                    layout.box("met2", min(near + [column.x]) - COLUMN / 2, y - 0.185,
+                               max(near + [column.x]) + COLUMN / 2, y + 0.185, column.net)
+                else:
+                    layout.square("via2", column.x, y, 0.2)
+                reach[column.net].append((column.x, column.down))
             for net, places in reach.items():
                 y = track_y[net]
+                places = [x for x, _ in places]
                 if net in spine_x:
                     places = places + [spine_x[net]]
                     layout.square("via3", spine_x[net], y, 0.2)
@@ -820,19 +877,28 @@ def build(output):
     layout = Layout("afctle")
     floor = Floor(layout)
 
-    # Capacitors at the bottom, since no spine may cross their met4. The comparator pfets
-    # lie right below the comparator nfets, and the CTLE's output devices right above them,
-    # so that the loop's nets cross as few rows as they can. The tall tails go to the top.
-    compare_n, compare_p = comparator_nfets(placer), comparator_pfets(placer)
+    # Capacitors at the bottom, since no spine may cross their met4. The CTLE's output devices
+    # lie right above the loop rows, so that outp and outn cross as few rows as they can. The
+    # tall tails go to the top.
+    loop_p, loop_n = loop_rows(placer)
     output_n, output_p = output_nfets(placer), output_pfets(placer)
     tails, bias_n = tail_pfets(placer), bias_nfets(placer)
     floor.mim_row("capacitors", placer)
     for index, row in enumerate(wrap(placer.rest("n"), 170.0)):
         floor.mos_row(f"logic nfets {index}", row)
-    for index, row in enumerate(wrap(placer.rest("p"), 170.0)):
-        floor.mos_row(f"logic pfets {index}", row)
-    floor.mos_row("comparator pfets", compare_p)
-    floor.mos_row("comparator nfets", compare_n)
+    # The loop's pfets take every net but the loop's down to the logic pfets' channel, and
+    # its nfets bring the loop's nets down, so the channel between them holds the loop only.
+    # Nets that follow one another along x share a lane. km lies above kp and kn, because
+    # Xkm and Xko have gate columns under the gates of Xkd and Xkl. The channels of the loop
+    # rows reach over their tap rings, so the columns between the rows stay short.
+    loop = {"kp": 0, "c": 0, "cbf": 0, "q": 0, "kn": 1, "y": 1, "yb": 1, "km": 2, "qb": 2}
+    away = {"VDD", "rstb", "ramp_fall", "rise_start"}
+    logic_p = wrap(placer.rest("p"), 170.0)
+    for index, row in enumerate(logic_p):
+        floor.mos_row(f"logic pfets {index}", row, below=away if index == len(logic_p) - 1 else ())
+    tight = {"margins": (0.8, 0.7), "gap": -0.8, "tie": True}
+    floor.mos_row("loop pfets", loop_p, down=away, below=set(loop), lanes=loop, **tight)
+    floor.mos_row("loop nfets", loop_n, down=set(loop), **tight)
     floor.mos_row("output nfets", output_n)
     # The CTLE's resistors and Xcs take the lowest lanes and bring their heads down into the
     # output pfets' channel, so that outp, xa and sa meet their devices in one channel.
