@@ -117,12 +117,12 @@ let settle_ps = 1000
 let first_error_ps = 1000
 let rise_ps = -1
 let fall_ps = -1
-let tail_headroom_mv = -1000
+let tail_node_min_mv = -1000
 let t_pad = 0
 let t_y = 0
 let idle_edges = 1000
 let burst_edges = 0
-save all @m.xdut.xkt.msky130_fd_pr__nfet_01v8[vdsat]
+save all
 
 run
 let dpad = v(padt) - v(padc)
@@ -194,10 +194,10 @@ while edge < 35
   let edge = edge + 1
 end
 
-* comparator tail: kt less the tail's vdsat, lowest over idle and burst
-let headroom = v(xdut.kt) - @m.xdut.xkt.msky130_fd_pr__nfet_01v8[vdsat]
+* comparator tail node, lowest over idle and burst
+* The drawn cell's devices are renumbered, so the tail's own vdsat can't be read.
 let window = (time gt 2n) * (time lt 44.4n)
-let tail_headroom_mv = 1000*vecmin(headroom + 10*(1 - window))
+let tail_node_min_mv = 1000*vecmin(v(xdut.kt) + 10*(1 - window))
 
 echo "spread_ps = $&spread_ps"
 echo "skew_ps = $&skew_ps"
@@ -205,7 +205,7 @@ echo "settle_ps = $&settle_ps"
 echo "first_error_ps = $&first_error_ps"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
-echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "tail_node_min_mv = $&tail_node_min_mv"
 echo "delays of edges 0 to 37 in ps: $&delay"
 .endc
 

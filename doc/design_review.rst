@@ -438,7 +438,10 @@ Review of the drawn AF-CTLE
 ---------------------------
 
 The first layout of the DQ AF-CTLE was extracted and simulated in the fbdelay bench at tt, ss and
-ff (``signoff run signoff/afctle.toml``, 2026-12-21).
+ff (``signoff run signoff/afctle.toml``, 2026-12-21). A2 to A5 were found when the extracted
+view went into the main configuration (2026-12-21 and 2026-12-22, runs named in the design
+notes "The drawn AF-CTLE in the lane", "AF-CTLE layout" and "Block benches at the nominal
+supply").
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +458,41 @@ ff (``signoff run signoff/afctle.toml``, 2026-12-21).
        extracted netlist fd 0 reads 0.83 to 1.40 UI against at most 0.8, and the fbdelay
        bench's settle checks stop it at every corner.
      - serious
-     - Not mended yet. The loop must be drawn on local wiring, or the comparator must drive
-       the real load. The main configuration keeps simulating the schematic until then (design
-       note "AF-CTLE layout").
+     - Partly mended. The loop is drawn in two facing rows around a channel of its own (c
+       10.7, qb 13.2, q 6.2 fF), and the comparator's tail runs at 400 uA. fd 0 at ss reads
+       518 ps rising and 603 ps falling against at most 500 ps (design note "AF-CTLE layout").
      - Rows fb_delay_min and fb_delay_max of signoff/afctle.toml, listed in signoff/pending.
+   * - A2
+     - Every block bench set ``.param vdd=1.8 vddq=1.2`` after signoff's header, so the block
+       benches ran at 1.8 V and 1.2 V at ss and ff while the lane and model ran at the
+       corner's supply.
+     - serious
+     - The decks leave vdd and vddq to the header (note "Block benches at the nominal
+       supply"). Notes dated before the fix keep their old figures at ss and ff.
+     - Unit test benches.take_the_corner_supply; every block row at ss and ff in the CI run.
+   * - A3
+     - The layout drew narrower fingers than the schematic gave, and the kit bins its models by
+       finger width. With the ib reference at 4.5 um fingers and the tails at 22.5 um, the
+       tails ran 8 % low, and the extracted CTLE lost 1 dB at 800 MHz before any wiring.
+     - serious
+     - The schematic gives the drawn fingers (nf), the layout takes its fingers from nf, and
+       the copies of ib, pm and kg use their reference's finger width.
+     - The layout script draws exactly nf fingers of w/nf; ctle_ac on the extracted netlist
+       (run by hand, note "The drawn AF-CTLE in the lane").
+   * - A4
+     - The drawn outputs (about 45 fF each) and xa, xb (32 fF) took the extracted CTLE to
+       5.86 dB at 800 MHz at tt and 4.24 dB at ss, against 7.23 and 7.39 dB.
+     - serious
+     - Xcs grows to 7 x 7 um. The drawn cell reads 6.03 dB at tt and 5.02 dB at ss; the
+       outputs' wiring is not cut further yet.
+     - ctle_ac (a sizing bench, run by hand) and the lane's read eye at every corner.
+   * - A5
+     - On the extracted cell the strobe receiver's hold flipped about 500 ps after the output
+       crossing, after the strobe had turned again, so y's half periods ran from 209 to
+       1049 ps at tt and the model's strobe characterisation found 5 of 6 clock edges at tt
+       and none at ss.
+     - serious
+     - The loop rows and the 400 uA comparator tail. The model's strobe deck, run by hand on
+       the extracted cell, gives all 12 edges with half periods of 583 to 702 ps at ss.
+     - The model and lane benches at tt, ss and ff (dqs_front), rows dqs_idle_quiet,
+       dqs_burst_edges, dqs_edge_spread_temps and dqs_edge_skew_temps.

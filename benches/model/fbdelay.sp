@@ -3,12 +3,12 @@ Model characterisation: DQ feedback delay at every fd code, steps through the li
 
 * The DRAM's DQ output stage steps up and down through the channel into our pad and ODT.
 * With afen low (run 1) the output is the signal alone. With afen high (run 2) the fd code
-* moves up by one every 8 ns, while the input idles low, and each window carries one rising
-* step at 0.5 ns and one falling step at 4.5 ns. The offset step is the difference of the
-* two runs, with run 1 shifted onto each window. At ss the falling step's offset settles more
-* than 2 ns after the input at the longest codes, which a 5 ns window cut off.
+* moves up by one every 12 ns, while the input idles low, and each window carries one rising
+* step at 0.5 ns and one falling step at 6.5 ns. The offset step is the difference of the
+* two runs, with run 1 shifted onto each window. On the drawn cell at ss the longest codes
+* settle about 4.5 ns after the input, which an 8 ns window with its fall at 4.5 ns cut off.
 
-.param afen_level=0 window=8n
+.param afen_level=0 window=12n
 .csparam vsup={vdd}
 
 Vvdd vdd 0 {vdd}
@@ -16,8 +16,8 @@ Vvddq vddq 0 {vddq}
 Vvddqd vddqd 0 {vddq}
 
 * DRAM-side gates, 50 ps edges behind 50 ohm, one rise and one fall a window
-Vpu pus 0 pulse(0 {vdd} 0.5n 50p 50p 3.95n {window})
-Vpd pds 0 pulse({vdd} 0 0.5n 50p 50p 3.95n {window})
+Vpu pus 0 pulse(0 {vdd} 0.5n 50p 50p 5.95n {window})
+Vpd pds 0 pulse({vdd} 0 0.5n 50p 50p 5.95n {window})
 Rpu pus pu 50
 Rpd pds pd 50
 Vhold hold 0 0
@@ -92,12 +92,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(dq) v(vref) v(outp) v(outn) v(y)
-tran 5p 8n 0 20p
+tran 5p 12n 0 20p
 let out = v(outp) - v(outn)
 wrdata fbdelay_off.txt out v(dq) v(y)
 destroy all
 alter vafen dc = $&vsup
-tran 5p 256n 0 20p
+tran 5p 384n 0 20p
 let out = v(outp) - v(outn)
 wrdata fbdelay_on.txt out v(dq) v(y)
 .endc

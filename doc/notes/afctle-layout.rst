@@ -3,9 +3,10 @@ AF-CTLE layout
 
 The DQ AF-CTLE is drawn by layout/afctle.py (``make layout``), which writes
 build/gds/afctle.gds with gdstk. The script reads cells/afctle.spice, flattens
-it through the private subcircuits (246 devices) and draws every device at the
-schematic's own w and l. A device with several fingers may be split into
-islands of fewer fingers, since LVS merges parallel devices. The layout is
+it through the private subcircuits (246 devices) and draws every device with
+the schematic's own w, l and fingers (nf), since the kit bins its models by
+finger width. A device may be split into islands that share its fingers, since
+LVS merges parallel devices. The layout is
 judged by signoff/afctle.toml, a configuration of kind analog for this one
 cell.
 
@@ -413,7 +414,8 @@ is the layout committed with this note:
      - ss, 105 C
      - 779 / 766 ps
      - 3903 / 3616 ps
-   * - loop rows around one channel of their own, Xcs at 7 x 7 um
+   * - loop rows around one channel of their own, with the comparator's tail at
+       400 uA, the stronger cbf inverter and Xcs at 7 x 7 um
        (``signoff sim signoff/afctle.toml fbdelay --corner ss -j 2``)
      - ss, 105 C
      - 518 / 603 ps
@@ -433,8 +435,9 @@ CTLE's lower peaking (see the CTLE gain) slows the offset step at the outputs.
 The loop rows, also run at ss only, take 261 ps off the rising step and
 163 ps off the falling one. The tt and ff rows belong to the third row's
 layout, and the loop rows were not run at tt or ff. The limit is 500 ps
-(0.8 UI), and the schematic with its estimated loads gives about 452 and
-411 ps at ss. The loop rows still miss it at ss, by 18 ps on the rising step
+(0.8 UI), and the schematic with its old estimated loads gave 453 and 409 ps
+at ss and 1.71 V (a copy of the bench's clocked group run by hand, note "Block
+benches at the nominal supply"). The loop rows still miss it at ss, by 18 ps on the rising step
 and 103 ps on the falling one. fd 31 stays far above the 750 ps (1.2 UI)
 floor of fb_delay_max.
 The fourth and fifth steps lowered the wiring of every loop net by 1 to 2 fF
@@ -460,8 +463,8 @@ li across a narrow gap, as in a standard cell, should save most of the
 columns and lanes, about 3 fF on c and 5 fF on qb by the estimate there. The
 falling step is the slower one by 85 ps, and no run separated its cause. A
 comparator whose mirrors drive the real load remains the other way to the
-limit. Until then the main configuration keeps simulating the schematic, and
-the rows stand in signoff/pending.
+limit. The rows stand in signoff/pending, and the main configuration simulates
+this layout all the same (design note "The drawn AF-CTLE in the lane").
 
 Signoff judges a row of an analog configuration on the extracted netlist only
 when every cell of its bench is drawn. The fbdelay bench also holds sa_latch

@@ -41,9 +41,11 @@ with a 2 tCK preamble, 32 data edges and the postamble, and no noise. y drives
 dqs_dly at code 64, whose clocks drive two samplers. Every edge of y is timed
 from the pads' differential zero crossing. The rows ask at most 35 ps of spread
 (any data edge against the settled delay of its direction) and a settled
-rise-to-fall skew within 30 ps. The bench prints tail_headroom_mv as the lowest
-v(kt) less the tail's vdsat, read from the device, from 2 ns to the end of the
-postamble.
+rise-to-fall skew within 30 ps. The bench printed tail_headroom_mv as the
+lowest v(kt) less the tail's vdsat, read from the device, from 2 ns to the end
+of the postamble. The drawn cell's devices are renumbered, so since the
+extracted view went into the lane it prints tail_node_min_mv, the lowest
+v(kt) alone.
 
 Results
 -------

@@ -397,7 +397,7 @@ void feedback(Runner& runner, Parameters& p) {
     Table off_table = read_wrdata(folder + "/fbdelay_off.txt");
     Table on_table = read_wrdata(folder + "/fbdelay_on.txt");
     Waveform reference = waveform(off_table, "out"), on = waveform(on_table, "out"), y = waveform(on_table, "v(y)");
-    const double period = 8 * ns, fall_at = 4.5 * ns;
+    const double period = 12 * ns, fall_at = 6.5 * ns;
     double step_sum = 0, time_sum = 0;
     for (int code = 0; code < 32; ++code) {
         double w = code * period;
