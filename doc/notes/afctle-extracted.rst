@@ -63,3 +63,39 @@ At 65 % on all the loop's nets an edge was lost. A stronger comparator alone
 The comparator's tail now runs at 400 uA (Xkt 80 fingers of 4 um), the cbf
 inverter doubles, and the layout draws the decision inverters and the
 comparator's mirror outputs as one local cell (design note "AF-CTLE layout").
+
+Feedback delay above fd 0
+-------------------------
+
+The delayed pair's two ramps carry 63 and 73 fF of drawn wiring where the
+schematic had 3 fF, against a bank unit of 7.1 fF, because each ramp runs from
+the capacitor row at the bottom to its start and hold devices in the loop rows.
+The wiring adds about ten units to every code, so fd 1 lands far above fd 0
+and the codes above it barely step. The model's characterisation (``signoff
+sim signoff/orgalow.toml lane``, 2026-12-22) read:
+
+=====  ==================  ==================  ==================
+fd     tt, rise / fall     ss, rise / fall     ff, rise / fall
+=====  ==================  ==================  ==================
+0      356 / 449 ps        450 / 528 ps        275 / 369 ps
+1      1672 / 1672 ps      2228 / 2236 ps      1294 / 1263 ps
+2      1748 / 1699 ps      2349 / 2288 ps      1331 / 1284 ps
+=====  ==================  ==================  ==================
+
+No code but fd 0 then lies in the 0.8 to 1.2 UI range at any corner, and training can take
+a code above 0 whose delay is three UI or more (DQ2 at fd 11 and DQ7 at fd 22
+at ss, the two worst eyes of the model bench, 0.398 and 0.417 UI against 0.50
+to 0.56 UI for the DQ trained at fd 0). The fix is in the layout: the ramp's
+start, hold and reset devices and the sense inverters beside the banks, so
+that only the start signals travel. It is not done yet.
+
+Trials at ss that were dropped
+------------------------------
+
+To win back the gain at 800 MHz, Xcs at 8 x 8 um, and Xcs at 8 x 8 um with Xrs
+lengthened to 24 um, were each taken through the model bench at ss (``signoff
+sim signoff/orgalow.toml model --corner ss -j 2`` from two scratch trees on
+2026-12-22). ctle_ac on the extracted netlist gave 5.62 and 5.70 dB at 800 MHz
+against 5.02 dB, but the peak moved down to 417 MHz at 8.8 dB. Training at
+1.866 Gb/s then failed on seven DQ in the first and on DQ0 in the second, and
+the first stopped with a DQ compared over too few bits, so neither was kept.
