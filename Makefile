@@ -78,8 +78,7 @@ synth:
 reset: build
 	$(BIN)/orgalow_reset --work build/reset
 
-# drawn AF-CTLE, build/gds/afctle.gds (needs gdstk); judged by signoff/afctle.toml, and
-# simulated as extracted in every bench of signoff/orgalow.toml
+# drawn AF-CTLE, build/gds/afctle.gds (needs gdstk); judged by signoff/afctle.toml
 layout:
 	python3 layout/afctle.py build/gds/afctle.gds
 

@@ -496,3 +496,12 @@ supply").
        the extracted cell, gives all 12 edges with half periods of 583 to 702 ps at ss.
      - The model and lane benches at tt, ss and ff (dqs_front), rows dqs_idle_quiet,
        dqs_burst_edges, dqs_edge_spread_temps and dqs_edge_skew_temps.
+   * - A6
+     - The drawn ramps of the delayed DFE pair carry 53 and 73 fF of wiring against a bank unit
+       of 7.1 fF, so fd 1 reads 1.67 ns at tt (2.7 UI) against 0.36 ns for fd 0, and training
+       can pick a code above 0 whose delay is three UI or more.
+     - serious
+     - Not mended yet. The ramps' devices and sense inverters must sit beside their banks
+       (design note "The drawn AF-CTLE in the lane").
+     - The model's fbdelay characterisation at every corner; listed as fd-range in
+       signoff/pending.

@@ -172,7 +172,7 @@ wire loads (design note "AF-CTLE layout").
 | Command | What it does |
 |---|---|
 | `make test` | What CI runs: the layout, the unit tests, then `signoff run signoff/orgalow.toml` and `signoff run signoff/afctle.toml`, whole, side by side. |
-| `make layout` | Draws the DQ AF-CTLE with gdstk into build/gds/afctle.gds, which both configurations extract. |
+| `make layout` | Draws the DQ AF-CTLE with gdstk into build/gds/afctle.gds, which signoff/afctle.toml extracts. |
 | `make lane CORNER=tt` | The model bench, then the whole lane on transistors at DQ0's trained codes, at one corner (tt, ss or ff), through `signoff sim`. Prints the bits compared, the errors, the read eye beside the model's, the energy per bit and the CPU seconds per bit. |
 | `make model CORNER=tt` | The model bench at one corner: block characterisation, ZQ and training in the logic, eye_width_ui, eye_1e12_ui, af_gain_ui and eye_1e12_1866_ui. |
 | `make train CORNER=ff` | The model bench, then the ZQ codes and each DQ's fd, DQS delay and Vref codes. |
