@@ -406,7 +406,7 @@ that are not mended yet stand in signoff/pending under review-t and their number
        fd = 0, so 0.8 to 1.13 UI can't be set there.
      - Own rows fb_delay_monotonic and fb_delay_rise_fall, with their _cold and _hot rows, on
        the fbdelay bench, at every corner and both temperature
-       ends. The gap at ss is listed as fd-range-ss.
+       ends. The gap at ss is listed as fd-range.
    * - T15
      - The unmatched strobe path grew 185 ps with VDD 5 % low at tt, where the DQ path moved 2
        ps, so a point trained at one supply loses about 0.3 UI at another.
@@ -438,7 +438,7 @@ Review of the drawn AF-CTLE
 ---------------------------
 
 The first layout of the DQ AF-CTLE was extracted and simulated in the fbdelay bench at tt, ss and
-ff (``signoff run signoff/afctle.toml``, 2026-12-21). A2 to A5 were found when the extracted
+ff (``signoff run signoff/afctle.toml``, 2026-12-21). A2 to A7 were found when the extracted
 view went into the main configuration (2026-12-21 and 2026-12-22, runs named in the design
 notes "The drawn AF-CTLE in the lane", "AF-CTLE layout" and "Block benches at the nominal
 supply").
@@ -459,8 +459,9 @@ supply").
        bench's settle checks stop it at every corner.
      - serious
      - Partly mended. The loop is drawn in two facing rows around a channel of its own (c
-       10.7, qb 13.2, q 6.2 fF), and the comparator's tail runs at 400 uA. fd 0 at ss reads
-       518 ps rising and 603 ps falling against at most 500 ps (design note "AF-CTLE layout").
+       10.7, qb 13.2, q 6.2 fF), and the comparator's tail runs at 400 uA. The fbdelay bench's
+       clocked group reads fd 0 at 405 and 504 ps (rise, fall) at tt, 518 and 603 ps at ss and
+       298 and 416 ps at ff against at most 500 ps (design note "AF-CTLE layout").
      - Rows fb_delay_min and fb_delay_max of signoff/afctle.toml, listed in signoff/pending.
    * - A2
      - Every block bench set ``.param vdd=1.8 vddq=1.2`` after signoff's header, so the block
@@ -485,7 +486,9 @@ supply").
      - serious
      - Xcs grows to 7 x 7 um. The drawn cell reads 6.03 dB at tt and 5.02 dB at ss; the
        outputs' wiring is not cut further yet.
-     - ctle_ac (a sizing bench, run by hand) and the lane's read eye at every corner.
+     - ctle_ac (a sizing bench, run by hand). The lane's read eye on the extracted cell was
+       read in a CI run that was stopped (design note "The drawn AF-CTLE in the lane"); the
+       main configuration simulates the schematic.
    * - A5
      - On the extracted cell the strobe receiver's hold flipped about 500 ps after the output
        crossing, after the strobe had turned again, so y's half periods ran from 209 to
@@ -494,8 +497,9 @@ supply").
      - serious
      - The loop rows and the 400 uA comparator tail. The model's strobe deck, run by hand on
        the extracted cell, gives all 12 edges with half periods of 583 to 702 ps at ss.
-     - The model and lane benches at tt, ss and ff (dqs_front), rows dqs_idle_quiet,
-       dqs_burst_edges, dqs_edge_spread_temps and dqs_edge_skew_temps.
+     - The model's strobe deck run by hand on the extracted cell, and the lane at tt and ss in
+       the stopped CI run. At ss and -40 C the dqs_edges bench still loses edges on the
+       extracted cell (listed as afctle-extracted-rows in signoff/pending).
    * - A6
      - The drawn ramps of the delayed DFE pair carry 53 and 73 fF of wiring against a bank unit
        of 7.1 fF, so fd 1 reads 1.67 ns at tt (2.7 UI) against 0.36 ns for fd 0, and training
@@ -503,5 +507,14 @@ supply").
      - serious
      - Not mended yet. The ramps' devices and sense inverters must sit beside their banks
        (design note "The drawn AF-CTLE in the lane").
-     - The model's fbdelay characterisation at every corner; listed as fd-range in
-       signoff/pending.
+     - The model's fbdelay characterisation on the extracted cell (signoff sim of the lane,
+       by hand); listed as fd-range in signoff/pending.
+   * - A7
+     - With the extracted cell in every bench, each AF-CTLE instance costs about twice the
+       CPU of the schematic (548 transistor fingers against about 250 instances), and a CI
+       run needs about two and a half hours against two.
+     - serious
+     - Not mended. The layout key stays out of signoff/orgalow.toml, so the main
+       configuration simulates the schematic and the drawn cell is judged in
+       signoff/afctle.toml alone.
+     - The CI run at b676927, stopped after 83 minutes; listed as layout in signoff/pending.

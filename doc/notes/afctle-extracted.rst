@@ -1,13 +1,15 @@
 The drawn AF-CTLE in the lane
 =============================
 
-signoff/orgalow.toml gives the AF-CTLE its layout key, so every bench and the
-lane simulate Magic's extraction of build/gds/afctle.gds (capacitance only),
-and the schematic no longer carries estimated wire loads. Three faults showed
-up on the way, each found by simulating the extracted netlist at tt and ss on
-2026-12-21 and 2026-12-22. The figures below come from ``signoff sim
-signoff/orgalow.toml ctle_ac --corner CORNER -j 1`` unless another run is
-named.
+The AF-CTLE's schematic no longer carries estimated wire loads: the drawn cell
+(build/gds/afctle.gds) and Magic's extraction of it (capacitance only) are
+meant to stand in every bench and in the lane. Given its layout key in
+signoff/orgalow.toml, signoff simulates that extraction wherever the cell
+appears. Three faults showed up on the way, each found by simulating the
+extracted netlist at tt and ss on 2026-12-21 and 2026-12-22, and a fourth (the
+cost of a CI run) took the key out again. The figures below come from
+``signoff sim signoff/orgalow.toml ctle_ac --corner CORNER -j 1`` on the
+extracted cell unless another run is named.
 
 Fingers that the schematic did not have
 ---------------------------------------
@@ -99,3 +101,70 @@ sim signoff/orgalow.toml model --corner ss -j 2`` from two scratch trees on
 against 5.02 dB, but the peak moved down to 417 MHz at 8.8 dB. Training at
 1.866 Gb/s then failed on seven DQ in the first and on DQ0 in the second, and
 the first stopped with a DQ compared over too few bits, so neither was kept.
+
+The lane on the extracted cell
+------------------------------
+
+A CI run on a clean clone at b676927, with the layout key in
+signoff/orgalow.toml (2026-12-22), ran the lane at tt and ss to the end before
+it was stopped (see the next section). Beside it, the same figures on the
+schematic from the CI run at bbfc236 (block benches then at 1.8 V at every
+corner, note "Block benches at the nominal supply"):
+
+=====================  ==============  ==============  ==============  ==============
+Figure                 tt, schematic   tt, extracted   ss, schematic   ss, extracted
+=====================  ==============  ==============  ==============  ==============
+bits, errors           400, 0          400, 0          400, 0          400, 0
+eye_width_ui           0.8088          0.6680          0.7296          0.4872
+left_margin_ui         0.1680          0.0976          0.1328          0.0120
+model_eye_width_ui     0.8232          0.6760          0.7640          0.5144
+model_eye_error_pct    1.78            1.20            4.71            5.58
+read_pj_per_bit        3.6532          4.1584          3.3162          3.7202
+cpu_s_per_bit          3.70            7.57            3.44            6.94
+=====================  ==============  ==============  ==============  ==============
+
+read_eye_ss (at least 0.55 UI at ss) is missed on the extracted cell by
+0.063 UI. The eye loses 0.14 UI at tt and 0.24 UI at ss, more than any margin
+the rows leave. Its causes are the gain at 800 MHz (5.02 dB against 7.39 dB at
+ss) and, on the DQ that train to a code above 0, the feedback delay above.
+The read energy rises by the comparator's doubled tail. The strobe path held:
+dqs_idle gave no idle edge and no missed burst edge in the first three mismatch
+samples at each of tt, ss and ff (post margin 85 to 181 mV), which were the
+ones read.
+
+On the strobe receiver at ss and -40 C, the crossed temperature that the
+dqs_edges rows add, y gave 6 of 38 burst edges (``signoff sim
+signoff/orgalow.toml dqs_edges --corner ss --at temp=-40``, 2026-12-22). The
+schematic with the same devices gives them all (spread 5.2 ps, skew 10.9 ps,
+the run's deck by hand on the schematic). With the wiring of either the
+loop's nets, or the outputs, or xa and xb taken out of the extracted netlist,
+the deck passes again, so the cell sits on an edge there. At 400 uA the
+comparator's tail node fell to 40 mV at ss and -40 C, so the tail is in triode
+then; at 200 uA it still failed.
+
+The fixes that these point to are the ramps beside their banks, less wiring on
+the outputs and xa and xb (for example the input and offset pairs drawn next to
+the output devices), and a comparator whose tail keeps its headroom at ss and
+-40 C.
+
+Cost of a run on the extracted cell
+-----------------------------------
+
+The extracted cell holds 548 transistor fingers, each its own instance, where
+the schematic has about 250 instances with their fingers given by nf. The
+model's strobe deck took 71 CPU s with the extracted cell against 33 CPU s with
+the schematic, both run by hand at tt with the machine under the same load
+(2026-12-22), and the lane's CPU per simulated bit doubled (table above). The
+CI run at b676927 was stopped after 83 minutes. By then the lane at every
+corner, dqs_idle, dqsdelay, vref and zq had run, the model bench and fbdelay
+were running, and ctle_tran, the offset rows with their 80 mismatch runs and
+dqs_edges had not started. From the sizes of the benches left we estimate
+about two and a half hours for the whole run, more than the two that CI
+allows. The layout key therefore stays out of
+signoff/orgalow.toml, which simulates the schematic (now with its drawn
+fingers and no wire loads), and the drawn cell is judged in
+signoff/afctle.toml alone.
+
+Joining each device's parallel fingers back into one instance with nf halved
+the strobe deck's time, but it changed that deck's result on a cell that sits
+on an edge (6 clock edges against 12 at tt), so it was not used.

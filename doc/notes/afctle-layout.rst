@@ -202,12 +202,10 @@ Parasitics
 ----------
 
 The extraction is capacitance only (``signoff extract signoff/afctle.toml
-afctle``, 2026-12-21). The schematic keeps its estimated wire loads (3 fF on xa, xb, q,
-qb and the two ramps, 1 fF on c), since the lane and every bench of the main
-configuration still simulate it. LVS compares the layout with the schematic
-less those loads (build/lvs/afctle.spice, which ``make layout`` writes), and
-the layout script does not draw them. Magic finds far more than those
-estimates. The table gives the wiring of the layout with the comparator rows
+afctle``, 2026-12-21). The schematic carried estimated wire loads until then
+(3 fF on xa, xb, q, qb and the two ramps, 1 fF on c). Magic finds far more,
+so the schematic now carries none, and LVS compares the layout with the
+schematic as it stands. The table gives the wiring of the layout with the comparator rows
 (the two rows that held the loop before, with every loop net climbing into a
 shared channel) and of the layout with the loop rows, as committed with this
 note, both from that command on 2026-12-21 (each figure is the sum of the
@@ -463,8 +461,9 @@ li across a narrow gap, as in a standard cell, should save most of the
 columns and lanes, about 3 fF on c and 5 fF on qb by the estimate there. The
 falling step is the slower one by 85 ps, and no run separated its cause. A
 comparator whose mirrors drive the real load remains the other way to the
-limit. The rows stand in signoff/pending, and the main configuration simulates
-this layout all the same (design note "The drawn AF-CTLE in the lane").
+limit. The rows stand in signoff/pending. The main configuration still
+simulates the schematic, for the reason given in the design note "The drawn
+AF-CTLE in the lane".
 
 Signoff judges a row of an analog configuration on the extracted netlist only
 when every cell of its bench is drawn. The fbdelay bench also holds sa_latch

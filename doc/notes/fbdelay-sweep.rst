@@ -98,7 +98,7 @@ least 1.2). Those two rows judge only the ends of the range. Between fd = 0, the
 and fd = 1 the ramp's own start adds a jump: at ss and 105 C fd = 0 gives 0.60 and 0.61 UI in the
 sweep and fd = 1 gives 1.20 and 1.12 UI, so nothing from 0.8 to 1.12 UI can be set there, where
 the specification asks for a delay programmable over 0.8 to 1.2 UI. At tt fd = 1 is 0.85 to 0.88
-UI and at ff 0.63 to 0.65 UI. This stands in signoff/pending as fd-range-ss.
+UI and at ff 0.63 to 0.65 UI. This stands in signoff/pending as fd-range.
 
 In the CI run at f405b92 (2026-12-21) signoff noted that the operating point of the run at ss
 and -40 C converged only by ngspice's transient fallback, after gmin and source stepping failed.

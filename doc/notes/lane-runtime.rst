@@ -248,3 +248,11 @@ about 13 minutes of its own on the clock), took 40.9 minutes on the clock and 29
 The lane's decks took 3.70, 3.44 and 3.96 CPU seconds a simulated bit at tt, ss and ff, against
 4.47, 4.20 and 5.09 on the same decks and bits in the run at f405b92. The cause of that
 difference was not looked into.
+
+The CI run at c4c63c1 (2026-12-22, a clean clone) took 69.7 minutes on the clock and 493.2 CPU
+minutes, over the 60-minute bar. Its lane decks took 5.90, 5.47 and 6.14 CPU seconds a simulated
+bit at tt, ss and ff. Since bbfc236 the block benches run at the corner's supply, the AF-CTLE's
+comparator tail has doubled, every device has its drawn fingers, the model's fbdelay deck has
+12 ns windows, and the drawn AF-CTLE's fbdelay bench ran 30 minutes of its own. Which of these
+added how much was not looked into. A run with the extracted AF-CTLE in every bench of the main
+configuration was stopped after 83 minutes (design note "The drawn AF-CTLE in the lane").

@@ -20,12 +20,16 @@ are hand-written ngspice subcircuits on the kit's devices.
 
 ## Results
 
-From the CI run of 2026-12-21 on a clean clone beside ../shared with an empty HOME, at commit
-bbfc236 (`.ci/run`, 40.9 minutes on the clock and 295.2 CPU minutes on 8 cores), in which both
-configurations ended SIGNOFF OPEN. "On the schematic" means that the main configuration
-simulates the schematic; the extracted AF-CTLE is judged only in signoff/afctle.toml so far.
-Rows not met stand in signoff/pending with their reasons. The tables are signoff's
-spec/table.md of that run, first the main configuration, then the drawn AF-CTLE.
+From the CI run of 2026-12-22 on a clean clone beside ../shared with an empty HOME, at commit
+c4c63c1 (`.ci/run`, 69.7 minutes on the clock and 493.2 CPU minutes on 8 cores, over the
+60-minute bar). signoff/afctle.toml ended SIGNOFF OPEN. The main configuration ended SIGNOFF FAIL
+on three rows that were not yet in signoff/pending (fb_delay_rise_fall_cold, ctle_offset_3sigma
+and ctle_offset_dq_3sigma); they were added afterwards with their figures, and no run has been
+made since. "On the schematic" means that the main configuration
+simulates the schematic: the drawn AF-CTLE is judged in signoff/afctle.toml alone, for the
+reason in the Layout section. Rows not met stand in signoff/pending with their reasons. The
+tables are signoff's spec/table.md of that run, first the main configuration, then the drawn
+AF-CTLE.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,17 +37,17 @@ spec/table.md of that run, first the main configuration, then the drawn AF-CTLE.
 | Lane bits compared, write and read, typical corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
 | Lane bit errors, write and read, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Lane bits compared, write and read, every corner (transistors) | at least 384 | 400 | bits | tt | 400 | 400 | met on the schematic |
-| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.7296 | UI | ss | 0.7296 | 0.7296 | met on the schematic |
-| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.7296 | UI | ss | 0.7296 | 0.7296 | met on the schematic (stretch) |
-| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 4.71 | % | ss | 0.28 | 4.71 | met on the schematic |
-| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 4.49 | pJ/bit | ff | 3.3162 | 4.49 | missed on the schematic (stretch) |
-| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3461 | pJ/bit | ff | 4.3171 | 5.3461 | missed on the schematic (stretch) |
+| Read eye width at the DQ sampler input, slow corner, extracted AF-CTLE (transistors) | at least 0.55 | 0.6128 | UI | ss | 0.6128 | 0.6128 | met on the schematic |
+| Read eye width at the DQ sampler input, slow corner, extracted (stretch) | at least 0.6 | 0.6128 | UI | ss | 0.6128 | 0.6128 | met on the schematic (stretch) |
+| Model against transistors on the sampler-input eye width, absolute error | at most 20 | 10.84 | % | ss | 0.87 | 10.84 | met on the schematic |
+| Read energy per bit, controller supplies (transistors, stretch) | at most 2 | 5.1287 | pJ/bit | ff | 3.7789 | 5.1287 | missed on the schematic (stretch) |
+| Write energy per bit, controller supplies (transistors, stretch) | at most 5 | 5.3462 | pJ/bit | ff | 4.3171 | 5.3462 | missed on the schematic (stretch) |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, mismatch, no trim (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds (transistors) | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration (transistors) | at least 43.2, at most 52.8 | 48.321 | ohm | ff | 48.116 | 48.321 | met on the schematic |
 | Pull-down impedance at VDDQ/3 after ZQ calibration, mismatch at the typical corner (transistors) | at least 43.2, at most 52.8 | 48.781 | ohm | tt sample 10 | 47.767 | 48.781 | met on the schematic |
-| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.72283 | UI | ss | 0.45918 | 0.72283 | met on the schematic |
-| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.3123 | UI | ff | 1.3123 | 3.1388 | met on the schematic |
+| DQ feedback delay at its shortest code (transistors) | at most 0.8 | 0.59419 | UI | ss | 0.41231 | 0.59419 | met on the schematic |
+| DQ feedback delay at its longest code (transistors) | at least 1.2 | 1.2552 | UI | ff | 1.2552 | 3.039 | met on the schematic |
 | DQS delay largest step, slow corner (transistors) | at most 25 | 15.325 | ps | ss | 15.325 | 15.325 | met on the schematic |
 | DQS delay range, fast corner (transistors) | at least 1 | 1.795 | UI | ff | 1.795 | 1.795 | met on the schematic |
 | DQS delay smallest step, every corner (transistors) | at least 0 | 8.065 | ps | ff | 8.065 | 12.245 | met on the schematic |
@@ -54,9 +58,9 @@ spec/table.md of that run, first the main configuration, then the drawn AF-CTLE.
 | Vref smallest step, which also makes the codes monotonic (transistors) | at least 4.7 | 6.5516 | mV | ss | 6.5516 | 7.2414 | met on the schematic |
 | Vref largest step, mismatch at the typical corner (transistors) | at most 8.7 | 7.3765 | mV | tt sample 3 | 7.1489 | 7.3765 | met on the schematic |
 | Vref smallest step, mismatch at the typical corner (transistors) | at least 4.7 | 6.4348 | mV | tt sample 10 | 6.4348 | 6.6396 | met on the schematic |
-| Read eye width at an estimated BER of 1e-12, 3 ps rms DQS jitter, 3 mV rms noise at the CTLE input (model) | at least 0.35 | 0.6352 | UI | ss | 0.6352 | 0.7712 | met on the schematic |
-| Widening of the 1e-12 read eye by AF feedback over feedback off (model) | at least 0.05 | -0.072 | UI | tt | -0.072 | -0.016 | missed on the schematic |
-| Read eye width at an estimated BER of 1e-12 at 1.866 Gb/s (model, stretch) | at least 0.35 | 0.4366 | UI | ss | 0.4366 | 0.7445 | met on the schematic (stretch) |
+| Read eye width at an estimated BER of 1e-12, 3 ps rms DQS jitter, 3 mV rms noise at the CTLE input (model) | at least 0.35 | 0.5176 | UI | ss | 0.5176 | 0.7432 | met on the schematic |
+| Widening of the 1e-12 read eye by AF feedback over feedback off (model) | at least 0.05 | -0.1056 | UI | ss | -0.1056 | -0.02 | missed on the schematic |
+| Read eye width at an estimated BER of 1e-12 at 1.866 Gb/s (model, stretch) | at least 0.35 | 0.4786 | UI | ss | 0.4786 | 0.6811 | met on the schematic (stretch) |
 | Self-checking logic bench failures, with a case where calibration can't succeed | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Checks that the logic bench ran | at least 1 | 541 | checks | tt | 541 | 541 | met on the schematic |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -66,31 +70,31 @@ spec/table.md of that run, first the main configuration, then the drawn AF-CTLE.
 | Worst hold slack of the logic, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the logic, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| DQ feedback delay at its shortest code, step through the channel, -40 C (transistors) | at most 0.8 | 0.67584 | UI | ss temp=-40 | 0.55761 | 0.67584 | met on the schematic |
-| DQ feedback delay at its shortest code, step through the channel, 105 C (transistors) | at most 0.8 | 0.60117 | UI | tt temp=105 | 0.45917 | 0.60117 | met on the schematic |
-| DQ feedback delay at its longest code, step through the channel, -40 C (transistors) | at least 1.2 | 1.9691 | UI | tt temp=-40 | 1.9691 | 3.0258 | met on the schematic |
-| DQ feedback delay at its longest code, step through the channel, 105 C (transistors) | at least 1.2 | 1.3923 | UI | ff temp=105 | 1.3923 | 2.0721 | met on the schematic |
-| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart (transistors) | at least 0 | 11.55 | ps | ff | 11.55 | 31.58 | met on the schematic |
-| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, -40 C (transistors) | at least 0 | 19.74 | ps | tt temp=-40 | 19.74 | 34.07 | met on the schematic |
-| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, 105 C (transistors) | at least 0 | 11.5 | ps | ff temp=105 | 11.5 | 19.15 | met on the schematic |
-| DQ feedback delay, largest difference between the rising and the falling decision at any fd code (transistors) | at most 62.5 | 50.226 | ps | ss | 18.67 | 50.226 | met on the schematic |
-| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, -40 C (transistors) | at most 62.5 | 43.465 | ps | ss temp=-40 | 23.73 | 43.465 | met on the schematic |
-| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, 105 C (transistors) | at most 62.5 | 45.931 | ps | ff temp=105 | 43.053 | 45.931 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, -40 C (transistors) | at most 0.8 | 0.60839 | UI | ss temp=-40 | 0.4995 | 0.60839 | met on the schematic |
+| DQ feedback delay at its shortest code, step through the channel, 105 C (transistors) | at most 0.8 | 0.49477 | UI | tt temp=105 | 0.42236 | 0.49477 | met on the schematic |
+| DQ feedback delay at its longest code, step through the channel, -40 C (transistors) | at least 1.2 | 1.8835 | UI | tt temp=-40 | 1.8835 | 2.9127 | met on the schematic |
+| DQ feedback delay at its longest code, step through the channel, 105 C (transistors) | at least 1.2 | 1.3619 | UI | ff temp=105 | 1.3619 | 2.0004 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart (transistors) | at least 0 | 10.656 | ps | ff | 10.656 | 30 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, -40 C (transistors) | at least 0 | 19.39 | ps | tt temp=-40 | 19.39 | 32.94 | met on the schematic |
+| DQ feedback delay, smallest step from one fd code to the next, rising and falling decisions apart, 105 C (transistors) | at least 0 | 12.15 | ps | ff temp=105 | 12.15 | 18.51 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code (transistors) | at most 62.5 | 55.947 | ps | tt | 36.69 | 55.947 | met on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, -40 C (transistors) | at most 62.5 | 74.786 | ps | ss temp=-40 | 60.519 | 74.786 | missed on the schematic |
+| DQ feedback delay, largest difference between the rising and the falling decision at any fd code, 105 C (transistors) | at most 62.5 | 49.04 | ps | tt temp=105 | 41.768 | 49.04 | met on the schematic |
 | DQS receiver output edges over 200 ns of idle, 30 mV peak differential noise, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
 | DQS edges of the burst after idle that the receiver output misses or adds, -40 and 105 C (transistors) | at most 0 | 0 | edges | tt temp=-40 | 0 | 0 | met on the schematic |
-| DQS receiver output, largest error of a data edge against the settled delay of its direction, burst after 20 ns of idle, -40 and 105 C (transistors) | at most 35 | 9.8725 | ps | ss temp=-40 | 0.5525 | 9.8725 | met on the schematic |
-| DQS receiver output, settled rise delay less settled fall delay, -40 and 105 C (transistors) | at least -30, at most 30 | 15.883 | ps | ff temp=105 | -7.365 | 15.883 | met on the schematic |
-| DQS receiver output margin to its threshold as the legs return to idle after the postamble, against the 3-sigma offset, -40 and 105 C (transistors) | at least 45 | 104.07 | mV | ss temp=105 | 104.07 | 233.1 | met on the schematic |
-| AF-CTLE decision offset at 0 V common mode (DQS idle), 3 sigma about the mean over mismatch, -40 and 105 C (transistors) | at least -38.6, at most 38.6 | 37.209 | mV | ff temp=105, 3sigma of 20 samples | -36.358 | 37.209 | met on the schematic |
-| AF-CTLE decision offset at VDDQ/6 common mode (DQ), 3 sigma about the mean over mismatch, -40 and 105 C (transistors) | at least -38.6, at most 38.6 | 37.123 | mV | ff temp=105, 3sigma of 20 samples | -36.903 | 37.123 | met on the schematic |
-| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, at the corner's own temperature (transistors) | at least 38.6 | 41.306 | mV | ss | 41.306 | 46.611 | met on the schematic |
-| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, -40 C (transistors) | at least 38.6 | 39.05 | mV | ss temp=-40 | 39.05 | 39.05 | met on the schematic |
-| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, 105 C (transistors) | at least 38.6 | 50.175 | mV | ff temp=105 | 50.175 | 50.175 | met on the schematic |
-| AF-CTLE VOS at vs = 0, input-referred, hold sign (transistors) | at least 15, at most 45 | 21.41 | mV | ff | 21.41 | 23.436 | met on the schematic |
-| AF-CTLE VOS at vs = 1, the DQ code, input-referred, hold sign (transistors) | at least 30, at most 60 | 42.652 | mV | ff | 42.652 | 44.127 | met on the schematic |
-| AF-CTLE VOS at vs = 2, input-referred, hold sign (transistors) | at least 50, at most 100 | 68.721 | mV | ff | 68.721 | 70.673 | met on the schematic |
-| AF-CTLE VOS at vs = 3, the DQS code, input-referred, hold sign (transistors) | at least 230, at most 400 | 248.96 | mV | ss | 248.96 | 266.39 | met on the schematic |
-| AF-CTLE VOS at vs = 1 in DQ mode, positive for the DFE sign (transistors) | at least 30 | 41.306 | mV | ss | 41.306 | 46.611 | met on the schematic |
+| DQS receiver output, largest error of a data edge against the settled delay of its direction, burst after 20 ns of idle, -40 and 105 C (transistors) | at most 35 | 5.2025 | ps | ss temp=-40 | 1.7975 | 5.2025 | met on the schematic |
+| DQS receiver output, settled rise delay less settled fall delay, -40 and 105 C (transistors) | at least -30, at most 30 | 10.93 | ps | ss temp=-40 | 1.76 | 10.93 | met on the schematic |
+| DQS receiver output margin to its threshold as the legs return to idle after the postamble, against the 3-sigma offset, -40 and 105 C (transistors) | at least 45 | 50.333 | mV | ss temp=105 | 50.333 | 179.59 | met on the schematic |
+| AF-CTLE decision offset at 0 V common mode (DQS idle), 3 sigma about the mean over mismatch, -40 and 105 C (transistors) | at least -38.6, at most 38.6 | -60.583 | mV | ff temp=105, 3sigma of 20 samples | -60.583 | 15.299 | missed on the schematic |
+| AF-CTLE decision offset at VDDQ/6 common mode (DQ), 3 sigma about the mean over mismatch, -40 and 105 C (transistors) | at least -38.6, at most 38.6 | -60.767 | mV | ff temp=105, 3sigma of 20 samples | -60.767 | 15.337 | missed on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, at the corner's own temperature (transistors) | at least 38.6 | 44.438 | mV | ff | 44.438 | 47.774 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, -40 C (transistors) | at least 38.6 | 40.275 | mV | ss temp=-40 | 40.275 | 40.275 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, DFE sign, at least the offset rows' limit, 105 C (transistors) | at least 38.6 | 103.11 | mV | ff temp=105 | 103.11 | 103.11 | met on the schematic |
+| AF-CTLE VOS at vs = 0, input-referred, hold sign (transistors) | at least 15, at most 45 | 20.645 | mV | ff | 20.645 | 22.542 | met on the schematic |
+| AF-CTLE VOS at vs = 1, the DQ code, input-referred, hold sign (transistors) | at least 30, at most 60 | 41.456 | mV | ss | 41.456 | 42.902 | met on the schematic |
+| AF-CTLE VOS at vs = 2, input-referred, hold sign (transistors) | at least 50, at most 100 | 68.447 | mV | ff | 68.447 | 69.973 | met on the schematic |
+| AF-CTLE VOS at vs = 3, the DQS code, input-referred, hold sign (transistors) | at least 230, at most 400 | 238.99 | mV | ss | 238.99 | 255.57 | met on the schematic |
+| AF-CTLE VOS at vs = 1 in DQ mode, positive for the DFE sign (transistors) | at least 30 | 44.438 | mV | ff | 44.438 | 47.774 | met on the schematic |
 | Edges of y that the VOS ramps of the AF-CTLE read transient did not produce (transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | lvstl_drv rise delay less fall delay from din to the pad, at -40 and 105 C at each corner, within 0.05 UI (transistors) | at least -31.25, at most 31.25 | -27.156 | ps | ff temp=105 | -27.156 | 20.082 | met on the schematic |
 | lvstl_drv trim room, the least of code 0 above and code 63 below 48 ohm (five pull-down units) and 96 ohm (five pull-up units), each corner at its own temperature (transistors) | at least 8 | 8.404 | % | ff | 8.404 | 26.383 | met on the schematic |
@@ -112,16 +116,16 @@ simulated bit):
 | errors | 0 | 0 | 0 |
 | write_errors | 0 | 0 | 0 |
 | read_errors | 0 | 0 | 0 |
-| write_eye_ui | 0.6912 | 0.6808 | 0.6896 |
+| write_eye_ui | 0.6912 | 0.6808 | 0.6888 |
 | write_bit0_edge | 4 | 4 | 4 |
-| eye_width_ui | 0.8088 | 0.7296 | 0.8656 |
-| left_margin_ui | 0.1680 | 0.1328 | 0.2168 |
-| right_margin_ui | 0.6408 | 0.5968 | 0.6488 |
-| model_eye_width_ui | 0.8232 | 0.7640 | 0.8680 |
-| model_eye_error_pct | 1.78 | 4.71 | 0.28 |
-| write_pj_per_bit | 4.8529 | 4.3171 | 5.3461 |
-| read_pj_per_bit | 3.6532 | 3.3162 | 4.4900 |
-| cpu_s_per_bit | 3.70 | 3.44 | 3.96 |
+| eye_width_ui | 0.7680 | 0.6128 | 0.8240 |
+| left_margin_ui | 0.1376 | 0.0424 | 0.1976 |
+| right_margin_ui | 0.6304 | 0.5704 | 0.6264 |
+| model_eye_width_ui | 0.7872 | 0.6792 | 0.8312 |
+| model_eye_error_pct | 2.50 | 10.84 | 0.87 |
+| write_pj_per_bit | 4.8529 | 4.3171 | 5.3462 |
+| read_pj_per_bit | 4.2266 | 3.7789 | 5.1287 |
+| cpu_s_per_bit | 5.90 | 5.47 | 6.14 |
 
 ## The lane
 
@@ -158,12 +162,17 @@ passives against transistors) were run once outside CI; their figures are in the
 The DQ AF-CTLE is drawn by layout/afctle.py (`make layout`) and judged by signoff/afctle.toml, a
 configuration of kind analog: no DRC error in the kit's KLayout deck or in Magic's full rules,
 an LVS match of its 246 devices and 19 ports, and a planted fault (a contact left out) that LVS
-catches. It covers 46,167 um2 (144.3 x 319.9 um), and Magic extracts 3,250 fF of wiring
-(afctle.area_um2 and afctle.wiring_fF, `signoff run signoff/afctle.toml` on 2026-12-21). On
-the extracted netlist the feedback delay at fd 0 is 0.83 to 1.40 UI against at most 0.8 (the
-fbdelay bench's clocked group in the same run, whose sweep group stops on its settle checks), so the
-extracted view is not yet in the lane, which still simulates the schematic with its estimated
-wire loads (design note "AF-CTLE layout").
+catches. It covers 52,148 um2 (170.4 x 306.1 um), and Magic extracts 3,223 fF of wiring
+(afctle.area_um2 and afctle.wiring_fF in the CI run above). Its feedback loop is drawn in two
+facing rows around a channel of its own. On the extracted netlist the fbdelay bench's clocked
+group reads fd 0 at 405 and 504 ps (rise, fall) at tt, 518 and 603 ps at ss and 298 and 416 ps
+at ff, against at most 500 ps, and the bench's sweep stops because fd 1 and up lie beyond its
+slots (design note "AF-CTLE layout").
+
+The main configuration does not yet simulate the drawn cell. With its layout key there, every
+AF-CTLE instance costs about twice the CPU, and a CI run would need about two and a half hours.
+In the one such run, stopped after 83 minutes, the lane read 0.668 UI at tt and 0.487 UI at ss
+against 0.55, with no bit error (design note "The drawn AF-CTLE in the lane").
 
 ![The drawn AF-CTLE](doc/plots/afctle_layout.png)
 
