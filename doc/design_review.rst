@@ -488,7 +488,7 @@ supply").
        outputs' wiring is not cut further yet.
      - ctle_ac (a sizing bench, run by hand). The lane's read eye on the extracted cell was
        read in a CI run that was stopped (design note "The drawn AF-CTLE in the lane"); the
-       main configuration simulates the schematic.
+       main configuration simulates the schematic. Listed as review-a4 in signoff/pending.
    * - A5
      - On the extracted cell the strobe receiver's hold flipped about 500 ps after the output
        crossing, after the strobe had turned again, so y's half periods ran from 209 to

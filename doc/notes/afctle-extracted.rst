@@ -91,6 +91,14 @@ to 0.56 UI for the DQ trained at fd 0). The fix is in the layout: the ramp's
 start, hold and reset devices and the sense inverters beside the banks, so
 that only the start signals travel. It is not done yet.
 
+The model's own fbdelay deck stopped the lane at ss on the drawn cell ("fbdelay
+at fd code 20, offset step: no crossing found", ``signoff sim
+signoff/orgalow.toml lane --corner ss`` on 2026-12-22). Its 8 ns windows, with
+the falling step at 4.5 ns, ended before the delayed steps of the long codes,
+so each window began inside the last one's step. The windows are now 12 ns
+with the fall at 6.5 ns, and the next lane run at ss went through its
+characterisation.
+
 Trials at ss that were dropped
 ------------------------------
 
