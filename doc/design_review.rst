@@ -7,7 +7,7 @@ sequences, and the budgets. A second reading of the plan later added the cases D
 finding below was shown with a failing case. The table gives that case, how serious it is, what
 the design does about it, and which bench or run covers it now. Where the covering part is not
 built yet, the row names the part, and the case stands in signoff/pending until it is. The
-reviews of the first lane (L1 to L12) and of the trained lane (T1 to T18) follow in tables of
+reviews of the first lane (L1 to L12) and of the trained lane (T1 to T19) follow in tables of
 their own.
 
 .. list-table::
@@ -433,6 +433,12 @@ that are not mended yet stand in signoff/pending under review-t and their number
      - serious
      - Not mended yet.
      - Listed as review-t18.
+   * - T19
+     - A strobe driven static low before the preamble lost edges at ss; ZQ trims found at one
+       temperature end missed the impedance window at the other.
+     - minor
+     - Conditions of use in the logic document.
+     - No bench runs either case.
 
 Review of the drawn AF-CTLE
 ---------------------------

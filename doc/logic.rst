@@ -79,6 +79,12 @@ pull-down is too weak (the trial bit is kept), and the second reads high while t
 too strong (the trial bit is cleared). ``pd`` and ``pu`` carry the trial code while a search
 runs.
 
+The trims hold the driver and ODT impedance at the temperature and supply where ZQ ran, and do
+not follow the die afterwards: trims found at one end of the temperature range can leave the
+impedance outside its window at the other end. The start-up sequence (a pulse on ``start``, or
+a write of 1 to CTRL), which trains the reads again as well, must therefore be run again after
+a large change of die temperature or supply.
+
 After every code change the loop waits ZQ_SETTLE cycles, then takes one comparator sample a
 cycle through a two-flop synchroniser. A decision needs ZQ_AGREE successive equal samples. A
 search whose six decisions all read the same way has met a code end, and raises ``zq_fail``.
@@ -432,8 +438,12 @@ Bursts and resets
 -----------------
 
 A read burst of 16 bits gives each sampler 11 strobe edges: 2 of the toggling preamble, 8 of data
-and 1 of the postamble. wclk, which is divided from the strobe, gets at most three edges of one
-polarity in that time and stops with the strobe. The rules below follow from it.
+and 1 of the postamble. The DRAM's strobe must go from the 0 V differential idle straight into the
+toggling preamble, DQS_t high first, as the link model's DRAM side and the lane drive it. A
+driven static low ahead of the preamble shortens the receiver's first low pulse, and at ss the
+longer DQS delay codes were seen to drop that pulse, so the first preamble edges are lost.
+wclk, which is divided from the strobe, gets at most three edges of one polarity in that time
+and stops with the strobe. The rules below follow from it.
 
 1. The read-side logic clocked by deser4's wclk (des8to16 and the write side of the read FIFO)
    is released from reset asynchronously in the idle before a read, while the strobe, and so
