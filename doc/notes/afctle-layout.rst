@@ -362,15 +362,22 @@ would kick the CTLE's outputs.
 Feedback delay on the extracted netlist
 ---------------------------------------
 
-The fbdelay bench stops on the settle checks of its sweep group at every
-corner on the extracted AF-CTLE, so it gives no figure and fb_delay_min and
-fb_delay_max both fail. Its clocked group still prints fd 0 and fd 31, and
-those are the figures below. The first run
-(``signoff run signoff/afctle.toml``, 2026-12-21, tt, ss and ff) was on a
-layout without the comparator rows, whose loop nodes carried c 54 fF, kp
-58 fF, q 38 fF, qb 68 fF and outp 81 fF. At tt it read 836 ps rising and
-821 ps falling at fd 0. The comparator rows brought that to 647 and 735 ps at
-tt, 856 and 874 ps at ss and 519 and 588 ps at ff.
+On the extracted AF-CTLE the fbdelay bench gives no figure, so fb_delay_min
+and fb_delay_max both fail. In the CI run at d948e0b (2026-12-22) it stopped
+at ss on the settle checks of its sweep group, and at tt and ff signoff's
+30-minute bench time-out ended ngspice (exit code -9) before it finished.
+The cause of the time-out was not separated; the extracted cell's cost
+(design review A7) and the main configuration running beside it are the
+likely ones. The time-out was not raised: in the CI run at b676927 the sweep
+stopped on its settle checks at every corner, so a longer run is not
+expected to give a figure before fd 1 is mended (design review A6). Where
+the deck runs to its end, its clocked group prints fd 0 and fd 31, and those
+are the figures below. The first run (``signoff run signoff/afctle.toml``,
+2026-12-21, tt, ss and ff) was on a layout without the comparator rows,
+whose loop nodes carried c 54 fF, kp 58 fF, q 38 fF, qb 68 fF and outp 81
+fF. At tt it read 836 ps rising and 821 ps falling at fd 0. The comparator
+rows brought that to 647 and 735 ps at tt, 856 and 874 ps at ss and 519 and
+588 ps at ff.
 
 Each step below was run with ``signoff sim signoff/afctle.toml fbdelay
 --corner CORNER -j 1`` on 2026-12-21 at ss, and the third row's layout at tt

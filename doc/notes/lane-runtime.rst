@@ -256,3 +256,9 @@ comparator tail has doubled, every device has its drawn fingers, the model's fbd
 12 ns windows, and the drawn AF-CTLE's fbdelay bench ran 30 minutes of its own. Which of these
 added how much was not looked into. A run with the extracted AF-CTLE in every bench of the main
 configuration was stopped after 83 minutes (design note "The drawn AF-CTLE in the lane").
+
+The CI run at d948e0b (2026-12-22, a clean clone), whose changes from c4c63c1 are in documents
+and pending and the removal of a scratch configuration that CI did not run, took 61.2 minutes
+on the clock and 438.9 CPU minutes, still over the 60-minute bar. Its lane decks took 5.15,
+4.76 and 5.32 CPU seconds a simulated bit at tt, ss and ff on the same decks and bits. The
+drawn AF-CTLE's fbdelay bench was ended at tt and ff by signoff's 30-minute bench time-out.

@@ -21,15 +21,12 @@ are hand-written ngspice subcircuits on the kit's devices.
 ## Results
 
 From the CI run of 2026-12-22 on a clean clone beside ../shared with an empty HOME, at commit
-c4c63c1 (`.ci/run`, 69.7 minutes on the clock and 493.2 CPU minutes on 8 cores, over the
-60-minute bar). signoff/afctle.toml ended SIGNOFF OPEN. The main configuration ended SIGNOFF FAIL
-on three rows that were not yet in signoff/pending (fb_delay_rise_fall_cold, ctle_offset_3sigma
-and ctle_offset_dq_3sigma); they were added afterwards with their figures, and no run has been
-made since. "On the schematic" means that the main configuration
-simulates the schematic: the drawn AF-CTLE is judged in signoff/afctle.toml alone, for the
-reason in the Layout section. Rows not met stand in signoff/pending with their reasons. The
-tables are signoff's spec/table.md of that run, first the main configuration, then the drawn
-AF-CTLE.
+d948e0b (`.ci/run`, 61.2 minutes on the clock and 438.9 CPU minutes on 8 cores, over the 60-minute
+bar). It exited 0: signoff/orgalow.toml and signoff/afctle.toml both ended SIGNOFF OPEN, with
+every open row in signoff/pending. "On the schematic" means that the main configuration simulates
+the schematic: the drawn AF-CTLE is judged in signoff/afctle.toml alone, for the reason in the
+Layout section. Rows not met stand in signoff/pending with their reasons. The tables are signoff's
+spec/table.md of that run, first the main configuration, then the drawn AF-CTLE.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +122,7 @@ simulated bit):
 | model_eye_error_pct | 2.50 | 10.84 | 0.87 |
 | write_pj_per_bit | 4.8529 | 4.3171 | 5.3462 |
 | read_pj_per_bit | 4.2266 | 3.7789 | 5.1287 |
-| cpu_s_per_bit | 5.90 | 5.47 | 6.14 |
+| cpu_s_per_bit | 5.15 | 4.76 | 5.32 |
 
 ## The lane
 
@@ -166,8 +163,9 @@ catches. It covers 52,148 um2 (170.4 x 306.1 um), and Magic extracts 3,223 fF of
 (afctle.area_um2 and afctle.wiring_fF in the CI run above). Its feedback loop is drawn in two
 facing rows around a channel of its own. On the extracted netlist the fbdelay bench's clocked
 group reads fd 0 at 405 and 504 ps (rise, fall) at tt, 518 and 603 ps at ss and 298 and 416 ps
-at ff, against at most 500 ps, and the bench's sweep stops because fd 1 and up lie beyond its
-slots (design note "AF-CTLE layout").
+at ff, against at most 500 ps (CI run at b676927). The bench gives no figure: in the CI run
+above its sweep stopped at ss because fd 1 and up lie beyond its slots, and at tt and ff
+signoff's 30-minute bench time-out ended it first (design note "AF-CTLE layout").
 
 The main configuration does not yet simulate the drawn cell. With its layout key there, every
 AF-CTLE instance costs about twice the CPU, and a CI run would need about two and a half hours.
